@@ -1,0 +1,31 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIGS := primitives opamp lpf
+
+.PHONY: setup cells test unit signoff $(addprefix signoff-,$(CONFIGS)) clean
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet -e .
+	touch $@
+
+cells: setup
+	$(PY) -m porvane.build cells/primitives.toml
+
+unit: setup
+	$(PY) -m pytest -q
+
+# Each configuration runs whole; make -j3 runs the three side by side
+signoff-%: cells
+	signoff run signoff/$*.toml
+
+signoff: $(addprefix signoff-,$(CONFIGS))
+
+test: unit
+	$(MAKE) -j3 signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,91 @@
+Design review
+=============
+
+This table carries the findings of Design review of the plan (DR1 to DR7) in our own words, with the fix that Porvane architecture now contains and the test or run that will cover each one. Every fix below is already part of the plan, and no requirement was eased to make room for it. We update the table whenever work changes the architecture. A row changes only when a build step changes it.
+
+The tests and runs named for DR1 to DR7 are not built yet. The repository so far holds only the first step of the build order (the repository skeleton, the device cores and the common-centroid pair). Each entry therefore names the test or run and the step of Porvane architecture, section Build order, that will deliver it. Step names are given in italics.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it, and the step that will deliver it
+   * - DR1
+     - With lift resistors to VDD, the input common mode falls whenever the output common mode falls. At ss and 85 C the tail source keeps only 0.03 V of VDS. At ss and -40 C the inputs sit at 0.44 to 0.48 V where 0.65 to 0.75 V is needed, and the pair turns off. The lift ratio at the second op-amp's input also moves with the tuning code (V_icm from 0.47 to 0.71 V).
+     - high
+     - The lift resistors are removed. Each op-amp input is level-shifted by a PMOS source follower in its own NWell, so the pair's gates sit one VSG above the network's common mode. The plan's first operating-point run with hand sizes puts the pair gates at 0.79 to 0.80 V and the tail node at 0.25 to 0.29 V at the three locked corners, independent of the code (Porvane architecture, section Amplifier).
+     - * Headroom bench on the op-amp at every corner, from *op-amp schematic, layout and signoff, with the loop-gain fault*.
+       * Operating-point run of the filter at all eight codes, from *filter schematic, decoder, bias and benches*.
+       * The slow and cold case (ss, -40 C) in the crossings run, from *crossings, then release*.
+   * - DR2
+     - The high-Q section (Q near 10 at 265 MHz) relies on an op-amp of only 2 to 5 GHz. A phase-lead resistor matched at typical leaves its Q between 6.5 (wcs) and 21 (bcs) in the review's models. Ripple stays within its limit only while that Q stays within about 7 % of its target.
+     - high
+     - The pole fit takes in the op-amp's measured GBW spread, bounds Q by what that spread allows, and reports the margin of the lead paper's start point beside the optimum. A phase-lead resistor that tracks the bias resistor and a bias resistor switched by the tuning code are weighed when the op-amp is designed (Porvane architecture, section Filter, Pole set).
+     - * Pole-set study with the margin of every row at every corner, from *pole fit and biquad transfer functions*.
+       * Peaking bench on the high-Q section at every corner and code, from *filter schematic, decoder, bias and benches*.
+       * Ripple row at every corner and ripple_mismatch row over 10 samples, from *filter layout, code picker and signoff, with the cap and shield faults*.
+   * - DR3
+     - One tap ratio shared by R3 and R4 cannot move f0 and hold Q, because f0 goes as R3^(-1/2) and Q as R4/sqrt(R3). A 7 % step then spans only 1.27 in frequency (edge at 224.6 MHz at slow_hot and 295.8 MHz at fast_cold), or Q drifts 7 % per code and ripple reaches 2.5 dB three codes from the centre. A tapped string also leaves the capacitance of unused taps along R3, which raises Q by 40 % at the top code.
+     - high
+     - Each code steps R3 by r squared and R4 by r, with r of about 1.07. Eight codes then span about 1.6 in frequency at constant Q. Every tuned resistor is built as parallel legs with one switch per leg, so no unused section hangs on the active resistor (Porvane architecture, section Filter, Tuning).
+     - * Leg ratios of the switched array on the resistors bench, from *unit rppd array with switched taps and end dummies*.
+       * Tuning bench at codes 0 and 7 and peaking bench with Q at all eight codes, from *filter schematic, decoder, bias and benches*.
+       * Edge row at every corner, from *filter layout, code picker and signoff, with the cap and shield faults*.
+   * - DR4
+     - The lift resistors add 58 % to the resistor noise power at the node, where the first budget counted 25 %. With 3 kohm resistors the input-referred noise comes to 34 to 41 nV/sqrt(Hz). Scaling the resistors down to meet the noise row raises the lift current to 7 to 9 mA and the total current past its limit.
+     - high
+     - The lift is gone (see DR1). Noise, supply current, output swing and op-amp bandwidth are closed in one budget at the worst corner before any device is sized. The op-amp's own input noise (en) is an explicit term, and the fit chooses the resistor level and the gain of each biquad (Porvane architecture, section Budgets).
+     - * The joint budget document, from *gm/ID tables, the joint noise, current, swing and bandwidth budget, and op-amp sizing at the worst corner*.
+       * Noise and supply_current rows at every corner, from *filter layout, code picker and signoff, with the cap and shield faults*.
+   * - DR5
+     - The output common mode is 0.18 to 0.21 V at slow_hot and close to 0 V at ss and -40 C. In the IM3 test each output swings 75 mV peak per side, or 150 mV when biquad 1 has a gain of 2, and the output follower's current sink is pushed into triode.
+     - high
+     - The DC stack is sized first, at the worst corner, with loads and followers near weak inversion and a follower in an isolated p-well as an option. Biquad gains and V_ocm are chosen together. If slow and cold still fails, it stands as a listed crossing with its analysis (Porvane architecture, section Amplifier).
+     - * Sizing of the output stack, from *gm/ID tables, the joint noise, current, swing and bandwidth budget, and op-amp sizing at the worst corner*.
+       * Headroom bench (smallest saturation margin at the IM3 peak) at every corner, on the op-amp from *op-amp schematic, layout and signoff, with the loop-gain fault* and on the filter from *filter schematic, decoder, bias and benches*.
+       * The im3 row at every corner, from *filter layout, code picker and signoff, with the cap and shield faults*.
+       * Crossings run, from *crossings, then release*.
+   * - DR6
+     - The loop-gain bench first treated a first-stage imbalance above 50 mV as a latch. That imbalance is mostly offset times gain, and 0.22 mV of offset already gives 50 mV at 47 dB. With an offset sigma of 3 mV, at least one of 40 mismatch samples would fail on a sound load.
+     - high
+     - The bench holds the first stage balanced with a DC servo that exists only in the bench. It judges a latch only by the sign of the differential admittance, never by a DC imbalance (Porvane architecture, section Amplifier).
+     - All from *op-amp schematic, layout and signoff, with the loop-gain fault*:
+
+       * load_loop_gain_mismatch row over 40 samples.
+       * wide_cross_pair fault, which must fail load_loop_gain.
+       * Unit test of the loop-gain formula against a hand calculation.
+   * - DR7
+     - A diff_route cell carries its own shield label. Placed inside lpf, that label makes every shield shape look connected to the labelled shield net even when its strap to VSS is cut. LVS cannot catch the open strap, because the shield connects to no device.
+     - medium
+     - shield_tied traces connection only from the VSS pin of the top cell under check and ignores labels in subcells (Porvane architecture, section Primitives).
+     - * Test of shield_tied with a labelled subcell and a cut strap, from *shielded differential route and shield_tied, with the open-shield fault*.
+       * open_input_shield fault on lpf, from *filter layout, code picker and signoff, with the cap and shield faults*.
+
+Changes from build step one
+---------------------------
+
+The work of *repository, device cores, the common-centroid pair at three sets through signoff in CI, with every other part listed as pending* did not change the architecture, and it added no row to the findings above. One finding made while building the pair is kept below as PR1. Its figures are from the signoff run of the primitives configuration made while building step one.
+
+Unlike the tests for DR1 to DR7, the pair bench that covers PR1 exists now. It was delivered with step one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it, and the step that delivered it
+   * - PR1
+     - In a one-row ABBA pair, the two source diffusion columns next to the end dummies carry the current of one finger only, while every other source column carries that of two. Both end fingers, which in ABBA both belong to device A, therefore see less source contact and strap resistance than the inner fingers. On the extracted netlist this gives a systematic offset of about 0.07 mV in pair_n4 (4 fingers per device). In pair_n8_2row (ABBA/BAAB) the edge fingers are A in one row and B in the other, and the offset is 0.0002 mV.
+     - low
+     - None is needed to meet the specification, whose pair_offset limit is 0.5 mV. The two-row pattern cancels the effect. The source line is fed at its centre on Metal2 and Metal3, which had already halved the offset from 0.13 mV, the value with a 0.3 um Metal2 line fed at one end.
+     - Pair bench (figure pair.offset_mv) in the signoff run of the primitives configuration, at every corner, from *repository, device cores, the common-centroid pair at three sets through signoff in CI, with every other part listed as pending*.

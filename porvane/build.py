@@ -1,0 +1,80 @@
+import argparse
+import json
+import sys
+import tomllib
+from pathlib import Path
+
+import gdstk
+
+from porvane import cores, kit as kits
+from porvane.primitives import ParameterError, pair
+
+GENERATORS = {
+    "pair": pair,
+}
+
+PARAMS = {
+    "pair": pair.PairParams,
+}
+
+
+def read_cells(path):
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise SystemExit(f"cannot read {path}: {error.strerror}")
+    cells = []
+    for generator, entries in data.items():
+        if generator not in GENERATORS:
+            raise SystemExit(f"{path}: unknown generator {generator}")
+        for entry in entries:
+            try:
+                cells.append((generator, PARAMS[generator](**entry)))
+            except TypeError as error:
+                raise SystemExit(f"{path}: {generator} {entry.get('name', '?')}: {error}")
+    return cells
+
+
+def build(cells, out="build", kit=None):
+    """Validate every cell, make the missing cores in one call, then write GDS and SPICE."""
+    kit = kit or kits.load()
+    plans = []
+    for generator, params in cells:
+        module = GENERATORS[generator]
+        sizes = module.validate(params, kit)
+        plans.append((module, params, sizes, module.core_spec(params, sizes)))
+    paths = cores.ensure(kit, {plan[3] for plan in plans}, Path(out) / "cores")
+    written = []
+    for module, params, sizes, spec in plans:
+        core = cores.load(paths[spec], spec.key)
+        cell = module.draw(params, sizes, kit, core)
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(cell, *cell.dependencies(True))
+        gds = Path(out) / "gds" / f"{params.name}.gds"
+        spice = Path(out) / "spice" / f"{params.name}.spice"
+        gds.parent.mkdir(parents=True, exist_ok=True)
+        spice.parent.mkdir(parents=True, exist_ok=True)
+        library.write_gds(str(gds))
+        spice.write_text(module.netlist(params, sizes).text())
+        written.append((gds, spice))
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m porvane.build")
+    parser.add_argument("cells", nargs="+", help="parameter files (TOML)")
+    parser.add_argument("--out", default="build")
+    args = parser.parse_args(argv)
+    cells = [cell for path in args.cells for cell in read_cells(path)]
+    try:
+        written = build(cells, args.out)
+    except (ParameterError, kits.KitError, cores.CoreError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for gds, spice in written:
+        print(f"wrote {gds} {spice}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

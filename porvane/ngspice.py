@@ -1,0 +1,73 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from porvane.kit import load as load_kit
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+# Model sections of the kit's corner libraries for each process corner
+MOS_SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
+
+
+class SimulationError(Exception):
+    pass
+
+
+def header(process="tt", temp=27, vdd=1.2, kit=None):
+    kit = kit or load_kit()
+    models = kit.root / "libs.tech/ngspice/models"
+    if process not in MOS_SECTIONS:
+        raise SimulationError(f"unknown process corner {process}")
+    return "\n".join([
+        f".lib {models / 'cornerMOSlv.lib'} {MOS_SECTIONS[process]}",
+        f".param vdd={vdd}",
+        f".temp {temp}",
+        ".option seed=1",
+    ]) + "\n"
+
+
+def run(deck, folder, includes=(), process="tt", temp=27, vdd=1.2, timeout_count=None, kit=None):
+    """Run a bench deck in batch mode with the kit's models and return its printed figures."""
+    kit = kit or load_kit()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit.root / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    lines = deck.splitlines()
+    if not lines:
+        raise SimulationError("empty deck")
+    body = "\n".join(lines[1:])
+    text = lines[0] + "\n" + header(process, temp, vdd, kit)
+    text += "".join(f".include {Path(path).resolve()}\n" for path in includes)
+    text += body + "\n"
+    (folder / "bench.sp").write_text(text)
+    env = dict(os.environ, PDK_ROOT=str(kit.root.parent), PDK=kit.name, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, env=env,
+                                capture_output=True, text=True, timeout=600)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError("ngspice did not finish in 600 s") from None
+    (folder / "bench.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M):
+        raise SimulationError(f"ngspice failed (exit {result.returncode}), see {folder / 'bench.out'}")
+    return figures(result.stdout)
+
+
+def figures(text):
+    """Every 'name = number' line, as lists by name; a value that is not a number fails."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, raw = match.groups()
+        try:
+            number = float(raw)
+        except ValueError:
+            raise SimulationError(f"figure {name} is not a number: {raw!r}") from None
+        found.setdefault(name, []).append(number)
+    return found

@@ -1,0 +1,70 @@
+import shutil
+
+import pytest
+
+from porvane import kit as kits
+
+
+def fake_root(tmp_path, kit, rules=None, layers=None):
+    """A PDK_ROOT holding only the two kit files that the loader reads, optionally replaced."""
+    for key, text in (("rules", rules), ("layers", layers)):
+        target = tmp_path / kit.name / kit.files[key]
+        target.parent.mkdir(parents=True, exist_ok=True)
+        if text is None:
+            shutil.copy(kit.root / kit.files[key], target)
+        elif text is not False:
+            target.write_text(text)
+    return tmp_path
+
+
+def test_installed_kit_gives_rules_and_layers(kit):
+    assert kit.grid_nm == 5
+    assert kit.layer("Metal1") == (8, 0)
+    assert kit.layer("Metal2", "pin") == (10, 2)
+    assert kit.rule_nm("Cnt_a") == 160
+
+
+def test_rule_written_with_a_unit(kit):
+    assert kit.rule("nmos_minW") == pytest.approx(0.15)
+
+
+def test_unknown_kit_is_refused():
+    with pytest.raises(kits.KitError, match="kit nokit is not installed"):
+        kits.load("nokit")
+
+
+def test_unknown_rule_and_layer_are_refused(kit):
+    with pytest.raises(kits.KitError, match="no rule Nonesuch_a"):
+        kit.rule("Nonesuch_a")
+    with pytest.raises(kits.KitError, match="no layer Nonesuch.drawing"):
+        kit.layer("Nonesuch")
+
+
+def test_copied_files_load(tmp_path, kit):
+    loaded = kits.load(kit.name, fake_root(tmp_path, kit))
+    assert loaded.grid_nm == 5
+
+
+def test_missing_rules_file(tmp_path, kit):
+    with pytest.raises(kits.KitError, match="cannot read the kit's rules file"):
+        kits.load(kit.name, fake_root(tmp_path, kit, rules=False))
+
+
+def test_garbled_rules_file(tmp_path, kit):
+    with pytest.raises(kits.KitError, match="not valid JSON"):
+        kits.load(kit.name, fake_root(tmp_path, kit, rules='{"techParams": {"grid": 0.0'))
+
+
+def test_rules_file_without_grid(tmp_path, kit):
+    with pytest.raises(kits.KitError, match="no techParams with a grid"):
+        kits.load(kit.name, fake_root(tmp_path, kit, rules='{"techParams": {}}'))
+
+
+def test_missing_layer_file(tmp_path, kit):
+    with pytest.raises(kits.KitError, match="cannot read the kit's layer file"):
+        kits.load(kit.name, fake_root(tmp_path, kit, layers=False))
+
+
+def test_garbled_layer_file(tmp_path, kit):
+    with pytest.raises(kits.KitError, match="not valid XML"):
+        kits.load(kit.name, fake_root(tmp_path, kit, layers="<layer-properties><properties>"))

@@ -1,0 +1,42 @@
+# Porvane
+
+Porvane is a Python library of matched layout primitives for the IHP SG13G2 process, and a block that proves them: a fully differential 6th-order opamp-RC low-pass filter with its -1 dB edge near 264 MHz at 1.2 V, rebuilt from "A 12-mW 264-MHz high linearity sharp roll-off CMOS opamp-RC low-pass filter for MB-OFDM UWB systems".
+
+Geometry is drawn with gdstk. Device cores (MOS now, rppd and cap_cmim later) come from the kit's SG13_dev PCells through one batched `klayout -zz -r` call per build, cached under `build/cores`. Everything around a core (dummies, straps, taps, pins) is our own geometry. Each generator takes one frozen parameter object and writes `build/gds/CELL.gds` and `build/spice/CELL.spice`; the netlist is written from the parameters by its own code path, so LVS compares two independent views.
+
+## What is built
+
+| primitive | cells (cells/primitives.toml) | layout |
+|---|---|---|
+| pair | pair_n4, pair_p8, pair_n8_2row | common-centroid fingers (ABBA in one row, ABBA/BAAB in two rows), one dummy finger at each end tied to the source, body tie ring, ports labelled on metal |
+
+Everything that the plan still needs stands in `signoff/pending`, which CI prints.
+
+## Commands
+
+Build every cell with its default parameter set:
+
+    make setup cells
+
+Run the tests, including sign-off of the primitives, opamp and lpf configurations:
+
+    make setup test
+
+Both need `PDK_ROOT` pointing at the process kits (with `ihp-sg13g2` in it), and KLayout, ngspice, Magic and netgen on the PATH. `make setup` makes a virtual environment in `.venv` and installs the package with `pip install -e .`.
+
+## Sign-off
+
+Sign-off is the `signoff` command, a tool the project needs: `signoff run signoff/NAME.toml` runs DRC with the kit's KLayout deck, LVS, extraction and the benches at every corner of the locked specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+
+The specification is the set of `signoff/*.limits.toml` files, which are copies of the locked limits and are never edited.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| porvane/ | the library: kit, cores, draw, spice, ngspice, build, primitives/ |
+| cells/ | parameter sets of every built cell |
+| benches/ | ngspice decks |
+| signoff/ | sign-off configurations, locked limits, pending list |
+| tests/ | pytest files, with cases/, fixtures/ and faults/ |
+| doc/ | design review and datasheets |
