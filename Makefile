@@ -19,7 +19,7 @@ unit: setup
 	$(PY) -m pytest -q
 
 # Each configuration runs whole; make -j3 runs the three side by side
-signoff-%: cells
+$(addprefix signoff-,$(CONFIGS)): signoff-%: cells
 	signoff run signoff/$*.toml
 
 signoff: $(addprefix signoff-,$(CONFIGS))
