@@ -20,6 +20,15 @@ Vcmn8 cmn8 0 0.75
 Egan8 gan8 cmn8 dan8 dbn8 500
 Egbn8 gbn8 cmn8 dbn8 dan8 500
 
+* NMOS, one row with one A and one B finger at the ends
+Xn8e dan8e dbn8e gan8e gbn8e sn8e 0 pair_n8_abbabaab
+Itailn8e sn8e 0 100u
+Rlan8e vdd dan8e 4k
+Rlbn8e vdd dbn8e 4k
+Vcmn8e cmn8e 0 0.75
+Egan8e gan8e cmn8e dan8e dbn8e 500
+Egbn8e gbn8e cmn8e dbn8e dan8e 500
+
 * PMOS, one row, in its own well at vdd
 Xp8 dap8 dbp8 gap8 gbp8 sp8 vdd pair_p8
 Itailp8 vdd sp8 200u
@@ -34,8 +43,10 @@ op
 let offset_n4 = abs(v(gan4) - v(gbn4)) * 1000
 let offset_n8 = abs(v(gan8) - v(gbn8)) * 1000
 let offset_p8 = abs(v(gap8) - v(gbp8)) * 1000
+let offset_n8e = abs(v(gan8e) - v(gbn8e)) * 1000
 echo "offset_mv = $&offset_n4"
 echo "offset_mv = $&offset_n8"
 echo "offset_mv = $&offset_p8"
+echo "offset_mv = $&offset_n8e"
 .endc
 .end

@@ -8,7 +8,7 @@ Geometry is drawn with gdstk. Device cores (MOS now, rppd and cap_cmim later) co
 
 | primitive | cells (cells/primitives.toml) | layout |
 |---|---|---|
-| pair | pair_n4, pair_p8, pair_n8_2row | common-centroid fingers (ABBA in one row, ABBA/BAAB in two rows), one dummy finger at each end tied to the source, body tie ring, ports labelled on metal |
+| pair | pair_n4, pair_p8, pair_n8_2row, pair_n8_abbabaab | common-centroid fingers (ABBA or ABBABAAB in one row, ABBA/BAAB in two rows), one dummy finger at each end tied to the source, body tie ring, ports labelled on metal (doc/pair.rst) |
 
 Everything that the plan still needs stands in `signoff/pending`, which CI prints.
 
@@ -28,7 +28,7 @@ Both need `PDK_ROOT` pointing at the process kits (with `ihp-sg13g2` in it), and
 
 Sign-off is the `signoff` command, a tool the project needs: `signoff run signoff/NAME.toml` runs DRC with the kit's KLayout deck, LVS, extraction and the benches at every corner of the locked specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
-The specification is the set of `signoff/*.limits.toml` files, which are copies of the locked limits and are never edited.
+The specification is the set of `signoff/*.limits.toml` files, which are copies of the locked limits and are never edited. They are copied from the shared lock folder with `rsync -rl --exclude pending`, and `signoff lock` compares them.
 
 ## Layout of the repository
 
