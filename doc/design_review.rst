@@ -85,7 +85,7 @@ Unlike the tests for DR1 to DR7, the pair bench that covers PR1 exists now. It w
      - fix
      - test or run that covers it, and the step that delivered it
    * - PR1
-     - In a one-row ABBA pair, the two source diffusion columns next to the end dummies carry the current of one finger only, while every other source column carries that of two. Both end fingers, which in ABBA both belong to device A, therefore see less source contact and strap resistance than the inner fingers. On the extracted netlist this gives a systematic offset of about 0.07 mV in pair_n4 (4 fingers per device). In pair_n8_2row (ABBA/BAAB) the edge fingers are A in one row and B in the other, and the offset is 0.0002 mV.
+     - In a one-row ABBA pair, the two source diffusion columns next to the end dummies carry the current of one finger only, while every other source column carries that of two. Both end fingers, which in ABBA both belong to device A, therefore see a smaller voltage drop in their source columns than the inner fingers. On the extracted netlist this gives a systematic offset of about 0.07 mV in pair_n4 (4 fingers per device). In pair_n8_2row (ABBA/BAAB) the edge fingers are A in one row and B in the other, and the offset is 0.0002 mV.
      - low
      - None is needed to meet the specification, whose pair_offset limit is 0.5 mV. The two-row pattern cancels the effect, and so does a one-row pattern with one finger group of each device at the ends: pair_n8_abbabaab (ABBABAAB, 8 fingers per device) gives 0.0035 mV. The source line is fed at its centre on Metal2 and Metal3, which had already halved the offset from 0.13 mV, the value with a 0.3 um Metal2 line fed at one end.
      - Pair bench (figure pair.offset_mv) in the signoff run of the primitives configuration, at every corner, from *repository, device cores, the common-centroid pair at three sets through signoff in CI, with every other part listed as pending*.
