@@ -1,5 +1,4 @@
 import argparse
-import json
 import sys
 import tomllib
 from pathlib import Path

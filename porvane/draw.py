@@ -1,7 +1,5 @@
 import gdstk
 
-from porvane.kit import nm
-
 
 class DrawError(Exception):
     pass
@@ -117,7 +115,3 @@ def ring(outer, width):
 def grow(box, distance):
     x0, y0, x1, y1 = box
     return (x0 - distance, y0 - distance, x1 + distance, y1 + distance)
-
-
-def to_nm(value_um):
-    return nm(value_um)

@@ -8,10 +8,8 @@ class SpiceError(Exception):
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos"}
 
 
-def value(number, unit="u"):
+def value(number):
     """A length in um written as SPICE text, exactly on the nanometre."""
-    if unit != "u":
-        raise SpiceError(f"unit {unit} not supported")
     nanometres = int(round(number * 1000))
     return f"{nanometres / 1000:g}u"
 

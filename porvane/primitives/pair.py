@@ -110,11 +110,6 @@ def _core_geometry(core, kit):
     return active, fingers, columns, poly_top
 
 
-def signature(params, sizes):
-    return {"device": params.device, "w_nm": sizes.w, "l_nm": sizes.l,
-            "fingers": params.fingers, "pattern": params.pattern, "dummies": params.dummies}
-
-
 def netlist(params, sizes):
     subckt = Subckt(params.name, PORTS)
     total = params.fingers
