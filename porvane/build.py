@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -7,6 +8,8 @@ import gdstk
 
 from porvane import cores, kit as kits
 from porvane.primitives import ParameterError, pair
+
+NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 GENERATORS = {
     "pair": pair,
@@ -38,7 +41,11 @@ def build(cells, out="build", kit=None):
     """Validate every cell, make the missing cores in one call, then write GDS and SPICE."""
     kit = kit or kits.load()
     plans = []
+    names = set()
     for generator, params in cells:
+        if not NAME.fullmatch(params.name) or params.name in names:
+            raise ParameterError(params.name, "name", "must be a new identifier of letters, digits and underscores")
+        names.add(params.name)
         module = GENERATORS[generator]
         sizes = module.validate(params, kit)
         plans.append((module, params, sizes, module.core_spec(params, sizes)))

@@ -43,18 +43,18 @@ class Kit:
         return nm(self.rule("grid"))
 
     def rule(self, key):
-        """A rule in um; the kit writes some as text with a unit (0.15u)."""
+        """A rule as a number: a length in um (the kit writes some as text with a SPICE scale, 0.15u), or a count."""
         try:
             raw = self.rules[key]
         except KeyError:
             raise KitError(f"kit {self.name} has no rule {key} in {self.files['rules']}") from None
         if isinstance(raw, str):
-            scale = {"u": 1.0, "n": 1e-3, "m": 1e3}.get(raw[-1:], None)
-            text = raw[:-1] if scale is not None else raw
+            scale = {"u": 1.0, "n": 1e-3, "m": 1e3}.get(raw[-1:], 1.0)
+            text = raw[:-1] if raw[-1:] in "unm" else raw
             try:
-                return float(text) * (scale if scale is not None else 1e6)
+                return float(text) * scale
             except ValueError:
-                raise KitError(f"kit {self.name} rule {key} = {raw!r} is not a length") from None
+                raise KitError(f"kit {self.name} rule {key} = {raw!r} is not a number") from None
         return float(raw)
 
     def rule_nm(self, key):

@@ -26,6 +26,7 @@ def test_installed_kit_gives_rules_and_layers(kit):
 
 def test_rule_written_with_a_unit(kit):
     assert kit.rule("nmos_minW") == pytest.approx(0.15)
+    assert kit.rule("nmos_maxNG") == 100
 
 
 def test_unknown_kit_is_refused():
@@ -68,3 +69,9 @@ def test_missing_layer_file(tmp_path, kit):
 def test_garbled_layer_file(tmp_path, kit):
     with pytest.raises(kits.KitError, match="not valid XML"):
         kits.load(kit.name, fake_root(tmp_path, kit, layers="<layer-properties><properties>"))
+
+
+def test_rule_that_is_no_number(tmp_path, kit):
+    loaded = kits.load(kit.name, fake_root(tmp_path, kit, rules='{"techParams": {"grid": 0.005, "Cnt_a": "wide"}}'))
+    with pytest.raises(kits.KitError, match="is not a number"):
+        loaded.rule("Cnt_a")

@@ -15,6 +15,7 @@ def params(**changes):
 
 @pytest.mark.parametrize("changes, parameter", [
     (dict(w=0.295), "w"),               # one grid step under the contacted-finger minimum
+    (dict(w=10.005), "w"),              # one grid step over the kit maximum
     (dict(l=0.131), "l"),               # 1 nm off the grid
     (dict(l=0.125), "l"),               # one grid step under the kit minimum
     (dict(fingers=0), "fingers"),
@@ -24,6 +25,8 @@ def params(**changes):
     (dict(pattern="ABBB"), "pattern"),
     (dict(pattern="ABBA/BA"), "pattern"),
     (dict(dummies=0), "dummies"),
+    (dict(fingers=48, dummies=3), "fingers"),  # 96 + 6 fingers in one row, over the kit's 100
+    (dict(name="pair t"), "name"),
 ])
 def test_refused_with_the_parameter_named_and_nothing_written(tmp_path, kit, changes, parameter):
     with pytest.raises(ParameterError) as caught:
@@ -39,9 +42,18 @@ def test_one_bad_cell_stops_the_whole_build(tmp_path, kit):
     assert not (tmp_path / "gds").exists()
 
 
+def test_repeated_name_is_refused(tmp_path, kit):
+    with pytest.raises(ParameterError, match="parameter name"):
+        build.build([("pair", params()), ("pair", params(device="sg13_lv_pmos"))], tmp_path, kit)
+
+
 def test_values_at_the_limits_build(tmp_path, kit):
     (gds, spice), = build.build([("pair", params(w=0.30, l=0.13))], tmp_path, kit)
     assert gds.is_file() and spice.is_file()
+
+
+def test_finger_count_at_the_kit_maximum_is_accepted(kit):
+    assert pair.validate(params(fingers=48, dummies=2), kit).per_occurrence == 24
 
 
 # FINGER ORDER

@@ -51,6 +51,9 @@ def validate(params, kit):
     w_min = max(kit.rule_nm(f"{prefix}_minW"), 2 * kit.rule_nm("Cnt_c") + kit.rule_nm("Cnt_a"))
     if w < w_min:
         raise ParameterError(name, "w", f"{params.w} um is under the {w_min / 1000} um minimum of a contacted finger")
+    w_max = kit.rule_nm(f"{prefix}_maxW")
+    if w > w_max:
+        raise ParameterError(name, "w", f"{params.w} um is over the kit maximum of {w_max / 1000} um")
     l_min = kit.rule_nm(f"{prefix}_minL")
     if l < l_min:
         raise ParameterError(name, "l", f"{params.l} um is under the kit minimum of {l_min / 1000} um")
@@ -68,6 +71,10 @@ def validate(params, kit):
     step = 2 * occurrences
     if params.fingers % step:
         raise ParameterError(name, "fingers", f"{params.fingers} does not split into {occurrences} groups of an even number of fingers (use a multiple of {step})")
+    in_row = params.fingers * 2 // len(rows) + 2 * params.dummies
+    most = int(kit.rule(f"{prefix}_maxNG"))
+    if in_row > most:
+        raise ParameterError(name, "fingers", f"{in_row} fingers in a row (dummies included) is over the kit maximum of {most}")
     return Sizes(w=w, l=l, per_occurrence=params.fingers // occurrences)
 
 
