@@ -25,7 +25,7 @@ $(addprefix signoff-,$(CONFIGS)): signoff-%: cells
 signoff: $(addprefix signoff-,$(CONFIGS))
 
 test: unit
-	$(MAKE) -j3 signoff
+	$(MAKE) -k -j3 signoff
 
 clean:
 	rm -rf build
