@@ -46,29 +46,17 @@ def test_copied_files_load(tmp_path, kit):
     assert loaded.grid_nm == 5
 
 
-def test_missing_rules_file(tmp_path, kit):
-    with pytest.raises(kits.KitError, match="cannot read the kit's rules file"):
-        kits.load(kit.name, fake_root(tmp_path, kit, rules=False))
-
-
-def test_garbled_rules_file(tmp_path, kit):
-    with pytest.raises(kits.KitError, match="not valid JSON"):
-        kits.load(kit.name, fake_root(tmp_path, kit, rules='{"techParams": {"grid": 0.0'))
-
-
-def test_rules_file_without_grid(tmp_path, kit):
-    with pytest.raises(kits.KitError, match="no techParams with a grid"):
-        kits.load(kit.name, fake_root(tmp_path, kit, rules='{"techParams": {}}'))
-
-
-def test_missing_layer_file(tmp_path, kit):
-    with pytest.raises(kits.KitError, match="cannot read the kit's layer file"):
-        kits.load(kit.name, fake_root(tmp_path, kit, layers=False))
-
-
-def test_garbled_layer_file(tmp_path, kit):
-    with pytest.raises(kits.KitError, match="not valid XML"):
-        kits.load(kit.name, fake_root(tmp_path, kit, layers="<layer-properties><properties>"))
+@pytest.mark.parametrize("files, message", [
+    (dict(rules=False), "cannot read the kit's rules file"),
+    (dict(rules='{"techParams": {"grid": 0.0'), "not valid JSON"),
+    (dict(rules='{"techParams": {}}'), "no techParams with a grid"),
+    (dict(layers=False), "cannot read the kit's layer file"),
+    (dict(layers="<layer-properties><properties>"), "not valid XML"),
+    (dict(layers="<layer-properties></layer-properties>"), "names no layers"),
+])
+def test_missing_or_garbled_kit_file(tmp_path, kit, files, message):
+    with pytest.raises(kits.KitError, match=message):
+        kits.load(kit.name, fake_root(tmp_path, kit, **files))
 
 
 def test_rule_that_is_no_number(tmp_path, kit):
