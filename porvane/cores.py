@@ -8,8 +8,6 @@ from pathlib import Path
 
 import gdstk
 
-from porvane.kit import KitError
-
 CACHE_DIR = Path("build/cores")
 
 # PCell of SG13_dev for each device name we place

@@ -29,7 +29,7 @@ def header(process="tt", temp=27, vdd=1.2, kit=None):
     ]) + "\n"
 
 
-def run(deck, folder, includes=(), process="tt", temp=27, vdd=1.2, timeout_count=None, kit=None):
+def run(deck, folder, includes=(), process="tt", temp=27, vdd=1.2, kit=None):
     """Run a bench deck in batch mode with the kit's models and return its printed figures."""
     kit = kit or load_kit()
     folder = Path(folder)

@@ -104,3 +104,9 @@ def test_every_port_is_labelled_on_metal_in_the_top_cell(tmp_path, kit):
     metals = {kit.layer(name, "pin")[0] for name in ("Metal1", "Metal2", "Metal3")}
     labelled = {label.text for label in top.labels if label.layer in metals}
     assert labelled == set(pair.PORTS)
+
+
+def test_row_length_matches_the_drawn_row(kit):
+    for p in (params(), params(fingers=8, pattern="ABBA/BAAB", dummies=2), params(fingers=8, pattern="ABBABAAB")):
+        for fingers, _ in pair.finger_rows(p, pair.validate(p, kit)):
+            assert len(fingers) == pair.row_length(p)

@@ -71,11 +71,16 @@ def validate(params, kit):
     step = 2 * occurrences
     if params.fingers % step:
         raise ParameterError(name, "fingers", f"{params.fingers} does not split into {occurrences} groups of an even number of fingers (use a multiple of {step})")
-    in_row = params.fingers * 2 // len(rows) + 2 * params.dummies
+    in_row = row_length(params)
     most = int(kit.rule(f"{prefix}_maxNG"))
     if in_row > most:
         raise ParameterError(name, "fingers", f"{in_row} fingers in a row (dummies included) is over the kit maximum of {most}")
     return Sizes(w=w, l=l, per_occurrence=params.fingers // occurrences)
+
+
+def row_length(params):
+    """Fingers in one row, dummies included."""
+    return 2 * params.fingers // len(params.rows) + 2 * params.dummies
 
 
 def finger_rows(params, sizes):
@@ -95,7 +100,7 @@ def finger_rows(params, sizes):
 
 
 def core_spec(params, sizes):
-    fingers = len(finger_rows(params, sizes)[0][0])
+    fingers = row_length(params)
     return cores.mos(params.device, sizes.w * fingers, sizes.l, fingers)
 
 
