@@ -71,7 +71,7 @@ A refused set names its parameter, and the build writes no file for any cell.
 Cells and figures
 -----------------
 
-The figures below come from ``signoff run signoff/primitives.toml`` on the cells of ``cells/primitives.toml``, extracted with resistance and capacitance (``parasitics = "rc"``). Offset is the pair bench's ``offset_mv`` at each locked corner (typical, slow_hot, fast_cold). The limit of the pair_offset row is 0.5 mV.
+The figures below come from the ``signoff run signoff/primitives.toml`` that ``.ci/run`` made on a clean clone of main on 2026-12-23, on the cells of ``cells/primitives.toml``, extracted with resistance and capacitance (``parasitics = "rc"``). Offset is the pair bench's ``offset_mv`` at each locked corner (typical, slow_hot, fast_cold). The limit of the pair_offset row is 0.5 mV.
 
 .. list-table::
    :header-rows: 1
@@ -129,6 +129,6 @@ End fingers in one row
 
 The source columns next to the end dummies carry the current of one finger, and every other source column carries that of two. The two end fingers therefore see a smaller voltage drop in their source columns than the inner ones. In ABBA both end fingers belong to A, so A is slightly stronger, which gives the 0.07 mV of pair_n4. With eight fingers per device the same ABBA row gave 0.019 mV at the typical corner (``signoff sim`` of the pair bench on a scratch configuration with the sizes of pair_n8_abbabaab in ABBA, not kept in the repository). The pattern ABBABAAB puts one A and one B finger at the ends and gives 0.0035 mV, and the two-row ABBA/BAAB, whose ends are A in one row and B in the other, gives 0.0002 mV.
 
-Before the source line was fed at its centre and doubled on Metal3, a 0.3 um Metal2 source line with its port at the left end gave 0.13 mV in pair_n4 (an earlier signoff run of this configuration).
+Before the source line was fed at its centre and doubled on Metal3, a 0.3 um Metal2 source line with its port at the left end gave 0.13 mV in pair_n4 (the first ``signoff run signoff/primitives.toml`` of this step, before the source line was changed).
 
 For the lowest systematic offset in one row, use a pattern with one finger group of each device at the ends, such as ABBABAAB.
