@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := primitives opamp lpf
 
-.PHONY: setup cells test unit signoff $(addprefix signoff-,$(CONFIGS)) clean
+.PHONY: setup cells test unit checks signoff $(addprefix signoff-,$(CONFIGS)) clean
 
 setup: $(VENV)/.installed
 
@@ -18,13 +18,16 @@ cells: setup
 unit: setup
 	$(PY) -m pytest -q
 
+checks: cells
+	$(PY) -m porvane.checks rings build/gds
+
 # Each configuration runs whole; make -j3 runs the three side by side
 $(addprefix signoff-,$(CONFIGS)): signoff-%: cells
 	signoff run signoff/$*.toml
 
 signoff: $(addprefix signoff-,$(CONFIGS))
 
-test: unit
+test: unit checks
 	$(MAKE) -k -j3 signoff
 
 clean:

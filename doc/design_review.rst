@@ -89,3 +89,23 @@ Unlike the tests for DR1 to DR7, the pair bench that covers PR1 exists now. It w
      - low
      - None is needed to meet the specification, whose pair_offset limit is 0.5 mV. The two-row pattern cancels the effect, and so does a one-row pattern with one finger group of each device at the ends: pair_n8_abbabaab (ABBABAAB, 8 fingers per device) gives 0.0035 mV. The source line is fed at its centre on Metal2 and Metal3, which had already halved the offset from 0.13 mV, the value with a 0.3 um Metal2 line fed at one end.
      - Pair bench (figure pair.offset_mv) in the signoff run of the primitives configuration, at every corner, from *repository, device cores, the common-centroid pair at three sets through signoff in CI, with every other part listed as pending*.
+
+Changes from build step two
+---------------------------
+
+The work of *guard ring and ring_closed, with the cut-ring fault* did not change the architecture. One finding made while building the ring is kept below as GR1. The corner spacings were computed with the drawing helpers in the tests named below, and the ring cells were judged by the signoff run of the primitives configuration made while building this step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it, and the step that delivered it
+   * - GR1
+     - The pair's body tie ring was drawn as four side boxes, each with its own centred contact array. At a corner, the contacts of a left or right side could then sit as close as 140 nm to those of the bottom or top side, under the 180 nm of Cnt.b. The four pair cells happened to be clean, but a side 2.04 um long with a 0.36 um ring gives 170 nm, and the guard ring would have drawn its corners the same way.
+     - medium
+     - Every tie ring is drawn by one helper, ``Drawing.tap_ring``, used by the pair and the guard ring alike. Its left and right sides keep one contact space clear of the corner arrays. A contact array of more than four rows and four columns takes the array space Cnt.b1 (and a via array over three rows and columns V1.b1 or Vn.b1).
+     - Contact spacing of a ring at 34 side lengths, one pitch of the array, and of large and small contact arrays (``tests/test_draw.py``), from *guard ring and ring_closed, with the cut-ring fault*. Signoff's drc on the seven cells of the primitives configuration.

@@ -7,16 +7,19 @@ from pathlib import Path
 import gdstk
 
 from porvane import cores, kit as kits
-from porvane.primitives import ParameterError, pair
+from porvane.draw import DrawError
+from porvane.primitives import ParameterError, guard_ring, pair
 
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 GENERATORS = {
     "pair": pair,
+    "guard_ring": guard_ring,
 }
 
 PARAMS = {
     "pair": pair.PairParams,
+    "guard_ring": guard_ring.GuardRingParams,
 }
 
 
@@ -38,22 +41,29 @@ def read_cells(path):
 
 
 def build(cells, out="build", kit=None):
-    """Validate every cell, make the missing cores in one call, then write GDS and SPICE."""
+    """Validate every cell, make the missing cores in one call, then write GDS and SPICE.
+
+    A cell may place cells listed before it, by name."""
     kit = kit or kits.load()
     plans = []
-    names = set()
+    known = {}
     for generator, params in cells:
-        if not NAME.fullmatch(params.name) or params.name in names:
+        if not NAME.fullmatch(params.name) or params.name in known:
             raise ParameterError(params.name, "name", "must be a new identifier of letters, digits and underscores")
-        names.add(params.name)
         module = GENERATORS[generator]
-        sizes = module.validate(params, kit)
+        sizes = module.validate(params, kit, known)
+        known[params.name] = module.netlist(params, sizes)
         plans.append((module, params, sizes, module.core_spec(params, sizes)))
-    paths = cores.ensure(kit, {plan[3] for plan in plans}, Path(out) / "cores")
+    paths = cores.ensure(kit, {plan[3] for plan in plans if plan[3] is not None}, Path(out) / "cores")
+    placed = {}
+    for module, params, sizes, spec in plans:
+        core = cores.load(paths[spec], spec.key) if spec is not None else None
+        placed[params.name] = module.draw(params, sizes, kit, core, placed)
+
+    # Files only once every cell is drawn, so a refused cell leaves none
     written = []
     for module, params, sizes, spec in plans:
-        core = cores.load(paths[spec], spec.key)
-        cell = module.draw(params, sizes, kit, core)
+        cell = placed[params.name]
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(cell, *cell.dependencies(True))
         gds = Path(out) / "gds" / f"{params.name}.gds"
@@ -61,7 +71,7 @@ def build(cells, out="build", kit=None):
         gds.parent.mkdir(parents=True, exist_ok=True)
         spice.parent.mkdir(parents=True, exist_ok=True)
         library.write_gds(str(gds))
-        spice.write_text(module.netlist(params, sizes).text())
+        spice.write_text(known[params.name].text())
         written.append((gds, spice))
     return written
 
@@ -74,7 +84,7 @@ def main(argv=None):
     cells = [cell for path in args.cells for cell in read_cells(path)]
     try:
         written = build(cells, args.out)
-    except (ParameterError, kits.KitError, cores.CoreError) as error:
+    except (ParameterError, kits.KitError, cores.CoreError, DrawError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for gds, spice in written:

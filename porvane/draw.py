@@ -42,11 +42,20 @@ class Drawing:
 
     # CUTS
 
-    def cut_array(self, cut, box, size, space, margin_x, margin_y):
-        """Centre as many cuts as fit in box, each at least margin from its edges."""
+    def cut_array(self, cut, box, size, space, margin_x, margin_y, array_space=None, array_count=None):
+        """Centre as many cuts as fit in box, each at least margin from its edges.
+
+        An array of more than array_count rows and columns takes the wider array_space."""
         x0, y0, x1, y1 = box
-        columns = (x1 - x0 - 2 * margin_x + space) // (size + space)
-        rows = (y1 - y0 - 2 * margin_y + space) // (size + space)
+
+        def fit(pitch_space):
+            return ((x1 - x0 - 2 * margin_x + pitch_space) // (size + pitch_space),
+                    (y1 - y0 - 2 * margin_y + pitch_space) // (size + pitch_space))
+
+        columns, rows = fit(space)
+        if array_count is not None and columns > array_count and rows > array_count:
+            space = array_space
+            columns, rows = fit(space)
         if columns < 1 or rows < 1:
             raise DrawError(f"{self.cell.name}: no {cut} fits in {box}")
         used_x = columns * size + (columns - 1) * space
@@ -66,7 +75,8 @@ class Drawing:
         rule = self.kit.rule_nm
         margin_x = rule("Cnt_c") if margin_x is None else margin_x
         margin_y = rule("Cnt_c") if margin_y is None else margin_y
-        self.cut_array("Cont", box, rule("Cnt_a"), rule("Cnt_b"), margin_x, margin_y)
+        self.cut_array("Cont", box, rule("Cnt_a"), rule("Cnt_b"), margin_x, margin_y,
+                       rule("Cnt_b1"), int(self.kit.rule("Cnt_b1_nr")))
 
     def vias(self, level, box):
         """Via1 or Via2 cuts filling box, which the metals below and above must both cover."""
@@ -76,22 +86,38 @@ class Drawing:
         endcap = max(rule(f"{prefix}_c1"), rule("Mn_c1"))
         x0, y0, x1, y1 = box
         margin_x, margin_y = (endcap, enclosure) if x1 - x0 >= y1 - y0 else (enclosure, endcap)
-        self.cut_array(f"Via{level}", box, rule(f"{prefix}_a"), rule(f"{prefix}_b"), margin_x, margin_y)
+        self.cut_array(f"Via{level}", box, rule(f"{prefix}_a"), rule(f"{prefix}_b"), margin_x, margin_y,
+                       rule(f"{prefix}_b1"), int(self.kit.rule(f"{prefix}_b1_nr")))
 
     # COMPOSITES
 
-    def tap(self, box, kind):
+    @property
+    def implant_margin(self):
+        """How far a ptap's pSD reaches past its diffusion."""
+        return self.kit.rule_nm("pSD_c1") + 2 * self.grid
+
+    def tap(self, box, kind, margin_x=None, margin_y=None):
         """Substrate (ptap) or well (ntap) tie: diffusion, contacts and Metal1 over box."""
-        rule = self.kit.rule_nm
         self.rect("Activ", box)
         if kind == "ptap":
-            grow = rule("pSD_c1") + 2 * self.grid
-            x0, y0, x1, y1 = box
-            self.rect("pSD", (x0 - grow, y0 - grow, x1 + grow, y1 + grow))
+            self.rect("pSD", grow(box, self.implant_margin))
         elif kind != "ntap":
             raise DrawError(f"unknown tap kind {kind}")
-        self.contacts(box)
+        self.contacts(box, margin_x, margin_y)
         self.rect("Metal1", box)
+
+    def tap_ring(self, outer, width, kind):
+        """A closed tie ring of width inside outer; returns its four side boxes (bottom, top, left, right)."""
+        rule = self.kit.rule_nm
+        sides = ring(outer, width)
+
+        # The side arrays keep one contact space clear of the corner arrays in the bottom and top boxes
+        corner_margin = rule("Cnt_b") - rule("Cnt_c")
+        for box in sides[:2]:
+            self.tap(box, kind)
+        for box in sides[2:]:
+            self.tap(box, kind, margin_y=corner_margin)
+        return sides
 
     def pin(self, metal, box, net):
         """Port of net on metal: a pin shape and its label, both in this cell."""

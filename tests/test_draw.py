@@ -63,3 +63,32 @@ def test_ring_is_closed():
     merged = gdstk.boolean(sides, [], "or")
     assert len(merged) == 1
     assert merged[0].area() == pytest.approx(100 * 60 - 80 * 40)
+
+
+def cut_spacing(drawing, kit):
+    """The least edge-to-edge distance between two contacts, in nm."""
+    boxes = [tuple(round(v * 1000) for point in p.bounding_box() for v in point) for p in shapes(drawing, kit, "Cont")]
+    least = None
+    for i, a in enumerate(boxes):
+        for b in boxes[i + 1:]:
+            dx = max(b[0] - a[2], a[0] - b[2], 0)
+            dy = max(b[1] - a[3], a[1] - b[3], 0)
+            gap = (dx * dx + dy * dy) ** 0.5
+            least = gap if least is None else min(least, gap)
+    return least
+
+
+@pytest.mark.parametrize("height", range(2000, 2340, 10))
+def test_tap_ring_contacts_keep_their_space_at_the_corners(kit, height):
+    drawing = Drawing(kit, "t")
+    drawing.tap_ring((0, 0, 3000, height), 360, "ptap")
+    assert cut_spacing(drawing, kit) >= kit.rule_nm("Cnt_b")
+
+
+def test_large_contact_array_takes_the_array_space(kit):
+    drawing = Drawing(kit, "t")
+    drawing.contacts((0, 0, 2000, 2000))
+    assert cut_spacing(drawing, kit) == kit.rule_nm("Cnt_b1")
+    drawing = Drawing(kit, "t")
+    drawing.contacts((0, 0, 2000, 1200))  # three rows
+    assert cut_spacing(drawing, kit) == kit.rule_nm("Cnt_b")

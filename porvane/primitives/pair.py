@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from porvane import cores
-from porvane.draw import Drawing, grow, ring
+from porvane.draw import Drawing, grow
 from porvane.primitives import ParameterError, on_grid
 from porvane.spice import Subckt, value
 
@@ -40,7 +40,7 @@ class Sizes:
     per_occurrence: int
 
 
-def validate(params, kit):
+def validate(params, kit, known=None):
     name = params.name
     if params.device not in DEVICES:
         raise ParameterError(name, "device", f"unknown device {params.device!r} (known: {', '.join(DEVICES)})")
@@ -134,7 +134,7 @@ def netlist(params, sizes):
     return subckt
 
 
-def draw(params, sizes, kit, core):
+def draw(params, sizes, kit, core, placed=None):
     rule = kit.rule_nm
     drawing = Drawing(kit, params.name)
     active, fingers, columns, poly_top = _core_geometry(core, kit)
@@ -239,9 +239,7 @@ def draw(params, sizes, kit, core):
     inner = grow((line_left, placed["DB"][-1][1], line_right, placed["GB"][0][3]), TAP_CLEARANCE)
     outer = grow(inner, TAP_WIDTH)
     kind = "ptap" if params.device == "sg13_lv_nmos" else "ntap"
-    sides = ring(outer, TAP_WIDTH)
-    for box in sides:
-        drawing.tap(box, kind)
+    sides = drawing.tap_ring(outer, TAP_WIDTH, kind)
     if kind == "ntap":
         drawing.rect("NWell", grow(outer, rule("NW_e") + 60))
 

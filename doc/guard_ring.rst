@@ -1,0 +1,115 @@
+Guard ring
+==========
+
+The ``guard_ring`` generator draws one continuous tie ring around a guarded box: ptap in the substrate, or ntap inside an NWell ring of its own. Each op-amp will sit in a substrate ring, and a PMOS pair can be fenced from the NMOS around it in the same way.
+
+Layout
+------
+
+The ring is four overlapping side boxes, with the corners owned by the bottom and top sides. Diffusion, contacts and Metal1 run all the way round, so a wire can cross the ring only on Metal2 or higher.
+
+* Diffusion (Activ) and Metal1 have the ring's width. A substrate ring carries pSD 40 nm beyond its diffusion. An NWell ring lies in an NWell ring that encloses its diffusion by NW.e on both edges, so the guarded box stays outside the well.
+* Contacts fill every side. The left and right sides keep one contact space (Cnt.b) clear of the corner arrays, so two sides never bring contacts closer than the rule at a corner, whatever the ring's length. A side wide enough for more than four rows and four columns of contacts takes the array space Cnt.b1.
+* The ring's port is a Metal1 pin at the centre of its bottom side.
+
+The guarded box is given in one of two ways:
+
+* ``inner``: a box in the cell's coordinates, left empty for whatever the caller places in it. A composite cell such as the op-amp draws its own ring this way through ``guard_ring.draw_ring``.
+* ``around``: a cell listed earlier in the same parameter file. It is placed at the origin, and its extent, widened to the 5 nm grid, is the guarded box. Every port of that cell is then brought out across the ring: a straight strap from its pin to 0.5 um past the ring's outermost layer, on the pin's own metal or the lowest free metal above it (Metal2 at least, with a via stack on the pin), towards the nearest edge whose path keeps 0.3 um from other metal of the guarded cell and from the straps already drawn. Pins nearest an edge are routed first. The new pin sits at the outer end of the strap. A port that no straight route on Metal2 to Metal5 can take out is refused with its name.
+
+The netlist places the guarded cell as one instance and adds the ring's net as a port. When the ring's net is a port of the guarded cell (a substrate ring around an NMOS pair is the pair's own body), the ring adds no port and that port is not routed out, because the ring's pin already carries it.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - metal
+     - function
+   * - ``net`` (VSS for ptap, VDD for ntap unless given)
+     - Metal1
+     - the ring
+   * - every port of the guarded cell (``around`` only)
+     - the pin's metal, Metal2 at least
+     - strap from the guarded cell's pin to outside the ring
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - refused when
+   * - kind
+     - ptap (substrate) or ntap (NWell)
+     - any other word
+   * - width
+     - width of the diffusion, contacts and Metal1, um
+     - off the 5 nm grid, or under 0.30 um (one contact with its Activ enclosure, Cnt.a plus twice Cnt.c)
+   * - clearance
+     - space from the guarded box to the ring's diffusion, um (default 1.0)
+     - off the grid, or under what keeps the ring clean against any layer drawn up to the box's edge: 0.24 um for ptap (NW.f), 0.86 um for ntap (NW.e plus NW.b), and at least the Metal1 space that the ring's width calls for (M1.e, M1.f)
+   * - inner
+     - guarded box x0, y0, x1, y1, um
+     - not four numbers on the grid, an empty box, or given together with ``around`` (or neither given)
+   * - around
+     - a cell of the same parameter file to place and guard
+     - not a cell listed before the ring
+   * - net
+     - the ring's net
+     - not a name
+
+A refused set names its parameter, and the build writes no file for any cell. A route that cannot be drawn also stops the build before any file is written.
+
+Cells and figures
+-----------------
+
+LVS needs a device to compare, and signoff's lvs refuses a schematic that holds none. A ring around an empty box is therefore built and checked only in the tests (``tests/test_guard_ring.py``), and every parameter set in ``cells/primitives.toml`` guards a pair from the earlier step. The figures come from a ``signoff run signoff/primitives.toml`` made in the working tree on 2026-12-23 before this step was committed. Area is signoff's ``area_um2`` and wiring its ``wiring_fF``, from the extraction with resistance and capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - kind, net
+     - width, clearance (um)
+     - guards
+     - area (um2)
+     - wiring (fF)
+   * - ring_ptap_pair_p8
+     - ptap, VSS
+     - 0.5, 1.0
+     - pair_p8 (PMOS in its NWell)
+     - 230.6
+     - 23.8
+   * - ring_ntap_pair_n4
+     - ntap, VDD
+     - 0.36, 1.0
+     - pair_n4 (NMOS)
+     - 177.7
+     - 18.8
+   * - ring_ptap_pair_n8_2row
+     - ptap, B
+     - 2.0, 0.5
+     - pair_n8_2row (NMOS, the ring is its body)
+     - 372.8
+     - 37.1
+
+All three pass signoff's drc, lvs and pex in the primitives configuration. The wide ring of ring_ptap_pair_n8_2row holds five contact rows, so it exercises the array space in the kit's deck.
+
+Ring check
+----------
+
+``porvane.checks.ring_closed`` reads the GDS with klayout.db and judges the ring on Activ and on Metal1 separately. On each layer it merges every shape of the cell and its subcells and keeps the pieces that reach outside the guarded box (shapes wholly inside it belong to the guarded devices). Those pieces must be exactly one polygon with exactly one hole, and that hole must contain the guarded box. For a ring drawn around a cell, the guarded box is the extent of that cell's one instance. The check returns its findings, and an empty list passes. A missing or unreadable file, a missing cell, a missing guarded instance or a layer with no shape raises an error, so it can never pass.
+
+``python -m porvane.checks rings build/gds`` runs the check on every ``guard_ring`` of ``cells/primitives.toml`` and exits non-zero on any finding or error, and also when the file lists no ring. ``make checks`` runs it after the build, and ``make test`` runs that target.
+
+The tests (``tests/test_ring_closed.py``) cover a closed ring, rings cut by one grid step on a straight side and at a corner, diffusion cut under closed metal and the reverse, a bridge that makes two holes, a second piece outside the box, guarded boxes that reach into the ring, lie beside it or hold it, and the missing, garbled, wrong-cell and missing-layer inputs.
+
+Cut-ring fault
+--------------
+
+``tests/faults/ring_cut.patch`` starts the left side of every ring one grid step (5 nm) above the bottom side. The ``ring_cut`` fault of ``signoff/primitives.toml`` applies it to a copy, rebuilds the cells and runs the ring check, which must print ``ring is not closed``. The same run reported the fault caught, with each of the three rings cut on both Activ and Metal1.

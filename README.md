@@ -9,6 +9,9 @@ Geometry is drawn with gdstk. Device cores (MOS now, rppd and cap_cmim later) co
 | primitive | cells (cells/primitives.toml) | layout |
 |---|---|---|
 | pair | pair_n4, pair_p8, pair_n8_2row, pair_n8_abbabaab | common-centroid fingers (ABBA or ABBABAAB in one row, ABBA/BAAB in two rows), one dummy finger at each end tied to the source, body tie ring, ports labelled on metal (doc/pair.rst) |
+| guard_ring | ring_ptap_pair_p8, ring_ntap_pair_n4, ring_ptap_pair_n8_2row | one continuous ptap or NWell ntap ring of diffusion, contacts and Metal1 around a box or a cell, the cell's ports brought out across it on Metal2 or higher (doc/guard_ring.rst) |
+
+Our own layout checks read the GDS with klayout.db. `python -m porvane.checks rings build/gds` proves every guard ring closed around its guarded box, and `make checks` runs it after the build.
 
 Everything that the plan still needs stands in `signoff/pending`, which CI prints.
 
@@ -18,7 +21,7 @@ Build every cell with its default parameter set:
 
     make setup cells
 
-Run the tests, including sign-off of the primitives, opamp and lpf configurations:
+Run the tests, the layout checks, and sign-off of the primitives, opamp and lpf configurations:
 
     make setup test
 
@@ -34,7 +37,7 @@ The specification is the set of `signoff/*.limits.toml` files, which are copies 
 
 | folder | contents |
 |---|---|
-| porvane/ | the library: kit, cores, draw, spice, ngspice, build, primitives/ |
+| porvane/ | the library: kit, cores, draw, spice, ngspice, build, primitives/, checks/ |
 | cells/ | parameter sets of every built cell |
 | benches/ | ngspice decks |
 | signoff/ | sign-off configurations, locked limits, pending list |
