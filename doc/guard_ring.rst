@@ -68,7 +68,7 @@ A refused set names its parameter, and the build writes no file for any cell. A 
 Cells and figures
 -----------------
 
-LVS needs a device to compare, and signoff's lvs refuses a schematic that holds none. A ring around an empty box is therefore built and checked only in the tests (``tests/test_guard_ring.py``), and every parameter set in ``cells/primitives.toml`` guards a pair from the earlier step. The figures come from a ``signoff run signoff/primitives.toml`` made in the working tree on 2026-12-23 before this step was committed. Area is signoff's ``area_um2`` and wiring its ``wiring_fF``, from the extraction with resistance and capacitance.
+LVS needs a device to compare, and signoff's lvs refuses a schematic that holds none. A ring around an empty box is therefore built and checked only in the tests (``tests/test_guard_ring.py``), and every parameter set in ``cells/primitives.toml`` guards a pair from the earlier step. The figures come from the ``signoff run signoff/primitives.toml`` that ``.ci/run`` made on a clean clone of main on 2026-12-23, at the commit that added the generator. Area is signoff's ``area_um2`` and wiring its ``wiring_fF``, from the extraction with resistance and capacitance.
 
 .. list-table::
    :header-rows: 1
