@@ -119,8 +119,7 @@ def _nm_box(box):
 def _bounding_box(cell, drawing):
     """The cell's extent, widened to the grid."""
     x0, y0, x1, y1 = _nm_box(cell.bounding_box())
-    up = lambda value: -drawing.snap(-value)
-    return drawing.snap(x0), drawing.snap(y0), up(x1), up(y1)
+    return drawing.snap(x0), drawing.snap(y0), -drawing.snap(-x1), -drawing.snap(-y1)
 
 
 def _pins(cell, kit):
