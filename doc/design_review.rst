@@ -93,7 +93,7 @@ Unlike the tests for DR1 to DR7, the pair bench that covers PR1 exists now. It w
 Changes from build step two
 ---------------------------
 
-The work of *guard ring and ring_closed, with the cut-ring fault* did not change the architecture. One finding made while building the ring is kept below as GR1. The corner spacings were computed with the drawing helpers in the tests named below, and the ring cells were judged by the signoff run of the primitives configuration made while building this step.
+The work of *guard ring and ring_closed, with the cut-ring fault* did not change the architecture. One finding made while building the ring is kept below as GR1. The 170 nm spacing of the old drawing was computed by drawing the old four-box ring with the drawing helpers at the 34 side lengths of the test named below, in a scratch script that is not kept. The ring cells were judged by the signoff run of the primitives configuration that .ci/run made on a clean clone of main while building this step.
 
 .. list-table::
    :header-rows: 1

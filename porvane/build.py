@@ -55,15 +55,15 @@ def build(cells, out="build", kit=None):
         known[params.name] = module.netlist(params, sizes)
         plans.append((module, params, sizes, module.core_spec(params, sizes)))
     paths = cores.ensure(kit, {plan[3] for plan in plans if plan[3] is not None}, Path(out) / "cores")
-    placed = {}
+    drawn = {}
     for module, params, sizes, spec in plans:
         core = cores.load(paths[spec], spec.key) if spec is not None else None
-        placed[params.name] = module.draw(params, sizes, kit, core, placed)
+        drawn[params.name] = module.draw(params, sizes, kit, core, drawn)
 
     # Files only once every cell is drawn, so a refused cell leaves none
     written = []
     for module, params, sizes, spec in plans:
-        cell = placed[params.name]
+        cell = drawn[params.name]
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(cell, *cell.dependencies(True))
         gds = Path(out) / "gds" / f"{params.name}.gds"

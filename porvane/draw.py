@@ -79,7 +79,7 @@ class Drawing:
                        rule("Cnt_b1"), int(self.kit.rule("Cnt_b1_nr")))
 
     def vias(self, level, box):
-        """Via1 or Via2 cuts filling box, which the metals below and above must both cover."""
+        """Cuts of Via<level> filling box, which the metals below and above must both cover."""
         rule = self.kit.rule_nm
         prefix = "V1" if level == 1 else "Vn"
         enclosure = max(rule(f"{prefix}_c"), rule("Mn_c"))

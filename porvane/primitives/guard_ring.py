@@ -163,12 +163,13 @@ def _route(pin, level, box, reach, obstacles):
     distances = _distances(pin, box)
     directions = sorted(distances, key=lambda d: (distances[d], d))
     for metal in range(max(level, 2), len(METALS) + 1):
-        # Metal on the pin's own level that touches the pin is the pin's wire
         landings = [(k, pin) for k in range(level + 1, metal)]
         if any(_overlaps(area, other, ROUTE_CLEARANCE) for k, area in landings for other in obstacles[k]):
             continue
         for direction in directions:
             strap = _strap(pin, direction, reach)
+
+            # Metal on the pin's own level that touches the pin is the pin's wire
             blocked = [other for other in obstacles[metal]
                        if _overlaps(strap, other, ROUTE_CLEARANCE) and not (metal == level and _overlaps(pin, other))]
             if not blocked:
@@ -211,10 +212,10 @@ def _route_ports(drawing, guarded, ports, box, reach):
         drawing.pin(METALS[metal - 1], end, port)
 
 
-def draw(params, sizes, kit, core=None, placed=None):
+def draw(params, sizes, kit, core=None, drawn=None):
     drawing = Drawing(kit, params.name)
     if params.around:
-        guarded = placed[params.around]
+        guarded = drawn[params.around]
         drawing.place(guarded, 0, 0)
         box = _bounding_box(guarded, drawing)
     else:

@@ -134,7 +134,7 @@ def netlist(params, sizes):
     return subckt
 
 
-def draw(params, sizes, kit, core, placed=None):
+def draw(params, sizes, kit, core, drawn=None):
     rule = kit.rule_nm
     drawing = Drawing(kit, params.name)
     active, fingers, columns, poly_top = _core_geometry(core, kit)
