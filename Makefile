@@ -20,6 +20,8 @@ unit: setup
 
 checks: cells
 	$(PY) -m porvane.checks rings build/gds
+	$(PY) -m porvane.checks dummies build/gds
+	$(PY) -m porvane.checks centroids build/gds
 
 # Each configuration runs whole; make -j3 runs the three side by side
 $(addprefix signoff-,$(CONFIGS)): signoff-%: cells

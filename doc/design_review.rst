@@ -109,3 +109,23 @@ The work of *guard ring and ring_closed, with the cut-ring fault* did not change
      - medium
      - Every tie ring is drawn by one helper, ``Drawing.tap_ring``, used by the pair and the guard ring alike. Its left and right sides keep one contact space clear of the corner arrays. A contact array of more than four rows and four columns takes the array space Cnt.b1 (and a via array over three rows and columns V1.b1 or Vn.b1).
      - Contact spacing of a ring at 34 side lengths, one pitch of the array, and of large and small contact arrays (``tests/test_draw.py``), from *guard ring and ring_closed, with the cut-ring fault*. Signoff's drc on the seven cells of the primitives configuration.
+
+Changes from build step three
+-----------------------------
+
+The work of *ratioed mirror* did not change the architecture. The pair's row drawing moved into a row drawer that the pair and the mirror share (``porvane/primitives/rows.py``). The seven cells built before it were compared with the cells built after it, layer by layer with klayout.db XOR and label by label, in a scratch script that is not kept, and no shape or label differed. One finding made while writing the layout checks is kept below as MC1. The mirror cells were judged by the signoff run of the primitives configuration that .ci/run made on a clean clone of main while building this step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it, and the step that delivered it
+   * - MC1
+     - The first version of the finger reader behind dummies_tied and centroid named every net by its labels and compared names only. A dummy whose outer diffusion carried its own S label, with no metal to the S line, therefore read as tied, and two drains joined by a stray bridge read as one group with both names. Every dummy test layout of that version labelled each column on its own, so it passed only because names were trusted.
+     - medium
+     - The reader reports every label that names more than one unconnected net, and every net that carries more than one label, as findings of both checks. The test layouts now join the shapes of one net by metal and label each net once.
+     - A dummy tied only by its own label, a drain joined to its line only by its label, a drain bridged to the rail and two drains bridged together (``tests/test_dummies_tied.py``, ``tests/test_centroid.py``), from *ratioed mirror*. ``make checks`` on every pair and mirror cell in .ci/run.

@@ -8,17 +8,19 @@ import gdstk
 
 from porvane import cores, kit as kits
 from porvane.draw import DrawError
-from porvane.primitives import ParameterError, guard_ring, pair
+from porvane.primitives import ParameterError, guard_ring, mirror, pair
 
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 GENERATORS = {
     "pair": pair,
+    "mirror": mirror,
     "guard_ring": guard_ring,
 }
 
 PARAMS = {
     "pair": pair.PairParams,
+    "mirror": mirror.MirrorParams,
     "guard_ring": guard_ring.GuardRingParams,
 }
 

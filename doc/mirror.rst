@@ -1,0 +1,125 @@
+Ratioed current mirror
+======================
+
+The ``mirror`` generator draws a reference device and one or more outputs of sg13_lv_nmos or sg13_lv_pmos, built from equal unit devices that share one gate line and one source. The ratio list gives the units of the reference first, then of each output, so ``[1, 4]`` is a 1:4 mirror and ``[1, 1, 2, 4]`` has three outputs. The filter's bias generator and the op-amp tails take their currents from such mirrors.
+
+Layout
+------
+
+All units sit in one row of one SG13_dev PCell core, in one orientation, and are wired by the same row drawer as the pair (``porvane/primitives/rows.py``):
+
+* A unit is ``fingers`` fingers that share their drains (S D S ... S), so every finger has one source and its own drain and neighbouring units share a source column.
+* The row is mirror-symmetric about its centre. The occurrences of each group are spread evenly over the left half and repeated in reverse order on the right, so every group has its centroid at the centre of the row. A group with an odd unit count puts one unit at the centre. When two or more groups have odd counts, every unit is split into two halves of ``fingers / 2`` fingers, which then need an even count each (``fingers`` a multiple of 4).
+* For 1:4 with two fingers per unit the row reads D D 1 1 1 1 0 0 1 1 1 1 D D (D a dummy finger, 0 the reference, 1 the output).
+* ``dummies`` dummy units sit at each end. Their gates and both diffusions are on S, and their body is on B.
+* Gates run up to the gate line G on Metal2 above the row. Diffusion columns run down to the source line (Metal2, doubled on Metal3 over the core) and to one drain line per group on Metal2 below the row. Every line spans the whole row.
+* With ``diode = true`` (the default), a Metal3 strap at the left end joins the reference's drain line to the gate line, and the reference drain is the port G. With ``diode = false`` it is the port D0, for a mirror whose gate comes from elsewhere.
+* A body tie ring surrounds the cell, as in the pair.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - metal
+     - function
+   * - D1 ... Dn
+     - Metal2
+     - output drains, in the order of the ratio list
+   * - D0
+     - Metal2
+     - reference drain, only with ``diode = false``
+   * - G
+     - Metal2
+     - common gate, and the reference drain with ``diode = true``
+   * - S
+     - Metal3 (over the Metal2 line)
+     - common source, and every terminal of the dummies
+   * - B
+     - Metal1
+     - body: the substrate tie (NMOS) or the well (PMOS)
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - refused when
+   * - device, w, l
+     - as for the pair
+     - as for the pair
+   * - fingers
+     - fingers of one unit
+     - odd or under two, not a multiple of 4 when two groups have odd unit counts, or a row (dummies included) over the kit's 100 fingers
+   * - ratio
+     - whole units of the reference, then of each output
+     - fewer than two entries, or an entry that is not a positive whole number
+   * - dummies
+     - dummy units at each end of the row
+     - under one
+   * - diode
+     - reference drain tied to the gates in the cell
+     - not true or false
+
+Cells and figures
+-----------------
+
+The figures below come from the ``signoff run signoff/primitives.toml`` that ``.ci/run`` made on a clean clone of main on 2026-12-23, on the cells of ``cells/primitives.toml``, extracted with resistance and capacitance (``parasitics = "rc"``). The ratio error is the mirror bench's ``ratio_error_pct`` at each locked corner (typical, slow_hot, fast_cold). The limit of the mirror_ratio_error row is 1 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - device
+     - w, l (um)
+     - fingers per unit
+     - ratio
+     - row (dummies at the ends)
+     - area (um2)
+     - wiring (fF)
+     - ratio error (%)
+   * - mirror_n1x4
+     - nmos
+     - 2.0, 0.5
+     - 2
+     - 1:4, diode
+     - 1 1 0 1 1
+     - 122.1
+     - 15.8
+     - 0.068, 0.059, 0.080
+   * - mirror_p1x1x2x4
+     - pmos
+     - 2.0, 0.5
+     - 4 (halves of 2)
+     - 1:1:2:4, diode
+     - 3 2 3 0 1 3 2 3 3 2 3 1 0 3 2 3
+     - 365.8
+     - 59.7
+     - 0.028, 0.025, 0.032
+   * - mirror_n2x3_gate
+     - nmos
+     - 1.0, 1.0
+     - 2
+     - 2:3, gate brought out
+     - 0 1 1 1 0
+     - 142.2
+     - 19.1
+     - 0.048, 0.041, 0.059
+
+The bench runs the mirrors at 25 uA (mirror_n1x4 and mirror_p1x1x2x4) and 20 uA (mirror_n2x3_gate) into the reference.
+
+The residual error follows the end effect of PR1 in the design review. The source columns next to the end dummies carry the current of one finger, and every other source column carries that of two, so the end fingers are slightly stronger. In mirror_n1x4 the outer units are the output's, and its output reads 0.068 % high at the typical corner. In mirror_n2x3_gate they are the reference's, and its output reads 0.048 % low. These signs come from a copy of the bench that prints the signed error, run with ngspice on the extracted netlists of the same signoff run, at the typical corner only. The copy is not kept.
+
+Ratio bench
+-----------
+
+The bench (``benches/mirror.sp``) feeds each reference from an ideal current source and holds every output at the reference's drain voltage with a voltage-controlled source, so the ratio error contains no channel-length modulation. Zero-volt sources measure every current. The bench prints ``ratio_error_pct`` once for each mirror, the largest of abs(I_out / I_ref / design ratio - 1) over its outputs, in percent. The sources exist only in the bench. For mirror_n2x3_gate the bench ties D0 to G.
+
+The figure was compared once with a hand calculation (``tests/test_mirror_bench.py``). Mirrors made of a resistor and current-controlled sources of known gain replace the cells. A gain of 4.08 for a 1:4 output reads 2.000 %, a gain of 1.485 for a 2:3 output reads 1.000 %, and errors of 3 %, 1 % and 0.5 % on three outputs read 3.000 % with the worst first, last or in the middle. An error of -3 % beside one of +2 % reads 3.000 %. On the schematic netlists, whose units are identical, each mirror reads under 0.001 %.
+
+In use, an output whose drain sits away from the reference's drain adds the error of the devices' output conductance, which this figure leaves out. Choose l for that, not for the layout.

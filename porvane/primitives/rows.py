@@ -1,0 +1,202 @@
+from dataclasses import dataclass
+
+from porvane import cores
+from porvane.draw import grow
+from porvane.primitives import ParameterError, on_grid
+
+DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+# Track pitches of our own routing, in nm
+LINE_WIDTH = 300
+LINE_PITCH = 600
+LINE_SPACE = LINE_PITCH - LINE_WIDTH
+SOURCE_WIDTH = 900
+STUB_WIDTH = 210
+TAP_WIDTH = 360
+TAP_CLEARANCE = 600
+DUMMY = "dummy"
+
+
+@dataclass(frozen=True)
+class Rows:
+    """What the row drawer leaves for the generator's ports: each line's box in every row, the ring's sides."""
+    lines: dict  # net -> [box of each row]
+    centre_x: int
+    line_left: int
+    sides: list
+
+
+def finger_size(params, kit):
+    """The finger width and length in nm of params.device, params.w and params.l, within the kit's limits."""
+    name = params.name
+    if params.device not in DEVICES:
+        raise ParameterError(name, "device", f"unknown device {params.device!r} (known: {', '.join(DEVICES)})")
+    grid = kit.grid_nm
+    w = on_grid(name, "w", params.w, grid)
+    l = on_grid(name, "l", params.l, grid)
+    prefix = _prefix(params.device)
+    w_min = max(kit.rule_nm(f"{prefix}_minW"), 2 * kit.rule_nm("Cnt_c") + kit.rule_nm("Cnt_a"))
+    if w < w_min:
+        raise ParameterError(name, "w", f"{params.w} um is under the {w_min / 1000} um minimum of a contacted finger")
+    w_max = kit.rule_nm(f"{prefix}_maxW")
+    if w > w_max:
+        raise ParameterError(name, "w", f"{params.w} um is over the kit maximum of {w_max / 1000} um")
+    l_min = kit.rule_nm(f"{prefix}_minL")
+    if l < l_min:
+        raise ParameterError(name, "l", f"{params.l} um is under the kit minimum of {l_min / 1000} um")
+    return w, l
+
+
+def check_row_length(params, fingers, kit):
+    most = int(kit.rule(f"{_prefix(params.device)}_maxNG"))
+    if fingers > most:
+        raise ParameterError(params.name, "fingers", f"{fingers} fingers in a row (dummies included) is over the kit maximum of {most}")
+
+
+def _prefix(device):
+    return "nmos" if device == "sg13_lv_nmos" else "pmos"
+
+
+def core_geometry(core, kit):
+    """Finger and contact-column x spans and the active box, read from the core."""
+    def boxes(layer):
+        number, datatype = kit.layer(layer)
+        found = set()
+        for polygon in core.polygons:
+            if polygon.layer == number and polygon.datatype == datatype:
+                (x0, y0), (x1, y1) = polygon.bounding_box()
+                found.add(tuple(int(round(v * 1000)) for v in (x0, y0, x1, y1)))
+        return sorted(found)
+
+    active = max(boxes("Activ"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    fingers = sorted({(b[0], b[2]) for b in boxes("GatPoly")})
+    poly_top = max(b[3] for b in boxes("GatPoly"))
+    columns = sorted({(b[0], b[2]) for b in boxes("Metal1")})
+    return active, fingers, columns, poly_top
+
+
+def draw_rows(drawing, name, device, core, layout_rows, gate_of, drains, dummies, left_room=0):
+    """Place one core for each row and wire it to Metal2 lines, with a body tie ring around all.
+
+    layout_rows holds each row's finger owners (DUMMY or a key of gate_of) and the net of each
+    diffusion column ("S" or one of drains). Gate lines run above a row, the source and drain
+    lines below it. left_room widens the lines' left ends for the generator's own straps."""
+    rule = drawing.kit.rule_nm
+    active, fingers, columns, poly_top = core_geometry(core, drawing.kit)
+    if len(fingers) != len(layout_rows[0][0]) or len(columns) != len(fingers) + 1:
+        raise cores.CoreError(f"{name}: core has {len(fingers)} fingers and {len(columns)} columns")
+    height = active[3] - active[1]
+    stub = STUB_WIDTH // 2
+    gates = list(dict.fromkeys(gate_of.values()))
+
+    # VERTICAL PLAN OF ONE ROW, FROM THE ACTIVE'S BOTTOM EDGE
+    head_bottom = height + 200
+    head_top = head_bottom + 300
+    lines = {}
+    for i, net in enumerate(gates):
+        bottom = height + 700 + i * LINE_PITCH
+        lines[net] = (bottom, bottom + LINE_WIDTH)
+    lines["S"] = (-400 - SOURCE_WIDTH, -400)
+    for i, net in enumerate(drains):
+        top = lines["S"][0] - LINE_SPACE - i * LINE_PITCH
+        lines[net] = (top - LINE_WIDTH, top)
+    row_top = lines[gates[-1]][1]
+    row_bottom = lines[drains[-1]][0]
+    row_pitch = row_top - row_bottom + LINE_SPACE
+
+    # HORIZONTAL PLAN: THE CORE, THEN END STRAPS OF A MULTI-ROW LAYOUT
+    left = columns[0][0]
+    right = columns[-1][1]
+    centre_x = drawing.snap((left + right) // 2)
+    multi_row = len(layout_rows) > 1
+    end_nets = (*gates, *drains)
+    strap_x = {}
+    if multi_row:
+        for i, net in enumerate(end_nets):
+            offset = 700 + i * LINE_PITCH
+            strap_x[net] = (left - offset - LINE_WIDTH, right + offset)
+        line_left = strap_x[end_nets[-1]][0] - 200
+        line_right = strap_x[end_nets[-1]][1] + LINE_WIDTH + 200
+    else:
+        line_left, line_right = left - 200, right + 200
+    line_left -= left_room
+
+    placed = {net: [] for net in lines}
+    for r, (row_fingers, row_columns) in enumerate(layout_rows):
+        y = -r * row_pitch
+        drawing.place(core, 0, y)
+
+        # GATE HEADS AND STUBS
+        for (fx0, fx1), owner in zip(fingers, row_fingers):
+            centre = drawing.snap((fx0 + fx1) // 2)
+            half = max(150, drawing.snap((fx1 - fx0) // 2 + 20))
+            drawing.rect("GatPoly", (fx0, y + poly_top - 20, fx1, y + head_bottom))
+            drawing.rect("GatPoly", (centre - half, y + head_bottom, centre + half, y + head_top))
+            contact = rule("Cnt_a") // 2
+            drawing.rect("Cont", (centre - contact, y + head_bottom + 70, centre + contact, y + head_top - 70))
+            pad_bottom = y + head_bottom + 20
+            if owner == DUMMY:
+                drawing.rect("Metal1", (centre - 80, pad_bottom, centre + 80, y + head_top - 20))
+                continue
+            bottom, top = lines[gate_of[owner]]
+            drawing.rect("Metal1", (centre - stub, pad_bottom, centre + stub, y + top - 5))
+            drawing.vias(1, (centre - stub, y + bottom, centre + stub, y + top - 5))
+
+        # DUMMY GATES TO THE OUTER SOURCE COLUMNS
+        d = dummies
+        for (cx0, cx1), heads in ((columns[0], fingers[:d]), (columns[-1], fingers[-d:])):
+            centres = [drawing.snap((fx0 + fx1) // 2) for fx0, fx1 in heads]
+            x0 = min(cx0, min(centres) - 80)
+            x1 = max(cx1, max(centres) + 80)
+            drawing.rect("Metal1", (x0, y + head_bottom + 20, x1, y + head_top - 20))
+            drawing.rect("Metal1", (cx0, y + active[3] - 100, cx1, y + head_top - 20))
+
+        # DIFFUSION DROPS TO THEIR LINES
+        for (cx0, cx1), net in zip(columns, row_columns):
+            centre = drawing.snap((cx0 + cx1) // 2)
+            bottom, top = lines[net]
+            drawing.rect("Metal1", (centre - stub, y + bottom + 5, centre + stub, y + active[1] + 100))
+            drawing.vias(1, (centre - stub, y + bottom + 5, centre + stub, y + top - 5))
+
+        # LINES, THE SOURCE DOUBLED ON METAL3 OVER THE CORE
+        for net, (bottom, top) in lines.items():
+            box = (line_left, y + bottom, line_right, y + top)
+            drawing.rect("Metal2", box)
+            placed[net].append(box)
+        bottom, top = lines["S"]
+        overlay = (left - 200, y + bottom, right + 200, y + top)
+        drawing.rect("Metal3", overlay)
+        drawing.vias(2, overlay)
+
+    # STRAPS BETWEEN ROWS: SOURCE AT THE CENTRE, THE REST AT BOTH ENDS
+    if multi_row:
+        top = placed["S"][0][3]
+        bottom = placed["S"][-1][1]
+        drawing.rect("Metal3", (centre_x - SOURCE_WIDTH // 2, bottom, centre_x + SOURCE_WIDTH // 2, top))
+        for net, (xl, xr) in strap_x.items():
+            top = placed[net][0][3]
+            bottom = placed[net][-1][1]
+            for x in (xl, xr):
+                drawing.rect("Metal3", (x, bottom, x + LINE_WIDTH, top))
+                for box in placed[net]:
+                    drawing.vias(2, (x, box[1], x + LINE_WIDTH, box[3]))
+
+    # BODY TIE RING
+    inner = grow((line_left, placed[drains[-1]][-1][1], line_right, placed[gates[-1]][0][3]), TAP_CLEARANCE)
+    outer = grow(inner, TAP_WIDTH)
+    kind = "ptap" if device == "sg13_lv_nmos" else "ntap"
+    sides = drawing.tap_ring(outer, TAP_WIDTH, kind)
+    if kind == "ntap":
+        drawing.rect("NWell", grow(outer, rule("NW_e") + 60))
+    return Rows(placed, centre_x, line_left, sides)
+
+
+def draw_ports(drawing, rows, nets):
+    """Pins of nets at the left end of their lines, the source at its line's centre on Metal3, the body on the ring."""
+    for net in nets:
+        x0, y0, x1, y1 = rows.lines[net][0]
+        drawing.pin("Metal2", (x0, y0, x0 + 600, y1), net)
+    x0, y0, x1, y1 = rows.lines["S"][0]
+    drawing.pin("Metal3", (rows.centre_x - 300, y0, rows.centre_x + 300, y1), "S")
+    bottom_side = rows.sides[0]
+    drawing.pin("Metal1", (bottom_side[0] + 1000, bottom_side[1], bottom_side[0] + 1600, bottom_side[3]), "B")

@@ -9,9 +9,18 @@ Geometry is drawn with gdstk. Device cores (MOS now, rppd and cap_cmim later) co
 | primitive | cells (cells/primitives.toml) | layout |
 |---|---|---|
 | pair | pair_n4, pair_p8, pair_n8_2row, pair_n8_abbabaab | common-centroid fingers (ABBA or ABBABAAB in one row, ABBA/BAAB in two rows), one dummy finger at each end tied to the source, body tie ring, ports labelled on metal (doc/pair.rst) |
+| mirror | mirror_n1x4, mirror_p1x1x2x4, mirror_n2x3_gate | reference and outputs built of equal units in one row, mirror-symmetric about its centre, dummy units at both ends tied to the source, reference drain tied to the gates in the cell or brought out, ports labelled on metal (doc/mirror.rst) |
 | guard_ring | ring_ptap_pair_p8, ring_ntap_pair_n4, ring_ptap_pair_n8_2row | one continuous ptap or NWell ntap ring of diffusion, contacts and Metal1 around a box or a cell, the cell's ports brought out across it on Metal2 or higher (doc/guard_ring.rst) |
 
-Our own layout checks read the GDS with klayout.db. `python -m porvane.checks rings build/gds` proves every guard ring closed around its guarded box, and `make checks` runs it after the build.
+Our own layout checks read the GDS with klayout.db, and `make checks` runs them after the build:
+
+| command | what it proves |
+|---|---|
+| `python -m porvane.checks rings build/gds` | every guard ring is closed around its guarded box |
+| `python -m porvane.checks dummies build/gds` | in every pair and mirror, every gate is on a labelled net, and every dummy finger (gate on S or B) has S or B on both sides |
+| `python -m porvane.checks centroids build/gds` | in every pair and mirror, the gate-area centroids of the matched groups lie within one grid step (5 nm) of each other |
+
+Nets are traced from the top cell's own labels only, so a label inside a placed core or subcell never makes a net look connected.
 
 Everything that the plan still needs stands in `signoff/pending`, which CI prints.
 
