@@ -120,6 +120,29 @@ Ratio bench
 
 The bench (``benches/mirror.sp``) feeds each reference from an ideal current source and holds every output at the reference's drain voltage with a voltage-controlled source, so the ratio error contains no channel-length modulation. Zero-volt sources measure every current. The bench prints ``ratio_error_pct`` once for each mirror, the largest of abs(I_out / I_ref / design ratio - 1) over its outputs, in percent. The sources exist only in the bench. For mirror_n2x3_gate the bench ties D0 to G.
 
-The figure was compared once with a hand calculation (``tests/test_mirror_bench.py``). Mirrors made of a resistor and current-controlled sources of known gain replace the cells. A gain of 4.08 for a 1:4 output reads 2.000 %, a gain of 1.485 for a 2:3 output reads 1.000 %, and errors of 3 %, 1 % and 0.5 % on three outputs read 3.000 % with the worst first, last or in the middle. An error of -3 % beside one of +2 % reads 3.000 %. On the schematic netlists, whose units are identical, each mirror reads under 0.001 %.
+The bench then moves every output drain 100 mV further from its rail (up for NMOS, down for PMOS) and prints the signed error of each output as ``ratio_error_100mv_pct``. Our own stretch row mirror_output_drift in ``signoff/primitives.toml`` records it at every corner. It has no limit and gates nothing.
 
-In use, an output whose drain sits away from the reference's drain adds the error of the devices' output conductance, which this figure leaves out. Choose l for that, not for the layout.
+The figures were compared once with a hand calculation (``tests/test_mirror_bench.py``). Mirrors made of a resistor and current-controlled sources of known gain replace the cells. A gain of 4.08 for a 1:4 output reads 2.000 %, a gain of 1.485 for a 2:3 output reads 1.000 %, and errors of 3 %, 1 % and 0.5 % on three outputs read 3.000 % with the worst first, last or in the middle. An error of -3 % beside one of +2 % reads 3.000 %. The shifted figure of such stand-ins keeps its sign (a gain of 3.92 on 1:4 reads -2.000 %). On the schematic netlists, whose units are identical, each mirror reads under 0.001 %, and the shifted figure of the 1:4 output lies within 10 % of the first-order estimate of 100 mV times gds / ids, read from the output device at the unshifted point.
+
+Output drift
+------------
+
+The table below lists ``ratio_error_100mv_pct`` from the same CI run, for each output at typical, slow_hot and fast_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - output
+     - error with the drain 100 mV further from its rail (%)
+   * - mirror_n1x4
+     - D1
+     - 5.31, 4.78, 5.89
+   * - mirror_p1x1x2x4
+     - D1, D2, D3
+     - 1.18, 1.01, 1.46 (the three outputs agree within 0.02)
+   * - mirror_n2x3_gate
+     - D1
+     - 3.47, 3.04, 4.03
+
+An NMOS output at l = 0.5 um moves about 5 % for each 100 mV between its drain and the reference's drain, and at l = 1.0 um about 3.5 %. The PMOS mirror at l = 0.5 um moves about 1.2 %. Against the 1 % of the mirror_ratio_error row, an NMOS output at these sizes and currents must therefore stay within about 20 mV of the reference's drain. A circuit that takes a ratioed NMOS current needs either a drain held near the reference's drain (for example by a replica leg or a servo) or a longer unit, and its own bench must show the error at its real drain voltages.

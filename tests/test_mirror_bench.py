@@ -73,3 +73,29 @@ def test_missing_mirror_fails(tmp_path, netlists):
     deck = DECK.read_text().replace("mirror_n1x4\n", "mirror_nokit\n", 1)
     with pytest.raises(ngspice.SimulationError, match="ngspice failed"):
         ngspice.run(deck, tmp_path, includes=netlists)
+
+
+# OUTPUTS 100 MV FURTHER FROM THEIR RAILS
+
+def shifted(tmp_path, includes, deck=None):
+    result = ngspice.run(deck or DECK.read_text(), tmp_path / "run", includes=includes)["ratio_error_100mv_pct"]
+    assert len(result) == 5
+    return result
+
+
+def test_shifted_error_keeps_its_sign(tmp_path):
+    # Stand-in outputs do not depend on their drain voltage, so the shifted error is the plain one, signed
+    result = shifted(tmp_path, stand_ins(tmp_path, n14=(4 * 0.98,), p=(1 * 1.01, 2, 4 * 0.97)))
+    assert result == pytest.approx([-2.0, 1.0, 0.0, -3.0, 0.0], abs=1e-4)
+
+
+def test_shifted_error_matches_the_output_conductance(tmp_path, netlists):
+    # First order: 100 mV times gds / ids of the 1:4 output at the unshifted point
+    deck = DECK.read_text().replace(".control\nop\n", ".control\nop\n"
+                                    "let gds_n14 = @n.xn14.xm1.nsg13_lv_nmos[gds]\n"
+                                    "let ids_n14 = @n.xn14.xm1.nsg13_lv_nmos[ids]\n"
+                                    'echo "gds = $&gds_n14"\necho "ids = $&ids_n14"\n', 1)
+    result = ngspice.run(deck, tmp_path / "run", includes=netlists)
+    estimate = 100 * 0.1 * result["gds"][0] / result["ids"][0]
+    assert estimate > 1
+    assert result["ratio_error_100mv_pct"][0] == pytest.approx(estimate, rel=0.1)

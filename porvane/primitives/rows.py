@@ -143,8 +143,7 @@ def draw_rows(drawing, name, device, core, layout_rows, gate_of, drains, dummies
             drawing.vias(1, (centre - stub, y + bottom, centre + stub, y + top - 5))
 
         # DUMMY GATES TO THE OUTER SOURCE COLUMNS
-        d = dummies
-        for (cx0, cx1), heads in ((columns[0], fingers[:d]), (columns[-1], fingers[-d:])):
+        for (cx0, cx1), heads in ((columns[0], fingers[:dummies]), (columns[-1], fingers[-dummies:])):
             centres = [drawing.snap((fx0 + fx1) // 2) for fx0, fx1 in heads]
             x0 = min(cx0, min(centres) - 80)
             x1 = max(cx1, max(centres) + 80)
