@@ -113,7 +113,7 @@ The work of *guard ring and ring_closed, with the cut-ring fault* did not change
 Changes from build step three
 -----------------------------
 
-The work of *ratioed mirror* did not change the architecture. The pair's row drawing moved into a row drawer that the pair and the mirror share (``porvane/primitives/rows.py``). The seven cells built before it were compared with the cells built after it, layer by layer with klayout.db XOR and label by label, in a scratch script that is not kept, and no shape or label differed. One finding made while writing the layout checks is kept below as MC1. The mirror cells were judged by the signoff run of the primitives configuration that .ci/run made on a clean clone of main while building this step.
+The work of *ratioed mirror* did not change the architecture. The pair's row drawing moved into a row drawer that the pair and the mirror share (``porvane/primitives/rows.py``). The seven cells built before it were compared with the cells built after it, layer by layer with klayout.db XOR and label by label, in a scratch script that is not kept, and no shape or label differed. One finding made while writing the layout checks is kept below as MC1, and one made while characterising the mirror as MC2. The mirror cells were judged by the signoff run of the primitives configuration that .ci/run made on a clean clone of main while building this step.
 
 .. list-table::
    :header-rows: 1
@@ -129,3 +129,8 @@ The work of *ratioed mirror* did not change the architecture. The pair's row dra
      - medium
      - The reader reports every label that names more than one unconnected net, and every net that carries more than one label, as findings of both checks. The test layouts now join the shapes of one net by metal and label each net once.
      - A dummy tied only by its own label, a drain joined to its line only by its label, a drain bridged to the rail and two drains bridged together (``tests/test_dummies_tied.py``, ``tests/test_centroid.py``), from *ratioed mirror*. ``make checks`` on every pair and mirror cell in .ci/run.
+   * - MC2
+     - The mirror_ratio_error row is measured with every output at the reference's drain voltage. With an output drain 100 mV further from its rail, the error grows to 4.8 to 5.9 % in mirror_n1x4 (sg13_lv_nmos, l = 0.5 um, 25 uA into a 4 um reference), 3.0 to 4.0 % in mirror_n2x3_gate (l = 1.0 um) and 1.0 to 1.5 % in mirror_p1x1x2x4, over the three locked corners. A tail or bias current taken from such a mirror is therefore set by its drain voltage as much as by the layout.
+     - medium
+     - None in the mirror, whose row is met. The mirror datasheet gives the drift, and the bench records it at every corner in our own stretch row mirror_output_drift, which gates nothing. The bias generator and the op-amp tails must hold each output drain near its reference's drain or use longer units, and their own benches must measure the currents at the real drain voltages.
+     - Stretch row mirror_output_drift (figure mirror.ratio_error_100mv_pct) in the signoff run of the primitives configuration, and its first-order check against gds / ids (``tests/test_mirror_bench.py``), from *ratioed mirror*. The bias bench of *filter schematic, decoder, bias and benches* will cover the use.
