@@ -133,4 +133,4 @@ The work of *ratioed mirror* did not change the architecture. The pair's row dra
      - The mirror_ratio_error row is measured with every output at the reference's drain voltage. With an output drain 100 mV further from its rail, the error grows to 4.8 to 5.9 % in mirror_n1x4 (sg13_lv_nmos, l = 0.5 um, 25 uA into a 4 um reference), 3.0 to 4.0 % in mirror_n2x3_gate (l = 1.0 um) and 1.0 to 1.5 % in mirror_p1x1x2x4, over the three locked corners. A tail or bias current taken from such a mirror is therefore set by its drain voltage as much as by the layout.
      - medium
      - None in the mirror, whose row is met. The mirror datasheet gives the drift, and the bench records it at every corner in our own stretch row mirror_output_drift, which gates nothing. The bias generator and the op-amp tails must hold each output drain near its reference's drain or use longer units, and their own benches must measure the currents at the real drain voltages.
-     - Stretch row mirror_output_drift (figure mirror.ratio_error_100mv_pct) in the signoff run of the primitives configuration, and its first-order check against gds / ids (``tests/test_mirror_bench.py``), from *ratioed mirror*. The bias bench of *filter schematic, decoder, bias and benches* will cover the use.
+     - Stretch row mirror_output_drift (figure mirror.ratio_error_100mv_pct) in the signoff run of the primitives configuration, and its first-order check against gds / ids (``tests/test_mirror_bench.py``), from *ratioed mirror*. The use must be covered by the bias bench of *filter schematic, decoder, bias and benches* and by the op-amp benches.
