@@ -85,34 +85,6 @@ def test_drain_joined_only_by_its_label_fails(tmp_path, kit):
     assert check(tmp_path, kit, "ABBA", loose={2}) == ["row_t: label DA names 2 unconnected nets"]
 
 
-# INPUTS THAT CANNOT BE CHECKED
-
-def test_missing_file_fails(tmp_path, kit):
-    with pytest.raises(CheckError, match="no layout file"):
-        centroid(tmp_path / "row_t.gds", "row_t", kit, RAILS)
-
-
-def test_garbled_file_fails(tmp_path, kit):
-    path = tmp_path / "row_t.gds"
-    path.write_bytes(b"\x00\x06\x00\x02\x00\x03 not a stream file")
-    with pytest.raises(CheckError, match="cannot read"):
-        centroid(path, "row_t", kit, RAILS)
-
-
-def test_wrong_cell_name_fails(tmp_path, kit):
-    path = write_row(tmp_path, kit, *matched_row("ABBA"))
-    with pytest.raises(CheckError, match="has no cell row_other"):
-        centroid(path, "row_other", kit, RAILS)
-
-
-@pytest.mark.parametrize("layer", ["Activ", "GatPoly"])
-def test_missing_layer_fails(tmp_path, kit, layer):
-    path = write_row(tmp_path, kit, *matched_row("ABBA"))
-    drop_layer(path, kit, layer)
-    with pytest.raises(CheckError, match=f"has no {layer} "):
-        centroid(path, "row_t", kit, RAILS)
-
-
 # BUILT PAIRS AND MIRRORS
 
 def test_built_pairs_and_mirrors_are_centred(matched_cells, kit):

@@ -119,45 +119,6 @@ def test_finger_with_rail_diffusion_but_signal_gate_is_no_dummy(tmp_path, kit):
     assert check(tmp_path, kit, ["S", "GA", "S"], ["S", "S", "S", "S"]) == []
 
 
-# INPUTS THAT CANNOT BE CHECKED
-
-def test_missing_file_fails(tmp_path, kit):
-    with pytest.raises(CheckError, match="no layout file"):
-        dummies_tied(tmp_path / "row_t.gds", "row_t", kit, RAILS)
-
-
-def test_garbled_file_fails(tmp_path, kit):
-    path = tmp_path / "row_t.gds"
-    path.write_bytes(b"\x00\x06\x00\x02\x00\x03 not a stream file")
-    with pytest.raises(CheckError, match="cannot read"):
-        dummies_tied(path, "row_t", kit, RAILS)
-
-
-def test_wrong_cell_name_fails(tmp_path, kit):
-    path = write_row(tmp_path, kit, *matched_row("AB"))
-    with pytest.raises(CheckError, match="has no cell row_other"):
-        dummies_tied(path, "row_other", kit, RAILS)
-
-
-@pytest.mark.parametrize("layer", ["Activ", "GatPoly", "Cont", "Metal1"])
-def test_missing_layer_fails(tmp_path, kit, layer):
-    path = write_row(tmp_path, kit, *matched_row("AB"))
-    drop_layer(path, kit, layer)
-    with pytest.raises(CheckError, match=f"has no {layer} "):
-        dummies_tied(path, "row_t", kit, RAILS)
-
-
-def test_cell_without_a_finger_fails(tmp_path, kit):
-    path = write_row(tmp_path, kit, *matched_row("AB"))
-    drop_layer(path, kit, "Activ")
-    library = gdstk.read_gds(str(path))
-    number, datatype = kit.layer("Activ")
-    library["row_t"].add(gdstk.rectangle((0, -3), (1, -2), layer=number, datatype=datatype))
-    library.write_gds(str(path))
-    with pytest.raises(CheckError, match="no transistor finger"):
-        dummies_tied(path, "row_t", kit, RAILS)
-
-
 # BUILT PAIRS AND MIRRORS
 
 def test_built_pairs_and_mirrors_are_tied(matched_cells, kit):

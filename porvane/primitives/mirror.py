@@ -130,6 +130,5 @@ def draw(params, sizes, kit, core, drawn=None):
         for line in (gate, reference):
             drawing.vias(2, (x0, line[1], x0 + rows.LINE_WIDTH, line[3]))
 
-    pinned = ("G", *[net for net in line_drains if not (params.diode and net == "D0")])
-    rows.draw_ports(drawing, placed, pinned)
+    rows.draw_ports(drawing, placed, [net for net in ports(params) if net not in ("S", "B")])
     return drawing.cell
