@@ -8,7 +8,7 @@ import gdstk
 
 from porvane import cores, kit as kits
 from porvane.draw import DrawError
-from porvane.primitives import ParameterError, guard_ring, mirror, pair
+from porvane.primitives import ParameterError, guard_ring, mirror, pair, resistor_array
 
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
@@ -16,12 +16,14 @@ GENERATORS = {
     "pair": pair,
     "mirror": mirror,
     "guard_ring": guard_ring,
+    "resistor_array": resistor_array,
 }
 
 PARAMS = {
     "pair": pair.PairParams,
     "mirror": mirror.MirrorParams,
     "guard_ring": guard_ring.GuardRingParams,
+    "resistor_array": resistor_array.ResistorArrayParams,
 }
 
 
@@ -42,6 +44,13 @@ def read_cells(path):
     return cells
 
 
+def each_spec(spec):
+    """The cores of one cell: a generator names none, one, or a tuple of them."""
+    if spec is None:
+        return ()
+    return spec if isinstance(spec, tuple) else (spec,)
+
+
 def build(cells, out="build", kit=None):
     """Validate every cell, make the missing cores in one call, then write GDS and SPICE.
 
@@ -56,10 +65,13 @@ def build(cells, out="build", kit=None):
         sizes = module.validate(params, kit, known)
         known[params.name] = module.netlist(params, sizes)
         plans.append((module, params, sizes, module.core_spec(params, sizes)))
-    paths = cores.ensure(kit, {plan[3] for plan in plans if plan[3] is not None}, Path(out) / "cores")
+    paths = cores.ensure(kit, {spec for plan in plans for spec in each_spec(plan[3])}, Path(out) / "cores")
     drawn = {}
     for module, params, sizes, spec in plans:
-        core = cores.load(paths[spec], spec.key) if spec is not None else None
+        if isinstance(spec, tuple):
+            core = tuple(cores.load(paths[one], one.key) for one in spec)
+        else:
+            core = cores.load(paths[spec], spec.key) if spec is not None else None
         drawn[params.name] = module.draw(params, sizes, kit, core, drawn)
 
     # Files only once every cell is drawn, so a refused cell leaves none

@@ -14,6 +14,7 @@ CACHE_DIR = Path("build/cores")
 PCELLS = {
     "sg13_lv_nmos": "nmos",
     "sg13_lv_pmos": "pmos",
+    "rppd": "rppd",
 }
 
 KLAYOUT_SCRIPT = Path(__file__).with_name("pcell_cores.py")
@@ -43,6 +44,10 @@ def mos(device, w_nm, l_nm, ng):
     if device not in PCELLS:
         raise CoreError(f"no core for device {device}")
     return CoreSpec(device, (("w", f"{w_nm}n"), ("l", f"{l_nm}n"), ("ng", str(ng))))
+
+
+def rppd(w_nm, l_nm):
+    return CoreSpec("rppd", (("w", f"{w_nm}n"), ("l", f"{l_nm}n")))
 
 
 def _run_klayout(kit, jobs):

@@ -5,7 +5,7 @@ class SpiceError(Exception):
     pass
 
 
-KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos"}
+KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd"}
 
 
 def value(number):

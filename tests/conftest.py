@@ -1,7 +1,7 @@
 import pytest
 
 from porvane import build, kit as kits
-from porvane.checks.__main__ import CHECKED
+from porvane.checks.__main__ import ARRAYS, MATCHED, finger_rails
 
 
 @pytest.fixture(scope="session")
@@ -13,6 +13,15 @@ def kit():
 def matched_cells(tmp_path_factory, kit):
     """The GDS folder of every pair and mirror of cells/primitives.toml, built once, and each cell's name and rails."""
     out = tmp_path_factory.mktemp("matched")
-    cells = [(generator, params) for generator, params in build.read_cells("cells/primitives.toml") if generator in CHECKED]
+    cells = [(generator, params) for generator, params in build.read_cells("cells/primitives.toml") if generator in MATCHED]
     build.build(cells, out, kit)
-    return out / "gds", [(params.name, CHECKED[generator]) for generator, params in cells]
+    return out / "gds", [(params.name, finger_rails(generator, params)) for generator, params in cells]
+
+
+@pytest.fixture(scope="session")
+def array_cells(tmp_path_factory, kit):
+    """The GDS folder of every resistor array of cells/primitives.toml, built once, and each array's parameters."""
+    out = tmp_path_factory.mktemp("arrays")
+    cells = [(generator, params) for generator, params in build.read_cells("cells/primitives.toml") if generator in ARRAYS]
+    build.build(cells, out, kit)
+    return out / "gds", [params for _, params in cells]

@@ -164,4 +164,4 @@ def test_command_fails_on_a_cell_not_built(tmp_path, kit, capsys):
 
 def test_command_fails_with_no_cell_to_check(tmp_path, capsys):
     assert main(["dummies", str(tmp_path), "--cells", cells_file(tmp_path, [])]) == 1
-    assert "dummies: no pair or mirror in" in capsys.readouterr().err
+    assert "dummies: no pair or mirror or resistor_array in" in capsys.readouterr().err

@@ -5,11 +5,23 @@ from pathlib import Path
 from porvane import build, kit as kits
 from porvane.checks import CheckError
 from porvane.checks.centroid import centroid
-from porvane.checks.dummies_tied import dummies_tied
+from porvane.checks.dummies_tied import bars_tied, dummies_tied
 from porvane.checks.ring_closed import ring_closed
+from porvane.checks.unit_orientation import unit_orientation
 
-# Generators of matched devices and the rail nets of their cells
-CHECKED = {"pair": ("S", "B"), "mirror": ("S", "B")}
+# Generators of matched transistors, and of resistor arrays
+MATCHED = ("pair", "mirror")
+ARRAYS = ("resistor_array",)
+
+
+def finger_rails(generator, params):
+    """The nets that a cell's dummy fingers tie to, or None where it has no transistor."""
+    if generator == "resistor_array":
+        return ("VSS", "B") if params.switch_w else None
+    return ("S", "B")
+
+
+BAR_RAILS = ("VSS",)
 
 
 def each_cell(args, generators, check_one, verdict):
@@ -40,22 +52,36 @@ def rings(args, kit):
 
 def dummies(args, kit):
     def check_one(generator, params, path):
-        return dummies_tied(path, params.name, kit, CHECKED[generator])
+        findings = []
+        if generator in ARRAYS:
+            findings += bars_tied(path, params.name, kit, BAR_RAILS)
+        rails = finger_rails(generator, params)
+        if rails is not None:
+            findings += [finding for finding in dummies_tied(path, params.name, kit, rails) if finding not in findings]
+        return findings
 
-    return each_cell(args, CHECKED, check_one, "cells tied")
+    return each_cell(args, (*MATCHED, *ARRAYS), check_one, "cells tied")
 
 
 def centroids(args, kit):
     def check_one(generator, params, path):
-        return centroid(path, params.name, kit, CHECKED[generator])
+        return centroid(path, params.name, kit, finger_rails(generator, params))
 
-    return each_cell(args, CHECKED, check_one, "cells centred")
+    return each_cell(args, MATCHED, check_one, "cells centred")
+
+
+def orientations(args, kit):
+    def check_one(generator, params, path):
+        return unit_orientation(path, params.name, kit)
+
+    return each_cell(args, ARRAYS, check_one, "arrays in one direction")
 
 
 COMMANDS = {
     "rings": ("every guard ring closed around its guarded box", rings),
-    "dummies": ("every gate named and every dummy tied to a rail", dummies),
+    "dummies": ("every gate named, and every dummy finger and dummy bar tied to a rail", dummies),
     "centroids": ("the matched groups of every cell share one centroid", centroids),
+    "orientation": ("every unit resistor of every array runs in one direction", orientations),
 }
 
 

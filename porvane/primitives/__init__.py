@@ -4,6 +4,7 @@ class ParameterError(ValueError):
     def __init__(self, cell, parameter, message):
         super().__init__(f"{cell}: parameter {parameter}: {message}")
         self.parameter = parameter
+        self.message = message
 
 
 def on_grid(cell, parameter, value_um, grid_nm):
