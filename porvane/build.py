@@ -42,6 +42,13 @@ def read_cells(path):
     return cells
 
 
+def _specs(spec):
+    """A generator's core specs as a tuple: it gives none, one, or a tuple of them."""
+    if spec is None:
+        return ()
+    return spec if isinstance(spec, tuple) else (spec,)
+
+
 def build(cells, out="build", kit=None):
     """Validate every cell, make the missing cores in one call, then write GDS and SPICE.
 
@@ -56,10 +63,13 @@ def build(cells, out="build", kit=None):
         sizes = module.validate(params, kit, known)
         known[params.name] = module.netlist(params, sizes)
         plans.append((module, params, sizes, module.core_spec(params, sizes)))
-    paths = cores.ensure(kit, {plan[3] for plan in plans if plan[3] is not None}, Path(out) / "cores")
+    paths = cores.ensure(kit, {each for plan in plans for each in _specs(plan[3])}, Path(out) / "cores")
     drawn = {}
     for module, params, sizes, spec in plans:
-        core = cores.load(paths[spec], spec.key) if spec is not None else None
+        if isinstance(spec, tuple):
+            core = tuple(cores.load(paths[each], each.key) for each in spec)
+        else:
+            core = cores.load(paths[spec], spec.key) if spec is not None else None
         drawn[params.name] = module.draw(params, sizes, kit, core, drawn)
 
     # Files only once every cell is drawn, so a refused cell leaves none

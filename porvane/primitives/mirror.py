@@ -116,7 +116,7 @@ def draw(params, sizes, kit, core, drawn=None):
     drawing = Drawing(kit, params.name)
     groups = range(len(params.ratio))
     line_drains = tuple(f"D{group}" for group in groups)
-    placed = rows.draw_rows(drawing, params.name, params.device, core, [finger_row(params, sizes)],
+    placed = rows.draw_rows(drawing, params.name, params.device, [[rows.Island(core, *finger_row(params, sizes))]],
                             {group: "G" for group in groups}, line_drains, params.dummies * params.fingers,
                             DIODE_ROOM if params.diode else 0)
 

@@ -91,7 +91,8 @@ def netlist(params, sizes):
 
 def draw(params, sizes, kit, core, drawn=None):
     drawing = Drawing(kit, params.name)
-    placed = rows.draw_rows(drawing, params.name, params.device, core, finger_rows(params, sizes),
-                            {"A": "GA", "B": "GB"}, ("DA", "DB"), params.dummies)
+    layout_rows = [[rows.Island(core, fingers, columns)] for fingers, columns in finger_rows(params, sizes)]
+    placed = rows.draw_rows(drawing, params.name, params.device, layout_rows, {"A": "GA", "B": "GB"}, ("DA", "DB"),
+                            params.dummies)
     rows.draw_ports(drawing, placed, ("GA", "GB", "DA", "DB"))
     return drawing.cell

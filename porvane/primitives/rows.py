@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 from porvane import cores
@@ -18,12 +19,23 @@ DUMMY = "dummy"
 
 
 @dataclass(frozen=True)
+class Island:
+    """One diffusion island of a row: its core, each finger's owner (DUMMY or a key of gate_of), each column's net,
+    and the net of its own NWell ("" when it shares the row's body)."""
+    core: object
+    fingers: list
+    columns: list
+    well: str = ""
+
+
+@dataclass(frozen=True)
 class Rows:
-    """What the row drawer leaves for the generator's ports: each line's box in every row, the ring's sides."""
+    """What the row drawer leaves for the generator's ports: each line's box in every row, the source nets, the ring's sides (none without a ring)."""
     lines: dict  # net -> [box of each row]
     centre_x: int
     line_left: int
     sides: list
+    sources: tuple
 
 
 def finger_size(params, kit):
@@ -75,16 +87,22 @@ def core_geometry(core, kit):
     return active, fingers, columns, poly_top
 
 
-def draw_rows(drawing, name, device, core, layout_rows, gate_of, drains, dummies, left_room=0):
-    """Place one core for each row and wire it to Metal2 lines, with a body tie ring around all.
+def draw_rows(drawing, name, device, layout_rows, gate_of, drains, dummies, left_room=0, sources=("S",), wells=()):
+    """Place the islands of each row side by side and wire them to Metal2 lines, with the body tied by a ring around all
+    or, for islands with a well of their own, by ntap straps at both ends of each island.
 
-    layout_rows holds each row's finger owners (DUMMY or a key of gate_of) and the net of each
-    diffusion column ("S" or one of drains). Gate lines run above a row, the source and drain
-    lines below it. left_room widens the lines' left ends for the generator's own straps."""
+    layout_rows holds each row's islands left to right. Gate lines run above a row, the source, drain and well lines
+    below it. left_room widens the lines' left ends for the generator's own straps."""
     rule = drawing.kit.rule_nm
-    active, fingers, columns, poly_top = core_geometry(core, drawing.kit)
-    if len(fingers) != len(layout_rows[0][0]) or len(columns) != len(fingers) + 1:
-        raise cores.CoreError(f"{name}: core has {len(fingers)} fingers and {len(columns)} columns")
+    geometry = {}
+    for row in layout_rows:
+        for island in row:
+            if island.core.name not in geometry:
+                geometry[island.core.name] = core_geometry(island.core, drawing.kit)
+            _, fingers, columns, _ = geometry[island.core.name]
+            if len(fingers) != len(island.fingers) or len(columns) != len(fingers) + 1:
+                raise cores.CoreError(f"{name}: core has {len(fingers)} fingers and {len(columns)} columns")
+    active, _, _, poly_top = geometry[layout_rows[0][0].core.name]
     height = active[3] - active[1]
     stub = STUB_WIDTH // 2
     gates = list(dict.fromkeys(gate_of.values()))
@@ -96,20 +114,62 @@ def draw_rows(drawing, name, device, core, layout_rows, gate_of, drains, dummies
     for i, net in enumerate(gates):
         bottom = height + 700 + i * LINE_PITCH
         lines[net] = (bottom, bottom + LINE_WIDTH)
-    lines["S"] = (-400 - SOURCE_WIDTH, -400)
-    for i, net in enumerate(drains):
-        top = lines["S"][0] - LINE_SPACE - i * LINE_PITCH
+    top = -400
+    for net in sources:
+        lines[net] = (top - SOURCE_WIDTH, top)
+        top -= SOURCE_WIDTH + LINE_SPACE
+    for net in (*drains, *wells):
         lines[net] = (top - LINE_WIDTH, top)
+        top -= LINE_PITCH
+    lowest = (*drains, *wells)[-1]
     row_top = lines[gates[-1]][1]
-    row_bottom = lines[drains[-1]][0]
+    row_bottom = lines[lowest][0]
     row_pitch = row_top - row_bottom + LINE_SPACE
 
-    # HORIZONTAL PLAN: THE CORE, THEN END STRAPS OF A MULTI-ROW LAYOUT
-    left = columns[0][0]
-    right = columns[-1][1]
+    # WELL TAPS: AN NTAP STRAP AT EACH END OF AN ISLAND, CLEAR OF ITS ACTIVE AND ITS PSD
+    tap_space = max(rule("Act_b"), rule("pSD_c") + rule("pSD_d1"))
+    least_height = math.ceil(drawing.kit.rule("Act_d") * 1e6 / TAP_WIDTH)  # nm, for the kit's least Activ area
+    tap_pad = max(0, math.ceil((least_height - height) / 2 / drawing.grid) * drawing.grid)
+
+    def reach(island):
+        """The island's span that its lines must cover, from its core's origin."""
+        island_active, _, columns, _ = geometry[island.core.name]
+        if island.well:
+            return island_active[0] - tap_space - TAP_WIDTH, island_active[2] + tap_space + TAP_WIDTH
+        return columns[0][0], columns[-1][1]
+
+    def extent(island):
+        """The island's span that keeps the spacing to its neighbour: its NWell, or its active."""
+        if island.well:
+            x0, x1 = reach(island)
+            return x0 - rule("NW_e"), x1 + rule("NW_e")
+        island_active = geometry[island.core.name][0]
+        return island_active[0], island_active[2]
+
+    # HORIZONTAL PLAN: THE ISLANDS OF EACH ROW, CENTRED ON THE WIDEST ROW
+    # Neighbouring wells are always spaced as wells of different nets
+    gap = rule("NW_b1") if any(island.well for row in layout_rows for island in row) else rule("Act_b")
+    placements = []
+    for row in layout_rows:
+        x = 0
+        row_places = []
+        for island in row:
+            if row_places:
+                previous, previous_x = row_places[-1]
+                x = previous_x + extent(previous)[1] + gap - extent(island)[0]
+            row_places.append((island, x))
+        placements.append(row_places)
+    spans = [(places[0][1] + reach(places[0][0])[0], places[-1][1] + reach(places[-1][0])[1]) for places in placements]
+    widest = max(x1 - x0 for x0, x1 in spans)
+    shifts = [drawing.snap((widest - (x1 - x0)) // 2) for x0, x1 in spans]
+    placements = [[(island, x + shift) for island, x in places] for places, shift in zip(placements, shifts)]
+    left = min(x0 + shift for (x0, _), shift in zip(spans, shifts))
+    right = max(x1 + shift for (_, x1), shift in zip(spans, shifts))
     centre_x = drawing.snap((left + right) // 2)
+
+    # END STRAPS OF A MULTI-ROW LAYOUT
     multi_row = len(layout_rows) > 1
-    end_nets = (*gates, *drains)
+    end_nets = (*gates, *drains, *(sources if len(sources) > 1 else ()), *wells)
     strap_x = {}
     if multi_row:
         for i, net in enumerate(end_nets):
@@ -122,56 +182,74 @@ def draw_rows(drawing, name, device, core, layout_rows, gate_of, drains, dummies
     line_left -= left_room
 
     placed = {net: [] for net in lines}
-    for r, (row_fingers, row_columns) in enumerate(layout_rows):
+    for r, row_places in enumerate(placements):
         y = -r * row_pitch
-        drawing.place(core, 0, y)
+        for island, x in row_places:
+            island_active, core_fingers, core_columns, _ = geometry[island.core.name]
+            fingers = [(fx0 + x, fx1 + x) for fx0, fx1 in core_fingers]
+            columns = [(cx0 + x, cx1 + x) for cx0, cx1 in core_columns]
+            drawing.place(island.core, x, y)
 
-        # GATE HEADS AND STUBS
-        for (fx0, fx1), owner in zip(fingers, row_fingers):
-            centre = drawing.snap((fx0 + fx1) // 2)
-            half = max(150, drawing.snap((fx1 - fx0) // 2 + 20))
-            drawing.rect("GatPoly", (fx0, y + poly_top - 20, fx1, y + head_bottom))
-            drawing.rect("GatPoly", (centre - half, y + head_bottom, centre + half, y + head_top))
-            contact = rule("Cnt_a") // 2
-            drawing.rect("Cont", (centre - contact, y + head_bottom + 70, centre + contact, y + head_top - 70))
-            pad_bottom = y + head_bottom + 20
-            if owner == DUMMY:
-                drawing.rect("Metal1", (centre - 80, pad_bottom, centre + 80, y + head_top - 20))
-                continue
-            bottom, top = lines[gate_of[owner]]
-            drawing.rect("Metal1", (centre - stub, pad_bottom, centre + stub, y + top - 5))
-            drawing.vias(1, (centre - stub, y + bottom, centre + stub, y + top - 5))
+            # GATE HEADS AND STUBS
+            for (fx0, fx1), owner in zip(fingers, island.fingers):
+                centre = drawing.snap((fx0 + fx1) // 2)
+                half = max(150, drawing.snap((fx1 - fx0) // 2 + 20))
+                drawing.rect("GatPoly", (fx0, y + poly_top - 20, fx1, y + head_bottom))
+                drawing.rect("GatPoly", (centre - half, y + head_bottom, centre + half, y + head_top))
+                contact = rule("Cnt_a") // 2
+                drawing.rect("Cont", (centre - contact, y + head_bottom + 70, centre + contact, y + head_top - 70))
+                pad_bottom = y + head_bottom + 20
+                if owner == DUMMY:
+                    drawing.rect("Metal1", (centre - 80, pad_bottom, centre + 80, y + head_top - 20))
+                    continue
+                bottom, top = lines[gate_of[owner]]
+                drawing.rect("Metal1", (centre - stub, pad_bottom, centre + stub, y + top - 5))
+                drawing.vias(1, (centre - stub, y + bottom, centre + stub, y + top - 5))
 
-        # DUMMY GATES TO THE OUTER SOURCE COLUMNS
-        for (cx0, cx1), heads in ((columns[0], fingers[:dummies]), (columns[-1], fingers[-dummies:])):
-            centres = [drawing.snap((fx0 + fx1) // 2) for fx0, fx1 in heads]
-            x0 = min(cx0, min(centres) - 80)
-            x1 = max(cx1, max(centres) + 80)
-            drawing.rect("Metal1", (x0, y + head_bottom + 20, x1, y + head_top - 20))
-            drawing.rect("Metal1", (cx0, y + active[3] - 100, cx1, y + head_top - 20))
+            # DUMMY GATES TO THE OUTER SOURCE COLUMNS
+            for (cx0, cx1), heads in ((columns[0], fingers[:dummies]), (columns[-1], fingers[-dummies:])):
+                centres = [drawing.snap((fx0 + fx1) // 2) for fx0, fx1 in heads]
+                x0 = min(cx0, min(centres) - 80)
+                x1 = max(cx1, max(centres) + 80)
+                drawing.rect("Metal1", (x0, y + head_bottom + 20, x1, y + head_top - 20))
+                drawing.rect("Metal1", (cx0, y + active[3] - 100, cx1, y + head_top - 20))
 
-        # DIFFUSION DROPS TO THEIR LINES
-        for (cx0, cx1), net in zip(columns, row_columns):
-            centre = drawing.snap((cx0 + cx1) // 2)
-            bottom, top = lines[net]
-            drawing.rect("Metal1", (centre - stub, y + bottom + 5, centre + stub, y + active[1] + 100))
-            drawing.vias(1, (centre - stub, y + bottom + 5, centre + stub, y + top - 5))
+            # DIFFUSION DROPS TO THEIR LINES
+            for (cx0, cx1), net in zip(columns, island.columns):
+                centre = drawing.snap((cx0 + cx1) // 2)
+                bottom, top = lines[net]
+                drawing.rect("Metal1", (centre - stub, y + bottom + 5, centre + stub, y + active[1] + 100))
+                drawing.vias(1, (centre - stub, y + bottom + 5, centre + stub, y + top - 5))
 
-        # LINES, THE SOURCE DOUBLED ON METAL3 OVER THE CORE
+            # OWN WELL, WITH A TAP STRAP AT EACH END DROPPED TO THE WELL'S LINE
+            if island.well:
+                x0, x1 = reach(island)
+                bottom, top = lines[island.well]
+                for tap_left in (x + x0, x + x1 - TAP_WIDTH):
+                    drawing.tap((tap_left, y + active[1] - tap_pad, tap_left + TAP_WIDTH, y + active[3] + tap_pad), "ntap")
+                    centre = drawing.snap(tap_left + TAP_WIDTH // 2)
+                    drawing.rect("Metal1", (centre - stub, y + bottom + 5, centre + stub, y + active[1] + 100))
+                    drawing.vias(1, (centre - stub, y + bottom + 5, centre + stub, y + top - 5))
+                x0, x1 = extent(island)
+                drawing.rect("NWell", (x + x0, y + island_active[1] - rule("NW_c"), x + x1, y + island_active[3] + rule("NW_c")))
+
+        # LINES, EACH SOURCE DOUBLED ON METAL3 OVER THE CORES
         for net, (bottom, top) in lines.items():
             box = (line_left, y + bottom, line_right, y + top)
             drawing.rect("Metal2", box)
             placed[net].append(box)
-        bottom, top = lines["S"]
-        overlay = (left - 200, y + bottom, right + 200, y + top)
-        drawing.rect("Metal3", overlay)
-        drawing.vias(2, overlay)
+        for net in sources:
+            bottom, top = lines[net]
+            overlay = (left - 200, y + bottom, right + 200, y + top)
+            drawing.rect("Metal3", overlay)
+            drawing.vias(2, overlay)
 
-    # STRAPS BETWEEN ROWS: SOURCE AT THE CENTRE, THE REST AT BOTH ENDS
+    # STRAPS BETWEEN ROWS: ONE SOURCE AT THE CENTRE, THE REST AT BOTH ENDS
     if multi_row:
-        top = placed["S"][0][3]
-        bottom = placed["S"][-1][1]
-        drawing.rect("Metal3", (centre_x - SOURCE_WIDTH // 2, bottom, centre_x + SOURCE_WIDTH // 2, top))
+        if len(sources) == 1:
+            top = placed[sources[0]][0][3]
+            bottom = placed[sources[0]][-1][1]
+            drawing.rect("Metal3", (centre_x - SOURCE_WIDTH // 2, bottom, centre_x + SOURCE_WIDTH // 2, top))
         for net, (xl, xr) in strap_x.items():
             top = placed[net][0][3]
             bottom = placed[net][-1][1]
@@ -180,22 +258,26 @@ def draw_rows(drawing, name, device, core, layout_rows, gate_of, drains, dummies
                 for box in placed[net]:
                     drawing.vias(2, (x, box[1], x + LINE_WIDTH, box[3]))
 
-    # BODY TIE RING
-    inner = grow((line_left, placed[drains[-1]][-1][1], line_right, placed[gates[-1]][0][3]), TAP_CLEARANCE)
+    # BODY TIE RING, UNLESS EVERY ISLAND HAS ITS OWN WELL
+    if wells:
+        return Rows(placed, centre_x, line_left, [], tuple(sources))
+    inner = grow((line_left, placed[lowest][-1][1], line_right, placed[gates[-1]][0][3]), TAP_CLEARANCE)
     outer = grow(inner, TAP_WIDTH)
     kind = "ptap" if device == "sg13_lv_nmos" else "ntap"
     sides = drawing.tap_ring(outer, TAP_WIDTH, kind)
     if kind == "ntap":
         drawing.rect("NWell", grow(outer, rule("NW_e") + 60))
-    return Rows(placed, centre_x, line_left, sides)
+    return Rows(placed, centre_x, line_left, sides, tuple(sources))
 
 
 def draw_ports(drawing, rows, nets):
-    """Pins of nets at the left end of their lines, the source at its line's centre on Metal3, the body on the ring."""
+    """Pins of nets at the left end of their lines, each source at its line's centre on Metal3, the body on the ring if there is one."""
     for net in nets:
         x0, y0, x1, y1 = rows.lines[net][0]
         drawing.pin("Metal2", (x0, y0, x0 + 600, y1), net)
-    x0, y0, x1, y1 = rows.lines["S"][0]
-    drawing.pin("Metal3", (rows.centre_x - 300, y0, rows.centre_x + 300, y1), "S")
-    bottom_side = rows.sides[0]
-    drawing.pin("Metal1", (bottom_side[0] + 1000, bottom_side[1], bottom_side[0] + 1600, bottom_side[3]), "B")
+    for net in rows.sources:
+        x0, y0, x1, y1 = rows.lines[net][0]
+        drawing.pin("Metal3", (rows.centre_x - 300, y0, rows.centre_x + 300, y1), net)
+    if rows.sides:
+        bottom_side = rows.sides[0]
+        drawing.pin("Metal1", (bottom_side[0] + 1000, bottom_side[1], bottom_side[0] + 1600, bottom_side[3]), "B")
