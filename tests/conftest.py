@@ -15,4 +15,4 @@ def matched_cells(tmp_path_factory, kit):
     out = tmp_path_factory.mktemp("matched")
     cells = [(generator, params) for generator, params in build.read_cells("cells/primitives.toml") if generator in CHECKED]
     build.build(cells, out, kit)
-    return out / "gds", [(params.name, CHECKED[generator]) for generator, params in cells]
+    return out / "gds", [(params.name, CHECKED[generator](params)) for generator, params in cells]

@@ -99,7 +99,7 @@ def test_ring_on_a_port_of_the_cell_adds_no_port(built):
     assert (built / "spice" / "ring_body.spice").read_text().splitlines()[0] == ".subckt ring_body DA DB GA GB S B"
 
 
-@pytest.mark.parametrize("name, ports", [("ring_sub", set(pair.PORTS) | {"VSS"}), ("ring_body", set(pair.PORTS))])
+@pytest.mark.parametrize("name, ports", [("ring_sub", set(pair.ports(PAIR)) | {"VSS"}), ("ring_body", set(pair.ports(PAIR)))])
 def test_every_port_is_labelled_on_metal_in_the_top_cell(built, kit, name, ports):
     cell = top(built / "gds" / f"{name}.gds")
     metals = {kit.layer(metal, "pin") for metal in guard_ring.METALS}
@@ -113,12 +113,12 @@ def test_ports_of_the_cell_leave_the_ring_above_Metal1(built, kit):
     (wx0, wy0), (wx1, wy1) = gdstk.Polygon([point for box in well for point in box]).bounding_box()
     outside = 0
     for label in cell.labels:
-        if label.text in pair.PORTS:
+        if label.text in pair.ports(PAIR):
             lx, ly = label.origin
             assert label.layer != kit.layer("Metal1", "pin")[0]
             assert not (wx0 <= lx <= wx1 and wy0 <= ly <= wy1)
             outside += 1
-    assert outside == 2 * len(pair.PORTS)  # pin and text labels
+    assert outside == 2 * len(pair.ports(PAIR))  # pin and text labels
 
 
 def test_wide_ring_spaces_its_contact_array(built, kit):

@@ -1,7 +1,12 @@
 import gdstk
+import klayout.db as kdb
 import pytest
 
 from porvane import build
+from porvane.checks import read_cell, region
+from porvane.checks.centroid import centroid
+from porvane.checks.dummies_tied import dummies_tied
+from porvane.checks.fingers import read_fingers
 from porvane.primitives import ParameterError, pair
 
 GOOD = dict(name="pair_t", device="sg13_lv_nmos", w=0.5, l=0.13, fingers=4, pattern="ABBA")
@@ -27,6 +32,10 @@ def params(**changes):
     (dict(dummies=0), "dummies"),
     (dict(fingers=48, dummies=3), "fingers"),  # 96 + 6 fingers in one row, over the kit's 100
     (dict(name="pair t"), "name"),
+    (dict(sources="separate"), "sources"),
+    (dict(device="sg13_lv_pmos", wells="split"), "wells"),  # split wells with a common source
+    (dict(sources="split", wells="split"), "wells"),        # NMOS has no split wells yet
+    (dict(device="sg13_lv_pmos", sources="split", wells="own"), "wells"),
 ])
 def test_refused_with_the_parameter_named_and_nothing_written(tmp_path, kit, changes, parameter):
     with pytest.raises(ParameterError) as caught:
@@ -58,22 +67,22 @@ def test_finger_count_at_the_kit_maximum_is_accepted(kit):
 
 # FINGER ORDER
 
-def centroid(fingers, letter):
+def mean_place(fingers, letter):
     places = [i for i, owner in enumerate(fingers) if owner == letter]
     return sum(places) / len(places)
 
 
 def test_abba_row(kit):
     p = params(fingers=4)
-    (fingers, columns), = pair.finger_rows(p, pair.validate(p, kit))
+    [(fingers, columns)], = pair.finger_rows(p, pair.validate(p, kit))
     assert fingers == ["dummy", "A", "A", "B", "B", "B", "B", "A", "A", "dummy"]
     assert columns == ["S", "S", "DA", "S", "DB", "S", "DB", "S", "DA", "S", "S"]
-    assert centroid(fingers, "A") == centroid(fingers, "B")
+    assert mean_place(fingers, "A") == mean_place(fingers, "B")
 
 
 def test_each_finger_has_one_source_and_its_own_drain(kit):
     p = params(fingers=8, dummies=2)
-    for fingers, columns in pair.finger_rows(p, pair.validate(p, kit)):
+    for [(fingers, columns)] in pair.finger_rows(p, pair.validate(p, kit)):
         for i, owner in enumerate(fingers):
             sides = {columns[i], columns[i + 1]}
             assert sides == ({"S"} if owner == "dummy" else {"S", "D" + owner})
@@ -84,7 +93,7 @@ def test_two_rows_share_one_centroid(kit):
     p = params(fingers=8, pattern="ABBA/BAAB")
     rows = pair.finger_rows(p, pair.validate(p, kit))
     points = {"A": [], "B": []}
-    for r, (fingers, _) in enumerate(rows):
+    for r, [(fingers, _)] in enumerate(rows):
         for i, owner in enumerate(fingers):
             if owner in points:
                 points[owner].append((i, r))
@@ -92,21 +101,84 @@ def test_two_rows_share_one_centroid(kit):
         a = sum(point[axis] for point in points["A"]) / len(points["A"])
         b = sum(point[axis] for point in points["B"]) / len(points["B"])
         assert a == b
-    assert [row[0][1:-1] for row in rows] == [list("AABBBBAA"), list("BBAAAABB")]
+    assert [row[0][0][1:-1] for row in rows] == [list("AABBBBAA"), list("BBAAAABB")]
+
+
+def test_split_sources_give_each_run_an_island_with_its_own_source(kit):
+    p = params(fingers=4, sources="split")
+    islands, = pair.finger_rows(p, pair.validate(p, kit))
+    assert islands == [
+        (["dummy", "A", "A", "dummy"], ["SA", "SA", "DA", "SA", "SA"]),
+        (["dummy", "B", "B", "B", "B", "dummy"], ["SB", "SB", "DB", "SB", "DB", "SB", "SB"]),
+        (["dummy", "A", "A", "dummy"], ["SA", "SA", "DA", "SA", "SA"]),
+    ]
 
 
 # LAYOUT
 
-def test_every_port_is_labelled_on_metal_in_the_top_cell(tmp_path, kit):
-    (gds, _), = build.build([("pair", params(device="sg13_lv_pmos", pattern="ABBA/BAAB", fingers=8))], tmp_path, kit)
-    library = gdstk.read_gds(str(gds))
+SPLIT = dict(sources="split", device="sg13_lv_pmos")
+BUILT = {
+    "pair_t": params(device="sg13_lv_pmos", pattern="ABBA/BAAB", fingers=8),
+    "pair_t_split": params(name="pair_t_split", sources="split"),
+    "pair_t_wells": params(name="pair_t_wells", wells="split", **SPLIT),
+    "pair_t_wells_2row": params(name="pair_t_wells_2row", wells="split", pattern="ABBA/BAAB", fingers=8, **SPLIT),
+}
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory, kit):
+    out = tmp_path_factory.mktemp("pairs")
+    build.build([("pair", p) for p in BUILT.values()], out, kit)
+    return out / "gds"
+
+
+def holders(path, name, kit, layer):
+    """The gate nets of the fingers inside each polygon of a layer that holds any."""
+    layout, cell = read_cell(path, name)
+    fingers = read_fingers(path, name, kit).fingers
+    scale = layout.dbu * 1000
+    found = []
+    for polygon in region(layout, cell, kit, layer).each():
+        gates = {finger.gate for finger in fingers
+                 if polygon.inside(kdb.Point(round(finger.centre[0] / scale), round(finger.centre[1] / scale)))}
+        if gates:
+            found.append(sorted(gates))
+    return sorted(found)
+
+
+@pytest.mark.parametrize("name", BUILT)
+def test_every_port_is_labelled_on_metal_in_the_top_cell(built, kit, name):
+    library = gdstk.read_gds(str(built / f"{name}.gds"))
     top, = library.top_level()
-    metals = {kit.layer(name, "pin")[0] for name in ("Metal1", "Metal2", "Metal3")}
+    metals = {kit.layer(metal, "pin")[0] for metal in ("Metal1", "Metal2", "Metal3")}
     labelled = {label.text for label in top.labels if label.layer in metals}
-    assert labelled == set(pair.PORTS)
+    assert labelled == set(pair.ports(BUILT[name]))
 
 
-def test_row_length_matches_the_drawn_row(kit):
-    for p in (params(), params(fingers=8, pattern="ABBA/BAAB", dummies=2), params(fingers=8, pattern="ABBABAAB")):
-        for fingers, _ in pair.finger_rows(p, pair.validate(p, kit)):
-            assert len(fingers) == pair.row_length(p)
+def test_split_sources_share_no_diffusion_between_a_and_b(built, kit):
+    assert holders(built / "pair_t_split.gds", "pair_t_split", kit, "Activ") == [["GA", "SA"], ["GA", "SA"], ["GB", "SB"]]
+
+
+def test_split_wells_hold_a_and_b_in_different_nwells(built, kit):
+    assert holders(built / "pair_t_wells.gds", "pair_t_wells", kit, "NWell") == [["GA", "SA"], ["GA", "SA"], ["GB", "SB"]]
+
+
+def test_two_rows_of_split_wells_are_tied_and_centred(built, kit):
+    p = BUILT["pair_t_wells_2row"]
+    path = built / f"{p.name}.gds"
+    assert len(holders(path, p.name, kit, "NWell")) == 6
+    assert dummies_tied(path, p.name, kit, pair.rails(p)) == []
+    assert centroid(path, p.name, kit, pair.rails(p)) == []
+
+
+def test_netlist_puts_each_dummy_on_its_own_source_and_well(kit):
+    p = params(wells="split", **SPLIT)
+    assert pair.netlist(p, pair.validate(p, kit)).text().splitlines() == [
+        ".subckt pair_t DA DB GA GB SA SB BA BB",
+        "XMA DA GA SA BA sg13_lv_pmos w=2u l=0.13u ng=4",
+        "XMB DB GB SB BB sg13_lv_pmos w=2u l=0.13u ng=4",
+        "XMDUMMYA SA SA SA BA sg13_lv_pmos w=2u l=0.13u ng=4",
+        "XMDUMMYB SB SB SB BB sg13_lv_pmos w=1u l=0.13u ng=2",
+        ".ends pair_t",
+    ]
+

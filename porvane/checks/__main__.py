@@ -7,9 +7,10 @@ from porvane.checks import CheckError
 from porvane.checks.centroid import centroid
 from porvane.checks.dummies_tied import dummies_tied
 from porvane.checks.ring_closed import ring_closed
+from porvane.primitives import mirror, pair
 
-# Generators of matched devices and the rail nets of their cells
-CHECKED = {"pair": ("S", "B"), "mirror": ("S", "B")}
+# Generators of matched devices, each with the rail nets of a cell of its parameters
+CHECKED = {"pair": pair.rails, "mirror": mirror.rails}
 
 
 def each_cell(args, generators, check_one, verdict):
@@ -40,14 +41,14 @@ def rings(args, kit):
 
 def dummies(args, kit):
     def check_one(generator, params, path):
-        return dummies_tied(path, params.name, kit, CHECKED[generator])
+        return dummies_tied(path, params.name, kit, CHECKED[generator](params))
 
     return each_cell(args, CHECKED, check_one, "cells tied")
 
 
 def centroids(args, kit):
     def check_one(generator, params, path):
-        return centroid(path, params.name, kit, CHECKED[generator])
+        return centroid(path, params.name, kit, CHECKED[generator](params))
 
     return each_cell(args, CHECKED, check_one, "cells centred")
 

@@ -80,6 +80,11 @@ def ports(params):
     return (*[net for net in drains if net != "G"], "G", "S", "B")
 
 
+def rails(params):
+    """The source and body nets, on which every terminal of a dummy lies."""
+    return ("S", "B")
+
+
 def finger_row(params, sizes):
     """The row's finger owners left to right (a group number or dummy) and the net on each diffusion column."""
     ends = params.dummies * params.fingers

@@ -1,11 +1,13 @@
 from dataclasses import dataclass
+from itertools import groupby
 
 from porvane import cores
 from porvane.draw import Drawing
 from porvane.primitives import ParameterError, rows
 from porvane.spice import Subckt, value
 
-PORTS = ("DA", "DB", "GA", "GB", "S", "B")
+SOURCES = ("common", "split")
+WELLS = ("shared", "split")
 
 
 @dataclass(frozen=True)
@@ -16,7 +18,9 @@ class PairParams:
     l: float  # um
     fingers: int  # per device
     pattern: str = "ABBA"  # rows separated by "/"
-    dummies: int = 1  # dummy fingers at each end of a row
+    dummies: int = 1  # dummy fingers at each end of a diffusion island
+    sources: str = "common"  # or split: SA and SB, each run of one letter on its own diffusion island
+    wells: str = "shared"  # or split (PMOS, split sources): A and B in NWells of their own, BA and BB
 
     @property
     def rows(self):
@@ -47,52 +51,116 @@ def validate(params, kit, known=None):
     step = 2 * occurrences
     if params.fingers % step:
         raise ParameterError(name, "fingers", f"{params.fingers} does not split into {occurrences} groups of an even number of fingers (use a multiple of {step})")
-    rows.check_row_length(params, row_length(params), kit)
-    return Sizes(w=w, l=l, per_occurrence=params.fingers // occurrences)
+    if params.sources not in SOURCES:
+        raise ParameterError(name, "sources", f"unknown value {params.sources!r} (known: {', '.join(SOURCES)})")
+    if params.wells not in WELLS:
+        raise ParameterError(name, "wells", f"unknown value {params.wells!r} (known: {', '.join(WELLS)})")
+    if params.wells == "split" and params.device != "sg13_lv_pmos":
+        raise ParameterError(name, "wells", f"split wells are drawn for sg13_lv_pmos only, because {params.device} would need isolated p-wells, which no primitive draws yet")
+    if params.wells == "split" and params.sources != "split":
+        raise ParameterError(name, "wells", "split wells need sources = \"split\", because a common source joins A and B in one diffusion")
+    sizes = Sizes(w=w, l=l, per_occurrence=params.fingers // occurrences)
+    rows.check_row_length(params, max(island_lengths(params, sizes)), kit)
+    return sizes
 
 
-def row_length(params):
-    """Fingers in one row, dummies included."""
-    return 2 * params.fingers // len(params.rows) + 2 * params.dummies
+# NETS
+
+def source(params, letter):
+    return "S" if params.sources == "common" else "S" + letter
+
+
+def body(params, letter):
+    return "B" if params.wells == "shared" else "B" + letter
+
+
+def source_nets(params):
+    return tuple(dict.fromkeys(source(params, letter) for letter in "AB"))
+
+
+def body_nets(params):
+    return tuple(dict.fromkeys(body(params, letter) for letter in "AB"))
+
+
+def ports(params):
+    return ("DA", "DB", "GA", "GB", *source_nets(params), *body_nets(params))
+
+
+def rails(params):
+    """The source and body nets, on which every terminal of a dummy lies."""
+    return (*source_nets(params), *body_nets(params))
+
+
+# FINGER PLAN
+
+def runs(row):
+    """The row's runs of one letter, left to right."""
+    return ["".join(run) for _, run in groupby(row)]
 
 
 def finger_rows(params, sizes):
-    """Each row's fingers left to right ('A', 'B' or 'dummy') and the net on each diffusion column."""
-    result = []
-    for row in params.rows:
-        fingers = [rows.DUMMY] * params.dummies
-        columns = ["S"] * (params.dummies + 1)
-        for letter in row:
-            for index in range(sizes.per_occurrence):
-                fingers.append(letter)
-                columns.append("D" + letter if index % 2 == 0 else "S")
-        fingers += [rows.DUMMY] * params.dummies
-        columns += ["S"] * params.dummies
-        result.append((fingers, columns))
-    return result
+    """Each row's diffusion islands left to right, each as its finger owners ('A', 'B' or 'dummy') and the net on each column.
+
+    A common source shares one island along the row. Split sources give each run of one letter its own island."""
+    return [[island(params, sizes, text) for text in ([row] if params.sources == "common" else runs(row))]
+            for row in params.rows]
+
+
+def island(params, sizes, text):
+    rail = source(params, text[0])
+    fingers = [rows.DUMMY] * params.dummies
+    columns = [rail] * (params.dummies + 1)
+    for letter in text:
+        for index in range(sizes.per_occurrence):
+            fingers.append(letter)
+            columns.append("D" + letter if index % 2 == 0 else source(params, letter))
+    fingers += [rows.DUMMY] * params.dummies
+    columns += [rail] * params.dummies
+    return fingers, columns
+
+
+def island_lengths(params, sizes):
+    """Fingers of each distinct island, dummies included, shortest first: one core each."""
+    return sorted({len(fingers) for row in finger_rows(params, sizes) for fingers, _ in row})
 
 
 def core_spec(params, sizes):
-    fingers = row_length(params)
-    return cores.mos(params.device, sizes.w * fingers, sizes.l, fingers)
+    return tuple(cores.mos(params.device, sizes.w * fingers, sizes.l, fingers) for fingers in island_lengths(params, sizes))
 
+
+# NETLIST, FROM THE PARAMETERS ALONE
 
 def netlist(params, sizes):
-    subckt = Subckt(params.name, PORTS)
+    subckt = Subckt(params.name, ports(params))
+    length = value(sizes.l / 1000)
     total = params.fingers
     for letter in "AB":
-        subckt.device("M" + letter, ("D" + letter, "G" + letter, "S", "B"), params.device,
-                      w=value(sizes.w * total / 1000), l=value(sizes.l / 1000), ng=total)
-    dummies = 2 * params.dummies * len(params.rows)
-    subckt.device("MDUMMY", ("S", "S", "S", "B"), params.device,
-                  w=value(sizes.w * dummies / 1000), l=value(sizes.l / 1000), ng=dummies)
+        subckt.device("M" + letter, ("D" + letter, "G" + letter, source(params, letter), body(params, letter)), params.device,
+                      w=value(sizes.w * total / 1000), l=length, ng=total)
+    if params.sources == "common":
+        dummies = 2 * params.dummies * len(params.rows)
+        subckt.device("MDUMMY", ("S", "S", "S", "B"), params.device,
+                      w=value(sizes.w * dummies / 1000), l=length, ng=dummies)
+        return subckt
+    for letter in "AB":
+        islands = sum(text[0] == letter for row in params.rows for text in runs(row))
+        dummies = 2 * params.dummies * islands
+        rail = source(params, letter)
+        subckt.device("MDUMMY" + letter, (rail, rail, rail, body(params, letter)), params.device,
+                      w=value(sizes.w * dummies / 1000), l=length, ng=dummies)
     return subckt
 
 
 def draw(params, sizes, kit, core, drawn=None):
     drawing = Drawing(kit, params.name)
-    layout_rows = [[rows.Island(core, fingers, columns)] for fingers, columns in finger_rows(params, sizes)]
+    by_length = dict(zip(island_lengths(params, sizes), core))
+    split_wells = params.wells == "split"
+    layout_rows = [[rows.Island(by_length[len(fingers)], fingers, columns,
+                                body(params, fingers[params.dummies]) if split_wells else "")
+                    for fingers, columns in row]
+                   for row in finger_rows(params, sizes)]
+    wells = body_nets(params) if split_wells else ()
     placed = rows.draw_rows(drawing, params.name, params.device, layout_rows, {"A": "GA", "B": "GB"}, ("DA", "DB"),
-                            params.dummies)
-    rows.draw_ports(drawing, placed, ("GA", "GB", "DA", "DB"))
+                            params.dummies, sources=source_nets(params), wells=wells)
+    rows.draw_ports(drawing, placed, ("GA", "GB", "DA", "DB", *wells))
     return drawing.cell
