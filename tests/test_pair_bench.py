@@ -27,15 +27,15 @@ def with_gate_sources(deck, instance, on_a, on_b):
 
 def offsets(deck, folder, netlists):
     result = ngspice.run(deck, folder, includes=netlists)["offset_mv"]
-    assert len(result) == 4
+    assert len(result) == 6
     return result
 
 
 def test_matched_schematic_reads_no_offset(tmp_path, netlists):
-    assert offsets(DECK.read_text(), tmp_path, netlists) == pytest.approx([0, 0, 0, 0], abs=1e-3)
+    assert offsets(DECK.read_text(), tmp_path, netlists) == pytest.approx([0] * 6, abs=1e-3)
 
 
-@pytest.mark.parametrize("instance, index", [("Xn4", 0), ("Xn8", 1), ("Xp8", 2), ("Xn8e", 3)])
+@pytest.mark.parametrize("instance, index", [("Xn4", 0), ("Xn8", 1), ("Xp8", 2), ("Xn8e", 3), ("Xn4s", 4), ("Xp4w", 5)])
 def test_added_millivolt_reads_one_millivolt(tmp_path, netlists, instance, index):
     deck = with_gate_sources(DECK.read_text(), instance, "1m", "0")
     assert offsets(deck, tmp_path, netlists)[index] == pytest.approx(1.0, abs=0.005)
