@@ -1,12 +1,14 @@
 Common-centroid MOS pair
 ========================
 
-The ``pair`` generator draws two matched devices, A and B, of sg13_lv_nmos or sg13_lv_pmos with a common source. It is the input pair, level-shift follower pair and load pair of the op-amp.
+The ``pair`` generator draws two matched devices, A and B, of sg13_lv_nmos or sg13_lv_pmos. By default they have a common source and share one body. It is the input pair, level-shift follower pair and load pair of the op-amp.
+
+Two options serve the op-amp's other pairs. With ``sources = "split"`` the sources of A and B are separate ports (SA and SB), as the degenerated input pair needs. With ``wells = "split"`` a PMOS pair with split sources puts A and B in NWells of their own (BA and BB), as the level-shift followers with their bulk tied to their own source need.
 
 Layout
 ------
 
-All fingers of one row sit in one SG13_dev PCell core, so the diffusion is shared along the row. The core is placed as it is, and the generator assigns each finger and each diffusion column to a net by its own routing:
+With common sources, all fingers of one row sit in one SG13_dev PCell core, so the diffusion is shared along the row. The core is placed as it is, and the generator assigns each finger and each diffusion column to a net by its own routing:
 
 * Each letter of the pattern is a group of an even number of fingers that share their drains (S D S ... S). Adjacent groups share a source column, so every finger has one source and its own drain.
 * One dummy finger (or more, with ``dummies``) sits at each end of every row. Its gate and both diffusions are on S, and its body is on B, so it carries no current and LVS drops it as a shorted device.
@@ -15,6 +17,29 @@ All fingers of one row sit in one SG13_dev PCell core, so the diffusion is share
 * The source port sits at the centre of the source line. DA, DB, GA and GB have their ports at the left end of their lines.
 * A two-row pattern repeats the row below in the same orientation. The source lines are joined by a Metal3 strap at the centre, and the other four nets by Metal3 straps at both ends.
 * A body tie ring surrounds the cell: ptap in the substrate for NMOS, ntap inside the cell's NWell for PMOS.
+
+Split sources
+~~~~~~~~~~~~~
+
+A shared diffusion would join SA and SB, and so short a degeneration resistor placed between them. With split sources the diffusion is broken wherever the pattern changes letter:
+
+* Each run of one letter in a row (A, BB and A in ABBA) is its own diffusion island, drawn as its own placed core. Islands of different lengths use different cores.
+* In a shared body, neighbouring islands are placed with their Activ exactly Act.b (0.21 um) apart.
+* Every island has its own dummy fingers at both ends (``dummies`` of them). Their gates and diffusions are on the island's own source, and their body is on the island's body.
+* The source lines SA and SB (each 0.9 um of Metal2, doubled on Metal3 over the cores) run below the row above the drain lines, and each has its port at its centre. Like every other line, each spans the whole row.
+* In two rows, SA and SB are joined between the rows by Metal3 straps at both ends, like the drains and gates, because a strap at the centre would cross the other source's Metal3.
+
+The islands follow the pattern's groups in order. Each island adds its own dummies and a gap, so a pattern keeps its common centroid only if its islands balance as well. ABBA, ABBABAAB and ABBA/BAAB do. The centroid check passed on pair_n4_split and on split-source cells of the other two patterns, built in a scratch folder while this option was written.
+
+Split wells
+~~~~~~~~~~~
+
+Split wells are drawn for sg13_lv_pmos with split sources only:
+
+* Every island sits in an NWell of its own. The NWell of an A island is on net BA, and that of a B island on BB.
+* Each NWell has an ntap strap at both ends of its island, 0.21 um from the island's Activ (Act.b, which also keeps the strap pSD.d1 clear of the core's pSD). The strap is 0.36 um wide and as high as the fingers, or at least 0.34 um high for Act.d. Each strap drops on Metal1 to the well's own line on Metal2 below the drain lines.
+* The NWell encloses each strap by NW.e (0.24 um), and neighbouring NWells are NW.b1 (1.8 um) apart, the kit's spacing for wells of different nets.
+* There is no body tie ring and no B port.
 
 Ports
 -----
@@ -33,10 +58,18 @@ Ports
      - gates of A and B
    * - S
      - Metal3 (over the Metal2 line)
-     - common source, and every terminal of the dummies
+     - common source, and every terminal of the dummies (common sources only)
+   * - SA, SB
+     - Metal3 (over the Metal2 lines)
+     - sources of A and B, and every terminal of the dummies in A's and B's islands (split sources only)
    * - B
      - Metal1
-     - body: the substrate tie (NMOS) or the well (PMOS)
+     - body: the substrate tie (NMOS) or the well (PMOS), on the ring (shared wells only)
+   * - BA, BB
+     - Metal2
+     - NWells of A's and B's islands (split wells only)
+
+The subcircuit's ports are DA, DB, GA, GB, then S or SA and SB, then B or BA and BB.
 
 Parameters
 ----------
@@ -63,15 +96,21 @@ Parameters
      - rows of A and B split by ``/``, for example ``ABBA`` or ``ABBA/BAAB``
      - another letter, rows of unequal length, or unequal counts of A and B
    * - dummies
-     - dummy fingers at each end of a row
+     - dummy fingers at each end of a row, or of each island with split sources
      - under one
+   * - sources
+     - ``common`` (the default) or ``split``
+     - any other value
+   * - wells
+     - ``shared`` (the default) or ``split``
+     - any other value, ``split`` on sg13_lv_nmos, or ``split`` with common sources
 
 A refused set names its parameter, and the build writes no file for any cell.
 
 Cells and figures
 -----------------
 
-The figures below come from the ``signoff run signoff/primitives.toml`` that ``.ci/run`` made on a clean clone of main on 2026-12-23, on the cells of ``cells/primitives.toml``, extracted with resistance and capacitance (``parasitics = "rc"``). Offset is the pair bench's ``offset_mv`` at each locked corner (typical, slow_hot, fast_cold). The limit of the pair_offset row is 0.5 mV.
+The figures of the first four cells below come from the ``signoff run signoff/primitives.toml`` that ``.ci/run`` made on a clean clone of main on 2026-12-23. Those of pair_n4_split and pair_p4_wells come from a ``signoff run signoff/primitives.toml`` made on branch pair-split on 2026-12-23, after ``make setup cells``, which gave the same figures for the first four cells. Every cell is from ``cells/primitives.toml``, extracted with resistance and capacitance (``parasitics = "rc"``). Offset is the pair bench's ``offset_mv`` at each locked corner (typical, slow_hot, fast_cold). The limit of the pair_offset row is 0.5 mV.
 
 .. list-table::
    :header-rows: 1
@@ -81,6 +120,7 @@ The figures below come from the ``signoff run signoff/primitives.toml`` that ``.
      - w, l (um)
      - fingers
      - pattern
+     - sources, wells
      - area (um2)
      - wiring (fF)
      - offset (mV)
@@ -89,6 +129,7 @@ The figures below come from the ``signoff run signoff/primitives.toml`` that ``.
      - 2.0, 0.5
      - 4
      - ABBA
+     - common, shared
      - 92.0
      - 13.0
      - 0.069, 0.070, 0.069
@@ -97,6 +138,7 @@ The figures below come from the ``signoff run signoff/primitives.toml`` that ``.
      - 2.0, 0.3
      - 8
      - ABBA
+     - common, shared
      - 132.1
      - 21.0
      - 0.023, 0.023, 0.023
@@ -105,6 +147,7 @@ The figures below come from the ``signoff run signoff/primitives.toml`` that ``.
      - 1.5, 0.2
      - 8
      - ABBA/BAAB
+     - common, shared
      - 188.5
      - 34.2
      - 0.0002, 0.0002, 0.0002
@@ -113,16 +156,65 @@ The figures below come from the ``signoff run signoff/primitives.toml`` that ``.
      - 2.0, 0.5
      - 8
      - ABBABAAB
+     - common, shared
      - 149.0
      - 23.0
      - 0.0035, 0.0035, 0.0035
+   * - pair_n4_split
+     - nmos
+     - 2.0, 0.5
+     - 4
+     - ABBA
+     - split, shared
+     - 147.9
+     - 24.2
+     - 0.077, 0.077, 0.076
+   * - pair_p4_wells
+     - pmos
+     - 2.0, 0.3
+     - 4
+     - ABBA
+     - split, split
+     - 160.5
+     - 38.8
+     - 0.072, 0.073, 0.072
 
 Offset bench
 ------------
 
 The bench (``benches/pair.sp``) holds each pair with an ideal tail current and two equal load resistors, and a servo of two controlled sources drives the gates apart around a fixed common mode until the drain voltages are equal. The gate difference that the servo needs is the input offset, and the bench prints its magnitude in mV. These sources exist only in the bench.
 
-The figure was compared once with a hand calculation. On the schematic netlists, where A and B are identical, a 1 mV source in series with gate A reads 1.000 mV, 1 mV on A against 0.4 mV on B reads 0.600 mV, and 1 mV on gate B alone reads 1.000 mV (``tests/test_pair_bench.py``).
+A pair with split sources has SA and SB tied to one ideal tail through two equal 2 kohm resistors, so a difference between the layout's two source paths shows as offset. The split-well pair has BA tied to SA and BB to SB, as in a follower.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - tail
+     - loads
+     - gate common mode
+   * - pair_n4, pair_n8_abbabaab
+     - 100 uA
+     - 4 kohm to VDD
+     - 0.75 V
+   * - pair_n8_2row
+     - 200 uA
+     - 2 kohm to VDD
+     - 0.75 V
+   * - pair_p8
+     - 200 uA
+     - 2 kohm to ground
+     - 0.35 V
+   * - pair_n4_split
+     - 100 uA through 2 kohm on each source
+     - 4 kohm to VDD
+     - 0.8 V
+   * - pair_p4_wells
+     - 100 uA through 2 kohm on each source
+     - 4 kohm to ground
+     - 0.35 V
+
+The figure was compared once with a hand calculation. On the schematic netlists, where A and B are identical, a 1 mV source in series with gate A reads 1.000 mV, 1 mV on A against 0.4 mV on B reads 0.600 mV, and 1 mV on gate B alone reads 1.000 mV (``tests/test_pair_bench.py``). On pair_n4_split and pair_p4_wells a 1 mV source on gate A reads 0.999 mV, because the degeneration lowers the servo's loop gain.
 
 End fingers in one row
 ----------------------
