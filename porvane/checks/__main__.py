@@ -9,16 +9,18 @@ from porvane.checks.dummies_tied import bars_tied, dummies_tied
 from porvane.checks.ring_closed import ring_closed
 from porvane.checks.unit_orientation import unit_orientation
 
-# Generators of matched transistors, and of resistor arrays
-MATCHED = ("pair", "mirror")
+from porvane.primitives import mirror, pair
+
+# Generators of matched transistors, each with the rail nets of a cell of its parameters, and of resistor arrays
+MATCHED = {"pair": pair.rails, "mirror": mirror.rails}
 ARRAYS = ("resistor_array",)
 
 
 def finger_rails(generator, params):
     """The nets that a cell's dummy fingers tie to, or None where it has no transistor."""
-    if generator == "resistor_array":
+    if generator in ARRAYS:
         return ("VSS", "B") if params.switch_w else None
-    return ("S", "B")
+    return MATCHED[generator](params)
 
 
 BAR_RAILS = ("VSS",)

@@ -80,6 +80,11 @@ def ports(params):
     return (*[net for net in drains if net != "G"], "G", "S", "B")
 
 
+def rails(params):
+    """The source and body nets, on which every terminal of a dummy lies."""
+    return ("S", "B")
+
+
 def finger_row(params, sizes):
     """The row's finger owners left to right (a group number or dummy) and the net on each diffusion column."""
     ends = params.dummies * params.fingers
@@ -116,7 +121,7 @@ def draw(params, sizes, kit, core, drawn=None):
     drawing = Drawing(kit, params.name)
     groups = range(len(params.ratio))
     line_drains = tuple(f"D{group}" for group in groups)
-    placed = rows.draw_rows(drawing, params.name, params.device, core, [finger_row(params, sizes)],
+    placed = rows.draw_rows(drawing, params.name, params.device, [[rows.Island(core, *finger_row(params, sizes))]],
                             {group: "G" for group in groups}, line_drains, params.dummies * params.fingers,
                             DIODE_ROOM if params.diode else 0)
 

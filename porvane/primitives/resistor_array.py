@@ -168,7 +168,7 @@ def bar_geometry(core, kit):
 
 
 def switch_layout(sizes):
-    """The switch row's fingers (leg index or dummy) and the net of each diffusion column."""
+    """The switch row's fingers (leg index or dummy) and the net of each diffusion column: one island, in the body."""
     fingers = [rows.DUMMY]
     columns = ["S", "S"]
     for leg, count in enumerate(sizes.switch_fingers):
@@ -177,7 +177,7 @@ def switch_layout(sizes):
             columns.append(f"T{leg}" if index % 2 == 0 else "S")
     fingers.append(rows.DUMMY)
     columns.append("S")
-    return [(fingers, columns)]
+    return fingers, columns
 
 
 def draw(params, sizes, kit, core, drawn=None):
@@ -194,7 +194,7 @@ def draw(params, sizes, kit, core, drawn=None):
         switch_room = legs * STRAP_PITCH + STRAP_ROOM
         gate_of = {str(leg): f"G{leg}" for leg in range(legs)}
         drains = tuple(f"T{leg}" for leg in range(legs))
-        placed = rows.draw_rows(drawing, params.name, SWITCH, core[1], switch_layout(sizes),
+        placed = rows.draw_rows(drawing, params.name, SWITCH, [[rows.Island(core[1], *switch_layout(sizes))]],
                                 gate_of, drains, 1, left_room=switch_room)
         strap_x = [placed.line_left + STRAP_ROOM + leg * STRAP_PITCH for leg in range(legs)]
         field_left = strap_x[-1] + STRAP_WIDTH + LINE_PITCH + TAP_WIDTH + CLEARANCE - extent[0]
