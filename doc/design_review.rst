@@ -3,7 +3,7 @@ Design review
 
 This table carries the findings of Design review of the plan (DR1 to DR7) in our own words, with the fix that Porvane architecture now contains and the test or run that will cover each one. Every fix below is already part of the plan, and no requirement was eased to make room for it. We update the table whenever work changes the architecture. A row changes only when a build step changes it.
 
-The tests and runs named for DR1 to DR7 are not built yet. The repository so far holds only the first step of the build order (the repository skeleton, the device cores and the common-centroid pair). Each entry therefore names the test or run and the step of Porvane architecture, section Build order, that will deliver it. Step names are given in italics.
+The repository so far holds the first four steps of the build order (up to the unit rppd array). Of the tests and runs named for DR1 to DR7, only the leg ratios of the switched arrays on the resistors bench (for DR3) exist; they were delivered with step four. Each entry names the test or run and the step of Porvane architecture, section Build order, that delivers it. Step names are given in italics.
 
 Findings on the plan
 --------------------
@@ -134,3 +134,58 @@ The work of *ratioed mirror* did not change the architecture. The pair's row dra
      - medium
      - None in the mirror, whose row is met. The mirror datasheet gives the drift, and the bench records it at every corner in our own stretch row mirror_output_drift, which gates nothing. The bias generator and the op-amp tails must hold each output drain near its reference's drain or use longer units, and their own benches must measure the currents at the real drain voltages.
      - Stretch row mirror_output_drift (figure mirror.ratio_error_100mv_pct) in the signoff run of the primitives configuration, and its first-order check against gds / ids (``tests/test_mirror_bench.py``), from *ratioed mirror*. The use must be covered by the bias bench of *filter schematic, decoder, bias and benches* and by the op-amp benches.
+
+Cases from the second review of the plan
+----------------------------------------
+
+A second reading of the plan and the specification raised four cases, SR1 to SR4. All four held for the plan as it stood, and Porvane architecture now carries a fix for each. Nothing was simulated for SR1 to SR3, because the bias generator, the op-amp and the filter they concern are not built yet. Each stands in ``signoff/pending`` under plan:review until its part is built. SR4 was shown and fixed in the pair while building *unit rppd array with switched taps and end dummies*, by building the two pairs that the op-amp needs through signoff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it, and the step that delivers it
+   * - SR1
+     - The beta-multiplier bias has a stable state at zero current. The ac and noise benches start from an operating point, where the solver can find the live state, so a filter whose start-up branch fails at some corner would still meet edge, ripple, noise and current. Only a start-up transient shows a dead reference, and no row judged one. A fast supply ramp can also kick the mirror gates through their capacitance and start a reference that stays dead on a slow ramp.
+     - high
+     - Start-up and common-mode settling gate like rows of the specification. startup_ready (at most 5 us, with the reference current within 10 % and every op-amp's output common mode within 20 mV of their designed values, for ramps of 10 ns and 1 ms), startup_branch (at most 1 uA once up) and cm_settle (at most 100 ns to within 1 mV after a 50 mV step) are own rows of the lpf configuration, each written once at the locked corners and once at -40 C (Porvane architecture, sections Bias and Benches).
+     - The startup and cm_step benches and their own rows, from *filter schematic, decoder, bias and benches*, judged in the signoff run of the lpf configuration from *filter layout, code picker and signoff, with the cap and shield faults*. Pending as plan:review:startup_rows.
+   * - SR2
+     - The plan's own operating-point table puts the output common mode at 0.05 V at ss, -40 C and 1.14 V, inside the operating range. The crossings did not include that case or any case at 1.26 V, and ran only each block's shortest bench, small-signal ac for the filter, which cannot see an output clipping at ground under the 75 to 150 mV peaks of the IM3 test.
+     - high
+     - The crossings now include ss at -40 C at 1.2 V and at 1.14 V, and ff at -40 C and 1.26 V. The filter runs ac, im3, headroom, startup and cm_step at every crossing, and the op-amp runs load and headroom (Porvane architecture, section Studies).
+     - The crossings study, from *crossings, then release*, with the output stack first studied in *gm/ID tables, the output-stack study and the joint noise, current, swing and bandwidth budget at slow_hot*. Pending as plan:review:crossings_low_supply.
+   * - SR3
+     - No filter bench stated a load, so every row could be met with open outputs. Cascaded into a copy of itself, each output drives the next filter's R1 (about 1.5 kohm between the outputs). With a follower output resistance of about 250 ohm, that load cuts the last op-amp's gain and GBW by about 13 % and can move the Q of a last section of 4.63 by about 9 %, where ripple holds only within about 7 %.
+     - medium
+     - The rated output load is twice biquad 1's R1 between OUTP and OUTN and 0.2 pF from each output to VSS, written from the filter's own parameter file into every lpf bench, the code picker and the datasheet. The build fails when one of them disagrees. Until the fit sets R1, studies use 1.5 kohm between the outputs (Porvane architecture, sections Common mode and Benches).
+     - Every lpf bench and the code picker, from *filter schematic, decoder, bias and benches* and *filter layout, code picker and signoff, with the cap and shield faults*. Pending as plan:review:rated_output_load.
+   * - SR4
+     - The pair shared diffusion between neighbouring A and B fingers, with one source S and one body B. The op-amp's degenerated NMOS input pair has two source nets, which a shared source column would join, shorting the degeneration resistor. Its PMOS level-shift followers have their bulks tied to their own sources, so their two wells are different nets. Neither could be built, though the plan names both as pair cells.
+     - high
+     - The pair takes ``sources = "split"``, which gives each run of A or B fingers its own diffusion island (0.21 um apart, Act.b) with dummy fingers at both ends tied to its own source, and ports SA and SB. ``wells = "split"`` (PMOS with split sources only) puts each island in an NWell of its own on BA or BB, with ntap straps at its ends and 1.8 um (NW.b1) between wells of different nets. Split wells on NMOS or with common sources are refused naming ``wells``. The layout checks take their rails from each cell's parameters. The seven pair and mirror cells and three ring cells built before the change were compared with those built after it, layer by layer with klayout.db XOR and label by label, in a scratch script that is not kept, and nothing differed.
+     - The sets pair_n4_split and pair_p4_wells through signoff's drc, lvs and pex and the pair_offset row at every corner, behind two equal degeneration resistors (``benches/pair.sp``). Tests that no diffusion holds fingers of both devices, that A and B sit in different NWells, the refusals, and the split-well netlist (``tests/test_pair.py``). ``make checks`` on both cells. All from *unit rppd array with switched taps and end dummies*.
+
+Changes from build step four
+----------------------------
+
+The work of *unit rppd array with switched taps and end dummies* did not change the architecture. The switch row of a tuned array is drawn by the row drawer of the pair and the mirror, and the net tracing of dummies_tied and centroid moved into a module that the resistor bars share (``porvane/checks/nets.py``). A fault of our own, turned_unit, turns one bar of every array and must fail unit_orientation. One finding made while characterising the arrays is kept below as RA1. The arrays were judged by the signoff run of the primitives configuration that .ci/run made on a clean clone of main while building this step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it, and the step that delivered it
+   * - RA1
+     - A tuned leg is in series with its switch and the route to it. On the extracted res_r3_8leg at typical they add 116 to 181 ohm, 3.2 to 6.0 % of the leg, and the share differs from leg to leg because the switches' even finger counts follow the legs' conductance only roughly and the route adds 35 to 55 ohm. The R3 steps that the filter sees are then 12.2 to 15.2 % where the design series gives 13.0 to 15.6 %. In res_r4_8leg the share is 2.9 to 3.7 %. The switch part also moves with the MOS corner, which the tuning code does not see.
+     - medium
+     - None in the array, whose ratio row is met between the resistor terminals. The bench records the largest switch and route resistance at every corner in our own stretch row resistor_switch_on, and the datasheet gives it leg by leg. When the filter sizes R3 and R4, the switch widths and the route are to be weighed against the Q held over the codes, and the code picker works on the extracted filter, so it sees the effective steps.
+     - Stretch row resistor_switch_on (figure resistors.switch_ohm) in the signoff run of the primitives configuration, from *unit rppd array with switched taps and end dummies*. The use must be covered by the peaking bench at all eight codes of *filter schematic, decoder, bias and benches*. Pending as plan:review:switch_share.

@@ -117,6 +117,8 @@ Checks
 * ``python -m porvane.checks orientation build/gds`` reads every PolyRes body of each array with klayout.db and finds the way its current runs from the edges where its poly heads touch it. Every body must run the same way. A body that runs against the majority fails, and with no majority every body fails. A body whose heads touch more than one pair of opposite sides has no direction and fails.
 * ``python -m porvane.checks dummies build/gds`` reads the bars of each array and names each head's net from the top cell's labels. A bar with a head on VSS is a dummy and must have both heads on VSS. Bars joined head to head form chains, and a chain that reaches no labelled net floats, so each of its bars fails. For a tuned array the same command checks the switch row's fingers as it does a pair's, with VSS and B as rails.
 
+The fault turned_unit (``tests/faults/turned_unit.patch``) places the middle bar of the top row of every array turned by a quarter turn, and signoff's faults check requires the orientation command to fail on it with "runs horizontal".
+
 Both checks report a missing file, an unreadable file, a missing cell and a missing PolyRes, GatPoly, Cont or Metal1 layer as a failure. Their tests (``tests/test_unit_orientation.py``, ``tests/test_bars_tied.py``) use small synthetic arrays and the three built cells, one of them with one unit turned by 90 degrees.
 
 Not done

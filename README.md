@@ -2,7 +2,7 @@
 
 Porvane is a Python library of matched layout primitives for the IHP SG13G2 process, and a block that proves them: a fully differential 6th-order opamp-RC low-pass filter with its -1 dB edge near 264 MHz at 1.2 V, rebuilt from "A 12-mW 264-MHz high linearity sharp roll-off CMOS opamp-RC low-pass filter for MB-OFDM UWB systems".
 
-Geometry is drawn with gdstk. Device cores (MOS now, rppd and cap_cmim later) come from the kit's SG13_dev PCells through one batched `klayout -zz -r` call per build, cached under `build/cores`. Everything around a core (dummies, straps, taps, pins) is our own geometry. Each generator takes one frozen parameter object and writes `build/gds/CELL.gds` and `build/spice/CELL.spice`; the netlist is written from the parameters by its own code path, so LVS compares two independent views.
+Geometry is drawn with gdstk. Device cores (MOS and rppd now, cap_cmim later) come from the kit's SG13_dev PCells through one batched `klayout -zz -r` call per build, cached under `build/cores`. Everything around a core (dummies, straps, taps, pins) is our own geometry. Each generator takes one frozen parameter object and writes `build/gds/CELL.gds` and `build/spice/CELL.spice`; the netlist is written from the parameters by its own code path, so LVS compares two independent views.
 
 ## What is built
 
@@ -10,6 +10,7 @@ Geometry is drawn with gdstk. Device cores (MOS now, rppd and cap_cmim later) co
 |---|---|---|
 | pair | pair_n4, pair_p8, pair_n8_2row, pair_n8_abbabaab, pair_n4_split, pair_p4_wells | common-centroid fingers (ABBA or ABBABAAB in one row, ABBA/BAAB in two rows), one dummy finger at each end tied to the source, body tie ring, ports labelled on metal. Split sources (SA, SB) give each run of A or B fingers its own diffusion island with its own dummies, and split wells (PMOS, BA, BB) put each island in an NWell of its own with ntap straps at its ends (doc/pair.rst) |
 | mirror | mirror_n1x4, mirror_p1x1x2x4, mirror_n2x3_gate | reference and outputs built of equal units in one row, mirror-symmetric about its centre, dummy units at both ends tied to the source, reference drain tied to the gates in the cell or brought out, ports labelled on metal (doc/mirror.rst) |
+| resistor_array | res_fixed_5, res_r3_8leg, res_r4_8leg | equal rppd unit bars in one direction, one row for each leg, joined in series on Metal1; a fixed resistor is one leg, a tuned one has parallel legs in a geometric series with an NMOS switch each, scaled to its leg; dummy bars at both ends of every row tied to VSS, ptap rings, ports labelled on metal (doc/resistor_array.rst) |
 | guard_ring | ring_ptap_pair_p8, ring_ntap_pair_n4, ring_ptap_pair_n8_2row | one continuous ptap or NWell ntap ring of diffusion, contacts and Metal1 around a box or a cell, the cell's ports brought out across it on Metal2 or higher (doc/guard_ring.rst) |
 
 Our own layout checks read the GDS with klayout.db, and `make checks` runs them after the build:
@@ -17,8 +18,9 @@ Our own layout checks read the GDS with klayout.db, and `make checks` runs them 
 | command | what it proves |
 |---|---|
 | `python -m porvane.checks rings build/gds` | every guard ring is closed around its guarded box |
-| `python -m porvane.checks dummies build/gds` | in every pair and mirror, every gate is on a labelled net, and every dummy finger (gate on S or B) has S or B on both sides |
+| `python -m porvane.checks dummies build/gds` | in every pair and mirror, and the switch row of every tuned resistor array, every gate is on a labelled net and every dummy finger (gate on a rail) has a rail on both sides; in every resistor array, a bar with a head on VSS has both heads on VSS, and no chain of bars reaches no labelled net |
 | `python -m porvane.checks centroids build/gds` | in every pair and mirror, the gate-area centroids of the matched groups lie within one grid step (5 nm) of each other |
+| `python -m porvane.checks orientation build/gds` | in every resistor array, every unit body runs in the same direction |
 
 Nets are traced from the top cell's own labels only, so a label inside a placed core or subcell never makes a net look connected.
 
