@@ -90,24 +90,127 @@ Parameters
 Cells and figures
 -----------------
 
-The figures below come from FIGURE_RUN, on the cells of ``cells/primitives.toml``, extracted with resistance and capacitance (``parasitics = "rc"``). Each entry gives typical, slow_hot and fast_cold. The limit of the resistor_ratio_error row is 1 %.
+The figures below come from the ``signoff run signoff/primitives.toml`` that ``.ci/run`` made on a clean clone of main at commit 0e5ad3a on 2026-12-23, on the cells of ``cells/primitives.toml``, extracted with resistance and capacitance (``parasitics = "rc"``). Each entry gives typical, slow_hot and fast_cold. The limit of the resistor_ratio_error row is 1 %.
 
-FIGURE_TABLE
+.. list-table::
+   :header-rows: 1
 
-The residual ratio error comes from the wiring between the pin A and each leg's first head, which the extraction adds to every leg alike. A constant resistance in series with every leg lowers the ratio of a long leg to the first one. It is larger in the R3 set, whose longest leg is 2.6 times the first, than in the R4 set (1.6 times).
+   * - cell
+     - unit w, l (um)
+     - legs (units)
+     - switch fingers (w 2 um, l 0.13 um)
+     - rows x positions
+     - area (um2)
+     - ratio error (%)
+     - first leg (ohm)
+     - largest switch and route (ohm)
+   * - res_fixed_5
+     - 1.0, 1.0
+     - 1 (5)
+     - none
+     - 1 x 7
+     - 58.3
+     - (one leg)
+     - 1653, 1781, 1533
+     - (none)
+   * - res_r3_8leg
+     - 2.0, 0.5
+     - 8 (20 to 52)
+     - 8 6 6 6 4 4 4 4
+     - 8 x 54
+     - 4494.5
+     - 0.077, 0.073, 0.081
+     - 2024, 2136, 1923
+     - 181, 209, 162
+   * - res_r4_8leg
+     - 2.0, 0.5
+     - 8 (28 to 45)
+     - 8 8 8 6 6 6 6 4
+     - 8 x 47
+     - 3963.9
+     - 0.0094, 0.0089, 0.0099
+     - 2832, 2988, 2690
+     - 171, 198, 152
+
+The extracted legs of res_r3_8leg fit units x 101.08 ohm plus about 2.8 ohm (a straight-line fit at typical), which we read as the wiring between the pin A and each leg's first head, common to every leg in kind. A constant resistance in series with every leg lowers the ratio of a long leg to the first one, so the error is larger in the R3 set, whose longest leg is 2.6 times the first, than in the R4 set (1.6 times). The wiring was not separated from the bars in a run of its own.
 
 Each leg's resistance and the resistance from its last head through its switch to B, at typical, from the run logs of the same run:
 
-PER_LEG_TABLE
+.. list-table::
+   :header-rows: 1
 
-The switch and its route add 3 to 6 % to each leg, and the share differs between legs by up to 2.8 points in the R3 set. The even finger counts of the switches cannot follow the legs' conductance closely, and the route from the leg's last head to its switch adds about 35 to 55 ohm (measured on the extracted netlist from each T port to its switch's drain). The effective R3 steps (leg and switch) are 15.2, 12.2, 14.5, 14.2, 13.9, 14.6 and 14.9 % against the design's 15.0 to 15.6 %. This is kept in the design review as RA1, to be weighed when the filter sizes its R3 and R4 arrays. The code picker works on the extracted filter, so it sees the effective steps.
+   * - leg
+     - res_r3_8leg leg (ohm)
+     - switch and route (ohm)
+     - share (%)
+     - res_r4_8leg leg (ohm)
+     - switch and route (ohm)
+     - share (%)
+   * - 0
+     - 2024.2
+     - 116.3
+     - 5.7
+     - 2832.2
+     - 106.0
+     - 3.7
+   * - 1
+     - 2327.6
+     - 138.8
+     - 6.0
+     - 3034.6
+     - 104.7
+     - 3.5
+   * - 2
+     - 2631.0
+     - 136.8
+     - 5.2
+     - 3237.0
+     - 103.4
+     - 3.2
+   * - 3
+     - 3035.4
+     - 134.2
+     - 4.4
+     - 3439.4
+     - 127.0
+     - 3.7
+   * - 4
+     - 3439.8
+     - 181.2
+     - 5.3
+     - 3742.8
+     - 125.3
+     - 3.3
+   * - 5
+     - 3945.2
+     - 177.8
+     - 4.5
+     - 3945.2
+     - 124.5
+     - 3.2
+   * - 6
+     - 4551.5
+     - 173.8
+     - 3.8
+     - 4248.6
+     - 123.1
+     - 2.9
+   * - 7
+     - 5258.9
+     - 169.0
+     - 3.2
+     - 4552.0
+     - 170.6
+     - 3.7
+
+The switch and its route add 2.9 to 6.0 % to each leg, and the share differs between legs by up to 2.8 points in the R3 set and 0.8 points in the R4 set. The even finger counts of the switches cannot follow the legs' conductance closely, and the route from the leg's last head to its switch adds about 35 to 55 ohm. That figure is the resistance of the extracted wiring alone, from each T port to its switch's drain, computed from the extracted netlist of an earlier signoff run of the same layout by a scratch script that is not kept. The effective R3 steps (leg and switch) are 15.2, 12.2, 14.5, 14.2, 13.9, 14.6 and 14.9 % against the design's 15.0 to 15.6 %. This is kept in the design review as RA1, to be weighed when the filter sizes its R3 and R4 arrays. The code picker works on the extracted filter, so it sees the effective steps.
 
 Resistors bench
 ---------------
 
 The bench (``benches/resistors.sp``) holds A of each tuned array at 0.25 V with every switch off, and drives 10 uA into one leg's port T<k> at a time. It reads that leg's resistance as (V(T<k>) - V(A)) / 10 uA, so the other legs carry no current and the shared wiring at A carries only the leg under test. It prints ``ratio_error_pct``, the largest of abs((R_k / R_0) / (units_k / units_0) - 1) over the legs, in percent, once for each tuned array. A second instance of each array has A left on a 1 Gohm bench resistor and B at 0.25 V, turns on one switch at a time with its gate at VDD, and reads (V(T<k>) - V(B)) / 10 uA. It prints ``switch_ohm``, the largest over the switches. It also prints ``leg_ohm``, the fixed resistor's resistance and each tuned array's first leg. Our own stretch rows resistor_switch_on and resistor_first_leg in ``signoff/primitives.toml`` record the last two at every corner. They have no limit and gate nothing.
 
-The deck sets ``.option klu``. The default solver took about ten times longer on the extracted arrays. On the schematic netlists both solvers give the same figures to 1e-6 (``tests/test_resistors_bench.py``).
+The deck sets ``.option klu``. In a scratch run on the extracted arrays, one operating point of one array took 5.1 s with the default solver and 0.5 s with KLU, and the whole deck ran in about 32 s with KLU. On the schematic netlists both solvers give the same figures to 1e-6 (``tests/test_resistors_bench.py``).
 
 The figures were compared with stand-ins and a hand calculation (``tests/test_resistors_bench.py``). Arrays of ideal resistors of 100 ohm a unit, with switches made of behavioural current sources of known on-resistance, replace the cells. A leg 0.5 % high reads 0.500 %. Errors of 3 %, 1 % and 0.5 % on three legs read 3.000 % with the worst first, last or in the middle. An error of -3 % beside one of +2 % reads 3.000 % in both orders. A first leg 1 % high moves every ratio by 1 / 1.01 - 1. Switches of 20 to 90 ohm read 90 ohm whichever leg holds the largest. On the schematic netlists the first legs read within 5 % of the hand calculation from the kit's sheet resistance of 260 ohm/sq and end resistance of 35 ohm um per head: units x (260 x l / w + 2 x 35 / w), which is 1650, 2000 and 2800 ohm for the three sets.
 
