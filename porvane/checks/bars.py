@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from porvane.checks import CheckError, read_cell, region
-from porvane.checks.nets import area_centre, probe, trace
+from porvane.checks.nets import Reading, area_centre, location, probe, trace
 
 SLIVER = 10  # database units of head probed beyond each end of a body
 
@@ -18,18 +18,12 @@ class Bar:
 
     @property
     def place(self):
-        x, y = self.centre
-        return f"({x / 1000:.3f}, {y / 1000:.3f}) um"
+        return location(self.centre)
 
 
 @dataclass(frozen=True)
-class Reading:
-    """The resistor bodies of a cell and its labels' reading."""
+class BarReading(Reading):
     bars: list
-    labels: object
-
-    def label_findings(self, cell_name):
-        return self.labels.findings(cell_name)
 
 
 def direction(touching):
@@ -56,4 +50,4 @@ def read_bars(path, cell_name, kit):
         found.append(Bar(ends, direction(touching), (x * scale, y * scale), body.area() * scale * scale))
     if not found:
         raise CheckError(f"{cell_name} has no resistor body")
-    return Reading(found, labels)
+    return BarReading(labels, found)

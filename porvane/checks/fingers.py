@@ -3,19 +3,14 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from porvane.checks import CheckError, read_cell, region
-from porvane.checks.nets import area_centre, probe, trace
+from porvane.checks.nets import Reading, area_centre, location, probe, trace
 
 SLIVER = 10  # database units of diffusion probed beside each finger
 
 
 @dataclass(frozen=True)
-class Reading:
-    """The fingers of a cell and its labels' reading."""
+class FingerReading(Reading):
     fingers: list
-    labels: object
-
-    def label_findings(self, cell_name):
-        return self.labels.findings(cell_name)
 
 
 @dataclass(frozen=True)
@@ -28,8 +23,7 @@ class Finger:
 
     @property
     def place(self):
-        x, y = self.centre
-        return f"({x / 1000:.3f}, {y / 1000:.3f}) um"
+        return location(self.centre)
 
 
 def read_fingers(path, cell_name, kit):
@@ -53,4 +47,4 @@ def read_fingers(path, cell_name, kit):
         sides += (None,) * (2 - len(sides))  # no diffusion on a side reads as unconnected
         x, y = area_centre(channel)
         found.append(Finger(probe(extractor, poly, channel)[0], sides, (x * scale, y * scale), channel.area() * scale * scale))
-    return Reading(found, labels)
+    return FingerReading(labels, found)

@@ -22,6 +22,21 @@ class Labels:
         return findings + [f"{cell_name}: labels {name.replace(',', ', ')} are on one net" for name in self.shorted]
 
 
+@dataclass(frozen=True)
+class Reading:
+    """What a reader found in a cell: its labels' reading, to which each reader adds its devices."""
+    labels: Labels
+
+    def label_findings(self, cell_name):
+        return self.labels.findings(cell_name)
+
+
+def location(centre):
+    """A centre in nm as a finding names it."""
+    x, y = centre
+    return f"({x / 1000:.3f}, {y / 1000:.3f}) um"
+
+
 def optional(layout, cell, kit, name):
     """Every shape of the cell and its subcells on a kit layer, merged; a layer the file lacks is empty."""
     index = layout.find_layer(*kit.layer(name))
