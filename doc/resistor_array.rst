@@ -24,7 +24,7 @@ Leg k holds round(first x step^k) units in series, so its design ratio to the fi
      - 28 30 32 34 37 39 42 45
      - 7.1 6.7 6.3 8.8 5.4 7.7 7.1
 
-Every leg is within half a unit of first x step^k. The R4 ratio of each leg divided by the square root of the R3 ratio of the same leg stays within 1.5 % of one, so Q holds to that figure over the codes. A finer series needs more units: holding every step of the R4 series within 1 point of 7 % takes about 400 units, against 277 here.
+Every leg is within half a unit of first x step^k. The R4 ratio of each leg divided by the square root of the R3 ratio of the same leg stays within 1.5 % of one, so Q holds to that figure over the codes. A finer series needs more units: holding every step of the R4 series within 1 point of 7 % takes about 400 units, against 287 here (a count of the series' roundings for first legs of 10 to 44 units, in a scratch script that is not kept).
 
 Layout
 ------
@@ -228,4 +228,4 @@ Not done
 --------
 
 * Mismatch of the units was not simulated. The row is systematic.
-* The tuned sets are long and flat (res_r3_8leg is about 130 um by 35 um), and the dummy bars that pad the short legs are 38 % of the R3 set's bars. Two legs of complementary length in one row would save about a third of the area. Nothing in the filter needs that yet.
+* The tuned sets are long and flat (res_r3_8leg is 142.3 um by 31.6 um as built), and dummy bars are 163 of the R3 set's 432 bars. Two legs of complementary length in one row would need about 300 bars for the same set. Nothing in the filter needs that yet.
