@@ -110,7 +110,7 @@ A refused set names its parameter, and the build writes no file for any cell.
 Cells and figures
 -----------------
 
-The figures of the first four cells below come from the ``signoff run signoff/primitives.toml`` that ``.ci/run`` made on a clean clone of main on 2026-12-23. Those of pair_n4_split and pair_p4_wells come from a ``signoff run signoff/primitives.toml`` made on branch pair-split on 2026-12-23, after ``make setup cells``, which gave the same figures for the first four cells. Every cell is from ``cells/primitives.toml``, extracted with resistance and capacitance (``parasitics = "rc"``). Offset is the pair bench's ``offset_mv`` at each locked corner (typical, slow_hot, fast_cold). The limit of the pair_offset row is 0.5 mV.
+The figures below come from the ``signoff run signoff/primitives.toml`` that ``.ci/run`` made on a clean clone of main at commit 0e5ad3a on 2026-12-23, the first CI run with pair_n4_split and pair_p4_wells. It gave the same figures for the first four cells as the CI runs before it. Every cell is from ``cells/primitives.toml``, extracted with resistance and capacitance (``parasitics = "rc"``). Offset is the pair bench's ``offset_mv`` at each locked corner (typical, slow_hot, fast_cold). The limit of the pair_offset row is 0.5 mV.
 
 .. list-table::
    :header-rows: 1
