@@ -185,7 +185,7 @@ The work of *unit rppd array with switched taps and end dummies* did not change 
      - fix
      - test or run that covers it, and the step that delivered it
    * - RA1
-     - A tuned leg is in series with its switch and the route to it. On the extracted res_r3_8leg at typical they add 116 to 181 ohm, 3.2 to 6.0 % of the leg, and the share differs from leg to leg because the switches' even finger counts follow the legs' conductance only roughly and the route adds 35 to 55 ohm. The R3 steps that the filter sees are then 12.2 to 15.2 % where the design series gives 13.0 to 15.6 %. In res_r4_8leg the share is 2.9 to 3.7 %. The switch part also moves with the MOS corner, which the tuning code does not see.
+     - A tuned leg is in series with its switch and the route to it. In that signoff run, on the extracted res_r3_8leg at typical, they add 116 to 181 ohm, 3.2 to 6.0 % of the leg. The share differs from leg to leg because the switches' even finger counts follow the legs' conductance only roughly, and because the route adds 35 to 55 ohm (the extracted wiring alone from each T port to its switch's drain, computed from the netlist of an earlier signoff run of the same layout by a scratch script that is not kept). The R3 steps that the filter sees are then 12.2 to 15.2 % where the design series gives 13.0 to 15.6 %. In res_r4_8leg the share is 2.9 to 3.7 %. The switch part also moves with the MOS corner, which the tuning code does not see.
      - medium
      - None in the array, whose ratio row is met between the resistor terminals. The bench records the largest switch and route resistance at every corner in our own stretch row resistor_switch_on, and the datasheet gives it leg by leg. When the filter sizes R3 and R4, the switch widths and the route are to be weighed against the Q held over the codes, and the code picker works on the extracted filter, so it sees the effective steps.
      - Stretch row resistor_switch_on (figure resistors.switch_ohm) in the signoff run of the primitives configuration, from *unit rppd array with switched taps and end dummies*. The use must be covered by the peaking bench at all eight codes of *filter schematic, decoder, bias and benches*. Pending as plan:review:switch_share.
