@@ -101,3 +101,11 @@ def array_ends(legs=((3,),), dummies=1):
 def place(index, y=LENGTH // 2):
     """How a check names the bar at that index."""
     return f"({(index * PITCH + WIDTH // 2) / 1000:.3f}, {y / 1000:.3f}) um"
+
+
+def cells_file(tmp_path, names):
+    """A parameter file of resistor arrays of those names, for the check commands."""
+    text = "".join(f'[[resistor_array]]\nname = "{name}"\nw = 0.5\nl = 1.0\nfirst = 2\n\n' for name in names)
+    path = tmp_path / "cells.toml"
+    path.write_text(text)
+    return str(path)

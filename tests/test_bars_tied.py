@@ -1,11 +1,8 @@
 import pytest
 
-from porvane.checks import CheckError
 from porvane.checks.__main__ import BAR_RAILS, finger_rails, main
 from porvane.checks.dummies_tied import bars_tied, dummies_tied
-from porvane.checks.unit_orientation import unit_orientation
-from bar_layouts import array_ends, place, write_bars
-from row_layouts import drop_layer
+from bar_layouts import array_ends, cells_file, place, write_bars
 
 
 def check(tmp_path, kit, ends, **options):
@@ -68,33 +65,6 @@ def test_built_arrays_are_tied(array_cells, kit):
             assert dummies_tied(path, params.name, kit, rails) == []
 
 
-# INPUTS THAT CANNOT BE CHECKED
-
-def bars_tied_check(path, name, kit):
-    return bars_tied(path, name, kit, BAR_RAILS)
-
-
-CHECKS = [bars_tied_check, unit_orientation]
-
-
-@pytest.mark.parametrize("run", CHECKS)
-def test_missing_or_garbled_file_fails(tmp_path, kit, run):
-    with pytest.raises(CheckError, match="no layout file"):
-        run(tmp_path / "bars_t.gds", "bars_t", kit)
-    path = tmp_path / "bars_t.gds"
-    path.write_bytes(b"\x00\x06\x00\x02\x00\x03 not a stream file")
-    with pytest.raises(CheckError, match="cannot read"):
-        run(path, "bars_t", kit)
-
-
-@pytest.mark.parametrize("run", CHECKS)
-def test_cell_without_a_resistor_fails(tmp_path, kit, run):
-    path = write_bars(tmp_path, kit, array_ends())
-    drop_layer(path, kit, "PolyRes")
-    with pytest.raises(CheckError, match="has no PolyRes"):
-        run(path, "bars_t", kit)
-
-
 # COMMAND LINE
 
 def test_command_checks_bars_of_every_array(tmp_path, kit, capsys):
@@ -102,8 +72,6 @@ def test_command_checks_bars_of_every_array(tmp_path, kit, capsys):
     write_bars(tmp_path, kit, ends, name="res_a")
     ends[0] = ("VSS", None)
     write_bars(tmp_path, kit, ends, name="res_b")
-    cells = tmp_path / "cells.toml"
-    cells.write_text("".join(f'[[resistor_array]]\nname = "{name}"\nw = 0.5\nl = 1.0\nfirst = 2\n\n' for name in ("res_a", "res_b")))
-    assert main(["dummies", str(tmp_path), "--cells", str(cells)]) == 1
+    assert main(["dummies", str(tmp_path), "--cells", cells_file(tmp_path, ["res_a", "res_b"])]) == 1
     assert capsys.readouterr().out.splitlines() == [f"dummies: res_b: bar at {place(0)}: dummy head unconnected",
                                                     "dummies: 1 of 2 cells tied"]

@@ -1,10 +1,9 @@
 import gdstk
 import pytest
 
-from porvane.checks import CheckError
 from porvane.checks.__main__ import main
 from porvane.checks.centroid import centroid
-from row_layouts import RAILS, drop_layer, matched_row, rect, write_row
+from row_layouts import RAILS, matched_row, rect, write_row
 from test_dummies_tied import cells_file
 
 
@@ -110,16 +109,3 @@ def test_command_passes_centred_cells(tmp_path, kit, capsys):
     write_row(tmp_path, kit, *matched_row("ABBABAAB"), name="row_b")
     assert main(["centroids", str(tmp_path), "--cells", cells_file(tmp_path, ["row_a", "row_b"])]) == 0
     assert capsys.readouterr().out.splitlines() == ["centroids: 2 of 2 cells centred"]
-
-
-def test_command_fails_on_a_cell_not_built(tmp_path, kit, capsys):
-    write_row(tmp_path, kit, *matched_row("ABBA"), name="row_a")
-    assert main(["centroids", str(tmp_path), "--cells", cells_file(tmp_path, ["row_a", "row_c"])]) == 1
-    out = capsys.readouterr().out
-    assert "centroids: row_c: cannot check: no layout file" in out
-    assert "centroids: 1 of 2 cells centred" in out
-
-
-def test_command_fails_with_no_cell_to_check(tmp_path, capsys):
-    assert main(["centroids", str(tmp_path), "--cells", cells_file(tmp_path, [])]) == 1
-    assert "centroids: no pair or mirror in" in capsys.readouterr().err

@@ -1,11 +1,10 @@
 import gdstk
 import pytest
 
-from porvane.checks import CheckError
 from porvane.checks.__main__ import main
 from porvane.checks.dummies_tied import dummies_tied
 from porvane.checks.fingers import read_fingers
-from row_layouts import LENGTH, RAILS, WIDTH, drop_layer, label, matched_row, rect, write_row
+from row_layouts import LENGTH, RAILS, WIDTH, label, matched_row, rect, write_row
 
 
 def fingers(path, cell_name, kit):
@@ -152,16 +151,3 @@ def test_command_passes_tied_cells(tmp_path, kit, capsys):
     write_row(tmp_path, kit, *matched_row("ABBA"), name="row_a")
     assert main(["dummies", str(tmp_path), "--cells", cells_file(tmp_path, ["row_a"])]) == 0
     assert "dummies: 1 of 1 cells tied" in capsys.readouterr().out
-
-
-def test_command_fails_on_a_cell_not_built(tmp_path, kit, capsys):
-    write_row(tmp_path, kit, *matched_row("ABBA"), name="row_a")
-    assert main(["dummies", str(tmp_path), "--cells", cells_file(tmp_path, ["row_a", "row_c"])]) == 1
-    out = capsys.readouterr().out
-    assert "dummies: row_c: cannot check: no layout file" in out
-    assert "dummies: 1 of 2 cells tied" in out
-
-
-def test_command_fails_with_no_cell_to_check(tmp_path, capsys):
-    assert main(["dummies", str(tmp_path), "--cells", cells_file(tmp_path, [])]) == 1
-    assert "dummies: no pair or mirror or resistor_array in" in capsys.readouterr().err

@@ -173,13 +173,3 @@ def test_command_passes_closed_rings(tmp_path, kit, capsys):
     write(tmp_path, kit, {"Activ": closed(), "Metal1": closed()}, name="ring_a")
     assert main(["rings", str(tmp_path), "--cells", cells_file(tmp_path, ["ring_a"])]) == 0
     assert "rings: 1 of 1 rings closed" in capsys.readouterr().out
-
-
-def test_command_fails_on_a_ring_not_built(tmp_path, kit, capsys):
-    assert main(["rings", str(tmp_path), "--cells", cells_file(tmp_path, ["ring_a"])]) == 1
-    assert "ring_a: cannot check: no layout file" in capsys.readouterr().out
-
-
-def test_command_fails_with_no_ring_to_check(tmp_path, capsys):
-    assert main(["rings", str(tmp_path), "--cells", cells_file(tmp_path, [])]) == 1
-    assert "no guard_ring" in capsys.readouterr().err

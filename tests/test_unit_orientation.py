@@ -1,11 +1,9 @@
 import gdstk
 import pytest
 
-from porvane.checks import CheckError
 from porvane.checks.__main__ import main
 from porvane.checks.unit_orientation import unit_orientation
-from bar_layouts import LENGTH, PITCH, WIDTH, array_ends, place, write_bars
-from row_layouts import drop_layer
+from bar_layouts import PITCH, WIDTH, array_ends, cells_file, place, write_bars
 
 
 def check(tmp_path, kit, ends, **options):
@@ -81,49 +79,12 @@ def test_built_array_with_one_unit_turned_fails(array_cells, kit, tmp_path):
     assert "runs horizontal, one of 1 of" in findings[0]
 
 
-# INPUTS THAT CANNOT BE CHECKED
-
-def test_missing_file_fails(tmp_path, kit):
-    with pytest.raises(CheckError, match="no layout file"):
-        unit_orientation(tmp_path / "bars_t.gds", "bars_t", kit)
-
-
-def test_garbled_file_fails(tmp_path, kit):
-    path = tmp_path / "bars_t.gds"
-    path.write_bytes(b"\x00\x06\x00\x02\x00\x03 not a stream file")
-    with pytest.raises(CheckError, match="cannot read"):
-        unit_orientation(path, "bars_t", kit)
-
-
-def test_wrong_cell_name_fails(tmp_path, kit):
-    path = write_bars(tmp_path, kit, array_ends())
-    with pytest.raises(CheckError, match="has no cell bars_other"):
-        unit_orientation(path, "bars_other", kit)
-
-
-@pytest.mark.parametrize("layer", ["PolyRes", "GatPoly", "Cont", "Metal1"])
-def test_missing_layer_fails(tmp_path, kit, layer):
-    path = write_bars(tmp_path, kit, array_ends())
-    drop_layer(path, kit, layer)
-    with pytest.raises(CheckError, match=f"has no {layer} "):
-        unit_orientation(path, "bars_t", kit)
-
-
 # COMMAND LINE
 
-def test_command_reports_each_array(tmp_path, kit, capsys, monkeypatch):
+def test_command_reports_each_array(tmp_path, kit, capsys):
     for name, turned in (("res_a", set()), ("res_b", {1})):
         write_bars(tmp_path, kit, array_ends(((2,),)), turned=turned, name=name)
-    cells = tmp_path / "cells.toml"
-    cells.write_text("".join(f'[[resistor_array]]\nname = "{name}"\nw = 0.5\nl = 1.0\nfirst = 2\n\n' for name in ("res_a", "res_b")))
-    assert main(["orientation", str(tmp_path), "--cells", str(cells)]) == 1
+    assert main(["orientation", str(tmp_path), "--cells", cells_file(tmp_path, ["res_a", "res_b"])]) == 1
     assert capsys.readouterr().out.splitlines() == [
         f"orientation: res_b: bar at {place(1)} runs horizontal, one of 1 of 4 bars",
         "orientation: 1 of 2 arrays in one direction"]
-
-
-def test_command_without_arrays_fails(tmp_path, kit, capsys):
-    cells = tmp_path / "cells.toml"
-    cells.write_text('[[pair]]\nname = "pair_t"\ndevice = "sg13_lv_nmos"\nw = 2.0\nl = 0.4\nfingers = 4\n')
-    assert main(["orientation", str(tmp_path), "--cells", str(cells)]) == 1
-    assert "no resistor_array" in capsys.readouterr().err

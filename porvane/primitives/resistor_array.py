@@ -8,7 +8,6 @@ from porvane.spice import Subckt, value
 
 SWITCH = "sg13_lv_nmos"
 BAR_SPACE = 400  # nm between bodies of neighbouring bars
-ROW_SPACE = 0  # nm between the core extents of neighbouring rows
 CLEARANCE = 600  # nm from the bars' extent to the ring
 TAP_WIDTH = rows.TAP_WIDTH
 LINE_WIDTH = rows.LINE_WIDTH
@@ -170,13 +169,13 @@ def bar_geometry(core, kit):
 def switch_layout(sizes):
     """The switch row's fingers (leg index or dummy) and the net of each diffusion column: one island, in the body."""
     fingers = [rows.DUMMY]
-    columns = ["S", "S"]
+    columns = ["B", "B"]
     for leg, count in enumerate(sizes.switch_fingers):
         for index in range(count):
             fingers.append(str(leg))
-            columns.append(f"T{leg}" if index % 2 == 0 else "S")
+            columns.append(f"T{leg}" if index % 2 == 0 else "B")
     fingers.append(rows.DUMMY)
-    columns.append("S")
+    columns.append("B")
     return fingers, columns
 
 
@@ -186,7 +185,7 @@ def draw(params, sizes, kit, core, drawn=None):
     body, bottom_head, top_head, extent = bar_geometry(bar_core, kit)
     legs = len(sizes.units)
     pitch = body[2] - body[0] + BAR_SPACE
-    row_height = extent[3] - extent[1] + ROW_SPACE
+    row_height = extent[3] - extent[1]  # rows abut at their cores' extents
     bars = sizes.row_bars + 2 * params.dummies
 
     # SWITCH ROW BELOW THE BARS, ITS LINES REACHING LEFT UNDER THE STRAPS FROM EACH LEG
@@ -195,7 +194,7 @@ def draw(params, sizes, kit, core, drawn=None):
         gate_of = {str(leg): f"G{leg}" for leg in range(legs)}
         drains = tuple(f"T{leg}" for leg in range(legs))
         placed = rows.draw_rows(drawing, params.name, SWITCH, [[rows.Island(core[1], *switch_layout(sizes))]],
-                                gate_of, drains, 1, left_room=switch_room)
+                                gate_of, drains, 1, left_room=switch_room, sources=("B",))
         strap_x = [placed.line_left + STRAP_ROOM + leg * STRAP_PITCH for leg in range(legs)]
         field_left = strap_x[-1] + STRAP_WIDTH + LINE_PITCH + TAP_WIDTH + CLEARANCE - extent[0]
         field_bottom = placed.sides[1][3] + LINE_PITCH + TAP_WIDTH + CLEARANCE - extent[1]
@@ -225,8 +224,8 @@ def draw(params, sizes, kit, core, drawn=None):
 
     # SERIES JOINS, THE LEG'S ENDS, AND DUMMY HEADS TIED TO THE RING
     ends = {}
+    last = bars - params.dummies - 1  # each leg's bar nearest A
     for row, count in enumerate(sizes.units):
-        last = bars - params.dummies - 1  # the leg's bar nearest A
         leg_bars = [last - index for index in range(count)]
         for index in range(count - 1):
             side = 0 if index % 2 == 0 else 1
@@ -272,16 +271,13 @@ def draw(params, sizes, kit, core, drawn=None):
         drawing.vias(2, (x, line[1], x + STRAP_WIDTH, line[3]))
         drawing.pin("Metal2", exit_head, f"T{row}")
 
-    # PORTS OF THE SWITCH ROW, AND ITS RING JOINED TO THE BARS' RING
-    if sizes.switched:
-        for leg in range(legs):
-            x0, y0, x1, y1 = placed.lines[f"G{leg}"][0]
-            drawing.pin("Metal2", (x0, y0, x0 + STRAP_ROOM, y1), f"G{leg}")
-        x0, y0, x1, y1 = placed.lines["S"][0]
-        drawing.pin("Metal3", (placed.centre_x - 300, y0, placed.centre_x + 300, y1), "B")
-        top_side = placed.sides[1]
-        bridge_right = min(top_side[2], sides[0][2]) - TAP_WIDTH
-        drawing.rect("Metal1", (bridge_right - 2 * TAP_WIDTH, top_side[1], bridge_right, sides[0][3]))
-    bottom_side = sides[0]
-    drawing.pin("Metal1", (bottom_side[0] + 1000, bottom_side[1], bottom_side[0] + 1600, bottom_side[3]), "VSS")
+    # PORTS: A TUNED ARRAY'S ON ITS SWITCH ROW, WHOSE RING JOINS THE BARS' RING
+    if not sizes.switched:
+        bottom_side = sides[0]
+        drawing.pin("Metal1", (bottom_side[0] + 1000, bottom_side[1], bottom_side[0] + 1600, bottom_side[3]), "VSS")
+        return drawing.cell
+    rows.draw_ports(drawing, placed, tuple(gate_of.values()), body="VSS")
+    top_side = placed.sides[1]
+    bridge_right = min(top_side[2], sides[0][2]) - TAP_WIDTH
+    drawing.rect("Metal1", (bridge_right - 2 * TAP_WIDTH, top_side[1], bridge_right, sides[0][3]))
     return drawing.cell

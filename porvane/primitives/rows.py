@@ -270,7 +270,7 @@ def draw_rows(drawing, name, device, layout_rows, gate_of, drains, dummies, left
     return Rows(placed, centre_x, line_left, sides, tuple(sources))
 
 
-def draw_ports(drawing, rows, nets):
+def draw_ports(drawing, rows, nets, body="B"):
     """Pins of nets at the left end of their lines, each source at its line's centre on Metal3, the body on the ring if there is one."""
     for net in nets:
         x0, y0, x1, y1 = rows.lines[net][0]
@@ -280,4 +280,4 @@ def draw_ports(drawing, rows, nets):
         drawing.pin("Metal3", (rows.centre_x - 300, y0, rows.centre_x + 300, y1), net)
     if rows.sides:
         bottom_side = rows.sides[0]
-        drawing.pin("Metal1", (bottom_side[0] + 1000, bottom_side[1], bottom_side[0] + 1600, bottom_side[3]), "B")
+        drawing.pin("Metal1", (bottom_side[0] + 1000, bottom_side[1], bottom_side[0] + 1600, bottom_side[3]), body)

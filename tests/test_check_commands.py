@@ -1,0 +1,32 @@
+import pytest
+
+from porvane.checks.__main__ import main
+
+# Each command, a parameter entry of a generator it checks, and one it does not
+COMMANDS = {
+    "rings": ('[[guard_ring]]\nname = "{}"\nkind = "ptap"\nwidth = 0.5\ninner = [0.0, 0.0, 4.0, 4.0]\n', "guard_ring"),
+    "dummies": ('[[pair]]\nname = "{}"\ndevice = "sg13_lv_nmos"\nw = 2.0\nl = 0.4\nfingers = 4\n', "pair or mirror or resistor_array"),
+    "centroids": ('[[pair]]\nname = "{}"\ndevice = "sg13_lv_nmos"\nw = 2.0\nl = 0.4\nfingers = 4\n', "pair or mirror"),
+    "orientation": ('[[resistor_array]]\nname = "{}"\nw = 0.5\nl = 1.0\nfirst = 2\n', "resistor_array"),
+}
+OTHER = {"rings": "centroids", "dummies": "rings", "centroids": "orientation", "orientation": "centroids"}
+
+
+def cells_file(tmp_path, command, names):
+    path = tmp_path / "cells.toml"
+    path.write_text("\n".join(COMMANDS[command][0].format(name) for name in names))
+    return str(path)
+
+
+@pytest.mark.parametrize("command", sorted(COMMANDS))
+def test_cell_not_built_fails(tmp_path, capsys, command):
+    assert main([command, str(tmp_path), "--cells", cells_file(tmp_path, command, ["cell_c"])]) == 1
+    out = capsys.readouterr().out
+    assert f"{command}: cell_c: cannot check: no layout file" in out
+    assert f"{command}: 0 of 1 " in out
+
+
+@pytest.mark.parametrize("command", sorted(COMMANDS))
+def test_no_cell_to_check_fails(tmp_path, capsys, command):
+    assert main([command, str(tmp_path), "--cells", cells_file(tmp_path, OTHER[command], ["cell_o"])]) == 1
+    assert f"{command}: no {COMMANDS[command][1]} in" in capsys.readouterr().err
