@@ -8,7 +8,7 @@ import gdstk
 
 from porvane import cores, kit as kits
 from porvane.draw import DrawError
-from porvane.primitives import ParameterError, guard_ring, mirror, pair, resistor_array
+from porvane.primitives import ParameterError, guard_ring, mirror, pair, read_params, resistor_array
 
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
@@ -28,19 +28,30 @@ PARAMS = {
 
 
 def read_cells(path):
+    """Each cell of a parameter file as (generator, parameters). Anything unreadable ends the run with one line naming the file."""
     try:
-        data = tomllib.loads(Path(path).read_text())
+        data = tomllib.loads(Path(path).read_text(encoding="utf-8"))
     except OSError as error:
         raise SystemExit(f"cannot read {path}: {error.strerror}")
+    except UnicodeDecodeError as error:
+        raise SystemExit(f"{path}: not UTF-8 text (at byte {error.start})")
+    except tomllib.TOMLDecodeError as error:
+        raise SystemExit(f"{path}: not valid TOML: {error}")
     cells = []
     for generator, entries in data.items():
         if generator not in GENERATORS:
-            raise SystemExit(f"{path}: unknown generator {generator}")
-        for entry in entries:
+            raise SystemExit(f"{path}: unknown generator {generator} (known: {', '.join(GENERATORS)})")
+        if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+            raise SystemExit(f"{path}: {generator} must be an array of tables, each cell under its own [[{generator}]]")
+        for number, entry in enumerate(entries, 1):
+            name = entry.get("name")
+            cell = name if isinstance(name, str) else f"#{number}"
             try:
-                cells.append((generator, PARAMS[generator](**entry)))
-            except TypeError as error:
-                raise SystemExit(f"{path}: {generator} {entry.get('name', '?')}: {error}")
+                cells.append((generator, read_params(PARAMS[generator], cell, entry)))
+            except ParameterError as error:
+                raise SystemExit(f"{path}: {generator} {error}")
+    if not cells:
+        raise SystemExit(f"{path}: no cells (each cell is a [[generator]] table, the generator one of {', '.join(GENERATORS)})")
     return cells
 
 

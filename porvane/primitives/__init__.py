@@ -1,3 +1,9 @@
+import dataclasses
+import json
+import math
+import typing
+
+
 class ParameterError(ValueError):
     """A parameter set that the generator refuses, naming the parameter."""
 
@@ -13,3 +19,44 @@ def on_grid(cell, parameter, value_um, grid_nm):
     if abs(nanometres - whole) > 1e-6 or whole % grid_nm:
         raise ParameterError(cell, parameter, f"{value_um} um is off the {grid_nm} nm grid")
     return int(whole)
+
+
+def read_params(kind, cell, values):
+    """The parameter dataclass kind from one cell's values as read from a file, each value of its field's annotated type.
+
+    A list field is annotated list[X] or tuple[X, ...] to have its items checked as X."""
+    fields = {field.name: field for field in dataclasses.fields(kind)}
+    types = typing.get_type_hints(kind)
+    for parameter, value in values.items():
+        if parameter not in fields:
+            raise ParameterError(cell, parameter, f"not a parameter of this generator (known: {', '.join(fields)})")
+        if not fits(value, types[parameter]):
+            raise ParameterError(cell, parameter, f"{json.dumps(value, default=str)} is not {describe(types[parameter])}")
+    for parameter, field in fields.items():
+        if parameter not in values and field.default is dataclasses.MISSING and field.default_factory is dataclasses.MISSING:
+            raise ParameterError(cell, parameter, "not given, and it has no default")
+    return kind(**values)
+
+
+def fits(value, kind):
+    # bool is a subclass of int, so true is refused explicitly where a number is expected
+    if kind is float:
+        return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+    if kind is int:
+        return isinstance(value, int) and not isinstance(value, bool)
+    container = typing.get_origin(kind) or kind
+    if container in (list, tuple):
+        if not isinstance(value, (list, tuple)):
+            return False
+        items = typing.get_args(kind)
+        return not items or all(fits(item, items[0]) for item in value)
+    return isinstance(value, container)
+
+
+def describe(kind):
+    container = typing.get_origin(kind) or kind
+    if container in (list, tuple):
+        items = typing.get_args(kind)
+        return f"a list, each item {describe(items[0])}" if items else "a list"
+    names = {float: "a number", int: "a whole number", str: "a string", bool: "true or false"}
+    return names.get(kind, f"a {container.__name__}")

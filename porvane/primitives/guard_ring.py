@@ -21,7 +21,7 @@ class GuardRingParams:
     name: str
     kind: str  # ptap in the substrate, or ntap in its own NWell
     width: float  # um, of the diffusion, contacts and Metal1
-    inner: tuple = ()  # guarded box x0, y0, x1, y1 in um
+    inner: tuple[float, ...] = ()  # guarded box x0, y0, x1, y1 in um
     around: str = ""  # or a cell of the same build, placed at the origin
     clearance: float = 1.0  # um, from the guarded box to the ring's diffusion
     net: str = ""  # the ring's net: VSS for ptap and VDD for ntap unless given

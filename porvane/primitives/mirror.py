@@ -15,7 +15,7 @@ class MirrorParams:
     w: float  # um per finger
     l: float  # um
     fingers: int  # per unit
-    ratio: tuple  # units of the reference, then of each output
+    ratio: tuple[int, ...]  # units of the reference, then of each output
     dummies: int = 1  # dummy units at each end of the row
     diode: bool = True  # reference drain tied to the gates in the cell
 
