@@ -8,7 +8,7 @@ import gdstk
 
 from porvane import cores, kit as kits
 from porvane.draw import DrawError
-from porvane.primitives import ParameterError, guard_ring, mirror, pair, read_params, resistor_array
+from porvane.primitives import ParameterError, cap_array, guard_ring, mirror, pair, read_params, resistor_array
 
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
@@ -17,6 +17,7 @@ GENERATORS = {
     "mirror": mirror,
     "guard_ring": guard_ring,
     "resistor_array": resistor_array,
+    "cap_array": cap_array,
 }
 
 PARAMS = {
@@ -24,6 +25,7 @@ PARAMS = {
     "mirror": mirror.MirrorParams,
     "guard_ring": guard_ring.GuardRingParams,
     "resistor_array": resistor_array.ResistorArrayParams,
+    "cap_array": cap_array.CapArrayParams,
 }
 
 

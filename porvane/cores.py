@@ -15,6 +15,7 @@ PCELLS = {
     "sg13_lv_nmos": "nmos",
     "sg13_lv_pmos": "pmos",
     "rppd": "rppd",
+    "cap_cmim": "cmim",
 }
 
 KLAYOUT_SCRIPT = Path(__file__).with_name("pcell_cores.py")
@@ -48,6 +49,10 @@ def mos(device, w_nm, l_nm, ng):
 
 def rppd(w_nm, l_nm):
     return CoreSpec("rppd", (("w", f"{w_nm}n"), ("l", f"{l_nm}n")))
+
+
+def cmim(w_nm, l_nm):
+    return CoreSpec("cap_cmim", (("w", f"{w_nm}n"), ("l", f"{l_nm}n")))
 
 
 def _run_klayout(kit, jobs):

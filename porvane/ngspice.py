@@ -24,6 +24,7 @@ def header(process="tt", temp=27, vdd=1.2, kit=None):
     return "\n".join([
         f".lib {models / 'cornerMOSlv.lib'} {MOS_SECTIONS[process]}",
         f".lib {models / 'cornerRES.lib'} res_typ",
+        f".lib {models / 'cornerCAP.lib'} cap_typ",
         f".param vdd={vdd}",
         f".temp {temp}",
         ".option seed=1",

@@ -5,7 +5,7 @@ class SpiceError(Exception):
     pass
 
 
-KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd"}
+KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
 
 
 def value(number):

@@ -1,0 +1,144 @@
+import gdstk
+import pytest
+
+from porvane import build
+from porvane.primitives import ParameterError, cap_array
+
+GOOD = dict(name="cap_t", w=5.0, l=5.0, groups=[4, 4], columns=4)
+
+
+def params(**changes):
+    return cap_array.CapArrayParams(**{**GOOD, **changes})
+
+
+@pytest.fixture(scope="module")
+def sets():
+    return {p.name: p for generator, p in build.read_cells("cells/primitives.toml") if generator == "cap_array"}
+
+
+# PARAMETER VALIDATION
+
+@pytest.mark.parametrize("changes, parameter, words", [
+    (dict(w=1.135), "w", "kit's cmim minimum"),      # one grid step under the kit's 1.14 um
+    (dict(l=1.135), "l", "kit's cmim minimum"),
+    (dict(w=2.395), "w", "TopMetal1"),                # one grid step under the one-cut top plate
+    (dict(l=2.395), "l", "TopMetal1"),
+    (dict(w=5.002), "w", "grid"),
+    (dict(w=80.0, l=70.4), "l", "largest MIM area"),  # 5632 um2, over the kit's 5625
+    (dict(groups=[8]), "groups", "at least two"),
+    (dict(groups=[4, 0]), "groups", "at least two"),
+    (dict(groups=[4, 2.5]), "groups", "whole"),
+    (dict(groups="8:8"), "groups", "whole"),
+    (dict(groups=[1, 3, 4], columns=4), "groups", "odd"),  # two groups would need the one centre
+    (dict(groups=[4, 4], columns=3), "columns", "whole rows"),
+    (dict(columns=0), "columns", "at least 1"),
+    (dict(dummies=0), "dummies", "at least 1"),
+])
+def test_refused_with_the_parameter_named_and_nothing_written(tmp_path, kit, changes, parameter, words):
+    with pytest.raises(ParameterError) as caught:
+        build.build([("cap_array", params(**changes))], tmp_path, kit)
+    assert caught.value.parameter == parameter
+    assert f"parameter {parameter}:" in str(caught.value)
+    assert words in caught.value.message
+    assert not (tmp_path / "gds").exists()
+
+
+def test_least_unit_and_largest_area_are_accepted(kit):
+    assert cap_array.validate(params(w=2.4, l=2.4), kit).w == 2400
+    assert cap_array.validate(params(w=75.0, l=75.0), kit).l == 75000
+
+
+# COMMON-CENTROID PLACEMENT
+
+def centre_of(places, columns, group):
+    found = [(index % columns, index // columns) for index, owner in enumerate(places) if owner == group]
+    return sum(x for x, _ in found) / len(found), sum(y for _, y in found) / len(found)
+
+
+@pytest.mark.parametrize("groups, columns", [
+    ((8, 8), 4), ((2, 3, 4), 3), ((4, 3, 2), 3), ((4, 4, 8), 8), ((8, 4, 4), 8), ((1, 2, 6), 3),
+    ((2, 2, 2, 10), 4), ((6, 6), 3), ((6, 6), 12), ((2, 2), 1), ((3, 6), 9),
+])
+def test_groups_share_the_grid_centre_and_hold_their_counts(groups, columns):
+    rows = sum(groups) // columns
+    places = cap_array.placement(groups, columns, rows)
+    assert len(places) == columns * rows
+    for group, units in enumerate(groups):
+        assert places.count(group) == units
+        assert centre_of(places, columns, group) == pytest.approx(((columns - 1) / 2, (rows - 1) / 2), abs=1e-12)
+
+
+def test_odd_group_owns_the_centre():
+    places = cap_array.placement((2, 3, 4), 3, 3)
+    assert places[4] == 1
+
+
+def test_two_equal_groups_make_a_checkerboard():
+    places = cap_array.placement((8, 8), 4, 4)
+    assert all(places[row * 4 + column] == (row + column) % 2 for row in range(4) for column in range(4))
+
+
+def test_sets_are_in_common_centroid(kit, sets):
+    assert sorted(sets) == ["cap_2x3x4", "cap_4x4x8", "cap_pn_8"]
+    for p in sets.values():
+        sizes = cap_array.validate(p, kit)
+        for group in range(len(p.groups)):
+            assert centre_of(sizes.placement, sizes.columns, group) == pytest.approx(((sizes.columns - 1) / 2, (sizes.rows - 1) / 2))
+
+
+def test_sets_include_a_one_to_one_pair_and_three_unequal_groups(sets):
+    assert sets["cap_pn_8"].groups == [8, 8]
+    assert len(set(sets["cap_2x3x4"].groups)) == 3
+
+
+# NETLIST
+
+def test_netlist_has_every_unit_and_every_dummy(kit):
+    p = params(groups=[2, 3, 4], columns=3, w=4.0, l=4.0)
+    sizes = cap_array.validate(p, kit)
+    text = cap_array.netlist(p, sizes).text()
+    lines = text.splitlines()
+    assert lines[0] == ".subckt cap_t TA BA TB BB TC BC VSS"
+    units = [line for line in lines if line.endswith("cap_cmim w=4u l=4u")]
+    # a 3 x 3 grid in one ring of dummies is 25 places
+    assert len(units) == 25
+    assert sum(" TA BA " in line for line in units) == 2
+    assert sum(" TB BB " in line for line in units) == 3
+    assert sum(" TC BC " in line for line in units) == 4
+    assert sum(" VSS VSS " in line for line in units) == 16
+    assert " m=" not in text
+
+
+# LAYOUT
+
+def top_labels(path, name, kit):
+    """Each top-cell label on a metal's pin purpose, and whether a pin shape of that metal lies under it."""
+    library = gdstk.read_gds(str(path))
+    top = next(cell for cell in library.cells if cell.name == name)
+    found = {}
+    for metal in ("Metal2", "Metal5", "TopMetal1"):
+        number, datatype = kit.layer(metal, "pin")
+        shapes = [polygon for polygon in top.polygons if polygon.layer == number and polygon.datatype == datatype]
+        for text in top.labels:
+            if (text.layer, text.texttype) == (number, datatype):
+                found[text.text] = any(gdstk.inside([text.origin], shape)[0] for shape in shapes)
+    return found
+
+
+def test_every_port_is_labelled_on_a_pin(tmp_path, kit):
+    p = params(groups=[2, 3, 4], columns=3)
+    build.build([("cap_array", p)], tmp_path, kit)
+    found = top_labels(tmp_path / "gds" / "cap_t.gds", "cap_t", kit)
+    assert sorted(found) == sorted(cap_array.ports(p))
+    assert all(found.values())
+
+
+def test_units_are_placed_cores_on_one_pitch(tmp_path, kit):
+    p = params()
+    build.build([("cap_array", p)], tmp_path, kit)
+    library = gdstk.read_gds(str(tmp_path / "gds" / "cap_t.gds"))
+    top = next(cell for cell in library.cells if cell.name == "cap_t")
+    origins = sorted({tuple(round(v, 3) for v in reference.origin) for reference in top.references})
+    # four columns and two rows of units in one ring of dummies
+    assert len(origins) == 6 * 4
+    assert len({x for x, _ in origins}) == 6 and len({y for _, y in origins}) == 4
