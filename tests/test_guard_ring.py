@@ -4,11 +4,12 @@ import pytest
 from porvane import build
 from porvane.checks.ring_closed import ring_closed
 from porvane.draw import DrawError, Drawing
-from porvane.primitives import ParameterError, guard_ring, pair
-from porvane.spice import Subckt
+from porvane.primitives import ParameterError, guard_ring, mirror, pair, resistor_array
+from porvane.spice import Instance, Subckt
 
 BOX = dict(name="ring_t", kind="ptap", width=0.5, inner=(0.0, 0.0, 8.0, 5.0))
 PAIR = pair.PairParams("pair_t", "sg13_lv_nmos", 0.5, 0.13, 4, "ABBA")
+PMOS_PAIR = pair.PairParams("pair_tp", "sg13_lv_pmos", 0.5, 0.13, 4, "ABBA")
 
 
 def ring(**changes):
@@ -21,12 +22,15 @@ def around(**changes):
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory, kit):
-    """A pair in a substrate ring, the pair in an NWell ring, and a ring tied to the pair's body."""
+    """A PMOS pair in a substrate ring, an NMOS pair in an NWell ring, and two substrate rings on the NMOS pair's body,
+    the second at the least clearance of its pSD and on its net by default."""
     out = tmp_path_factory.mktemp("rings")
     cells = [("pair", PAIR),
-             ("guard_ring", around(name="ring_sub")),
+             ("pair", PMOS_PAIR),
+             ("guard_ring", around(name="ring_sub", around="pair_tp")),
              ("guard_ring", around(name="ring_well", kind="ntap", width=0.36)),
-             ("guard_ring", around(name="ring_body", width=2.0, clearance=0.5, net="B"))]
+             ("guard_ring", around(name="ring_body", width=2.0, clearance=0.5, net="B")),
+             ("guard_ring", around(name="ring_tied", width=0.36, clearance=0.35))]
     build.build(cells, out, kit)
     return out
 
@@ -53,6 +57,9 @@ def top(path):
     (dict(inner=()), "inner"),                     # neither
     (dict(inner=(), around="pair_later"), "around"),  # not built before the ring
     (dict(net="V SS"), "net"),
+    (dict(inner=(), around="pair_t", net="VSS"), "net"),  # the substrate joins it to the NMOS body B
+    (dict(inner=(), around="pair_t", net="B", clearance=0.345), "clearance"),  # one step under the pSD space plus margin
+    (dict(inner=(), around="pair_t", net="B", width=3.66, clearance=0.345), "clearance"),
 ])
 def test_refused_with_the_parameter_named_and_nothing_written(tmp_path, kit, changes, parameter):
     with pytest.raises(ParameterError) as caught:
@@ -81,22 +88,129 @@ def test_draw_failure_leaves_no_file(tmp_path, kit, monkeypatch):
 
 # RINGS AROUND A CELL
 
-@pytest.mark.parametrize("name", ["ring_sub", "ring_well", "ring_body"])
-def test_ring_around_a_cell_is_closed(built, kit, name):
-    assert ring_closed(built / "gds" / f"{name}.gds", name, "pair_t", kit) == []
+@pytest.mark.parametrize("name, guarded", [("ring_sub", "pair_tp"), ("ring_well", "pair_t"), ("ring_body", "pair_t"),
+                                           ("ring_tied", "pair_t")])
+def test_ring_around_a_cell_is_closed(built, kit, name, guarded):
+    assert ring_closed(built / "gds" / f"{name}.gds", name, guarded, kit) == []
 
 
 def test_netlist_places_the_cell_and_adds_the_ring_net(built):
     assert (built / "spice" / "ring_sub.spice").read_text().splitlines() == [
         ".subckt ring_sub DA DB GA GB S B VSS",
-        "XGUARDED DA DB GA GB S B pair_t",
+        "XGUARDED DA DB GA GB S B pair_tp",
         ".ends ring_sub",
     ]
     assert (built / "spice" / "ring_well.spice").read_text().splitlines()[0] == ".subckt ring_well DA DB GA GB S B VDD"
 
 
-def test_ring_on_a_port_of_the_cell_adds_no_port(built):
-    assert (built / "spice" / "ring_body.spice").read_text().splitlines()[0] == ".subckt ring_body DA DB GA GB S B"
+@pytest.mark.parametrize("name", ["ring_body", "ring_tied"])
+def test_ring_on_a_port_of_the_cell_adds_no_port(built, name):
+    assert (built / "spice" / f"{name}.spice").read_text().splitlines()[0] == f".subckt {name} DA DB GA GB S B"
+
+
+# SUBSTRATE NET OF THE GUARDED CELL
+
+def netlist_of(module, params, kit):
+    return module.netlist(params, module.validate(params, kit))
+
+
+@pytest.mark.parametrize("module, params, nets", [
+    (pair, PAIR, {"B"}),
+    (pair, PMOS_PAIR, set()),
+    (pair, pair.PairParams("pair_tw", "sg13_lv_pmos", 0.5, 0.13, 4, "ABBA", sources="split", wells="split"), set()),
+    (mirror, mirror.MirrorParams("mirror_t", "sg13_lv_nmos", 1.0, 0.5, 2, (1, 2)), {"B"}),
+    (mirror, mirror.MirrorParams("mirror_tp", "sg13_lv_pmos", 1.0, 0.5, 2, (1, 2)), set()),
+    (resistor_array, resistor_array.ResistorArrayParams("res_t", 1.0, 1.0, 3), {"VSS"}),
+])
+def test_substrate_net_is_read_from_the_netlist(kit, module, params, nets):
+    assert guard_ring.substrate_nets("ring_t", netlist_of(module, params, kit), {}) == nets
+
+
+def test_substrate_net_is_read_through_a_placed_cell(kit):
+    body = netlist_of(pair, PAIR, kit)
+    outer = Subckt("outer_t", ("X", "Y"))
+    outer.child("INNER", ("X", "X", "X", "X", "X", "Y"), body)
+    assert guard_ring.substrate_nets("ring_t", outer, {"pair_t": body}) == {"Y"}
+
+
+def test_internal_substrate_net_refuses_every_ring_net(kit):
+    body = netlist_of(pair, PAIR, kit)
+    outer = Subckt("outer_t", ("DA", "DB", "GA", "GB", "S"))
+    outer.child("INNER", ("DA", "DB", "GA", "GB", "S", "INSIDE"), body)
+    known = {"pair_t": body, "outer_t": outer}
+    for net in ("", "VSS", "S", "INSIDE"):
+        with pytest.raises(ParameterError) as caught:
+            guard_ring.validate(around(around="outer_t", net=net), kit, known)
+        assert caught.value.parameter == "net"
+
+
+def test_cell_placing_an_unknown_master_is_refused(kit):
+    outer = Subckt("outer_t", ("X",))
+    outer.instances.append(Instance("XU", ("X",), "nowhere_t"))
+    with pytest.raises(ParameterError) as caught:
+        guard_ring.validate(around(around="outer_t"), kit, {"outer_t": outer})
+    assert caught.value.parameter == "around"
+
+
+def test_ntap_ring_keeps_its_own_net_around_an_nmos_pair(kit):
+    sizes = guard_ring.validate(around(kind="ntap"), kit, {"pair_t": netlist_of(pair, PAIR, kit)})
+    assert sizes.net == "VDD"
+
+
+# LEAST CLEARANCE FROM THE GUARDED CELL'S PSD
+
+def implanted_cell(kit, implant, inside=False):
+    """A cell spanning (0, 0) to (4000, 3000) nm on Metal1 with one pSD box, drawn in a placed child if inside."""
+    drawing = Drawing(kit, "implanted_t")
+    drawing.rect("Metal1", (0, 0, 4000, 3000))
+    if inside:
+        child = Drawing(kit, "implant_t")
+        child.rect("pSD", implant)
+        drawing.place(child.cell, 0, 0)
+    else:
+        drawing.rect("pSD", implant)
+    return drawing.cell
+
+
+@pytest.mark.parametrize("implant, least", [
+    ((0, 0, 4000, 3000), 350),       # pSD to the cell's edge: pSD.b plus the ring's pSD margin
+    ((100, 300, 3700, 2700), 250),   # nearest on the left
+    ((300, 300, 3900, 2700), 250),   # nearest on the right
+    ((300, 200, 3700, 2600), 150),   # nearest at the bottom
+    ((300, 400, 3700, 2800), 150),   # nearest at the top
+    ((500, 500, 3500, 2500), 0),     # set back past the need
+])
+def test_least_clearance_follows_the_nearest_pSD(kit, implant, least):
+    drawing = Drawing(kit, "ring_t")
+    assert guard_ring.implant_clearance(drawing, implanted_cell(kit, implant), (0, 0, 4000, 3000)) == least
+
+
+def test_least_clearance_reads_pSD_in_placed_cells(kit):
+    drawing = Drawing(kit, "ring_t")
+    assert guard_ring.implant_clearance(drawing, implanted_cell(kit, (100, 300, 3700, 2700), inside=True), (0, 0, 4000, 3000)) == 250
+
+
+def test_cell_without_pSD_sets_no_least_clearance(kit):
+    drawing = Drawing(kit, "ring_t")
+    cell = gdstk.Cell("bare_t")
+    cell.add(gdstk.rectangle((0, 0), (4, 3), layer=kit.layer("Metal1")[0], datatype=kit.layer("Metal1")[1]))
+    assert guard_ring.implant_clearance(drawing, cell, (0, 0, 4000, 3000)) == 0
+
+
+@pytest.mark.parametrize("clearance, refused", [(0.245, True), (0.25, False)])
+def test_ring_near_set_back_pSD(kit, clearance, refused):
+    """The ring's own floor (NW.f) is 0.24 um, so a cell whose pSD is set back 100 nm sets the bound at 0.25 um."""
+    cell = implanted_cell(kit, (100, 300, 3700, 2700))
+    cell.add(gdstk.Label("X", (2, 1.5), layer=kit.layer("Metal2", "pin")[0], texttype=kit.layer("Metal2", "pin")[1]))
+    cell.add(gdstk.rectangle((1.8, 1.3), (2.2, 1.7), layer=kit.layer("Metal2", "pin")[0], datatype=kit.layer("Metal2", "pin")[1]))
+    params = around(around="implanted_t", clearance=clearance)
+    sizes = guard_ring.validate(params, kit, {"implanted_t": Subckt("implanted_t", ("X",))})
+    if refused:
+        with pytest.raises(ParameterError) as caught:
+            guard_ring.draw(params, sizes, kit, None, {"implanted_t": cell})
+        assert caught.value.parameter == "clearance"
+    else:
+        guard_ring.draw(params, sizes, kit, None, {"implanted_t": cell})
 
 
 @pytest.mark.parametrize("name, ports", [("ring_sub", set(pair.ports(PAIR)) | {"VSS"}), ("ring_body", set(pair.ports(PAIR)))])

@@ -10,6 +10,9 @@ DEFAULT_NET = {"ptap": "VSS", "ntap": "VDD"}
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 GUARDED = "GUARDED"  # instance name of the guarded cell
 
+# Node of each kit device that lies in the substrate (a PMOS body is its NWell)
+SUBSTRATE_NODE = {"sg13_lv_nmos": 3, "rppd": 2, "sg13_lv_pmos": None}
+
 # Port routes out of a guarded cell, in nm
 PIN_LENGTH = 600
 ROUTE_CLEARANCE = 300  # from a route to other metal of the guarded cell
@@ -24,7 +27,7 @@ class GuardRingParams:
     inner: tuple = ()  # guarded box x0, y0, x1, y1 in um
     around: str = ""  # or a cell of the same build, placed at the origin
     clearance: float = 1.0  # um, from the guarded box to the ring's diffusion
-    net: str = ""  # the ring's net: VSS for ptap and VDD for ntap unless given
+    net: str = ""  # by default the guarded cell's substrate net or VSS for ptap, and VDD for ntap
 
 
 @dataclass(frozen=True)
@@ -53,6 +56,35 @@ def minimum_clearance(kit, kind, width):
     if kind == "ptap":
         return max(rule("NW_f"), rule("Act_b"), metal)
     return max(rule("NW_e") + max(rule("NW_b"), rule("NW_d"), rule("NW_f")), metal)
+
+
+def substrate_nets(name, subckt, known):
+    """Nets of subckt that lie in the substrate: the substrate nodes of its devices and of the cells it places."""
+    nets = set()
+    for instance in subckt.instances:
+        if instance.master in SUBSTRATE_NODE:
+            node = SUBSTRATE_NODE[instance.master]
+            if node is not None:
+                nets.add(instance.nodes[node])
+        elif instance.master in known:
+            child = known[instance.master]
+            outside = dict(zip(child.ports, instance.nodes))
+            nets |= {outside.get(net, f"{instance.name}/{net}") for net in substrate_nets(name, child, known)}
+        else:
+            raise ParameterError(name, "around", f"{subckt.name} places {instance.master}, which is neither a kit device nor a cell built before it")
+    return nets
+
+
+def implant_clearance(drawing, guarded, box):
+    """Least clearance at which a ptap ring's pSD keeps the pSD space from the guarded cell's own pSD; zero without pSD."""
+    number, datatype = drawing.kit.layer("pSD")
+    shapes = [_nm_box(polygon.bounding_box()) for polygon in guarded.get_polygons(layer=number, datatype=datatype)]
+    if not shapes:
+        return 0
+    setback = min(min(shape[0] for shape in shapes) - box[0], min(shape[1] for shape in shapes) - box[1],
+                  box[2] - max(shape[2] for shape in shapes), box[3] - max(shape[3] for shape in shapes))
+    least = drawing.kit.rule_nm("pSD_b") + drawing.implant_margin - setback
+    return max(0, -drawing.snap(-least))
 
 
 def validate(params, kit, known=None):
@@ -84,9 +116,14 @@ def validate(params, kit, known=None):
             raise ParameterError(name, "around", f"{params.around!r} is not a cell built before this ring")
         guarded = known[params.around]
 
-    net = params.net or DEFAULT_NET[params.kind]
+    # A ptap ring joins the guarded cell's substrate net through the substrate
+    substrate = substrate_nets(name, guarded, known) if guarded is not None and params.kind == "ptap" else set()
+    body = sorted(substrate & set(guarded.ports)) if substrate else []
+    net = params.net or (body[0] if len(body) == 1 else DEFAULT_NET[params.kind])
     if not net.isidentifier():
         raise ParameterError(name, "net", f"{net!r} is not a net name")
+    if substrate and net not in body:
+        raise ParameterError(name, "net", f"{net} would be shorted through the substrate to {' and '.join(sorted(substrate))} of {params.around}, so a ptap ring around it must be on that net")
     ports = guarded.ports if guarded else ()
     if net not in ports:
         ports += (net,)
@@ -216,8 +253,12 @@ def draw(params, sizes, kit, core=None, drawn=None):
     drawing = Drawing(kit, params.name)
     if params.around:
         guarded = drawn[params.around]
-        drawing.place(guarded, 0, 0)
         box = _bounding_box(guarded, drawing)
+        if params.kind == "ptap":
+            least = implant_clearance(drawing, guarded, box)
+            if sizes.clearance < least:
+                raise ParameterError(params.name, "clearance", f"{params.clearance} um is under the {least / 1000} um that keeps the ring's pSD the pSD space (pSD.b) from the pSD of {params.around}")
+        drawing.place(guarded, 0, 0)
     else:
         box = sizes.inner
     sides, extent = draw_ring(drawing, box, sizes.width, sizes.clearance, params.kind)
