@@ -189,3 +189,28 @@ The work of *unit rppd array with switched taps and end dummies* did not change 
      - medium
      - None in the array, whose ratio row is met between the resistor terminals. The bench records the largest switch and route resistance at every corner in our own stretch row resistor_switch_on, and the datasheet gives it leg by leg. When the filter sizes R3 and R4, the switch widths and the route are to be weighed against the Q held over the codes, and the code picker works on the extracted filter, so it sees the effective steps.
      - Stretch row resistor_switch_on (figure resistors.switch_ohm) in the signoff run of the primitives configuration, from *unit rppd array with switched taps and end dummies*. The use must be covered by the peaking bench at all eight codes of *filter schematic, decoder, bias and benches*. Pending as plan:review:switch_share.
+
+Repairs from the third review
+-----------------------------
+
+A third review built random parameter sets of the generators and judged them with ``signoff run --only drc,lvs,pex``. The rows below are sets that the build accepted and signoff refused, each with the repair that now refuses them or draws them clean.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - TR1
+     - A ptap guard ring around pair_n8_2row on B failed pSD.b (pSD space or notch of 0.31 um, 10 markers) at clearances of 0.25, 0.30 and 0.31 um, for widths of 0.36, 2.0 and 3.66 um, and passed at 0.5 um. Around pair_n4 it failed at 0.25 um and passed at 0.35 um. The ptap floor (0.24 um, NW.f) ignored the guarded cell's own pSD, which in an NMOS pair is its outermost layer, 40 nm beyond the diffusion of its tie ring. Around pair_p8, whose pSD lies inside its NWell, the ring passed at 0.25 um.
+     - medium
+     - A ptap ring around a cell needs a clearance of at least pSD.b plus the ring's pSD margin (``Drawing.implant_margin``), less the setback of the cell's pSD from the nearest edge of its extent. The rules are read from the kit and the setback from the drawn cell and its subcells. The bound is 0.35 um around an NMOS pair or mirror and adds nothing to the floor around pair_p8. A smaller clearance is refused naming ``clearance`` when the ring is drawn, before any cell file is written. The new set ring_ptap_pair_n4 sits at the bound.
+     - Refusal one grid step under the bound around an NMOS pair at widths of 0.5 and 3.66 um with no file written, a ring built at the bound, and the bound with the cell's pSD nearest each side in turn, in a placed subcell, and absent (``tests/test_guard_ring.py``). Rings at 0.35 um around pair_n8_2row (widths 0.36, 2.0 and 3.66 um) and pair_n4 (0.36 and 3.66 um), judged clean by signoff's drc and lvs in a scratch configuration that is not kept. ring_ptap_pair_n4 through drc, lvs and pex in the primitives configuration.
+   * - TR2
+     - A ptap ring on VSS around pair_n4 was built, and signoff's lvs failed it because the ports B and VSS are shorted through the substrate. The ring and the pair's own body tie sit in the same substrate, so they are one net. VSS was also the ring's default net, so a ptap ring around an NMOS pair or mirror with no net given drew the same short.
+     - high
+     - The generator reads the guarded cell's substrate net from the netlist that the build keeps for it: the body of every sg13_lv_nmos, the third node of every rppd, and those nodes in every cell it places, through that cell's ports. A PMOS body is its NWell and does not count. A ptap ring's net defaults to the substrate net, and any other net is refused naming ``net``. A netlist that places a master that is neither a kit device nor an earlier cell is refused naming ``around``.
+     - Refusal of VSS around an NMOS pair with no file written, the default taking B, the substrate net read from NMOS and PMOS pairs and mirrors, a PMOS pair with split wells, a resistor array and a cell that places a pair, and the refusals for an internal substrate net and an unknown master (``tests/test_guard_ring.py``). ring_ptap_pair_n4, on B by default, through lvs in the primitives configuration.

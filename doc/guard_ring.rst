@@ -19,6 +19,15 @@ The guarded box is given in one of two ways:
 
 The netlist places the guarded cell as one instance and adds the ring's net as a port. When the ring's net is a port of the guarded cell (a substrate ring around an NMOS pair is the pair's own body), the ring adds no port and that port is not routed out, because the ring's pin already carries it.
 
+Substrate ring around a cell
+----------------------------
+
+A substrate ring shares the substrate with every substrate device and ptap tie of the guarded cell, so LVS sees them as one net. The generator reads that net from the guarded cell's netlist: the body of each sg13_lv_nmos, the third node of each rppd, and the same nodes of every cell it places, through that cell's ports. A PMOS body is its NWell and does not count. An NMOS pair or mirror therefore gives its body B, and a resistor array gives VSS. The ring's net defaults to that net, and any other net is refused. Around a cell with no substrate device (a PMOS pair) the default stays VSS. An NWell ring lies in an NWell of its own and keeps VDD or the given net.
+
+The ring's pSD must also keep the pSD space (pSD.b, 0.31 um) from the guarded cell's own pSD. The generator measures how far the cell's pSD is set back from the nearest edge of the guarded box, over every shape of the cell and its subcells, and needs a clearance of at least pSD.b plus the ring's pSD margin, less that setback, rounded up to the grid. The ring's pSD margin is pSD.c1 plus two grid steps (40 nm). An NMOS pair or mirror has its own tie ring's pSD as its outermost layer, so the setback is zero and the least clearance is 0.35 um. The pSD of pair_p8 lies 1.21 um inside the cell's extent, which its NWell sets, so the floor in the parameter table below (0.24 um, NW.f) holds there. The cell's extent is known only once it is drawn, so this bound is checked when the ring is drawn. The refusal still names ``clearance``, and the build writes no cell file.
+
+Filling the gap between the two pSD regions would let the ring come as close as the other rules allow. A fill is correct only where the cell's pSD runs along the whole edge of its box, and elsewhere it can bring pSD near NMOS diffusion or leave a notch. The generator therefore keeps the space and refuses a smaller clearance.
+
 Ports
 -----
 
@@ -28,7 +37,7 @@ Ports
    * - port
      - metal
      - function
-   * - ``net`` (VSS for ptap, VDD for ntap unless given)
+   * - ``net`` (unless given, the guarded cell's substrate net or else VSS for ptap, and VDD for ntap)
      - Metal1
      - the ring
    * - every port of the guarded cell (``around`` only)
@@ -52,7 +61,7 @@ Parameters
      - off the 5 nm grid, or under 0.30 um (one contact with its Activ enclosure, Cnt.a plus twice Cnt.c)
    * - clearance
      - space from the guarded box to the ring's diffusion, um (default 1.0)
-     - off the grid, or under what keeps the ring clean against any layer drawn up to the box's edge: 0.24 um for ptap (NW.f), 0.86 um for ntap (NW.e plus NW.b), and at least the Metal1 space that the ring's width calls for (M1.e, M1.f)
+     - off the grid, or under what keeps the ring clean against any layer but pSD drawn up to the box's edge: 0.24 um for ptap (NW.f), 0.86 um for ntap (NW.e plus NW.b), and at least the Metal1 space that the ring's width calls for (M1.e, M1.f). A ptap ring around a cell is also refused under the least clearance from the cell's own pSD (0.35 um around an NMOS pair, see above). Around an inner box the generator cannot see the caller's pSD, so the caller must keep that pSD the same space from the ring.
    * - inner
      - guarded box x0, y0, x1, y1, um
      - not four numbers on the grid, an empty box, or given together with ``around`` (or neither given)
@@ -61,14 +70,14 @@ Parameters
      - not a cell listed before the ring
    * - net
      - the ring's net
-     - not a name
+     - not a name, or, for a ptap ring around a cell, not that cell's substrate net
 
 A refused set names its parameter, and the build writes no file for any cell. A route that cannot be drawn also stops the build before any file is written.
 
 Cells and figures
 -----------------
 
-LVS needs a device to compare, and signoff's lvs refuses a schematic that holds none. A ring around an empty box is therefore built and checked only in the tests (``tests/test_guard_ring.py``), and every parameter set in ``cells/primitives.toml`` guards a pair from the earlier step. The figures come from the ``signoff run signoff/primitives.toml`` that ``.ci/run`` made on a clean clone of main on 2026-12-23, at the commit that added the generator. Area is signoff's ``area_um2`` and wiring its ``wiring_fF``, from the extraction with resistance and capacitance.
+LVS needs a device to compare, and signoff's lvs refuses a schematic that holds none. A ring around an empty box is therefore built and checked only in the tests (``tests/test_guard_ring.py``), and every parameter set in ``cells/primitives.toml`` guards a pair from the earlier step. The figures of the first three rows come from the ``signoff run signoff/primitives.toml`` that ``.ci/run`` made on a clean clone of main on 2026-12-23, at the commit that added the generator. The row of ring_ptap_pair_n4, a ring at the least clearance around an NMOS pair, comes from a ``signoff run signoff/primitives.toml --only drc,lvs,pex`` made on commit e948692, which added the set. That run gave the first three rows the same figures. The CI figures of ring_ptap_pair_n4 will follow. Area is signoff's ``area_um2`` and wiring its ``wiring_fF``, from the extraction with resistance and capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -97,8 +106,14 @@ LVS needs a device to compare, and signoff's lvs refuses a schematic that holds 
      - pair_n8_2row (NMOS, the ring is its body)
      - 372.8
      - 37.1
+   * - ring_ptap_pair_n4
+     - ptap, B (the default)
+     - 0.36, 0.35
+     - pair_n4 (NMOS, the ring is its body)
+     - 134.9
+     - 14.4
 
-All three pass signoff's drc, lvs and pex in the primitives configuration. The wide ring of ring_ptap_pair_n8_2row holds five contact rows, so it exercises the array space in the kit's deck.
+All four pass signoff's drc, lvs and pex in the primitives configuration, the first three in the CI run and ring_ptap_pair_n4 in the run on commit e948692. The wide ring of ring_ptap_pair_n8_2row holds five contact rows, so it exercises the array space in the kit's deck.
 
 Ring check
 ----------
