@@ -142,3 +142,9 @@ def test_units_are_placed_cores_on_one_pitch(tmp_path, kit):
     # four columns and two rows of units in one ring of dummies
     assert len(origins) == 6 * 4
     assert len({x for x, _ in origins}) == 6 and len({y for _, y in origins}) == 4
+
+
+def test_odd_nanometre_unit_length_builds(tmp_path, kit):
+    # A unit length of an odd number of grid steps once put the shield's stack half a step off the grid
+    build.build([("cap_array", params(w=5.345, l=12.135, groups=[2, 2], columns=1))], tmp_path, kit)
+    assert (tmp_path / "gds" / "cap_t.gds").is_file()

@@ -242,7 +242,7 @@ def draw(params, sizes, kit, core, drawn=None):
     for column in range(first_column, last_column + 1):
         x = frame.line_x(column, RAIL)
         for row in (0, frame.rows - 1):
-            stack_down(drawing, x, row * frame.pitch_y + (frame.mim[1] + frame.mim[3]) // 2)
+            stack_down(drawing, x, row * frame.pitch_y + drawing.snap((frame.mim[1] + frame.mim[3]) // 2))
 
     draw_dummy_ring(drawing, frame)
     return drawing.cell

@@ -1,0 +1,123 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from porvane import build, ngspice
+from porvane.primitives import cap_array
+
+DECK = Path("benches/caps.sp")
+SETS = {"pn": "cap_pn_8", "t3": "cap_2x3x4", "w3": "cap_4x4x8"}
+UNIT = 20e-15  # farad of one stand-in unit
+
+
+@pytest.fixture(scope="module")
+def arrays():
+    return {params.name: params for generator, params in build.read_cells("cells/primitives.toml") if generator == "cap_array"}
+
+
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory, kit):
+    out = tmp_path_factory.mktemp("build")
+    cells = [cell for cell in build.read_cells("cells/primitives.toml") if cell[0] == "cap_array"]
+    return [spice for _, spice in build.build(cells, out, kit)]
+
+
+def stand_ins(tmp_path, arrays, errors=None, strays=None):
+    """Arrays of ideal capacitors, UNIT a unit times (1 + error) from each bottom plate to its top plate.
+
+    A stray capacitor of a group, from its top plate to VSS, must not count."""
+    errors = errors or {}
+    strays = strays or {}
+    text = []
+    for tag, name in SETS.items():
+        params = arrays[name]
+        text.append(f".subckt {name} {' '.join(cap_array.ports(params))}")
+        for group, units in enumerate(params.groups):
+            error = errors.get(tag, {}).get(group, 0)
+            text.append(f"C{group} {cap_array.bottom(group)} {cap_array.top(group)} {units * UNIT * (1 + error)}")
+            text.append(f"CS{group} {cap_array.top(group)} VSS {strays.get(tag, {}).get(group, 1e-18)}")
+        text.append(f".ends {name}")
+    path = tmp_path / "stand_ins.spice"
+    path.write_text("\n".join(text) + "\n")
+    return [path]
+
+
+def figures(tmp_path, includes, deck=None):
+    result = ngspice.run(deck or DECK.read_text(), tmp_path / "run", includes=includes)
+    assert len(result["ratio_error_pct"]) == 3 and len(result["unit_ff"]) == 3
+    return result
+
+
+# THE DECK FOLLOWS THE PARAMETERS
+
+@pytest.mark.parametrize("tag", sorted(SETS))
+def test_deck_units_are_the_groups(arrays, tag):
+    match = re.search(rf"^compose units_{tag} values (.*)$", DECK.read_text(), re.M)
+    assert match, f"no group units for {tag} in the deck"
+    assert [int(count) for count in match.group(1).split()] == list(arrays[SETS[tag]].groups)
+
+
+# STAND-INS OF KNOWN VALUE
+
+def test_exact_stand_ins_read_no_error_and_the_unit(tmp_path, arrays):
+    result = figures(tmp_path, stand_ins(tmp_path, arrays))
+    assert result["ratio_error_pct"] == pytest.approx([0, 0, 0], abs=1e-6)
+    assert result["unit_ff"] == pytest.approx([20, 20, 20], rel=1e-6)
+
+
+def test_capacitance_to_the_rail_does_not_count(tmp_path, arrays):
+    strays = {tag: {0: 50e-15, 1: 5e-15} for tag in SETS}
+    result = figures(tmp_path, stand_ins(tmp_path, arrays, strays=strays))
+    assert result["ratio_error_pct"] == pytest.approx([0, 0, 0], abs=1e-6)
+
+
+def test_known_group_error_reads_its_error(tmp_path, arrays):
+    result = figures(tmp_path, stand_ins(tmp_path, arrays, errors={"pn": {1: 0.005}, "t3": {2: -0.002}, "w3": {1: 0.0101}}))
+    assert result["ratio_error_pct"] == pytest.approx([0.5, 0.2, 1.01], abs=1e-5)
+
+
+def test_first_group_error_moves_every_ratio(tmp_path, arrays):
+    # every other group reads 1 / 1.01 - 1 of its design ratio
+    result = figures(tmp_path, stand_ins(tmp_path, arrays, errors={"t3": {0: 0.01}}))
+    assert result["ratio_error_pct"][1] == pytest.approx(100 * (1 - 1 / 1.01), abs=1e-5)
+    assert result["unit_ff"][1] == pytest.approx(20.2, rel=1e-6)
+
+
+@pytest.mark.parametrize("errors", [
+    {1: 0.03, 2: 0.01},               # the worst first
+    {1: 0.01, 2: 0.03},               # the worst last
+])
+def test_worst_group_is_read_wherever_it_is(tmp_path, arrays, errors):
+    result = figures(tmp_path, stand_ins(tmp_path, arrays, errors={"t3": errors, "w3": errors}))
+    assert result["ratio_error_pct"][1:] == pytest.approx([3.0, 3.0], abs=1e-5)
+
+
+@pytest.mark.parametrize("errors", [
+    {1: 0.02, 2: -0.03},              # negative error larger than the positive one
+    {1: -0.03, 2: 0.02},
+])
+def test_negative_error_counts_by_its_magnitude(tmp_path, arrays, errors):
+    assert figures(tmp_path, stand_ins(tmp_path, arrays, errors={"w3": errors}))["ratio_error_pct"][2] == pytest.approx(3.0, abs=1e-5)
+
+
+def test_missing_array_fails(tmp_path, netlists):
+    deck = DECK.read_text().replace("cap_4x4x8\n", "cap_nokit\n", 1)
+    with pytest.raises(ngspice.SimulationError, match="ngspice failed"):
+        ngspice.run(deck, tmp_path, includes=netlists)
+
+
+# THE KIT'S CAPACITOR
+
+def test_unit_matches_the_kit_area_capacitance(tmp_path, netlists, arrays, kit):
+    # Hand calculation: the kit's 1.5 fF/um2 times the unit's area; the model's edge term adds about 2 % at these sizes
+    # The kit writes F/m2 with a SPICE suffix (1.5m), and 1 F/m2 is 1000 fF/um2
+    raw = kit.rules["cmim_caspec"]
+    assert raw.endswith("m")
+    per_area = float(raw[:-1]) * 1e-3 * 1e3
+    assert per_area == pytest.approx(1.5)
+    expected = [per_area * arrays[name].w * arrays[name].l for name in SETS.values()]
+    assert expected == pytest.approx([37.5, 24.0, 27.0])
+    result = figures(tmp_path, netlists)
+    assert result["ratio_error_pct"] == pytest.approx([0, 0, 0], abs=1e-6)
+    assert result["unit_ff"] == pytest.approx(expected, rel=0.04)
