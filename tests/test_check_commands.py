@@ -1,12 +1,13 @@
 import pytest
 
 from porvane.checks.__main__ import main
+from cap_layouts import cells_file as cap_cells_file, know_cap_arrays
 
 # Each command, a parameter entry of a generator it checks, and one it does not
 COMMANDS = {
     "rings": ('[[guard_ring]]\nname = "{}"\nkind = "ptap"\nwidth = 0.5\ninner = [0.0, 0.0, 4.0, 4.0]\n', "guard_ring"),
-    "dummies": ('[[pair]]\nname = "{}"\ndevice = "sg13_lv_nmos"\nw = 2.0\nl = 0.4\nfingers = 4\n', "pair or mirror or resistor_array"),
-    "centroids": ('[[pair]]\nname = "{}"\ndevice = "sg13_lv_nmos"\nw = 2.0\nl = 0.4\nfingers = 4\n', "pair or mirror"),
+    "dummies": ('[[pair]]\nname = "{}"\ndevice = "sg13_lv_nmos"\nw = 2.0\nl = 0.4\nfingers = 4\n', "pair or mirror or resistor_array or cap_array"),
+    "centroids": ('[[pair]]\nname = "{}"\ndevice = "sg13_lv_nmos"\nw = 2.0\nl = 0.4\nfingers = 4\n', "pair or mirror or cap_array"),
     "orientation": ('[[resistor_array]]\nname = "{}"\nw = 0.5\nl = 1.0\nfirst = 2\n', "resistor_array"),
 }
 OTHER = {"rings": "centroids", "dummies": "rings", "centroids": "orientation", "orientation": "centroids"}
@@ -30,3 +31,12 @@ def test_cell_not_built_fails(tmp_path, capsys, command):
 def test_no_cell_to_check_fails(tmp_path, capsys, command):
     assert main([command, str(tmp_path), "--cells", cells_file(tmp_path, OTHER[command], ["cell_o"])]) == 1
     assert f"{command}: no {COMMANDS[command][1]} in" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("command", ["dummies", "centroids"])
+def test_cap_array_not_built_fails(tmp_path, capsys, monkeypatch, command):
+    know_cap_arrays(monkeypatch)
+    assert main([command, str(tmp_path), "--cells", cap_cells_file(tmp_path, ["caps_c"])]) == 1
+    out = capsys.readouterr().out
+    assert f"{command}: caps_c: cannot check: no layout file" in out
+    assert f"{command}: 0 of 1 " in out

@@ -4,8 +4,8 @@ from pathlib import Path
 
 from porvane import build, kit as kits
 from porvane.checks import CheckError
-from porvane.checks.centroid import centroid
-from porvane.checks.dummies_tied import bars_tied, dummies_tied
+from porvane.checks.centroid import caps_centroid, centroid
+from porvane.checks.dummies_tied import bars_tied, caps_tied, dummies_tied
 from porvane.checks.ring_closed import ring_closed
 from porvane.checks.unit_orientation import unit_orientation
 
@@ -24,6 +24,10 @@ def finger_rails(generator, params):
 
 
 BAR_RAILS = ("VSS",)
+
+# Generators of MIM capacitor arrays, and the rail that both plates of their dummy units tie to
+CAP_ARRAYS = ("cap_array",)
+CAP_RAILS = ("VSS",)
 
 
 def each_cell(args, generators, check_one, verdict):
@@ -54,6 +58,8 @@ def rings(args, kit):
 
 def dummies(args, kit):
     def check_one(generator, params, path):
+        if generator in CAP_ARRAYS:
+            return caps_tied(path, params.name, kit, CAP_RAILS)
         findings = []
         if generator in ARRAYS:
             findings += bars_tied(path, params.name, kit, BAR_RAILS)
@@ -62,14 +68,16 @@ def dummies(args, kit):
             findings += [finding for finding in dummies_tied(path, params.name, kit, rails) if finding not in findings]
         return findings
 
-    return each_cell(args, (*MATCHED, *ARRAYS), check_one, "cells tied")
+    return each_cell(args, (*MATCHED, *ARRAYS, *CAP_ARRAYS), check_one, "cells tied")
 
 
 def centroids(args, kit):
     def check_one(generator, params, path):
+        if generator in CAP_ARRAYS:
+            return caps_centroid(path, params.name, kit, CAP_RAILS)
         return centroid(path, params.name, kit, finger_rails(generator, params))
 
-    return each_cell(args, MATCHED, check_one, "cells centred")
+    return each_cell(args, (*MATCHED, *CAP_ARRAYS), check_one, "cells centred")
 
 
 def orientations(args, kit):
@@ -81,8 +89,8 @@ def orientations(args, kit):
 
 COMMANDS = {
     "rings": ("every guard ring closed around its guarded box", rings),
-    "dummies": ("every gate named, and every dummy finger and dummy bar tied to a rail", dummies),
-    "centroids": ("the matched groups of every cell share one centroid", centroids),
+    "dummies": ("every gate and capacitor plate named, and every dummy finger, bar and capacitor unit tied to a rail", dummies),
+    "centroids": ("the matched groups of every cell and capacitor array share one centroid", centroids),
     "orientation": ("every unit resistor of every array runs in one direction", orientations),
 }
 

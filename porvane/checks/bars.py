@@ -38,7 +38,7 @@ def read_bars(path, cell_name, kit):
     bodies = region(layout, cell, kit, "PolyRes")
     poly = region(layout, cell, kit, "GatPoly")
     heads = poly - bodies
-    extractor, labels = trace(layout, cell, kit, cell_name, {"GatPoly": heads})
+    extractor, labels = trace(layout, cell, kit, cell_name, {"GatPoly": heads}, ("Cont", "Metal1"))
 
     scale = layout.dbu * 1000
     found = []

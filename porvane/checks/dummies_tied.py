@@ -1,4 +1,5 @@
 from porvane.checks.bars import read_bars
+from porvane.checks.caps import read_caps
 from porvane.checks.fingers import read_fingers
 
 
@@ -57,4 +58,25 @@ def bars_tied(path, cell_name, kit, rails):
         keys = [cluster if cluster is not None else ("head", index, end) for end, (_, cluster) in enumerate(bar.ends)]
         if keys and root(keys[0]) not in named:
             findings.append(f"{cell_name}: bar at {bar.place}: floating, its chain reaches no labelled net")
+    return findings
+
+
+def caps_tied(path, cell_name, kit, rails):
+    """Findings on the MIM units of a cell: every label on one net, every plate named, and every dummy tied.
+
+    A unit with a plate on a rail is a dummy and must have both plates on rails; any other unit with both plates on one net is shorted."""
+    reading = read_caps(path, cell_name, kit)
+    findings = reading.label_findings(cell_name)
+    for cap in reading.caps:
+        where = f"{cell_name}: unit at {cap.place}"
+        plates = {"top": cap.top, "bottom": cap.bottom}
+        for side, (name, _) in plates.items():
+            if name is None:
+                findings.append(f"{where}: floating {side} plate")
+        if any(name in rails for name, _ in plates.values()):
+            for side, (name, _) in plates.items():
+                if name is not None and name not in rails:
+                    findings.append(f"{where}: dummy {side} plate on {name}, not a rail")
+        elif cap.top[1] is not None and cap.top[1] == cap.bottom[1]:
+            findings.append(f"{where}: plates shorted on {cap.top[0] or 'one unnamed net'}")
     return findings

@@ -35,7 +35,7 @@ def read_fingers(path, cell_name, kit):
     channels = activ & poly
     if channels.is_empty():
         raise CheckError(f"{cell_name} has no transistor finger (no GatPoly over Activ)")
-    extractor, labels = trace(layout, cell, kit, cell_name, {"diffusion": diffusion, "GatPoly": poly})
+    extractor, labels = trace(layout, cell, kit, cell_name, {"diffusion": diffusion, "GatPoly": poly}, ("Cont", "Metal1"))
 
     # FINGERS AND THE DIFFUSION BESIDE THEM
     scale = layout.dbu * 1000

@@ -6,9 +6,11 @@ from porvane.checks import region
 
 # Conductors from contact to top metal, each joined to the next
 STACK = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1")
-REQUIRED = ("Cont", "Metal1")
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 LABEL_PURPOSES = ("pin", "text")
+
+# Vmim joins the MIM to TopMetal1 alone. It sits over the Metal5 bottom plate, and a join there would short the capacitor.
+VMIM = ("Vmim", "TopMetal1")
 
 
 @dataclass(frozen=True)
@@ -75,13 +77,14 @@ def area_centre(polygon):
     return moment_x / (3 * area), moment_y / (3 * area)
 
 
-def trace(layout, cell, kit, cell_name, below):
-    """Nets of a flattened cell: the regions of below, each joined to Cont, then the contact and metal stack.
+def trace(layout, cell, kit, cell_name, below, required, cut="Cont"):
+    """Nets of a flattened cell: the regions of below, each joined to the cut (Cont or Vmim), then the metal stack.
 
+    A layer named in required that has no shape fails; any other conductor may be absent.
     Nets are named by top-cell labels on a metal's pin or text purpose; a net with two names reads as both, comma-joined.
     Two pieces that carry the same label stay two nets, so a piece tied only by its label is reported."""
-    conductors = {name: region(layout, cell, kit, name) if name in REQUIRED else optional(layout, cell, kit, name)
-                  for name in STACK}
+    conductors = {name: region(layout, cell, kit, name) if name in required else optional(layout, cell, kit, name)
+                  for name in (*STACK, VMIM[0])}
     extractor = kdb.LayoutToNetlist(cell_name, layout.dbu)
     for name, shapes in below.items():
         extractor.register(shapes, name)
@@ -89,10 +92,10 @@ def trace(layout, cell, kit, cell_name, below):
         extractor.register(shapes, name)
     for shapes in (*below.values(), *conductors.values()):
         extractor.connect(shapes)
-    for lower, upper in zip(STACK, STACK[1:]):
+    for lower, upper in (*zip(STACK, STACK[1:]), VMIM):
         extractor.connect(conductors[lower], conductors[upper])
     for shapes in below.values():
-        extractor.connect(shapes, conductors["Cont"])
+        extractor.connect(shapes, conductors[cut])
     for metal in METALS:
         labels = top_labels(layout, cell, kit, metal)
         extractor.register(labels, f"{metal}.labels")

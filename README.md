@@ -18,8 +18,8 @@ Our own layout checks read the GDS with klayout.db, and `make checks` runs them 
 | command | what it proves |
 |---|---|
 | `python -m porvane.checks rings build/gds` | every guard ring is closed around its guarded box |
-| `python -m porvane.checks dummies build/gds` | in every pair and mirror, and the switch row of every tuned resistor array, every gate is on a labelled net and every dummy finger (gate on a rail) has a rail on both sides; in every resistor array, a bar with a head on VSS has both heads on VSS, and no chain of bars reaches no labelled net |
-| `python -m porvane.checks centroids build/gds` | in every pair and mirror, the gate-area centroids of the matched groups lie within one grid step (5 nm) of each other |
+| `python -m porvane.checks dummies build/gds` | in every pair and mirror, and the switch row of every tuned resistor array, every gate is on a labelled net and every dummy finger (gate on a rail) has a rail on both sides; in every resistor array, a bar with a head on VSS has both heads on VSS, and no chain of bars reaches no labelled net; in every capacitor array, both plates of every MIM unit are on labelled nets, a unit with a plate on VSS has both plates on VSS, and no other unit has both plates on one net |
+| `python -m porvane.checks centroids build/gds` | in every pair and mirror, the gate-area centroids of the matched groups lie within one grid step (5 nm) of each other, and so do the MIM-area centroids of the groups of every capacitor array (units of one top and bottom plate net) |
 | `python -m porvane.checks orientation build/gds` | in every resistor array, every unit body runs in the same direction |
 
 Nets are traced from the top cell's own labels only, so a label inside a placed core or subcell never makes a net look connected.
