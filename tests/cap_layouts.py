@@ -1,9 +1,6 @@
-from dataclasses import dataclass
-
 import gdstk
 
 from bar_layouts import cut
-from porvane import build
 from porvane.checks.__main__ import CAP_ARRAYS
 from row_layouts import label, rect
 
@@ -129,21 +126,9 @@ def place(units, row, column, width=SIDE):
     return f"({(column * PITCH + width / 2) / 1000:.3f}, {y / 1000:.3f}) um"
 
 
-@dataclass(frozen=True)
-class Named:
-    name: str
-
-
-def know_cap_arrays(monkeypatch):
-    """Lets build.read_cells read a capacitor array entry that gives only a name, as the check commands need no more."""
-    for generator in CAP_ARRAYS:
-        monkeypatch.setitem(build.GENERATORS, generator, None)
-        monkeypatch.setitem(build.PARAMS, generator, Named)
-
-
 def cells_file(tmp_path, names):
-    """A parameter file of capacitor arrays of those names, for the check commands."""
-    text = "".join(f'[[{CAP_ARRAYS[0]}]]\nname = "{name}"\n\n' for name in names)
+    """A parameter file of capacitor arrays of those names, for the check commands, which read no other parameter."""
+    text = "".join(f'[[{CAP_ARRAYS[0]}]]\nname = "{name}"\nw = 5.0\nl = 5.0\ngroups = [2, 2]\ncolumns = 2\n\n' for name in names)
     path = tmp_path / "cells.toml"
     path.write_text(text)
     return str(path)

@@ -2,7 +2,7 @@ import pytest
 
 from porvane.checks.__main__ import CAP_RAILS, main
 from porvane.checks.centroid import caps_centroid
-from cap_layouts import cells_file, know_cap_arrays, pattern_units, write_caps
+from cap_layouts import cells_file, pattern_units, write_caps
 
 RING = "DDDDDD/DABBAD/DBAABD/DDDDDD"
 UNEQUAL = "DDDDDD/DCABCD/DBCCAD/DACCBD/DCBACD/DDDDDD"  # 4 A, 4 B and 8 C units
@@ -74,8 +74,7 @@ def test_plate_labelled_only_inside_its_subcell_leaves_its_unit_out_of_the_group
 # COMMAND LINE
 
 @pytest.mark.parametrize("order", [("caps_a", "caps_b"), ("caps_b", "caps_a")])
-def test_command_fails_on_one_off_centre_array_in_either_place(tmp_path, kit, capsys, monkeypatch, order):
-    know_cap_arrays(monkeypatch)
+def test_command_fails_on_one_off_centre_array_in_either_place(tmp_path, kit, capsys, order):
     write_caps(tmp_path, kit, pattern_units(RING), name="caps_a")
     write_caps(tmp_path, kit, pattern_units("DDDDDD/DBABAD/DBAABD/DDDDDD"), name="caps_b")
     assert main(["centroids", str(tmp_path), "--cells", cells_file(tmp_path, order)]) == 1
@@ -83,8 +82,7 @@ def test_command_fails_on_one_off_centre_array_in_either_place(tmp_path, kit, ca
                                                     "centroids: 1 of 2 cells centred"]
 
 
-def test_command_passes_centred_arrays(tmp_path, kit, capsys, monkeypatch):
-    know_cap_arrays(monkeypatch)
+def test_command_passes_centred_arrays(tmp_path, kit, capsys):
     write_caps(tmp_path, kit, pattern_units(RING), name="caps_a")
     write_caps(tmp_path, kit, pattern_units(UNEQUAL), name="caps_b")
     assert main(["centroids", str(tmp_path), "--cells", cells_file(tmp_path, ["caps_a", "caps_b"])]) == 0

@@ -4,7 +4,7 @@ import pytest
 from porvane.checks.__main__ import CAP_RAILS, main
 from porvane.checks.caps import read_caps
 from porvane.checks.dummies_tied import caps_tied
-from cap_layouts import SIDE, cells_file, know_cap_arrays, pattern_units, place, write_caps
+from cap_layouts import SIDE, cells_file, pattern_units, place, write_caps
 from row_layouts import rect
 
 RING = "DDDDDD/DABBAD/DBAABD/DDDDDD"
@@ -107,8 +107,7 @@ def test_dummy_tied_only_by_its_own_label_fails(tmp_path, kit):
 # COMMAND LINE
 
 @pytest.mark.parametrize("order", [("caps_a", "caps_b"), ("caps_b", "caps_a")])
-def test_command_fails_on_one_untied_array_in_either_place(tmp_path, kit, capsys, monkeypatch, order):
-    know_cap_arrays(monkeypatch)
+def test_command_fails_on_one_untied_array_in_either_place(tmp_path, kit, capsys, order):
     units = pattern_units(RING)
     write_caps(tmp_path, kit, units, name="caps_a")
     units[1][1] = (None, "BA")
@@ -118,8 +117,7 @@ def test_command_fails_on_one_untied_array_in_either_place(tmp_path, kit, capsys
                                                     "dummies: 1 of 2 cells tied"]
 
 
-def test_command_passes_tied_arrays(tmp_path, kit, capsys, monkeypatch):
-    know_cap_arrays(monkeypatch)
+def test_command_passes_tied_arrays(tmp_path, kit, capsys):
     write_caps(tmp_path, kit, pattern_units(RING), name="caps_a")
     assert main(["dummies", str(tmp_path), "--cells", cells_file(tmp_path, ["caps_a"])]) == 0
     assert capsys.readouterr().out.splitlines() == ["dummies: 1 of 1 cells tied"]

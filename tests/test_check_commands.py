@@ -1,7 +1,7 @@
 import pytest
 
 from porvane.checks.__main__ import main
-from cap_layouts import cells_file as cap_cells_file, know_cap_arrays
+from cap_layouts import cells_file as cap_cells_file
 
 # Each command, a parameter entry of a generator it checks, and one it does not
 COMMANDS = {
@@ -34,8 +34,7 @@ def test_no_cell_to_check_fails(tmp_path, capsys, command):
 
 
 @pytest.mark.parametrize("command", ["dummies", "centroids"])
-def test_cap_array_not_built_fails(tmp_path, capsys, monkeypatch, command):
-    know_cap_arrays(monkeypatch)
+def test_cap_array_not_built_fails(tmp_path, capsys, command):
     assert main([command, str(tmp_path), "--cells", cap_cells_file(tmp_path, ["caps_c"])]) == 1
     out = capsys.readouterr().out
     assert f"{command}: caps_c: cannot check: no layout file" in out
