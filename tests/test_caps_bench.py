@@ -23,12 +23,14 @@ def netlists(tmp_path_factory, kit):
     return [spice for _, spice in build.build(cells, out, kit)]
 
 
-def stand_ins(tmp_path, arrays, errors=None, strays=None):
+def stand_ins(tmp_path, arrays, errors=None, strays=None, crossed=None):
     """Arrays of ideal capacitors, UNIT a unit times (1 + error) from each bottom plate to its top plate.
 
-    A stray capacitor of a group, from its top plate to VSS, must not count."""
+    A stray capacitor of a group, from its top plate to VSS, must not count. A crossed one joins a group's bottom plate
+    to another group's top plate."""
     errors = errors or {}
     strays = strays or {}
+    crossed = crossed or {}
     text = []
     for tag, name in SETS.items():
         params = arrays[name]
@@ -37,6 +39,8 @@ def stand_ins(tmp_path, arrays, errors=None, strays=None):
             error = errors.get(tag, {}).get(group, 0)
             text.append(f"C{group} {cap_array.bottom(group)} {cap_array.top(group)} {units * UNIT * (1 + error)}")
             text.append(f"CS{group} {cap_array.top(group)} VSS {strays.get(tag, {}).get(group, 1e-18)}")
+        for (group, other), farad in crossed.get(tag, {}).items():
+            text.append(f"CX{group}{other} {cap_array.bottom(group)} {cap_array.top(other)} {farad}")
         text.append(f".ends {name}")
     path = tmp_path / "stand_ins.spice"
     path.write_text("\n".join(text) + "\n")
@@ -45,7 +49,7 @@ def stand_ins(tmp_path, arrays, errors=None, strays=None):
 
 def figures(tmp_path, includes, deck=None):
     result = ngspice.run(deck or DECK.read_text(), tmp_path / "run", includes=includes)
-    assert len(result["ratio_error_pct"]) == 3 and len(result["unit_ff"]) == 3
+    assert len(result["ratio_error_pct"]) == 3 and len(result["unit_ff"]) == 3 and len(result["cross_pct"]) == 3
     return result
 
 
@@ -64,12 +68,14 @@ def test_exact_stand_ins_read_no_error_and_the_unit(tmp_path, arrays):
     result = figures(tmp_path, stand_ins(tmp_path, arrays))
     assert result["ratio_error_pct"] == pytest.approx([0, 0, 0], abs=1e-6)
     assert result["unit_ff"] == pytest.approx([20, 20, 20], rel=1e-6)
+    assert result["cross_pct"] == pytest.approx([0, 0, 0], abs=1e-6)
 
 
 def test_capacitance_to_the_rail_does_not_count(tmp_path, arrays):
     strays = {tag: {0: 50e-15, 1: 5e-15} for tag in SETS}
     result = figures(tmp_path, stand_ins(tmp_path, arrays, strays=strays))
     assert result["ratio_error_pct"] == pytest.approx([0, 0, 0], abs=1e-6)
+    assert result["cross_pct"] == pytest.approx([0, 0, 0], abs=1e-6)
 
 
 def test_known_group_error_reads_its_error(tmp_path, arrays):
@@ -99,6 +105,26 @@ def test_worst_group_is_read_wherever_it_is(tmp_path, arrays, errors):
 ])
 def test_negative_error_counts_by_its_magnitude(tmp_path, arrays, errors):
     assert figures(tmp_path, stand_ins(tmp_path, arrays, errors={"w3": errors}))["ratio_error_pct"][2] == pytest.approx(3.0, abs=1e-5)
+
+
+@pytest.mark.parametrize("crossed", [
+    {(0, 1): 1e-15, (2, 0): 1e-15},   # 2.5 % of group A's 40 fF, then 1.25 % of group C's 80 fF
+    {(2, 0): 1e-15, (0, 1): 1e-15},
+    {(2, 0): 2e-15, (2, 1): 1e-15, (0, 2): 1e-15},  # C's two couplings add up to 3.75 %
+])
+def test_coupling_to_another_group_reads_the_largest_share(tmp_path, arrays, crossed):
+    expected = max(sum(farad for (group, _), farad in crossed.items() if group == bottom) / (units * UNIT) * 100
+                   for bottom, units in enumerate(arrays["cap_2x3x4"].groups))
+    result = figures(tmp_path, stand_ins(tmp_path, arrays, crossed={"t3": crossed}))
+    assert result["cross_pct"][1] == pytest.approx(expected, abs=1e-5)
+    assert result["ratio_error_pct"][1] == pytest.approx(0, abs=1e-6)
+
+
+def test_coupling_of_the_pair_reads_in_both_senses(tmp_path, arrays):
+    result = figures(tmp_path, stand_ins(tmp_path, arrays, crossed={"pn": {(1, 0): 3.2e-15}}))
+    assert result["cross_pct"][0] == pytest.approx(2.0, abs=1e-5)
+    result = figures(tmp_path, stand_ins(tmp_path, arrays, crossed={"pn": {(0, 1): 1.6e-15}}))
+    assert result["cross_pct"][0] == pytest.approx(1.0, abs=1e-5)
 
 
 def test_missing_array_fails(tmp_path, netlists):
