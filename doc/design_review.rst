@@ -3,7 +3,7 @@ Design review
 
 This table carries the findings of Design review of the plan (DR1 to DR7) in our own words, with the fix that Porvane architecture now contains and the test or run that will cover each one. Every fix below is already part of the plan, and no requirement was eased to make room for it. We update the table whenever work changes the architecture. A row changes only when a build step changes it.
 
-The repository so far holds the first four steps of the build order (up to the unit rppd array). Of the tests and runs named for DR1 to DR7, only the leg ratios of the switched arrays on the resistors bench (for DR3) exist; they were delivered with step four. Each entry names the test or run and the step of Porvane architecture, section Build order, that delivers it. Step names are given in italics.
+The repository so far holds the first five steps of the build order (up to the common-centroid cap_cmim array). Of the tests and runs named for DR1 to DR7, only the leg ratios of the switched arrays on the resistors bench (for DR3) exist; they were delivered with step four. Each entry names the test or run and the step of Porvane architecture, section Build order, that delivers it. Step names are given in italics.
 
 Findings on the plan
 --------------------
@@ -189,6 +189,31 @@ The work of *unit rppd array with switched taps and end dummies* did not change 
      - medium
      - None in the array, whose ratio row is met between the resistor terminals. The bench records the largest switch and route resistance at every corner in our own stretch row resistor_switch_on, and the datasheet gives it leg by leg. When the filter sizes R3 and R4, the switch widths and the route are to be weighed against the Q held over the codes, and the code picker works on the extracted filter, so it sees the effective steps.
      - Stretch row resistor_switch_on (figure resistors.switch_ohm) in the signoff run of the primitives configuration, from *unit rppd array with switched taps and end dummies*. The use must be covered by the peaking bench at all eight codes of *filter schematic, decoder, bias and benches*. Pending as plan:review:switch_share.
+
+Changes from build step five
+----------------------------
+
+The work of *common-centroid cap_cmim array* did not change the architecture. The net tracing of the layout checks now names the layers each reader requires, so the capacitor reader needs no contact or Metal1, and Vmim joins a MIM to TopMetal1 only. Two findings made while building the array are kept below as CA1 and CA2. The arrays were judged by the signoff run of the primitives configuration that .ci/run made on a clean clone of main while building this step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it, and the step that delivered it
+   * - CA1
+     - In the first drawing of the array, each channel held every group's bottom-plate line and then every group's top-plate line, side by side on Metal3 at 1 um pitch. The last bottom line ran beside the first top line of another group over the whole height of the array. In the extracted cap_2x3x4 of a scratch signoff run, that coupled group C's bottom plate to group A's top plate by 6.5 fF against group A's 49 fF. A coupling from one half's bottom plate to the other half's top plate works against the integrating capacitor in a fully differential integrator, and none of the ratio rows sees it.
+     - medium
+     - A VSS shield line runs between the bottom lines and the top lines of every channel, and a VSS trunk between the top trunks and the bottom trunks. In the same scratch run after the change, the coupling from group C's bottom plate to group A's top plate was 0.28 fF. The caps bench prints the coupling from each group's bottom plate to the other groups' top plates as a share of the group's own capacitance, recorded in our own stretch row cap_cross.
+     - Stretch row cap_cross (figure caps.cross_pct) in the signoff run of the primitives configuration, and the stand-in cases of ``tests/test_caps_bench.py``, from *common-centroid cap_cmim array*. Its effect on the filter must be covered by the ac bench of *filter schematic, decoder, bias and benches*.
+   * - CA2
+     - Fourteen random parameter sets of the array (two to five groups, units of 2.4 to 20 um, one or two dummy rings, drawn with a fixed seed) were built and judged with ``signoff run --only drc,lvs`` in a scratch configuration. The first set, with a unit length of 12.135 um, was refused by the build itself: the via stack that ties each shield line to the dummy rows sat at half the unit length, 2.5 nm off the 5 nm grid.
+     - low
+     - The stack's height is snapped to the grid. After the change all fourteen sets passed drc and lvs.
+     - A unit of 5.345 by 12.135 um built in ``tests/test_cap_array.py``, from *common-centroid cap_cmim array*.
 
 Repairs from the third review
 -----------------------------

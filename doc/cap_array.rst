@@ -1,0 +1,108 @@
+Common-centroid MIM capacitor array
+===================================
+
+The ``cap_array`` generator builds the filter's integrating capacitors from equal cap_cmim units, the kit's MIM capacitor between Metal5 (bottom plate) and the MIM top plate under TopMetal1. The units of every group are placed in common centroid on one grid, a ring of dummy units surrounds the grid, and every group is wired to its own two ports through the same kind of route. A biquad's C1 or C2 is one array of two equal groups, its P and N halves interleaved. In the filter the bottom plate should face the op-amp output and the top plate the virtual ground, because the bottom plate carries most of the parasitic capacitance to the substrate.
+
+Placement
+---------
+
+A grid of ``columns`` columns holds every matched unit, and its rows are the total units over the columns. Each place of the grid's lower half is paired with the place mirrored through the grid's centre, and both go to one group, so every group's centroid is the grid's centre exactly. The lower half is taken in a snake (left to right, then right to left), and the groups take turns by their share of the pairs, so each group spreads over the whole grid. Two equal groups on an even grid come out as a checkerboard. A group with an odd count owns the centre place, so only one group may be odd.
+
+Placement of the three sets (top row first):
+
+.. code-block:: text
+
+   cap_pn_8 (8:8)     cap_2x3x4 (2:3:4)    cap_4x4x8 (4:4:8)
+   B A B A            B A C                C B A C C B A C
+   A B A B            C B C                C A B C C A B C
+   B A B A            C A B
+   A B A B
+
+Layout
+------
+
+* Every unit is one SG13_dev cmim core (``w``, ``l``), placed unedited. Its MIM is w by l, its Metal5 bottom plate reaches 0.6 um past the MIM, and its TopMetal1 top plate sits over the MIM's Vmim cuts. Rows are 0.8 um apart between Metal5 plates.
+* Right of each column of the grid runs a channel of vertical Metal3 lines, 0.4 um wide on a 1 um pitch: one line for each group's bottom plate, one VSS shield line, then one line for each group's top plate. Every channel carries every line, whichever groups its column holds, so the wiring is the same for every group.
+* Each matched unit joins its bottom plate to its group's bottom line by a Metal5 tab along the plate's lower edge, with Via4, a Metal4 pad and Via3 down to the line. Its top plate joins its group's top line by a TopMetal1 tab (1.64 um wide) along the plate's upper edge, with TopVia1, a Metal5 pad, Via4, a Metal4 pad and Via3. Every unit of every group has the same two tabs.
+* The column pitch keeps TopMetal1's 1.64 um space between the last top tab and the next column's top plate.
+* Below the array, one horizontal Metal2 trunk for each net joins that net's lines from every channel through Via2, tops above the VSS trunk and bottoms below it. Each trunk runs left past the array to its pin.
+* The dummy units form ``dummies`` rings around the grid. Every dummy's Metal5 and TopMetal1 plates are joined to its dummy neighbours' plates by bridges of both metals, and TopVia1 cuts in the bridges, at least 0.6 um from any MIM, tie the two plates together. The VSS shield lines meet the dummy rows' Metal5 above and below the grid through a via stack, so both plates of every dummy are on VSS.
+* The array has no substrate tie of its own. VSS is a metal net, which the filter ties to its ground.
+
+The VSS shield line between the bottom lines and the top lines takes the coupling that would otherwise join one group's top plate to another group's bottom plate. Such a coupling works against the sense of the capacitors: in a fully differential integrator it subtracts from the integrating capacitance. Without the shield, the line of one group's bottom plate ran beside the line of another group's top plate in every channel (design review, CA1).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - metal
+     - function
+   * - TA, TB, ...
+     - Metal2
+     - top plate of group A, B, ... (the virtual-ground side)
+   * - BA, BB, ...
+     - Metal2
+     - bottom plate of group A, B, ... (the op-amp-output side)
+   * - VSS
+     - Metal2
+     - every plate of the dummy units and the shield lines
+
+The subcircuit's ports come in the order TA BA TB BB ... VSS.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - refused when
+   * - w, l
+     - unit MIM width and length (um)
+     - off the 5 nm grid, under the kit's cmim minimum of 1.14 um, under 2.4 um, over the kit's maximum, or a unit area over the kit's largest MIM of 5625 um2
+   * - groups
+     - units of each group, for example [8, 8] or [2, 3, 4]
+     - fewer than two groups, a group of no unit, a count that is not whole, or more than one group of odd count
+   * - columns
+     - columns of the matched grid
+     - under one, or not dividing the total of units
+   * - dummies
+     - rings of dummy units around the grid
+     - under one
+
+Under 2.4 um the kit's core has one Vmim cut across that side, and its TopMetal1 plate is then 1.26 um wide, under TopMetal1's minimum width of 1.64 um. Two cuts need 2 x 0.36 + 2 x 0.42 + 0.84 um, which is 2.4 um. A set at 2.4 um square and a set at 75 um square (the kit's largest MIM area) passed signoff's drc and lvs in a scratch configuration while the generator was written.
+
+Cells and figures
+-----------------
+
+FIGURES
+
+Caps bench
+----------
+
+The bench (``benches/caps.sp``) holds every plate of each array on a source at 0.25 V. For one group at a time it puts an AC amplitude of 1 V on that group's bottom-plate source and runs one AC point at 10 MHz. The group's capacitance is the imaginary part of the current into its top-plate source over 2 pi x 10 MHz, so only the capacitance between its own two plates counts, its wiring included, and capacitance to VSS or to the substrate does not. The bench prints three figures for each array:
+
+* ``ratio_error_pct``: the largest of abs((C_g / C_A) / (units_g / units_A) - 1) over the groups, in percent. It is judged by the cap_ratio_error row, at most 1 % at every corner.
+* ``unit_ff``: group A's capacitance over its units, in fF. Our own stretch row cap_unit records it.
+* ``cross_pct``: for each group, the current into every other group's top plate over its own, the largest in percent. Our own stretch row cap_cross records it.
+
+The figures were compared with stand-ins and a hand calculation (``tests/test_caps_bench.py``). Arrays of ideal capacitors of 20 fF a unit replace the cells. A group 0.5 % high reads 0.500 %. Errors of 3 % and 1 % on two groups read 3.000 % in both orders, and -3 % beside +2 % reads 3.000 % in both orders. Capacitors of 5 and 50 fF from top plates to VSS leave the error at zero. A coupling of 1 fF from group A's bottom plate to group B's top plate reads 2.5 % of A's 40 fF, whichever coupling of the array is the larger. On the schematic netlists each unit reads within 4 % of the hand calculation from the kit's 1.5 fF/um2 and the unit's area (37.5, 24.0 and 27.0 fF for the three sets). The model's edge term of 40 aF/um of perimeter is the difference.
+
+Checks
+------
+
+* ``python -m porvane.checks dummies build/gds`` reads every MIM of each array with klayout.db and names the net of its top plate (the TopMetal1 that Vmim joins to it) and of its bottom plate (the Metal5 under it) from the top cell's own labels. Every plate must be on a labelled net, a unit with a plate on VSS must have both plates on VSS, and a unit with both plates on one net that is not VSS fails.
+* ``python -m porvane.checks centroids build/gds`` groups the matched units by their two nets and requires the MIM-area centroids of every two groups to lie within one grid step (5 nm) of each other.
+
+Both report a missing file, an unreadable file, a missing cell and a missing MIM, Vmim, Metal5 or TopMetal1 layer as a failure. Their tests (``tests/test_caps_tied.py``, ``tests/test_caps_centroid.py``, ``tests/test_cap_inputs.py``) use small synthetic arrays whose units are subcells with labels of their own, so that a plate joined only by a subcell's label reads as floating.
+
+Not done
+--------
+
+* Mismatch of the units was not simulated. The row is systematic.
+* Channels take most of the area. The column pitch of cap_pn_8 is 13.08 um for a 6.2 um plate, and cap_4x4x8, with two rings of dummies, holds 288 um2 of matched MIM in 6558 um2. Two columns facing one channel would halve the channels. Nothing in the filter needs that yet.
+* Neighbouring units of one group couple their plates to each other a little, which adds to that group's capacitance. A group with more same-group neighbours reads a little high (the 8-unit group of cap_4x4x8, whose units meet in pairs at the middle and ends of each row). The placement does not weigh this.

@@ -2,7 +2,7 @@
 
 Porvane is a Python library of matched layout primitives for the IHP SG13G2 process, and a block that proves them: a fully differential 6th-order opamp-RC low-pass filter with its -1 dB edge near 264 MHz at 1.2 V, rebuilt from "A 12-mW 264-MHz high linearity sharp roll-off CMOS opamp-RC low-pass filter for MB-OFDM UWB systems".
 
-Geometry is drawn with gdstk. Device cores (MOS and rppd now, cap_cmim later) come from the kit's SG13_dev PCells through one batched `klayout -zz -r` call per build, cached under `build/cores`. Everything around a core (dummies, straps, taps, pins) is our own geometry. Each generator takes one frozen parameter object and writes `build/gds/CELL.gds` and `build/spice/CELL.spice`; the netlist is written from the parameters by its own code path, so LVS compares two independent views.
+Geometry is drawn with gdstk. Device cores (MOS, rppd and cap_cmim) come from the kit's SG13_dev PCells through one batched `klayout -zz -r` call per build, cached under `build/cores`. Everything around a core (dummies, straps, taps, pins) is our own geometry. Each generator takes one frozen parameter object and writes `build/gds/CELL.gds` and `build/spice/CELL.spice`; the netlist is written from the parameters by its own code path, so LVS compares two independent views.
 
 ## What is built
 
@@ -11,6 +11,7 @@ Geometry is drawn with gdstk. Device cores (MOS and rppd now, cap_cmim later) co
 | pair | pair_n4, pair_p8, pair_n8_2row, pair_n8_abbabaab, pair_n4_split, pair_p4_wells | common-centroid fingers (ABBA or ABBABAAB in one row, ABBA/BAAB in two rows), one dummy finger at each end tied to the source, body tie ring, ports labelled on metal. Split sources (SA, SB) give each run of A or B fingers its own diffusion island with its own dummies, and split wells (PMOS, BA, BB) put each island in an NWell of its own with ntap straps at its ends (doc/pair.rst) |
 | mirror | mirror_n1x4, mirror_p1x1x2x4, mirror_n2x3_gate | reference and outputs built of equal units in one row, mirror-symmetric about its centre, dummy units at both ends tied to the source, reference drain tied to the gates in the cell or brought out, ports labelled on metal (doc/mirror.rst) |
 | resistor_array | res_fixed_5, res_r3_8leg, res_r4_8leg | equal rppd unit bars in one direction, one row for each leg, joined in series on Metal1; a fixed resistor is one leg, a tuned one has parallel legs in a geometric series with an NMOS switch each, scaled to its leg; dummy bars at both ends of every row tied to VSS, ptap rings, ports labelled on metal (doc/resistor_array.rst) |
+| cap_array | cap_pn_8, cap_2x3x4, cap_4x4x8 | equal cap_cmim units on one grid, each group's units placed in pairs mirrored through the grid's centre, rings of dummy units with both plates on VSS; every unit's bottom and top plate tabbed to its group's lines in the channel beside its column, a VSS shield line between the bottom and top lines, Metal2 trunks to the pins (doc/cap_array.rst) |
 | guard_ring | ring_ptap_pair_p8, ring_ntap_pair_n4, ring_ptap_pair_n8_2row, ring_ptap_pair_n4 | one continuous ptap or NWell ntap ring of diffusion, contacts and Metal1 around a box or a cell, the cell's ports brought out across it on Metal2 or higher (doc/guard_ring.rst) |
 
 Our own layout checks read the GDS with klayout.db, and `make checks` runs them after the build:
