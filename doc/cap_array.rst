@@ -79,7 +79,51 @@ Under 2.4 um the kit's core has one Vmim cut across that side, and its TopMetal1
 Cells and figures
 -----------------
 
-FIGURES
+The figures below come from the ``signoff run signoff/primitives.toml`` that ``.ci/run`` made on a clean clone of main at commit df0cafb on 2026-12-23, on the cells of ``cells/primitives.toml``, extracted with resistance and capacitance (``parasitics = "rc"``). Each entry of three gives typical, slow_hot and fast_cold. The limit of the cap_ratio_error row is 1 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - unit w, l (um)
+     - groups
+     - grid (with dummies)
+     - area (um2)
+     - wiring (fF)
+     - ratio error (%)
+     - unit with wiring (fF)
+     - coupling to other groups (%)
+   * - cap_pn_8
+     - 5.0, 5.0
+     - 8 8
+     - 4 x 4 (6 x 6)
+     - 3364.5
+     - 186.0
+     - 0.117, 0.106, 0.129
+     - 38.91, 42.67, 35.15
+     - 0.66, 0.60, 0.73
+   * - cap_2x3x4
+     - 4.0, 4.0
+     - 2 3 4
+     - 3 x 3 (5 x 5)
+     - 2254.6
+     - 142.1
+     - 0.159, 0.146, 0.176
+     - 25.19, 27.59, 22.78
+     - 2.42, 2.21, 2.68
+   * - cap_4x4x8
+     - 6.0, 3.0
+     - 4 4 8
+     - 8 x 2 (12 x 6)
+     - 6558.0
+     - 383.7
+     - 0.293, 0.268, 0.324
+     - 28.28, 30.99, 25.58
+     - 1.69, 1.54, 1.87
+
+The cap_cmim model gives 38.30, 24.64 and 27.72 fF for the three units at typical (1.5 fF/um2 of area and 40 aF/um of edge). The wiring adds 0.61, 0.55 and 0.56 fF to each unit of group A, 1.6 %, 2.2 % and 2.0 %. Every unit has the same tabs and pads, and no run splits this figure by source. The ratio error is largest in cap_4x4x8, where the 8-unit group C reads 0.29 % above twice group A at typical (226.93 against 2 x 113.13 fF in the run log). Its units meet in pairs at the middle and at the ends of each row. We read the excess as the coupling between a unit's top plate and the bottom plate of a neighbour of its own group, which no run separates.
+
+The coupling from one group's bottom plate to the other groups' top plates is 0.6 to 2.7 % of the group's own capacitance. It is largest in the smallest group (group A of cap_2x3x4, two units). With the channel lines shielded, we read it as the coupling between the plate edges of neighbouring units of different groups, which no run separates. In the filter it subtracts from the integrating capacitance of both halves alike.
 
 Caps bench
 ----------
