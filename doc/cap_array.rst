@@ -149,4 +149,4 @@ Not done
 
 * Mismatch of the units was not simulated. The row is systematic.
 * Channels take most of the area. The column pitch of cap_pn_8 is 13.08 um for a 6.2 um plate, and cap_4x4x8, with two rings of dummies, holds 288 um2 of matched MIM in 6558 um2. Two columns facing one channel would halve the channels. Nothing in the filter needs that yet.
-* Neighbouring units of one group couple their plates to each other a little, which adds to that group's capacitance. A group with more same-group neighbours reads a little high (the 8-unit group of cap_4x4x8, whose units meet in pairs at the middle and ends of each row). The placement does not weigh this.
+* The placement does not weigh how many neighbours of its own group each unit has. We read that as the cause of the 0.29 % of cap_4x4x8 (see the figures above), and a placement that spreads the large group more evenly may lower it. It was not tried.
