@@ -189,3 +189,28 @@ The work of *unit rppd array with switched taps and end dummies* did not change 
      - medium
      - None in the array, whose ratio row is met between the resistor terminals. The bench records the largest switch and route resistance at every corner in our own stretch row resistor_switch_on, and the datasheet gives it leg by leg. When the filter sizes R3 and R4, the switch widths and the route are to be weighed against the Q held over the codes, and the code picker works on the extracted filter, so it sees the effective steps.
      - Stretch row resistor_switch_on (figure resistors.switch_ohm) in the signoff run of the primitives configuration, from *unit rppd array with switched taps and end dummies*. The use must be covered by the peaking bench at all eight codes of *filter schematic, decoder, bias and benches*. Pending as plan:review:switch_share.
+
+Repairs from the third review
+-----------------------------
+
+A third review of the generators built random parameter sets and judged each with ``signoff run --only drc,lvs,pex``. Every set that a generator accepts must pass the kit's DRC and LVS, and a set that it cannot draw cleanly must be refused with its parameter named and no file written. The cases below were repaired in the generators and are covered by tests of their own. After the repairs, every cell of ``cells/primitives.toml`` was rebuilt and passed drc, lvs and pex in a signoff run of the primitives configuration on the branch of the repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - TR3
+     - The resistor array accepted w 3.21 um, l 0.515 um, a first leg of 28 units, 16 legs at a step of 1.7 and switches of 8 fingers of 1.825 um by 0.145 um. Its longest leg is 80148 units and the array holds 1282400 bars. The GDS came to 174 MB, and signoff ran out of memory on it. No generator bounded its size. A pair could stack any number of rows, and a split-source row any number of islands, a pair or a mirror could take any gate length, and a guard ring any box, clearance and width. The pair and the array also counted out their finger and leg lists before any limit was checked, so a huge count filled memory in validation itself.
+     - medium
+     - Every cell is bounded before any core is made or file written. No side may exceed 1 mm (``MAX_SIDE`` and ``check_side`` in ``porvane/primitives/__init__.py``, which every generator calls and a new one can call too). A resistor array holds at most 2000 bars, a pair 1000 fingers, and a guard ring 5000 um2 of tap. The mirror's row was already held to the kit's 100 fingers. Each generator computes its cell's extent from the parameters, and a ring around a cell takes the cell's own estimate from the same build. A refusal names the parameter that drives the count or the side and gives both the figure and the bound. Each datasheet gives the reasons for its numbers under Bounds.
+     - The review's set refused naming step, with no file and no core written. For every generator, sets at each bound built and sets one step past refused, naming the parameter. The estimated extent never under the drawn cell and at most 1.1 um over it, on every cell of ``cells/primitives.toml`` and thirteen more (``tests/test_bounds.py``). Eleven cells at the bounds of every generator through drc, lvs (the eight that hold devices) and pex in a scratch signoff run, described in the pair datasheet under Bounds.
+   * - TR4
+     - The pair accepted the pattern AB (one row, A left of B), and its cells passed drc and lvs. The centroid check failed them, with DA and DB 1020 nm apart at two sg13_lv_nmos fingers for each device and 3060 nm apart at six sg13_lv_pmos fingers, though the generator promises a common-centroid pair. With split sources a pattern can also balance by its letters but not by its islands. ABAB/ABAB/BBAA, drawn with split sources, has its centroids 510 nm apart.
+     - medium
+     - The pair refuses a pattern whose A and B centroids differ, naming pattern. The centroids are computed from the pattern alone, from each letter's place along its row and the row's place in the stack. With split sources the mean number of diffusion breaks before the A letters must also equal that before the B letters. AB/BA, ABBA, ABBA/BAAB and ABBABAAB are accepted with common and with split sources.
+     - AB refused on both devices with no file written, and four more patterns refused. The accepted patterns built and passing the centroid check with common and with split sources. The refused sets, drawn with the refusal switched off, failing the centroid check by 1020, 3060 and 510 nm (``tests/test_pair.py``).

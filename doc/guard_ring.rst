@@ -49,21 +49,23 @@ Parameters
      - any other word
    * - width
      - width of the diffusion, contacts and Metal1, um
-     - off the 5 nm grid, or under 0.30 um (one contact with its Activ enclosure, Cnt.a plus twice Cnt.c)
+     - off the 5 nm grid, under 0.30 um (one contact with its Activ enclosure, Cnt.a plus twice Cnt.c), or a tap area over 5000 um2
    * - clearance
      - space from the guarded box to the ring's diffusion, um (default 1.0)
      - off the grid, or under what keeps the ring clean against any layer drawn up to the box's edge: 0.24 um for ptap (NW.f), 0.86 um for ntap (NW.e plus NW.b), and at least the Metal1 space that the ring's width calls for (M1.e, M1.f)
    * - inner
      - guarded box x0, y0, x1, y1, um
-     - not four numbers on the grid, an empty box, or given together with ``around`` (or neither given)
+     - not four numbers on the grid, an empty box, given together with ``around`` (or neither given), or a ring over 1 mm on a side
    * - around
      - a cell of the same parameter file to place and guard
-     - not a cell listed before the ring
+     - not a cell listed before the ring, or a ring over 1 mm on a side
    * - net
      - the ring's net
      - not a name
 
 A refused set names its parameter, and the build writes no file for any cell. A route that cannot be drawn also stops the build before any file is written.
+
+Two bounds are checked from the parameters before any core is made or file written. No side of the ring may exceed 1 mm, the bound that every primitive shares. Around a cell, the side is taken from the estimate of the cell's extent that its own generator made in the same build, plus the routes' 0.5 um past the ring. The ring's tap area may not exceed 5000 um2, because contacts fill its diffusion at about 7.7 per um2. A 2 um ring around a 621 um square has exactly 5000 um2 and made a GDS of 2.2 MB. It passed drc, as did a ptap and an ntap ring 1 mm long, in the scratch signoff run of cells at the bounds that the pair datasheet describes under Bounds. Their lvs failed only because a ring around a box holds no device (see Cells and figures). Either bound names width, or clearance, when its least value alone would bring the ring within, else inner or around.
 
 Cells and figures
 -----------------

@@ -58,13 +58,15 @@ Parameters
      - odd or under two, not a multiple of 4 when two groups have odd unit counts, or a row (dummies included) over the kit's 100 fingers
    * - ratio
      - whole units of the reference, then of each output
-     - fewer than two entries, or an entry that is not a positive whole number
+     - fewer than two entries, or an entry that is not a positive whole number (a ratio whose units overfill the row is refused by fingers)
    * - dummies
      - dummy units at each end of the row
      - under one
    * - diode
      - reference drain tied to the gates in the cell
      - not true or false
+
+Like every primitive, a mirror may be at most 1 mm on a side. The kit's 100 fingers keep its row short and its drain lines few, so only a long l can take it past that bound, and the refusal names l. A row of 100 fingers (ratio 2:46, two fingers to a unit, w 0.5 um, diode) reaches 1 mm at l = 9.585 um and is refused there, while l = 9.58 um is built (``tests/test_bounds.py``). That cell, 999.96 um long, passed drc, lvs and pex in the scratch signoff run of cells at the bounds that the pair datasheet describes under Bounds. The side is computed before any core is made, from the extent that the row drawer will take.
 
 Cells and figures
 -----------------

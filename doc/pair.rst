@@ -29,7 +29,7 @@ A shared diffusion would join SA and SB, and so short a degeneration resistor pl
 * The source lines SA and SB (each 0.9 um of Metal2, doubled on Metal3 over the cores) run below the row above the drain lines, and each has its port at its centre. Like every other line, each spans the whole row.
 * In two rows, SA and SB are joined between the rows by Metal3 straps at both ends, like the drains and gates, because a strap at the centre would cross the other source's Metal3.
 
-The islands follow the pattern's groups in order. Each island adds its own dummies and a gap, so a pattern keeps its common centroid only if its islands balance as well. ABBA, ABBABAAB and ABBA/BAAB do. The centroid check passed on pair_n4_split and on split-source cells of the other two patterns, built in a scratch folder while this option was written.
+The islands follow the pattern's groups in order. Each island adds its own dummies and a gap, so a pattern keeps its common centroid only if its islands balance as well. ABBA, ABBABAAB and ABBA/BAAB do, and the generator refuses a pattern that does not (see Common centroid below). The centroid check passed on pair_n4_split and on split-source cells of the other two patterns, built in a scratch folder while this option was written.
 
 Split wells
 ~~~~~~~~~~~
@@ -40,6 +40,17 @@ Split wells are drawn for sg13_lv_pmos with split sources only:
 * Each NWell has an ntap strap at both ends of its island, 0.21 um from the island's Activ (Act.b, which also keeps the strap pSD.d1 clear of the core's pSD). The strap is 0.36 um wide and as high as the fingers, or at least 0.34 um high for Act.d. Each strap drops on Metal1 to the well's own line on Metal2 below the drain lines.
 * The NWell encloses each strap by NW.e (0.24 um), and neighbouring NWells are NW.b1 (1.8 um) apart, the kit's spacing for wells of different nets.
 * There is no body tie ring and no B port.
+
+Common centroid
+~~~~~~~~~~~~~~~
+
+The generator refuses a pattern whose A and B centroids do not coincide, naming ``pattern``. It reads the centroids from the pattern alone, before anything is drawn. Every letter is a group of equal fingers, so each letter's place along its row and the row's place in the stack stand for its fingers, and the mean place of the A letters must equal that of the B letters on both axes. With split sources, every change of letter in a row also breaks the diffusion, which adds the same length to the row at each break, and a row with fewer breaks is centred on the widest. The mean number of breaks before the A letters must then equal that before the B letters too.
+
+* AB is refused. Drawn anyway, it fails the centroid check by 1020 nm with two sg13_lv_nmos fingers for each device (l 0.13 um) and by 3060 nm with six sg13_lv_pmos fingers.
+* AB/BA, ABBA, ABBA/BAAB and ABBABAAB are accepted with common and with split sources, and their cells pass the centroid check.
+* ABAB/ABAB/BBAA is accepted with common sources. With split sources it is refused, because its third row has two islands where the others have four. Drawn anyway, its centroids lie 510 nm apart.
+
+These cases are in ``tests/test_pair.py``, which draws the refused sets with the refusal switched off and reads them with the centroid check.
 
 Ports
 -----
@@ -85,19 +96,19 @@ Parameters
      - any other name
    * - w
      - width of one finger, um
-     - off the 5 nm grid, or under 0.30 um (one contact with its Activ enclosure, Cnt.a plus twice Cnt.c)
+     - off the 5 nm grid, under 0.30 um (one contact with its Activ enclosure, Cnt.a plus twice Cnt.c), over the kit maximum (10 um), or rows over 1 mm high
    * - l
      - gate length, um
-     - off the 5 nm grid, or under the kit minimum (0.13 um)
+     - off the 5 nm grid, under the kit minimum (0.13 um), or rows over 1 mm long
    * - fingers
      - fingers of each device
-     - under one, or not a split into even groups, one per letter of A in the pattern
+     - under one, not a split into even groups, one per letter of A in the pattern, an island over the kit's 100 fingers, or more than 1000 fingers in the cell
    * - pattern
      - rows of A and B split by ``/``, for example ``ABBA`` or ``ABBA/BAAB``
-     - another letter, rows of unequal length, or unequal counts of A and B
+     - another letter, rows of unequal length, unequal counts of A and B, no common centroid, more than 1000 fingers in the cell, or rows over 1 mm long
    * - dummies
      - dummy fingers at each end of a row, or of each island with split sources
-     - under one
+     - under one, or more than 1000 fingers in the cell
    * - sources
      - ``common`` (the default) or ``split``
      - any other value
@@ -106,6 +117,15 @@ Parameters
      - any other value, ``split`` on sg13_lv_nmos, or ``split`` with common sources
 
 A refused set names its parameter, and the build writes no file for any cell.
+
+Bounds
+~~~~~~
+
+Two bounds keep every pair within what the filter can use and what signoff can hold in memory. A pair holds at most 1000 fingers, dummies included, which is ten full rows of the kit's 100 fingers, or 490 fingers for each device. No pair of the op-amp comes near that. No side of the cell may exceed 1 mm, the bound that every primitive shares (the filter's whole core is about 500 um on a side).
+
+Both are checked from the parameters before any core is made or file written. The side is the extent that the row drawer will take, computed from the finger counts of every island and the lines of every row. On every cell of ``cells/primitives.toml`` and on thirteen more sets in ``tests/test_bounds.py`` it is never under the drawn cell and at most 1.1 um over it. A count past its bound names fingers, dummies or pattern, the first whose least value (two fingers to a letter, one dummy at each end) would bring the count within. Rows too long name l, or the pattern when the least l would not do. Rows too high name w, because within 1000 fingers no pattern reaches 900 um at the least w.
+
+Ten rows of 100 fingers (sg13_lv_nmos, w 2 um, l 0.13 um) made a GDS of 0.77 MB, and 166 rows of six fingers (sg13_lv_pmos, w 0.3 um) one of 1.2 MB. These two, a row of 100 fingers of l 9.59 um (999.6 um long) and 69 rows of ABBA with w 10 um (995.3 um high, against 1009.7 um with a 70th row) passed drc, lvs and pex in a ``signoff run --only drc,lvs,pex`` of a scratch configuration of eleven cells at the bounds of every generator. The cells were built in a scratch folder while the bounds were written, and neither they nor the configuration are kept. Its pex took 454 s for the eleven cells.
 
 Cells and figures
 -----------------

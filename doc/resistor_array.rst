@@ -73,10 +73,10 @@ Parameters
      - refused when
    * - w, l
      - unit bar width and length (um)
-     - off the 5 nm grid, under the kit's rppd minimum of 0.5 um, or over its maximum
+     - off the 5 nm grid, under the kit's rppd minimum of 0.5 um, over its maximum, or a cell over 1 mm on a side
    * - first, legs, step
      - units of the first leg, number of legs, design ratio of each leg to the one before
-     - first or legs under one, step under one, or two neighbouring legs rounding to the same count
+     - first or legs under one, step under one or no finite number, two neighbouring legs rounding to the same count, more than 2000 bars in the array, or rows over 1 mm long
    * - switch_w, switch_l
      - switch finger width and length (um); switch_w = 0 draws no switches (a fixed resistor)
      - as for a pair's w and l; no switch width with more than one leg
@@ -85,7 +85,18 @@ Parameters
      - odd, under two, given without a switch width, or a switch row over the kit's 100 fingers
    * - dummies
      - dummy bars at each end of every row
-     - under one
+     - under one, or more than 2000 bars in the array
+
+Bounds
+~~~~~~
+
+Two bounds keep every array within what the filter can use and what signoff can hold in memory. An array holds at most 2000 bars, dummies included, and no side of the cell may exceed 1 mm, the bound that every primitive shares. The filter's tuned arrays are 8 legs of about 20 to 100 units, so at most 8 x 102 = 816 bars and about 260 um long with 2 um bars (258 um for legs of 72 to 100 units), and res_r3_8leg holds 432 bars in 142.3 um by 31.6 um. The whole filter core is about 500 um on a side.
+
+Both bounds are checked from the parameters before any leg is counted out, any core is made or any file written. The bar count needs only the longest leg, round(first x step^(legs - 1)), and a step whose power overflows is refused as too many units to count. The side is the extent of the bars, their ring and bus, and the switch row with its straps, which on every array of ``cells/primitives.toml`` and of ``tests/test_bounds.py`` is never under the drawn cell and at most 0.1 um over it.
+
+A count past its bound names the first of step, dummies, first and legs whose least value would bring it within. The least values keep every leg longer than the one before: a step that puts the legs one unit apart, one dummy at each end, a first leg of one unit, so legs of 1 to legs units. A row too long names w, or the parameter behind its positions by the same rule when the least w would not do, or switch_l when the switch row alone is too long. A cell too high names l.
+
+The third review's set (w 3.21 um, l 0.515 um, first 28, 16 legs at a step of 1.7, switches of 8 fingers of 1.825 um by 0.145 um) had a longest leg of 80148 units and 1282400 bars. It is now refused naming step. An array of exactly 2000 bars (8 legs of 200 to 248 units of 2 um by 0.5 um, with switches) made a GDS of 0.56 MB. A fixed resistor of one 331.565 um bar, 999.995 um long with its dummies and ring, made one of 0.48 MB, and one of a 996.78 um bar, 1 mm high, one of 0.38 MB. All three passed drc, lvs and pex in the scratch signoff run of cells at the bounds that the pair datasheet describes under Bounds.
 
 Cells and figures
 -----------------

@@ -64,6 +64,7 @@ def build(cells, out="build", kit=None):
         module = GENERATORS[generator]
         sizes = module.validate(params, kit, known)
         known[params.name] = module.netlist(params, sizes)
+        known[params.name].extent = sizes.extent
         plans.append((module, params, sizes, module.core_spec(params, sizes)))
     paths = cores.ensure(kit, {spec for plan in plans for spec in each_spec(plan[3])}, Path(out) / "cores")
     drawn = {}

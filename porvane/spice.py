@@ -33,6 +33,7 @@ class Subckt:
     name: str
     ports: tuple
     instances: list = field(default_factory=list)
+    extent: tuple = ()  # nm, width and height of the cell's layout as its generator estimated them before drawing
 
     def device(self, name, nodes, model, **params):
         if model not in KIT_DEVICES:

@@ -147,7 +147,7 @@ def guarded_cell(kit, walls, covers=()):
 
 
 def draw_around(kit, cell):
-    subckt = Subckt("boxed_t", ("X",))
+    subckt = Subckt("boxed_t", ("X",), extent=(2600, 2300))
     params = around(around="boxed_t")
     sizes = guard_ring.validate(params, kit, {"boxed_t": subckt})
     return guard_ring.draw(params, sizes, kit, None, {"boxed_t": cell})

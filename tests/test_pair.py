@@ -182,3 +182,54 @@ def test_netlist_puts_each_dummy_on_its_own_source_and_well(kit):
         ".ends pair_t",
     ]
 
+
+
+# COMMON CENTROID OF THE PATTERN
+
+@pytest.mark.parametrize("device, fingers", [("sg13_lv_nmos", 2), ("sg13_lv_pmos", 6)])
+def test_one_row_of_a_left_of_b_is_refused(tmp_path, kit, device, fingers):
+    with pytest.raises(ParameterError) as caught:
+        build.build([("pair", params(device=device, fingers=fingers, pattern="AB"))], tmp_path, kit)
+    assert caught.value.parameter == "pattern"
+    assert "A's centroid lies at letter 0 of row 0 (counted from 0), B's at letter 1 of row 0" in caught.value.message
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("pattern, sources", [
+    ("AB/AB", "common"),                # apart along the rows
+    ("AA/BB", "common"),                # apart across them
+    ("BA/AB/AB/BA/BA", "common"),       # one row too many
+    ("ABAB/ABAB/BBAA", "split"),        # centred by letters, but the third row has fewer diffusion breaks
+])
+def test_pattern_without_a_common_centroid_is_refused(tmp_path, kit, pattern, sources):
+    fingers = 2 * pattern.count("A")
+    with pytest.raises(ParameterError) as caught:
+        build.build([("pair", params(fingers=fingers, pattern=pattern, sources=sources))], tmp_path, kit)
+    assert caught.value.parameter == "pattern"
+    assert list(tmp_path.iterdir()) == []
+
+
+CENTRED = [(pattern, sources) for pattern in ("AB/BA", "ABBA", "ABBA/BAAB", "ABBABAAB") for sources in ("common", "split")]
+
+
+def centroid_findings(out, kit, cells):
+    build.build([("pair", p) for p in cells], out, kit)
+    return {p.name: centroid(out / "gds" / f"{p.name}.gds", p.name, kit, pair.rails(p)) for p in cells}
+
+
+def test_centred_patterns_are_built_and_pass_the_centroid_check(tmp_path, kit):
+    cells = [params(name=f"pair_t{index}", fingers=2 * pattern.count("A"), pattern=pattern, sources=sources)
+             for index, (pattern, sources) in enumerate(CENTRED + [("ABAB/ABAB/BBAA", "common")])]
+    assert centroid_findings(tmp_path, kit, cells) == {p.name: [] for p in cells}
+
+
+def test_refused_patterns_drawn_anyway_fail_the_centroid_check(tmp_path, kit, monkeypatch):
+    """The refusal reads the pattern alone; the same sets drawn without it fail the check on the layout."""
+    monkeypatch.setattr(pair, "pattern_centroids", lambda p: {"A": (0, 0, 0), "B": (0, 0, 0)})
+    cells = [params(name="pair_n2", fingers=2, pattern="AB"),
+             params(name="pair_p6", device="sg13_lv_pmos", fingers=6, pattern="AB"),
+             params(name="pair_split", fingers=12, pattern="ABAB/ABAB/BBAA", sources="split")]
+    findings = centroid_findings(tmp_path, kit, cells)
+    assert findings["pair_n2"] == ["pair_n2: centroids of DA and DB are 1020 nm apart, over 5 nm"]
+    assert findings["pair_p6"] == ["pair_p6: centroids of DA and DB are 3060 nm apart, over 5 nm"]
+    assert len(findings["pair_split"]) == 1

@@ -1,3 +1,6 @@
+import math
+
+
 class ParameterError(ValueError):
     """A parameter set that the generator refuses, naming the parameter."""
 
@@ -7,8 +10,30 @@ class ParameterError(ValueError):
         self.message = message
 
 
+# Largest side of any primitive cell, in nm. The filter's whole core is about 500 um on a side (250,000 um2), and its
+# longest parts, the tuned rppd arrays of 8 legs of up to about 100 units of 2 um bars, come to about 260 um. A
+# primitive past 1 mm has no place in the filter. The side bounds size only: the memory that signoff needs grows with
+# the number of shapes, which each generator bounds with a count of its own.
+MAX_SIDE = 1_000_000
+
+
+def check_side(cell, parameter, side_nm, what="the cell"):
+    """Refuse a side past MAX_SIDE, naming the parameter that drives it; side_nm is the drawing's extent or a safe upper
+    estimate of it, computed from the parameters before drawing."""
+    if side_nm > MAX_SIDE:
+        raise ParameterError(cell, parameter, f"{what} would be {microns(side_nm)} um on a side, over the {microns(MAX_SIDE)} um that a primitive may have")
+    return side_nm
+
+
+def microns(length_nm):
+    """A length in nm written in um, to the nanometre."""
+    return f"{length_nm / 1000:.3f}".rstrip("0").rstrip(".")
+
+
 def on_grid(cell, parameter, value_um, grid_nm):
     nanometres = value_um * 1000
+    if not math.isfinite(nanometres):
+        raise ParameterError(cell, parameter, f"{value_um} um is not a length")
     whole = round(nanometres)
     if abs(nanometres - whole) > 1e-6 or whole % grid_nm:
         raise ParameterError(cell, parameter, f"{value_um} um is off the {grid_nm} nm grid")

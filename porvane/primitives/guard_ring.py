@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from porvane.draw import DrawError, Drawing, grow, ring
 from porvane.kit import nm
-from porvane.primitives import ParameterError, on_grid
+from porvane.primitives import MAX_SIDE, ParameterError, check_side, microns, on_grid
 from porvane.spice import Subckt
 
 KINDS = ("ptap", "ntap")
@@ -14,6 +14,10 @@ GUARDED = "GUARDED"  # instance name of the guarded cell
 PIN_LENGTH = 600
 ROUTE_CLEARANCE = 300  # from a route to other metal of the guarded cell
 OVERHANG = 500  # of a route past the ring's outermost layer
+
+# Tap area of one ring, in um2. Contacts fill the ring's diffusion at about 7.7 per um2, 64 bytes of GDS each, and a
+# ring of 5000 um2 (2 um wide around a box 621 um on a side) made a GDS of 2.2 MB. A 1.2 um ring around 1 mm fits.
+MAX_TAP_AREA = 5000
 
 
 @dataclass(frozen=True)
@@ -35,6 +39,7 @@ class Sizes:
     net: str
     guarded: Subckt  # None around a box
     ports: tuple
+    extent: tuple  # nm, width and height of the drawn cell as estimated before drawing
 
 
 def minimum_width(kit):
@@ -90,7 +95,8 @@ def validate(params, kit, known=None):
     ports = guarded.ports if guarded else ()
     if net not in ports:
         ports += (net,)
-    return Sizes(width=width, clearance=clearance, inner=inner, net=net, guarded=guarded, ports=ports)
+    extent = check_bounds(params, kit, inner, guarded, width, clearance)
+    return Sizes(width=width, clearance=clearance, inner=inner, net=net, guarded=guarded, ports=ports, extent=extent)
 
 
 def core_spec(params, sizes):
@@ -238,3 +244,46 @@ def netlist(params, sizes):
     if sizes.guarded is not None:
         subckt.child(GUARDED, sizes.guarded.ports, sizes.guarded)
     return subckt
+
+
+# BOUNDS, FROM THE PARAMETERS BEFORE DRAWING
+
+def ring_extent(kit, kind, box, width, clearance, routes):
+    """Width and height in nm of a ring of kind around a box of the size box, with its well or implant, and the port
+    routes of a guarded cell past it."""
+    margin = kit.rule_nm("NW_e") if kind == "ntap" else kit.rule_nm("pSD_c1") + 2 * kit.grid_nm
+    if routes:
+        margin += OVERHANG + kit.grid_nm  # the guarded cell's box is widened to the grid
+    return tuple(size + 2 * (clearance + width + margin) for size in box)
+
+
+def tap_area(box, width, clearance):
+    """Area of the ring's diffusion in um2."""
+    inner_width, inner_height = (size + 2 * clearance for size in box)
+    return ((inner_width + 2 * width) * (inner_height + 2 * width) - inner_width * inner_height) / 1e6
+
+
+def check_bounds(params, kit, inner, guarded, width, clearance):
+    """The ring's extent, refused past MAX_SIDE or with a tap area past MAX_TAP_AREA, naming the width or the clearance
+    when its least value alone would bring the ring within the bound, else the guarded box."""
+    name = params.name
+    if guarded is not None and not guarded.extent:
+        raise ParameterError(name, "around", f"{params.around!r} carries no estimate of its size, so the ring around it cannot be bounded")
+    box = guarded.extent if guarded is not None else (inner[2] - inner[0], inner[3] - inner[1])
+    routes = guarded is not None
+    trials = (("width", minimum_width(kit), clearance), ("clearance", width, minimum_clearance(kit, params.kind, width)))
+
+    def cause(fits):
+        return next((parameter for parameter, trial_width, trial_clearance in trials if fits(trial_width, trial_clearance)),
+                    "around" if routes else "inner")
+
+    area = tap_area(box, width, clearance)
+    if area > MAX_TAP_AREA:
+        parameter = cause(lambda trial_width, trial_clearance: tap_area(box, trial_width, trial_clearance) <= MAX_TAP_AREA)
+        raise ParameterError(name, parameter, f"a {microns(width)} um ring around {microns(box[0])} by {microns(box[1])} um has {area:.7g} um2 "
+                                              f"of tap, over the {MAX_TAP_AREA} um2 that a ring may have")
+    found = ring_extent(kit, params.kind, box, width, clearance, routes)
+    if max(found) > MAX_SIDE:
+        parameter = cause(lambda trial_width, trial_clearance: max(ring_extent(kit, params.kind, box, trial_width, trial_clearance, routes)) <= MAX_SIDE)
+        check_side(name, parameter, max(found), "the ring")
+    return found

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from porvane import cores
 from porvane.draw import Drawing
-from porvane.primitives import ParameterError, rows
+from porvane.primitives import ParameterError, check_side, rows
 from porvane.spice import Subckt, value
 
 DIODE_ROOM = 1400  # nm the lines reach further left, for the diode strap
@@ -26,6 +26,7 @@ class Sizes:
     l: int
     per_occurrence: int  # fingers
     order: tuple  # group of each occurrence, left to right
+    extent: tuple  # nm, width and height of the drawn cell as estimated before drawing
 
 
 def validate(params, kit, known=None):
@@ -52,7 +53,12 @@ def validate(params, kit, known=None):
         counts = [2 * count for count in counts]
         per_occurrence //= 2
     rows.check_row_length(params, row_length(params), kit)
-    return Sizes(w=w, l=l, per_occurrence=per_occurrence, order=tuple(symmetric_order(counts)))
+
+    # The kit's finger limit holds the row to 100 fingers and at most 49 drain lines below it, so only a long l can
+    # take the cell past its bound
+    width, height = extent(params, kit, w, l)
+    check_side(name, "l", width, "the mirror")
+    return Sizes(w=w, l=l, per_occurrence=per_occurrence, order=tuple(symmetric_order(counts)), extent=(width, height))
 
 
 def symmetric_order(counts):
@@ -69,6 +75,12 @@ def symmetric_order(counts):
 def row_length(params):
     """Fingers in the row, dummies included."""
     return (sum(params.ratio) + 2 * params.dummies) * params.fingers
+
+
+def extent(params, kit, w, l):
+    """Width and height in nm of the drawn mirror, from the parameters."""
+    return rows.extent(kit, params.device, [[row_length(params)]], w, l, gates=1, sources=1, drains=len(params.ratio),
+                       left_room=DIODE_ROOM if params.diode else 0)
 
 
 def drain(params, group):

@@ -1,9 +1,10 @@
+import math
 from dataclasses import dataclass
 from types import SimpleNamespace
 
 from porvane import cores
 from porvane.draw import Drawing, grow
-from porvane.primitives import ParameterError, on_grid, rows
+from porvane.primitives import MAX_SIDE, ParameterError, check_side, on_grid, rows
 from porvane.spice import Subckt, value
 
 SWITCH = "sg13_lv_nmos"
@@ -15,6 +16,13 @@ LINE_PITCH = rows.LINE_PITCH
 STRAP_ROOM = 600  # nm of Metal2 beyond a bus, for its pin
 STRAP_WIDTH = 700  # nm, wide enough for two cuts of Via2 at each end
 STRAP_PITCH = 1000
+CORE_SIDE = 200  # nm of the kit's rppd core past its body on each side
+CORE_HEAD = 610  # nm of the kit's rppd core past its body at each head
+
+# Bars of one array, dummies included. The filter's tuned arrays are 8 legs of about 20 to 100 units, so at most
+# 8 x 102 = 816 bars, and res_r3_8leg holds 432. An array of 2000 bars (8 legs of 200 to 248 units of 2 um by 0.5 um)
+# made a GDS of 0.56 MB.
+MAX_BARS = 2000
 
 
 @dataclass(frozen=True)
@@ -39,6 +47,7 @@ class Sizes:
     switch_w: int
     switch_l: int
     switch_fingers: tuple  # fingers of each leg's switch, empty without switches
+    extent: tuple  # nm, width and height of the drawn cell as estimated before drawing
 
     @property
     def switched(self):
@@ -53,6 +62,14 @@ class Sizes:
 def leg_units(params):
     """Units in series in each leg: the first leg's count times the step to the power of the leg's index, rounded."""
     return tuple(round(params.first * params.step ** index) for index in range(params.legs))
+
+
+def longest_leg(params):
+    """Units of the last leg, the longest, without counting out the others; None when the count overflows."""
+    try:
+        return round(params.first * params.step ** (params.legs - 1))
+    except OverflowError:
+        return None
 
 
 def leg_ratios(params):
@@ -85,8 +102,9 @@ def validate(params, kit, known=None):
     _whole(name, "first", params.first, 1)
     _whole(name, "legs", params.legs, 1)
     _whole(name, "dummies", params.dummies, 1)
-    if not isinstance(params.step, (int, float)) or isinstance(params.step, bool) or params.step < 1:
+    if not isinstance(params.step, (int, float)) or isinstance(params.step, bool) or not math.isfinite(params.step) or params.step < 1:
         raise ParameterError(name, "step", f"{params.step!r} is not a ratio of at least 1")
+    check_bars(params)
     units = leg_units(params)
     for index in range(1, len(units)):
         if units[index] == units[index - 1]:
@@ -98,7 +116,7 @@ def validate(params, kit, known=None):
             raise ParameterError(name, "switch_w", "parallel legs need a switch each (give switch_w, switch_l and switch_fingers)")
         if params.switch_fingers:
             raise ParameterError(name, "switch_fingers", "switch fingers are given without switch_w")
-        return Sizes(w, l, units, 0, 0, ())
+        return Sizes(w, l, units, 0, 0, (), check_extent(params, kit, w, l, units, ()))
     _whole(name, "switch_fingers", params.switch_fingers, 2)
     if params.switch_fingers % 2:
         raise ParameterError(name, "switch_fingers", f"{params.switch_fingers} is odd; each switch's fingers start and end on its output")
@@ -112,7 +130,84 @@ def validate(params, kit, known=None):
         rows.check_row_length(switch, sum(fingers) + 2, kit)
     except ParameterError as error:
         raise ParameterError(name, "switch_fingers", error.message) from None
-    return Sizes(w, l, units, switch_w, switch_l, fingers)
+    return Sizes(w, l, units, switch_w, switch_l, fingers, check_extent(params, kit, w, l, units, fingers, switch_w, switch_l))
+
+
+# BOUNDS, FROM THE PARAMETERS BEFORE ANY LIST IS BUILT
+
+def positions_cause(params, fits, longest=None):
+    """The parameter behind a row's positions, the first whose least value, keeping every leg longer than the one
+    before, brings them within fits: the step (legs one unit apart from first), the dummies (one at each end of the
+    longest leg), first (legs of 1 to legs units), else the number of legs."""
+    legs, dummies = params.legs, params.dummies
+    if fits(params.first + legs - 1 + 2 * dummies):
+        return "step"
+    if longest is not None and fits(longest + 2):
+        return "dummies"
+    if fits(legs + 2 * dummies):
+        return "first"
+    return "dummies" if fits(legs + 2) else "legs"
+
+
+def check_bars(params):
+    """Refuse an array of more than MAX_BARS bars, naming the parameter that drives the count."""
+    legs, dummies = params.legs, params.dummies
+
+    def fits(positions):
+        return legs * positions <= MAX_BARS
+
+    # The least legs that differ are 1 to legs units, so a count past the bound there needs no power of the step
+    if not fits(legs + 2 * dummies):
+        raise ParameterError(params.name, positions_cause(params, fits), f"{legs} legs of different lengths need at least {legs * (legs + 2 * dummies)} "
+                                                                         f"bars with the dummies, over the {MAX_BARS} that an array may hold")
+    longest = longest_leg(params)
+    if longest is None or not fits(longest + 2 * dummies):
+        leg = "too many units to count" if longest is None else f"{longest} units"
+        bars = "" if longest is None else f", so {legs} rows of {longest + 2 * dummies} positions hold {legs * (longest + 2 * dummies)} bars"
+        raise ParameterError(params.name, positions_cause(params, fits, longest), f"first {params.first} at step {params.step:g} over {legs} legs makes "
+                                                                         f"the longest leg {leg}{bars}, over the {MAX_BARS} that an array may hold")
+
+
+def array_extent(params, kit, w, l, units, fingers, switch_w=0, switch_l=0):
+    """Width and height in nm of the drawn array, from the parameters: the bars' ring with the bus A right of it, and a
+    tuned array's switch row below, the straps to it left of the bars."""
+    legs = len(units)
+    positions = max(units) + 2 * params.dummies
+    ring = 2 * (CLEARANCE + TAP_WIDTH + rows.implant_margin(kit))
+    bars_width = (positions - 1) * (w + BAR_SPACE) + w + 2 * CORE_SIDE + ring + LINE_PITCH + LINE_WIDTH
+    bars_height = legs * (l + 2 * CORE_HEAD) + ring
+    if not fingers:
+        return bars_width + LINE_PITCH + STRAP_ROOM, bars_height
+    room = legs * STRAP_PITCH + STRAP_ROOM
+    switch_width, switch_height = rows.extent(kit, SWITCH, [[sum(fingers) + 2]], switch_w, switch_l,
+                                              gates=legs, sources=1, drains=legs, left_room=room)
+    straps = rows.TAP_CLEARANCE + TAP_WIDTH + room - STRAP_PITCH + STRAP_WIDTH + LINE_PITCH
+    return max(switch_width, straps + bars_width), switch_height + LINE_PITCH + bars_height
+
+
+def check_extent(params, kit, w, l, units, fingers, switch_w=0, switch_l=0):
+    """The drawn extent, refused past MAX_SIDE naming the parameter that a least value would bring within it."""
+    width, height = array_extent(params, kit, w, l, units, fingers, switch_w, switch_l)
+    least_w = kit.rule_nm("rppd_minW")
+    least_l = kit.rule_nm("rppd_minL")
+    if width > MAX_SIDE:
+        # The kit's finger limit keeps the switch row short unless its fingers are long
+        room = len(units) * STRAP_PITCH + STRAP_ROOM
+        if fingers and rows.extent(kit, SWITCH, [[sum(fingers) + 2]], switch_w, switch_l, gates=len(units), sources=1,
+                                   drains=len(units), left_room=room)[0] > MAX_SIDE:
+            parameter = "switch_l"
+        elif array_extent(params, kit, least_w, l, units, fingers, switch_w, switch_l)[0] <= MAX_SIDE:
+            parameter = "w"
+        else:
+            def fits(positions):
+                short = (positions - 2 * params.dummies,) * len(units)
+                return array_extent(params, kit, least_w, l, short, fingers, switch_w, switch_l)[0] <= MAX_SIDE
+            parameter = positions_cause(params, fits, max(units))
+        check_side(params.name, parameter, width, "the array")
+    if height > MAX_SIDE:
+        check_side(params.name, "l" if array_extent(params, kit, w, least_l, units, fingers, switch_w, switch_l)[1] <= MAX_SIDE else "legs",
+                   height, "the array")
+    return width, height
 
 
 def ports(params, sizes):

@@ -46,23 +46,79 @@ def finger_size(params, kit):
     grid = kit.grid_nm
     w = on_grid(name, "w", params.w, grid)
     l = on_grid(name, "l", params.l, grid)
-    prefix = _prefix(params.device)
-    w_min = max(kit.rule_nm(f"{prefix}_minW"), 2 * kit.rule_nm("Cnt_c") + kit.rule_nm("Cnt_a"))
+    w_min, l_min = least_finger(params.device, kit)
     if w < w_min:
         raise ParameterError(name, "w", f"{params.w} um is under the {w_min / 1000} um minimum of a contacted finger")
-    w_max = kit.rule_nm(f"{prefix}_maxW")
+    w_max = kit.rule_nm(f"{_prefix(params.device)}_maxW")
     if w > w_max:
         raise ParameterError(name, "w", f"{params.w} um is over the kit maximum of {w_max / 1000} um")
-    l_min = kit.rule_nm(f"{prefix}_minL")
     if l < l_min:
         raise ParameterError(name, "l", f"{params.l} um is under the kit minimum of {l_min / 1000} um")
     return w, l
+
+
+def least_finger(device, kit):
+    """The least finger width and length in nm of device: the kit's, and a contact with its Activ enclosure across."""
+    prefix = _prefix(device)
+    return (max(kit.rule_nm(f"{prefix}_minW"), 2 * kit.rule_nm("Cnt_c") + kit.rule_nm("Cnt_a")),
+            kit.rule_nm(f"{prefix}_minL"))
 
 
 def check_row_length(params, fingers, kit):
     most = int(kit.rule(f"{_prefix(params.device)}_maxNG"))
     if fingers > most:
         raise ParameterError(params.name, "fingers", f"{fingers} fingers in a row (dummies included) is over the kit maximum of {most}")
+
+
+def active_length(kit, fingers, l):
+    """Length in nm of a MOS core's active: each finger takes l between two contact spaces, and each column a contact."""
+    rule = kit.rule_nm
+    return fingers * (l + rule("Cnt_a") + 2 * rule("Cnt_f")) + rule("Cnt_a") + 2 * rule("Cnt_c")
+
+
+def extent(kit, device, islands, w, l, gates, sources, drains, wells=0, left_room=0):
+    """Width and height in nm that draw_rows takes, from the finger count of each island in each row and the number of
+    each kind of line, before any core is made.
+
+    wells counts the well lines of islands in NWells of their own (none for a shared body). The offsets are those of
+    draw_rows."""
+    rule = kit.rule_nm
+
+    # ROWS SIDE BY SIDE, EACH ISLAND WITH ITS TAPS AND WELL WHEN IT HAS ITS OWN
+    if wells:
+        gap = rule("NW_b1")
+        reach = max(rule("Act_b"), rule("pSD_c") + rule("pSD_d1")) + TAP_WIDTH
+        keep = reach + rule("NW_e")
+        spans = [sum(active_length(kit, count, l) + 2 * keep for count in row) + (len(row) - 1) * gap - 2 * rule("NW_e")
+                 for row in islands]
+    else:
+        gap = rule("Act_b")
+        spans = [sum(active_length(kit, count, l) for count in row) + (len(row) - 1) * gap - 2 * rule("Cnt_c") for row in islands]
+
+    # LINES PAST THE ISLANDS, END STRAPS OF SEVERAL ROWS, THE RING
+    if len(islands) > 1:
+        end_nets = gates + drains + (sources if sources > 1 else 0) + wells
+        overhang = 700 + (end_nets - 1) * LINE_PITCH + LINE_WIDTH + 200
+    else:
+        overhang = 200
+    width = max(spans) + 2 * overhang + left_room
+    row_top = w + 700 + (gates - 1) * LINE_PITCH + LINE_WIDTH
+    row_bottom = -400 - sources * (SOURCE_WIDTH + LINE_SPACE) - (drains + wells - 1) * LINE_PITCH - LINE_WIDTH
+    height = len(islands) * (row_top - row_bottom + LINE_SPACE) - LINE_SPACE
+    # Without a ring, the end wells reach past the lines
+    if wells:
+        return width + 2 * max(0, rule("NW_e") - 200), height
+    ring = 2 * (TAP_CLEARANCE + TAP_WIDTH)
+    if device == "sg13_lv_nmos":
+        ring += 2 * implant_margin(kit)
+    else:
+        ring += 2 * (rule("NW_e") + 60)
+    return width + ring, height + ring
+
+
+def implant_margin(kit):
+    """How far a ptap's pSD reaches past its diffusion, as Drawing.tap draws it."""
+    return kit.rule_nm("pSD_c1") + 2 * kit.grid_nm
 
 
 def _prefix(device):
