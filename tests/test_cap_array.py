@@ -148,3 +148,44 @@ def test_odd_nanometre_unit_length_builds(tmp_path, kit):
     # A unit length of an odd number of grid steps once put the shield's stack half a step off the grid
     build.build([("cap_array", params(w=5.345, l=12.135, groups=[2, 2], columns=1))], tmp_path, kit)
     assert (tmp_path / "gds" / "cap_t.gds").is_file()
+
+
+# BOUNDS
+
+@pytest.mark.parametrize("changes, parameter", [
+    (dict(groups=[512, 512], columns=32), "groups"),              # 34 x 34 places with the dummies
+    (dict(groups=[420, 420], columns=30, dummies=2), "dummies"),  # 34 x 32 with two rings, 32 x 30 with one
+    (dict(groups=[480, 480], columns=30, dummies=2), "groups"),   # 32 x 34 even with one ring
+    (dict(groups=[32, 32], columns=64, w=10.0), "columns"),       # one row, 66 columns of 20.5 um
+    (dict(groups=[2, 2], columns=4, w=75.0, l=75.0, dummies=6), "w"),  # one column in six rings is 1.09 mm wide
+    (dict(groups=[8, 8], columns=1, w=10.0, l=75.0), "columns"),  # 18 rows of 77 um
+])
+def test_past_a_bound_is_refused_with_nothing_built(tmp_path, kit, changes, parameter):
+    with pytest.raises(ParameterError) as caught:
+        build.build([("cap_array", params(**changes))], tmp_path, kit)
+    assert caught.value.parameter == parameter
+    assert not (tmp_path / "gds").exists() and not (tmp_path / "cores").exists()
+
+
+def test_array_at_the_unit_bound_is_built(tmp_path, kit):
+    p = params(groups=[450, 450], columns=30, w=2.4, l=2.4)
+    sizes = cap_array.validate(p, kit)
+    assert (sizes.columns + 2) * (sizes.rows + 2) == 1024
+    build.build([("cap_array", p)], tmp_path, kit)
+    assert (tmp_path / "gds" / "cap_t.gds").is_file()
+
+
+@pytest.mark.parametrize("changes", [
+    dict(), dict(groups=[2, 3, 4], columns=3, w=4.0, l=4.0), dict(groups=[4, 4, 8], columns=8, w=6.0, l=3.0, dummies=2),
+    dict(w=5.345, l=12.135, groups=[2, 2], columns=1), dict(w=2.4, l=2.4, groups=[1, 2, 2, 2, 2], columns=3),
+])
+def test_estimated_extent_holds_the_drawn_cell(tmp_path, kit, changes):
+    p = params(**changes)
+    width, height = cap_array.validate(p, kit).extent
+    build.build([("cap_array", p)], tmp_path, kit)
+    library = gdstk.read_gds(str(tmp_path / "gds" / "cap_t.gds"))
+    (x0, y0), (x1, y1) = next(cell for cell in library.cells if cell.name == "cap_t").bounding_box()
+    # The estimate takes the core's top plate at its widest, which the core draws narrower on most sides
+    columns = p.columns + 2 * p.dummies
+    assert 0 <= width - (x1 - x0) * 1000 <= 700 * (columns - 1)
+    assert 0 <= height - (y1 - y0) * 1000 <= 1000

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from porvane import cores
 from porvane.draw import Drawing, grow
-from porvane.primitives import ParameterError, on_grid
+from porvane.primitives import MAX_SIDE, ParameterError, check_side, on_grid
 from porvane.spice import Subckt, value
 
 RAIL = "VSS"
@@ -14,6 +14,9 @@ STACK_PAD = 400  # nm, Metal4 pad between Via4 and Via3
 ROW_GAP = 800  # nm between the Metal5 plates of two rows
 TRUNK_GAP = 1000  # nm from the array's lowest Metal5 to the first trunk
 PIN_ROOM = 600  # nm of trunk beyond the array, for its pin
+
+MAX_UNITS = 1024  # units of one array, dummies included
+TOP_PLATE_OVERHANG = 60  # nm, the most that the core's TopMetal1 plate reaches past its MIM
 
 # The kit's cmim core puts one TopVia1 in a side under 2.4 um, and its TopMetal1 plate is then 1.26 um wide,
 # under the 1.64 um that TopMetal1 needs. Two cuts take 2 x 0.36 + 2 x 0.42 + 0.84 um.
@@ -37,6 +40,7 @@ class Sizes:
     columns: int
     rows: int
     placement: tuple  # group of each grid place, row by row from the bottom
+    extent: tuple  # nm, width and height of the drawn cell as estimated before drawing
 
 
 def group_name(group):
@@ -110,7 +114,44 @@ def validate(params, kit, known=None):
     if total % params.columns:
         raise ParameterError(name, "columns", f"{total} units do not fill whole rows of {params.columns}")
     rows = total // params.columns
-    return Sizes(w, l, params.columns, rows, placement(tuple(groups), params.columns, rows))
+    check_units(params, rows)
+    extent = check_extent(params, kit, w, l, rows)
+    return Sizes(w, l, params.columns, rows, placement(tuple(groups), params.columns, rows), extent)
+
+
+def check_units(params, rows):
+    """Refuse an array of more units than signoff's extraction can take in a run, dummies included."""
+    rings = 2 * params.dummies
+    units = (params.columns + rings) * (rows + rings)
+    if units > MAX_UNITS:
+        parameter = "dummies" if (params.columns + 2) * (rows + 2) <= MAX_UNITS else "groups"
+        raise ParameterError(params.name, parameter, f"{params.columns} x {rows} units in {params.dummies} rings of dummies make {units} units, over the {MAX_UNITS} that an array may hold")
+
+
+def array_extent(params, kit, w, l, rows):
+    """Width and height in nm of the drawn array, from the parameters: the grid with its dummies and channels, the
+    trunks below it and their pins left of it. The column pitch takes the core's top plate at its widest."""
+    plate = kit.rule_nm("Mim_c")
+    lines = 2 * len(params.groups) + 1
+    pitch_x = w + plate + FIRST_LINE + (lines - 1) * LINE_PITCH + kit.rule_nm("TM1_a") // 2 + kit.rule_nm("TM1_b") + TOP_PLATE_OVERHANG + kit.grid_nm
+    pitch_y = l + 2 * plate + ROW_GAP
+    columns = params.columns + 2 * params.dummies
+    grid_rows = rows + 2 * params.dummies
+    width = PIN_ROOM + (columns - 1) * pitch_x + w + 2 * plate
+    height = (grid_rows - 1) * pitch_y + l + 2 * plate + TRUNK_GAP + lines * LINE_PITCH
+    return width, height
+
+
+def check_extent(params, kit, w, l, rows):
+    """The drawn extent, refused past MAX_SIDE naming w or l where one column or one row is already too long, and columns
+    otherwise, which trades the grid's width against its height."""
+    width, height = array_extent(params, kit, w, l, rows)
+    if width > MAX_SIDE:
+        one_column = array_extent(CapArrayParams(params.name, params.w, params.l, params.groups, 1, params.dummies), kit, w, l, rows)[0]
+        check_side(params.name, "w" if one_column > MAX_SIDE else "columns", width)
+    if height > MAX_SIDE:
+        check_side(params.name, "l" if rows == 1 else "columns", height)
+    return width, height
 
 
 def ports(params):
