@@ -185,7 +185,4 @@ def test_estimated_extent_holds_the_drawn_cell(tmp_path, kit, changes):
     build.build([("cap_array", p)], tmp_path, kit)
     library = gdstk.read_gds(str(tmp_path / "gds" / "cap_t.gds"))
     (x0, y0), (x1, y1) = next(cell for cell in library.cells if cell.name == "cap_t").bounding_box()
-    # The estimate takes the core's top plate at its widest, which the core draws narrower on most sides
-    columns = p.columns + 2 * p.dummies
-    assert 0 <= width - (x1 - x0) * 1000 <= 700 * (columns - 1)
-    assert 0 <= height - (y1 - y0) * 1000 <= 1000
+    assert (width, height) == (round((x1 - x0) * 1000), round((y1 - y0) * 1000))

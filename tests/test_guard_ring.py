@@ -111,7 +111,11 @@ def test_ring_on_a_port_of_the_cell_adds_no_port(built, name):
 # SUBSTRATE NET OF THE GUARDED CELL
 
 def netlist_of(module, params, kit):
-    return module.netlist(params, module.validate(params, kit))
+    """The netlist that the build keeps for a cell, with the extent that a ring around it is bounded by."""
+    sizes = module.validate(params, kit)
+    subckt = module.netlist(params, sizes)
+    subckt.extent = sizes.extent
+    return subckt
 
 
 @pytest.mark.parametrize("module, params, nets", [
@@ -204,7 +208,7 @@ def test_ring_near_set_back_pSD(kit, clearance, refused):
     cell.add(gdstk.Label("X", (2, 1.5), layer=kit.layer("Metal2", "pin")[0], texttype=kit.layer("Metal2", "pin")[1]))
     cell.add(gdstk.rectangle((1.8, 1.3), (2.2, 1.7), layer=kit.layer("Metal2", "pin")[0], datatype=kit.layer("Metal2", "pin")[1]))
     params = around(around="implanted_t", clearance=clearance)
-    sizes = guard_ring.validate(params, kit, {"implanted_t": Subckt("implanted_t", ("X",))})
+    sizes = guard_ring.validate(params, kit, {"implanted_t": Subckt("implanted_t", ("X",), extent=(4000, 3000))})
     if refused:
         with pytest.raises(ParameterError) as caught:
             guard_ring.draw(params, sizes, kit, None, {"implanted_t": cell})

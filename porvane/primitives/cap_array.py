@@ -128,17 +128,28 @@ def check_units(params, rows):
         raise ParameterError(params.name, parameter, f"{params.columns} x {rows} units in {params.dummies} rings of dummies make {units} units, over the {MAX_UNITS} that an array may hold")
 
 
-def array_extent(params, kit, w, l, rows):
-    """Width and height in nm of the drawn array, from the parameters: the grid with its dummies and channels, the
-    trunks below it and their pins left of it. The column pitch takes the core's top plate at its widest."""
+def channel_lines(groups):
+    return 2 * groups + 1
+
+
+def pitches(kit, w, l, groups):
+    """Column and row pitch in nm. The last top tab keeps TopMetal1's space from the next column's top plate, taken at
+    the most that a core's top plate reaches past its MIM, so the pitch follows from the parameters alone."""
     plate = kit.rule_nm("Mim_c")
-    lines = 2 * len(params.groups) + 1
-    pitch_x = w + plate + FIRST_LINE + (lines - 1) * LINE_PITCH + kit.rule_nm("TM1_a") // 2 + kit.rule_nm("TM1_b") + TOP_PLATE_OVERHANG + kit.grid_nm
-    pitch_y = l + 2 * plate + ROW_GAP
+    tab_end = w + plate + FIRST_LINE + (channel_lines(groups) - 1) * LINE_PITCH + kit.rule_nm("TM1_a") // 2
+    pitch_x = tab_end + kit.rule_nm("TM1_b") + TOP_PLATE_OVERHANG
+    return -(-pitch_x // kit.grid_nm) * kit.grid_nm, l + 2 * plate + ROW_GAP
+
+
+def array_extent(params, kit, w, l, rows):
+    """Width and height in nm of the drawn array: the grid with its dummies and channels, the trunks below it and their
+    pins left of it."""
+    plate = kit.rule_nm("Mim_c")
+    pitch_x, pitch_y = pitches(kit, w, l, len(params.groups))
     columns = params.columns + 2 * params.dummies
     grid_rows = rows + 2 * params.dummies
     width = PIN_ROOM + (columns - 1) * pitch_x + w + 2 * plate
-    height = (grid_rows - 1) * pitch_y + l + 2 * plate + TRUNK_GAP + lines * LINE_PITCH
+    height = (grid_rows - 1) * pitch_y + l + 2 * plate + TRUNK_GAP + LINE_WIDTH + (channel_lines(len(params.groups)) - 1) * LINE_PITCH
     return width, height
 
 
@@ -187,7 +198,13 @@ def core_geometry(core, kit):
         (x0, y0), (x1, y1) = found[0]
         return tuple(int(round(v * 1000)) for v in (x0, y0, x1, y1))
 
-    return box("MIM"), box("Metal5"), box("TopMetal1")
+    mim, plate, top_plate = box("MIM"), box("Metal5"), box("TopMetal1")
+    margin = kit.rule_nm("Mim_c")
+    if plate != (mim[0] - margin, mim[1] - margin, mim[2] + margin, mim[3] + margin) or mim[:2] != (0, 0):
+        raise cores.CoreError(f"cmim core's MIM {mim} and Metal5 {plate} are not as the array's pitch assumes")
+    if top_plate[0] < -TOP_PLATE_OVERHANG or top_plate[2] > mim[2] + TOP_PLATE_OVERHANG:
+        raise cores.CoreError(f"cmim core's TopMetal1 {top_plate} reaches more than {TOP_PLATE_OVERHANG} nm past its MIM {mim}")
+    return mim, plate, top_plate
 
 
 class Frame:
@@ -204,11 +221,7 @@ class Frame:
         self.dummies = params.dummies
         self.columns = sizes.columns + 2 * params.dummies
         self.rows = sizes.rows + 2 * params.dummies
-        snap = lambda value: -(-value // kit.grid_nm) * kit.grid_nm
-        # The last top tab keeps TopMetal1's space from the next column's top plate
-        tab_end = self.line_offset(len(self.lines) - 1) + kit.rule_nm("TM1_a") // 2
-        self.pitch_x = snap(tab_end + kit.rule_nm("TM1_b") - self.top_plate[0])
-        self.pitch_y = snap(self.plate[3] - self.plate[1] + ROW_GAP)
+        self.pitch_x, self.pitch_y = pitches(kit, sizes.w, sizes.l, self.groups)
 
     def origin(self, column, row):
         return column * self.pitch_x, row * self.pitch_y
