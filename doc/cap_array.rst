@@ -76,6 +76,11 @@ Parameters
 
 Under 2.4 um the kit's core has one Vmim cut across that side, and its TopMetal1 plate is then 1.26 um wide, under TopMetal1's minimum width of 1.64 um. Two cuts need 2 x 0.36 + 2 x 0.42 + 0.84 um, which is 2.4 um. A set at 2.4 um square and a set at 75 um square (the kit's largest MIM area) passed signoff's drc and lvs in a scratch configuration while the generator was written.
 
+Bounds
+~~~~~~
+
+An array holds at most 1024 units, dummies included, and no side of the cell may exceed 1 mm, the bound that every primitive shares. The filter's integrating capacitors of 150 to 400 fF a half take 8 to 24 units of 4 to 5 um in two groups, 64 places or fewer with one ring of dummies. An array of exactly 1024 units of 2.4 um (two groups of 450 in 30 columns and one ring) made a GDS of 0.74 MB and passed drc, lvs and pex in a scratch signoff run in 8 s of check time. Both bounds are checked from the parameters before any core is made or file written. The column and row pitches follow from the parameters alone, the column pitch taking the core's top plate at the most it reaches past its MIM (60 nm), so the extent computed before drawing is the drawn cell's (``tests/test_cap_array.py``). A count past the bound names dummies where one ring would bring it within, and groups otherwise. A side past the bound names w or l where one column or one row is already too long, and columns otherwise.
+
 Cells and figures
 -----------------
 

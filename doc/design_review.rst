@@ -249,3 +249,13 @@ A third review of the generators built random parameter sets and judged each wit
      - medium
      - The pair refuses a pattern whose A and B centroids differ, naming pattern. The centroids are computed from the pattern alone, from each letter's place along its row and the row's place in the stack. With split sources the mean number of diffusion breaks before the A letters must also equal that before the B letters. AB/BA, ABBA, ABBA/BAAB and ABBABAAB are accepted with common and with split sources.
      - AB refused on both devices with no file written, and four more patterns refused. The accepted patterns built and passing the centroid check with common and with split sources. The refused sets, drawn with the refusal switched off, failing the centroid check by 1020, 3060 and 510 nm (``tests/test_pair.py``).
+   * - TR5
+     - A patch leftover, ``porvane/primitives/resistor_array.py.orig``, a byte-for-byte copy of the array's generator, had been committed with the switch-row change.
+     - low
+     - The file is removed, and ``.gitignore`` keeps ``*.orig`` and ``*.rej`` out.
+     - None beyond ``.gitignore``.
+   * - TR6
+     - Found while repairing TR2. A substrate ring's netlist held no device of its own, so a second substrate ring around a ring on VSS read no substrate net from it and took any net it was given. Two taps in one substrate on two nets fail LVS.
+     - medium
+     - A netlist records the nets that the cell ties to the substrate through taps outside any device, and a substrate ring records its own net there. A second substrate ring around it defaults to that net and refuses any other, naming ``net``.
+     - A second ring on VDD refused with no file written, and the default VSS and an NWell ring's VDD accepted (``tests/test_guard_ring.py``). A PMOS pair in a ring on VSS in a second ring on VSS, judged clean by signoff's drc and lvs in a scratch configuration that is not kept.

@@ -22,7 +22,7 @@ The netlist places the guarded cell as one instance and adds the ring's net as a
 Substrate ring around a cell
 ----------------------------
 
-A substrate ring shares the substrate with every substrate device and ptap tie of the guarded cell, so LVS sees them as one net. The generator reads that net from the guarded cell's netlist: the body of each sg13_lv_nmos, the third node of each rppd, and the same nodes of every cell it places, through that cell's ports. A PMOS body is its NWell and does not count. An NMOS pair or mirror therefore gives its body B, and a resistor array gives VSS. The ring's net defaults to that net, and any other net is refused. Around a cell with no substrate device (a PMOS pair) the default stays VSS. An NWell ring lies in an NWell of its own and keeps VDD or the given net.
+A substrate ring shares the substrate with every substrate device and ptap tie of the guarded cell, so LVS sees them as one net. The generator reads that net from the guarded cell's netlist: the body of each sg13_lv_nmos, the third node of each rppd, and the same nodes of every cell it places, through that cell's ports. A PMOS body is its NWell and does not count. A substrate ring records its own net as a tie to the substrate in its netlist, so a ring around a ring sees it too. An NMOS pair or mirror therefore gives its body B, a resistor array gives VSS, and a substrate ring gives its own net. The ring's net defaults to that net, and any other net is refused. Around a cell with no substrate device (a PMOS pair) the default stays VSS. An NWell ring lies in an NWell of its own and keeps VDD or the given net.
 
 The ring's pSD must also keep the pSD space (pSD.b, 0.31 um) from the guarded cell's own pSD. The generator measures how far the cell's pSD is set back from the nearest edge of the guarded box, over every shape of the cell and its subcells, and needs a clearance of at least pSD.b plus the ring's pSD margin, less that setback, rounded up to the grid. The ring's pSD margin is pSD.c1 plus two grid steps (40 nm). An NMOS pair or mirror has its own tie ring's pSD as its outermost layer, so the setback is zero and the least clearance is 0.35 um. The pSD of pair_p8 lies 1.21 um inside the cell's extent, which its NWell sets, so the floor in the parameter table below (0.24 um, NW.f) holds there. The cell's extent is known only once it is drawn, so this bound is checked when the ring is drawn. The refusal still names ``clearance``, and the build writes no cell file.
 

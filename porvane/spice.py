@@ -34,6 +34,7 @@ class Subckt:
     ports: tuple
     instances: list = field(default_factory=list)
     extent: tuple = ()  # nm, width and height of the cell's layout as its generator estimated them before drawing
+    taps: tuple = ()  # nets that the cell ties to the substrate through taps of its own, outside any device
 
     def device(self, name, nodes, model, **params):
         if model not in KIT_DEVICES:

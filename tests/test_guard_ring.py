@@ -110,9 +110,9 @@ def test_ring_on_a_port_of_the_cell_adds_no_port(built, name):
 
 # SUBSTRATE NET OF THE GUARDED CELL
 
-def netlist_of(module, params, kit):
+def netlist_of(module, params, kit, known=None):
     """The netlist that the build keeps for a cell, with the extent that a ring around it is bounded by."""
-    sizes = module.validate(params, kit)
+    sizes = module.validate(params, kit, known)
     subckt = module.netlist(params, sizes)
     subckt.extent = sizes.extent
     return subckt
@@ -154,6 +154,20 @@ def test_cell_placing_an_unknown_master_is_refused(kit):
     with pytest.raises(ParameterError) as caught:
         guard_ring.validate(around(around="outer_t"), kit, {"outer_t": outer})
     assert caught.value.parameter == "around"
+
+
+def test_second_ptap_ring_takes_the_first_ring_s_net(tmp_path, kit):
+    # The first ring's ptap sits in the substrate, so a second ptap ring around it is on the same net
+    first = around(name="ring_a", around="pair_tp", net="VSS")
+    with pytest.raises(ParameterError) as caught:
+        build.build([("pair", PMOS_PAIR), ("guard_ring", first), ("guard_ring", around(name="ring_b", around="ring_a", net="VDD", clearance=0.5))], tmp_path, kit)
+    assert caught.value.parameter == "net"
+    assert not (tmp_path / "gds").exists()
+    known = {}
+    for module, params in ((pair, PMOS_PAIR), (guard_ring, first)):
+        known[params.name] = netlist_of(module, params, kit, known)
+    assert guard_ring.validate(around(name="ring_b", around="ring_a", clearance=0.5), kit, known).net == "VSS"
+    assert guard_ring.validate(around(name="ring_b", around="ring_a", kind="ntap", clearance=1.0), kit, known).net == "VDD"
 
 
 def test_ntap_ring_keeps_its_own_net_around_an_nmos_pair(kit):

@@ -65,7 +65,7 @@ def minimum_clearance(kit, kind, width):
 
 def substrate_nets(name, subckt, known):
     """Nets of subckt that lie in the substrate: the substrate nodes of its devices and of the cells it places."""
-    nets = set()
+    nets = set(subckt.taps)
     for instance in subckt.instances:
         if instance.master in SUBSTRATE_NODE:
             node = SUBSTRATE_NODE[instance.master]
@@ -281,7 +281,7 @@ def draw(params, sizes, kit, core=None, drawn=None):
 
 
 def netlist(params, sizes):
-    subckt = Subckt(params.name, sizes.ports)
+    subckt = Subckt(params.name, sizes.ports, taps=(sizes.net,) if params.kind == "ptap" else ())
     if sizes.guarded is not None:
         subckt.child(GUARDED, sizes.guarded.ports, sizes.guarded)
     return subckt
