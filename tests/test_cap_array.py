@@ -1,6 +1,7 @@
 import gdstk
 import pytest
 
+from pin_labels import labels_on_pins
 from porvane import build
 from porvane.primitives import ParameterError, cap_array
 
@@ -111,24 +112,10 @@ def test_netlist_has_every_unit_and_every_dummy(kit):
 
 # LAYOUT
 
-def top_labels(path, name, kit):
-    """Each top-cell label on a metal's pin purpose, and whether a pin shape of that metal lies under it."""
-    library = gdstk.read_gds(str(path))
-    top = next(cell for cell in library.cells if cell.name == name)
-    found = {}
-    for metal in ("Metal2", "Metal5", "TopMetal1"):
-        number, datatype = kit.layer(metal, "pin")
-        shapes = [polygon for polygon in top.polygons if polygon.layer == number and polygon.datatype == datatype]
-        for text in top.labels:
-            if (text.layer, text.texttype) == (number, datatype):
-                found[text.text] = any(gdstk.inside([text.origin], shape)[0] for shape in shapes)
-    return found
-
-
 def test_every_port_is_labelled_on_a_pin(tmp_path, kit):
     p = params(groups=[2, 3, 4], columns=3)
     build.build([("cap_array", p)], tmp_path, kit)
-    found = top_labels(tmp_path / "gds" / "cap_t.gds", "cap_t", kit)
+    found = labels_on_pins(tmp_path / "gds" / "cap_t.gds", "cap_t", kit, ("Metal2", "Metal5", "TopMetal1"))
     assert sorted(found) == sorted(cap_array.ports(p))
     assert all(found.values())
 

@@ -1,8 +1,8 @@
 import math
 
-import gdstk
 import pytest
 
+from pin_labels import labels_on_pins
 from porvane import build
 from porvane.primitives import ParameterError, resistor_array
 
@@ -110,17 +110,7 @@ def test_netlist_has_each_leg_in_series_and_every_dummy(kit):
 # LAYOUT
 
 def labels_on_metal(path, name, kit):
-    """Each top-cell label on a metal's pin purpose, and whether a pin shape of that metal lies under it."""
-    library = gdstk.read_gds(str(path))
-    top = next(cell for cell in library.cells if cell.name == name)
-    found = {}
-    for metal in ("Metal1", "Metal2", "Metal3"):
-        number, datatype = kit.layer(metal, "pin")
-        shapes = [polygon for polygon in top.polygons if polygon.layer == number and polygon.datatype == datatype]
-        for text in top.labels:
-            if (text.layer, text.texttype) == (number, datatype):
-                found[text.text] = any(gdstk.inside([text.origin], shape)[0] for shape in shapes)
-    return found
+    return labels_on_pins(path, name, kit, ("Metal1", "Metal2", "Metal3"))
 
 
 def test_every_port_is_labelled_on_a_pin(tmp_path, kit):

@@ -33,6 +33,12 @@ def microns(length_nm):
     return f"{length_nm / 1000:.3f}".rstrip("0").rstrip(".")
 
 
+def whole(cell, parameter, number, least):
+    """Refuse a count that is not a whole number of at least least."""
+    if not isinstance(number, int) or isinstance(number, bool) or number < least:
+        raise ParameterError(cell, parameter, f"{number!r} is not a whole number of at least {least}")
+
+
 def on_grid(cell, parameter, value_um, grid_nm):
     nanometres = value_um * 1000
     if not math.isfinite(nanometres):

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from porvane import cores
 from porvane.draw import Drawing, grow
-from porvane.primitives import MAX_SIDE, ParameterError, check_side, on_grid
+from porvane.primitives import MAX_SIDE, ParameterError, check_side, on_grid, whole
 from porvane.spice import Subckt, value
 
 RAIL = "VSS"
@@ -78,11 +78,6 @@ def placement(groups, columns, rows):
     return tuple(places)
 
 
-def _whole(name, parameter, number, least):
-    if not isinstance(number, int) or isinstance(number, bool) or number < least:
-        raise ParameterError(name, parameter, f"{number!r} is not a whole number of at least {least}")
-
-
 def validate(params, kit, known=None):
     name = params.name
     grid = kit.grid_nm
@@ -108,8 +103,8 @@ def validate(params, kit, known=None):
     odd = [group_name(group) for group, units in enumerate(groups) if units % 2]
     if len(odd) > 1:
         raise ParameterError(name, "groups", f"groups {', '.join(odd)} have odd unit counts; only one group can own the grid's centre")
-    _whole(name, "columns", params.columns, 1)
-    _whole(name, "dummies", params.dummies, 1)
+    whole(name, "columns", params.columns, 1)
+    whole(name, "dummies", params.dummies, 1)
     total = sum(groups)
     if total % params.columns:
         raise ParameterError(name, "columns", f"{total} units do not fill whole rows of {params.columns}")

@@ -4,7 +4,7 @@ from types import SimpleNamespace
 
 from porvane import cores
 from porvane.draw import Drawing, grow
-from porvane.primitives import MAX_SIDE, ParameterError, check_side, on_grid, rows
+from porvane.primitives import MAX_SIDE, ParameterError, check_side, on_grid, rows, whole
 from porvane.spice import Subckt, value
 
 SWITCH = "sg13_lv_nmos"
@@ -82,11 +82,6 @@ def switch_fingers(params, units):
     return tuple(max(2, 2 * round(params.switch_fingers * units[0] / count / 2)) for count in units)
 
 
-def _whole(name, parameter, number, least):
-    if not isinstance(number, int) or isinstance(number, bool) or number < least:
-        raise ParameterError(name, parameter, f"{number!r} is not a whole number of at least {least}")
-
-
 def validate(params, kit, known=None):
     name = params.name
     grid = kit.grid_nm
@@ -99,9 +94,9 @@ def validate(params, kit, known=None):
             raise ParameterError(name, parameter, f"{size / 1000} um is under the kit's rppd minimum of {least / 1000} um")
         if size > most:
             raise ParameterError(name, parameter, f"{size / 1000} um is over the kit's rppd maximum of {most / 1000} um")
-    _whole(name, "first", params.first, 1)
-    _whole(name, "legs", params.legs, 1)
-    _whole(name, "dummies", params.dummies, 1)
+    whole(name, "first", params.first, 1)
+    whole(name, "legs", params.legs, 1)
+    whole(name, "dummies", params.dummies, 1)
     if not isinstance(params.step, (int, float)) or isinstance(params.step, bool) or not math.isfinite(params.step) or params.step < 1:
         raise ParameterError(name, "step", f"{params.step!r} is not a ratio of at least 1")
     check_bars(params)
@@ -117,7 +112,7 @@ def validate(params, kit, known=None):
         if params.switch_fingers:
             raise ParameterError(name, "switch_fingers", "switch fingers are given without switch_w")
         return Sizes(w, l, units, 0, 0, (), check_extent(params, kit, w, l, units, ()))
-    _whole(name, "switch_fingers", params.switch_fingers, 2)
+    whole(name, "switch_fingers", params.switch_fingers, 2)
     if params.switch_fingers % 2:
         raise ParameterError(name, "switch_fingers", f"{params.switch_fingers} is odd; each switch's fingers start and end on its output")
     switch = SimpleNamespace(name=name, device=SWITCH, w=params.switch_w, l=params.switch_l)
