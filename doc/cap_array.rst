@@ -84,7 +84,7 @@ An array holds at most 1024 units, dummies included, and no side of the cell may
 Cells and figures
 -----------------
 
-The figures below come from the ``signoff run signoff/primitives.toml`` that ``.ci/run`` made on a clean clone of main at commit df0cafb on 2026-12-23, on the cells of ``cells/primitives.toml``, extracted with resistance and capacitance (``parasitics = "rc"``). Each entry of three gives typical, slow_hot and fast_cold. The limit of the cap_ratio_error row is 1 %.
+The figures below come from the ``signoff run signoff/primitives.toml`` that ``.ci/run`` made on a clean clone of main at commit 8aa008d on 2026-12-23, on the cells of ``cells/primitives.toml``, extracted with resistance and capacitance (``parasitics = "rc"``). Each entry of three gives typical, slow_hot and fast_cold. The limit of the cap_ratio_error row is 1 %.
 
 .. list-table::
    :header-rows: 1
@@ -102,33 +102,33 @@ The figures below come from the ``signoff run signoff/primitives.toml`` that ``.
      - 5.0, 5.0
      - 8 8
      - 4 x 4 (6 x 6)
-     - 3364.5
+     - 3373.8
      - 186.0
-     - 0.117, 0.106, 0.129
+     - 0.115, 0.104, 0.127
      - 38.91, 42.67, 35.15
-     - 0.66, 0.60, 0.73
+     - 0.65, 0.59, 0.72
    * - cap_2x3x4
      - 4.0, 4.0
      - 2 3 4
      - 3 x 3 (5 x 5)
-     - 2254.6
-     - 142.1
-     - 0.159, 0.146, 0.176
+     - 2279.5
+     - 142.5
+     - 0.160, 0.146, 0.177
      - 25.19, 27.59, 22.78
-     - 2.42, 2.21, 2.68
+     - 2.37, 2.16, 2.62
    * - cap_4x4x8
      - 6.0, 3.0
      - 4 4 8
      - 8 x 2 (12 x 6)
-     - 6558.0
-     - 383.7
-     - 0.293, 0.268, 0.324
+     - 6775.4
+     - 388.2
+     - 0.234, 0.213, 0.258
      - 28.28, 30.99, 25.58
-     - 1.69, 1.54, 1.87
+     - 1.56, 1.43, 1.73
 
-The cap_cmim model gives 38.30, 24.64 and 27.72 fF for the three units at typical (1.5 fF/um2 of area and 40 aF/um of edge). The wiring adds 0.61, 0.55 and 0.56 fF to each unit of group A, 1.6 %, 2.2 % and 2.0 %. Every unit has the same tabs and pads, and no run splits this figure by source. The ratio error is largest in cap_4x4x8, where the 8-unit group C reads 0.29 % above twice group A at typical (226.93 against 2 x 113.13 fF in the run log). Its units meet in pairs at the middle and at the ends of each row. We read the excess as the coupling between a unit's top plate and the bottom plate of a neighbour of its own group, which no run separates.
+The cap_cmim model gives 38.30, 24.64 and 27.72 fF for the three units at typical (1.5 fF/um2 of area and 40 aF/um of edge). The wiring adds 0.61, 0.55 and 0.56 fF to each unit of group A, 1.6 %, 2.2 % and 2.0 %. Every unit has the same tabs and pads, and no run splits this figure by source. The ratio error is largest in cap_4x4x8, where the 8-unit group C reads 0.23 % above twice group A at typical (226.78 against 2 x 113.13 fF in the run log). Its units meet in pairs at the middle and at the ends of each row. We read the excess as the coupling between a unit's top plate and the bottom plate of a neighbour of its own group, which no run separates.
 
-The coupling from one group's bottom plate to the other groups' top plates is 0.6 to 2.7 % of the group's own capacitance. It is largest in the smallest group (group A of cap_2x3x4, two units). With the channel lines shielded, we read it as the coupling between the plate edges of neighbouring units of different groups, which no run separates. In the filter it subtracts from the integrating capacitance of both halves alike.
+The coupling from one group's bottom plate to the other groups' top plates is 0.6 to 2.6 % of the group's own capacitance. It is largest in the smallest group (group A of cap_2x3x4, two units). With the channel lines shielded, we read it as the coupling between the plate edges of neighbouring units of different groups, which no run separates. In the filter it subtracts from the integrating capacitance of both halves alike.
 
 Caps bench
 ----------
@@ -153,5 +153,5 @@ Not done
 --------
 
 * Mismatch of the units was not simulated. The row is systematic.
-* Channels take most of the area. The column pitch of cap_pn_8 is 13.08 um for a 6.2 um plate, and cap_4x4x8, with two rings of dummies, holds 288 um2 of matched MIM in 6558 um2. Two columns facing one channel would halve the channels. Nothing in the filter needs that yet.
-* The placement does not weigh how many neighbours of its own group each unit has. We read that as the cause of the 0.29 % of cap_4x4x8 (see the figures above), and a placement that spreads the large group more evenly may lower it. It was not tried.
+* Channels take most of the area. The column pitch of cap_pn_8 is 13.125 um for a 6.2 um plate, and cap_4x4x8, with two rings of dummies, holds 288 um2 of matched MIM in 6775 um2. Two columns facing one channel would halve the channels. Nothing in the filter needs that yet.
+* The placement does not weigh how many neighbours of its own group each unit has. We read that as the cause of the 0.23 % of cap_4x4x8 (see the figures above), and a placement that spreads the large group more evenly may lower it. It was not tried.

@@ -79,7 +79,7 @@ Two bounds are checked from the parameters before any core is made or file writt
 Cells and figures
 -----------------
 
-LVS needs a device to compare, and signoff's lvs refuses a schematic that holds none. A ring around an empty box is therefore built and checked only in the tests (``tests/test_guard_ring.py``), and every parameter set in ``cells/primitives.toml`` guards a pair from the earlier step. The figures of the first three rows come from the ``signoff run signoff/primitives.toml`` that ``.ci/run`` made on a clean clone of main on 2026-12-23, at the commit that added the generator. The row of ring_ptap_pair_n4, a ring at the least clearance around an NMOS pair, comes from a ``signoff run signoff/primitives.toml --only drc,lvs,pex`` made on commit e948692, which added the set. That run gave the first three rows the same figures. The CI figures of ring_ptap_pair_n4 will follow. Area is signoff's ``area_um2`` and wiring its ``wiring_fF``, from the extraction with resistance and capacitance.
+LVS needs a device to compare, and signoff's lvs refuses a schematic that holds none. A ring around an empty box is therefore built and checked only in the tests (``tests/test_guard_ring.py``), and every parameter set in ``cells/primitives.toml`` guards a pair from the earlier step. The figures of the first three rows come from the ``signoff run signoff/primitives.toml`` that ``.ci/run`` made on a clean clone of main on 2026-12-23, at the commit that added the generator. The row of ring_ptap_pair_n4, a ring at the least clearance around an NMOS pair, comes from the ``signoff run signoff/primitives.toml`` that ``.ci/run`` made on a clean clone of main at commit 8aa008d, which gave the first three rows the same figures. Area is signoff's ``area_um2`` and wiring its ``wiring_fF``, from the extraction with resistance and capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +115,7 @@ LVS needs a device to compare, and signoff's lvs refuses a schematic that holds 
      - 134.9
      - 14.4
 
-All four pass signoff's drc, lvs and pex in the primitives configuration, the first three in the CI run and ring_ptap_pair_n4 in the run on commit e948692. The wide ring of ring_ptap_pair_n8_2row holds five contact rows, so it exercises the array space in the kit's deck.
+All four pass signoff's drc, lvs and pex in the primitives configuration, in those CI runs. The wide ring of ring_ptap_pair_n8_2row holds five contact rows, so it exercises the array space in the kit's deck.
 
 Ring check
 ----------
