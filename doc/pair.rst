@@ -99,7 +99,7 @@ Parameters
      - off the 5 nm grid, under 0.30 um (one contact with its Activ enclosure, Cnt.a plus twice Cnt.c), over the kit maximum (10 um), or rows over 1 mm high
    * - l
      - gate length, um
-     - off the 5 nm grid, under the kit minimum (0.13 um), or rows over 1 mm long
+     - off the 5 nm grid, under the kit minimum (0.13 um), over the kit maximum (10 um), or rows over 1 mm long
    * - fingers
      - fingers of each device
      - under one, not a split into even groups, one per letter of A in the pattern, an island over the kit's 100 fingers, or more than 1000 fingers in the cell

@@ -119,7 +119,7 @@ def test_arrays_just_inside_the_side_are_built(tmp_path, kit):
     (Array("res_t", 331.57, 0.5, 1), "w"),                  # one grid step past the side
     (Array("res_t", 0.5, 996.785, 1), "l"),
     (Array("res_t", 0.5, 0.5, 1500), "first"),              # 1502 bars in one row, too long at the least w
-    (Array("res_t", 0.5, 1.0, 4, legs=3, step=1.5, switch_w=1.0, switch_l=100.0, switch_fingers=4), "switch_l"),
+    (Array("res_t", 0.5, 1.0, 4, legs=3, step=1.5, switch_w=1.0, switch_l=10.0, switch_fingers=46), "switch_l"),  # 98 fingers of 10 um
 ])
 def test_array_past_the_side_is_refused(tmp_path, kit, p, parameter):
     error = refused(tmp_path, kit, ("resistor_array", p))

@@ -21,6 +21,7 @@ def layout(p, kit):
 @pytest.mark.parametrize("changes, parameter", [
     (dict(w=0.295), "w"),                        # one grid step under the contacted-finger minimum
     (dict(l=0.125), "l"),                        # one grid step under the kit minimum
+    (dict(l=10.005), "l"),                       # one grid step over the kit maximum
     (dict(device="sg13_lv_nfet"), "device"),
     (dict(ratio=[4]), "ratio"),                  # a reference with no output
     (dict(ratio=[1, 0]), "ratio"),

@@ -23,6 +23,7 @@ def params(**changes):
     (dict(w=10.005), "w"),              # one grid step over the kit maximum
     (dict(l=0.131), "l"),               # 1 nm off the grid
     (dict(l=0.125), "l"),               # one grid step under the kit minimum
+    (dict(l=10.005), "l"),              # one grid step over the kit maximum
     (dict(fingers=0), "fingers"),
     (dict(fingers=6), "fingers"),       # ABBA needs an even count for each of two groups
     (dict(device="sg13_lv_nfet"), "device"),

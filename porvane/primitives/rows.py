@@ -54,6 +54,9 @@ def finger_size(params, kit):
         raise ParameterError(name, "w", f"{params.w} um is over the kit maximum of {w_max / 1000} um")
     if l < l_min:
         raise ParameterError(name, "l", f"{params.l} um is under the kit minimum of {l_min / 1000} um")
+    l_max = kit.rule_nm(f"{_prefix(params.device)}_maxL")
+    if l > l_max:
+        raise ParameterError(name, "l", f"{params.l} um is over the kit maximum of {l_max / 1000} um")
     return w, l
 
 
