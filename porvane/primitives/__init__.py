@@ -43,10 +43,10 @@ def on_grid(cell, parameter, value_um, grid_nm):
     nanometres = value_um * 1000
     if not math.isfinite(nanometres):
         raise ParameterError(cell, parameter, f"{value_um} um is not a length")
-    whole = round(nanometres)
-    if abs(nanometres - whole) > 1e-6 or whole % grid_nm:
+    rounded = round(nanometres)
+    if abs(nanometres - rounded) > 1e-6 or rounded % grid_nm:
         raise ParameterError(cell, parameter, f"{value_um} um is off the {grid_nm} nm grid")
-    return int(whole)
+    return int(rounded)
 
 
 def read_params(kind, cell, values):
