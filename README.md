@@ -14,6 +14,8 @@ Geometry is drawn with gdstk. Device cores (MOS, rppd and cap_cmim) come from th
 | cap_array | cap_pn_8, cap_2x3x4, cap_4x4x8 | equal cap_cmim units on one grid, each group's units placed in pairs mirrored through the grid's centre, rings of dummy units with both plates on VSS; every unit's bottom and top plate tabbed to its group's lines in the channel beside its column, a VSS shield line between the bottom and top lines, Metal2 trunks to the pins (doc/cap_array.rst) |
 | guard_ring | ring_ptap_pair_p8, ring_ntap_pair_n4, ring_ptap_pair_n8_2row, ring_ptap_pair_n4 | one continuous ptap or NWell ntap ring of diffusion, contacts and Metal1 around a box or a cell, the cell's ports brought out across it on Metal2 or higher (doc/guard_ring.rst) |
 
+Each generator checks its parameter set before anything is drawn. A set that it cannot draw clean (off the 5 nm grid, past a kit limit, a cell over 1 mm on a side or over its generator's count of units, fingers or bars, a pair pattern without a common centroid, a substrate ring on a net other than the substrate's) is refused with the parameter named, and no file is written. A parameter file that is not valid TOML, or a value of the wrong type, is refused in one line that names the file, the cell and the parameter.
+
 Our own layout checks read the GDS with klayout.db, and `make checks` runs them after the build:
 
 | command | what it proves |
