@@ -93,8 +93,7 @@ class Drawing:
 
     @property
     def implant_margin(self):
-        """How far a ptap's pSD reaches past its diffusion."""
-        return self.kit.rule_nm("pSD_c1") + 2 * self.grid
+        return implant_margin(self.kit)
 
     def tap(self, box, kind, margin_x=None, margin_y=None):
         """Substrate (ptap) or well (ntap) tie: diffusion, contacts and Metal1 over box."""
@@ -141,3 +140,8 @@ def ring(outer, width):
 def grow(box, distance):
     x0, y0, x1, y1 = box
     return (x0 - distance, y0 - distance, x1 + distance, y1 + distance)
+
+
+def implant_margin(kit):
+    """How far a ptap's pSD reaches past its diffusion."""
+    return kit.rule_nm("pSD_c1") + 2 * kit.grid_nm

@@ -1,6 +1,7 @@
 import gdstk
 import pytest
 
+from parameter_sets import parameter_sets
 from pin_labels import labels_on_pins
 from porvane import build
 from porvane.primitives import ParameterError, cap_array
@@ -14,7 +15,7 @@ def params(**changes):
 
 @pytest.fixture(scope="module")
 def sets():
-    return {p.name: p for generator, p in build.read_cells("cells/primitives.toml") if generator == "cap_array"}
+    return parameter_sets("cap_array")
 
 
 # PARAMETER VALIDATION

@@ -2,16 +2,15 @@ from pathlib import Path
 
 import pytest
 
-from porvane import build, ngspice
+from parameter_sets import built_netlists
+from porvane import ngspice
 
 DECK = Path("benches/mirror.sp")
 
 
 @pytest.fixture(scope="module")
 def netlists(tmp_path_factory, kit):
-    out = tmp_path_factory.mktemp("build")
-    cells = [cell for cell in build.read_cells("cells/primitives.toml") if cell[0] == "mirror"]
-    return [spice for _, spice in build.build(cells, out, kit)]
+    return built_netlists(tmp_path_factory.mktemp("build"), kit, "mirror")
 
 
 def stand_ins(tmp_path, n14=(4,), p=(1, 2, 4), n23=(1.5,)):

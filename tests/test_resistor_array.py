@@ -2,6 +2,7 @@ import math
 
 import pytest
 
+from parameter_sets import parameter_sets
 from pin_labels import labels_on_pins
 from porvane import build
 from porvane.primitives import ParameterError, resistor_array
@@ -15,7 +16,7 @@ def params(**changes):
 
 @pytest.fixture(scope="module")
 def sets():
-    return {p.name: p for generator, p in build.read_cells("cells/primitives.toml") if generator == "resistor_array"}
+    return parameter_sets("resistor_array")
 
 
 # THE DESIGN SERIES

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from porvane import build, ngspice
+from parameter_sets import built_netlists, parameter_sets
+from porvane import ngspice
 from porvane.primitives import resistor_array
 
 DECK = Path("benches/resistors.sp")
@@ -13,14 +14,12 @@ UNIT = 100.0  # ohm of one stand-in unit
 
 @pytest.fixture(scope="module")
 def arrays():
-    return {params.name: params for generator, params in build.read_cells("cells/primitives.toml") if generator == "resistor_array"}
+    return parameter_sets("resistor_array")
 
 
 @pytest.fixture(scope="module")
 def netlists(tmp_path_factory, kit):
-    out = tmp_path_factory.mktemp("build")
-    cells = [cell for cell in build.read_cells("cells/primitives.toml") if cell[0] == "resistor_array"]
-    return [spice for _, spice in build.build(cells, out, kit)]
+    return built_netlists(tmp_path_factory.mktemp("build"), kit, "resistor_array")
 
 
 def stand_ins(tmp_path, arrays, errors=None, switches=None, fixed=1650.0):

@@ -3,22 +3,18 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from porvane.checks import CheckError, read_cell, region
-from porvane.checks.nets import Reading, area_centre, location, probe, trace
+from porvane.checks.nets import Placed, Reading, area_centre, probe, trace
 
 SLIVER = 10  # database units of head probed beyond each end of a body
 
 
 @dataclass(frozen=True)
-class Bar:
+class Bar(Placed):
     """One resistor body: the net of each head (name, or None where unnamed, and its cluster), its direction, centre in nm and area in nm2."""
     ends: tuple
     direction: str | None
     centre: tuple
     area: float
-
-    @property
-    def place(self):
-        return location(self.centre)
 
 
 @dataclass(frozen=True)

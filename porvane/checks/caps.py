@@ -3,20 +3,16 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from porvane.checks import CheckError, read_cell, region
-from porvane.checks.nets import Reading, area_centre, location, probe, trace
+from porvane.checks.nets import Placed, Reading, area_centre, location, probe, trace
 
 
 @dataclass(frozen=True)
-class Cap:
+class Cap(Placed):
     """One MIM unit: the net of its top and its bottom plate (name, or None where unnamed, and its cluster), centre in nm and MIM area in nm2."""
     top: tuple
     bottom: tuple
     centre: tuple
     area: float
-
-    @property
-    def place(self):
-        return location(self.centre)
 
 
 @dataclass(frozen=True)

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from porvane.checks import CheckError, read_cell, region
-from porvane.checks.nets import Reading, area_centre, location, probe, trace
+from porvane.checks.nets import Placed, Reading, area_centre, probe, trace
 
 SLIVER = 10  # database units of diffusion probed beside each finger
 
@@ -14,16 +14,12 @@ class FingerReading(Reading):
 
 
 @dataclass(frozen=True)
-class Finger:
+class Finger(Placed):
     """One transistor finger: its nets (None where unnamed), centre in nm and gate area in nm2."""
     gate: str | None
     sides: tuple
     centre: tuple
     area: float
-
-    @property
-    def place(self):
-        return location(self.centre)
 
 
 def read_fingers(path, cell_name, kit):

@@ -39,6 +39,14 @@ def location(centre):
     return f"({x / 1000:.3f}, {y / 1000:.3f}) um"
 
 
+class Placed:
+    """A device a finding names by its centre in nm, which each reader's record holds."""
+
+    @property
+    def place(self):
+        return location(self.centre)
+
+
 def optional(layout, cell, kit, name):
     """Every shape of the cell and its subcells on a kit layer, merged; a layer the file lacks is empty."""
     index = layout.find_layer(*kit.layer(name))

@@ -136,12 +136,12 @@ def pitches(kit, w, l, groups):
     return -(-pitch_x // kit.grid_nm) * kit.grid_nm, l + 2 * plate + ROW_GAP
 
 
-def array_extent(params, kit, w, l, rows):
-    """Width and height in nm of the drawn array: the grid with its dummies and channels, the trunks below it and their
-    pins left of it."""
+def array_extent(params, kit, w, l, columns, rows):
+    """Width and height in nm of the drawn array of that matched grid: the grid with its dummies and channels, the
+    trunks below it and their pins left of it."""
     plate = kit.rule_nm("Mim_c")
     pitch_x, pitch_y = pitches(kit, w, l, len(params.groups))
-    columns = params.columns + 2 * params.dummies
+    columns += 2 * params.dummies
     grid_rows = rows + 2 * params.dummies
     width = PIN_ROOM + (columns - 1) * pitch_x + w + 2 * plate
     height = (grid_rows - 1) * pitch_y + l + 2 * plate + TRUNK_GAP + LINE_WIDTH + (channel_lines(len(params.groups)) - 1) * LINE_PITCH
@@ -151,9 +151,9 @@ def array_extent(params, kit, w, l, rows):
 def check_extent(params, kit, w, l, rows):
     """The drawn extent, refused past MAX_SIDE naming w or l where one column or one row is already too long, and columns
     otherwise, which trades the grid's width against its height."""
-    width, height = array_extent(params, kit, w, l, rows)
+    width, height = array_extent(params, kit, w, l, params.columns, rows)
     if width > MAX_SIDE:
-        one_column = array_extent(CapArrayParams(params.name, params.w, params.l, params.groups, 1, params.dummies), kit, w, l, rows)[0]
+        one_column = array_extent(params, kit, w, l, 1, rows)[0]
         check_side(params.name, "w" if one_column > MAX_SIDE else "columns", width)
     if height > MAX_SIDE:
         check_side(params.name, "l" if rows == 1 else "columns", height)

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from porvane.draw import DrawError, Drawing, grow, ring
+from porvane.draw import DrawError, Drawing, grow, implant_margin, ring
 from porvane.kit import nm
 from porvane.primitives import MAX_SIDE, ParameterError, check_side, microns, on_grid
 from porvane.spice import Subckt
@@ -292,7 +292,7 @@ def netlist(params, sizes):
 def ring_extent(kit, kind, box, width, clearance, routes):
     """Width and height in nm of a ring of kind around a box of the size box, with its well or implant, and the port
     routes of a guarded cell past it."""
-    margin = kit.rule_nm("NW_e") if kind == "ntap" else kit.rule_nm("pSD_c1") + 2 * kit.grid_nm
+    margin = kit.rule_nm("NW_e") if kind == "ntap" else implant_margin(kit)
     if routes:
         margin += OVERHANG + kit.grid_nm  # the guarded cell's box is widened to the grid
     return tuple(size + 2 * (clearance + width + margin) for size in box)

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from types import SimpleNamespace
 
 from porvane import cores
-from porvane.draw import Drawing, grow
+from porvane.draw import Drawing, grow, implant_margin
 from porvane.primitives import MAX_SIDE, ParameterError, check_side, on_grid, rows, whole
 from porvane.spice import Subckt, value
 
@@ -168,7 +168,7 @@ def array_extent(params, kit, w, l, units, fingers, switch_w=0, switch_l=0):
     tuned array's switch row below, the straps to it left of the bars."""
     legs = len(units)
     positions = max(units) + 2 * params.dummies
-    ring = 2 * (CLEARANCE + TAP_WIDTH + rows.implant_margin(kit))
+    ring = 2 * (CLEARANCE + TAP_WIDTH + implant_margin(kit))
     bars_width = (positions - 1) * (w + BAR_SPACE) + w + 2 * CORE_SIDE + ring + LINE_PITCH + LINE_WIDTH
     bars_height = legs * (l + 2 * CORE_HEAD) + ring
     if not fingers:

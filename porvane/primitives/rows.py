@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 
 from porvane import cores
-from porvane.draw import grow
+from porvane.draw import grow, implant_margin
 from porvane.primitives import ParameterError, on_grid
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -15,6 +15,11 @@ SOURCE_WIDTH = 900
 STUB_WIDTH = 210
 TAP_WIDTH = 360
 TAP_CLEARANCE = 600
+GATE_LINE_GAP = 700  # from the active's top edge to the first gate line
+SOURCE_LINE_TOP = -400  # top of the first source line, from the active's bottom edge
+STRAP_GAP = 700  # from the outermost island to the first end strap of a multi-row layout
+LINE_OVERHANG = 200  # lines past the outermost island or end strap
+RING_WELL_MARGIN = 60  # NWell past an ntap body ring, beyond NW.e
 DUMMY = "dummy"
 
 
@@ -101,27 +106,22 @@ def extent(kit, device, islands, w, l, gates, sources, drains, wells=0, left_roo
     # LINES PAST THE ISLANDS, END STRAPS OF SEVERAL ROWS, THE RING
     if len(islands) > 1:
         end_nets = gates + drains + (sources if sources > 1 else 0) + wells
-        overhang = 700 + (end_nets - 1) * LINE_PITCH + LINE_WIDTH + 200
+        overhang = STRAP_GAP + (end_nets - 1) * LINE_PITCH + LINE_WIDTH + LINE_OVERHANG
     else:
-        overhang = 200
+        overhang = LINE_OVERHANG
     width = max(spans) + 2 * overhang + left_room
-    row_top = w + 700 + (gates - 1) * LINE_PITCH + LINE_WIDTH
-    row_bottom = -400 - sources * (SOURCE_WIDTH + LINE_SPACE) - (drains + wells - 1) * LINE_PITCH - LINE_WIDTH
+    row_top = w + GATE_LINE_GAP + (gates - 1) * LINE_PITCH + LINE_WIDTH
+    row_bottom = SOURCE_LINE_TOP - sources * (SOURCE_WIDTH + LINE_SPACE) - (drains + wells - 1) * LINE_PITCH - LINE_WIDTH
     height = len(islands) * (row_top - row_bottom + LINE_SPACE) - LINE_SPACE
     # Without a ring, the end wells reach past the lines
     if wells:
-        return width + 2 * max(0, rule("NW_e") - 200), height
+        return width + 2 * max(0, rule("NW_e") - LINE_OVERHANG), height
     ring = 2 * (TAP_CLEARANCE + TAP_WIDTH)
     if device == "sg13_lv_nmos":
         ring += 2 * implant_margin(kit)
     else:
-        ring += 2 * (rule("NW_e") + 60)
+        ring += 2 * (rule("NW_e") + RING_WELL_MARGIN)
     return width + ring, height + ring
-
-
-def implant_margin(kit):
-    """How far a ptap's pSD reaches past its diffusion, as Drawing.tap draws it."""
-    return kit.rule_nm("pSD_c1") + 2 * kit.grid_nm
 
 
 def _prefix(device):
@@ -171,9 +171,9 @@ def draw_rows(drawing, name, device, layout_rows, gate_of, drains, dummies, left
     head_top = head_bottom + 300
     lines = {}
     for i, net in enumerate(gates):
-        bottom = height + 700 + i * LINE_PITCH
+        bottom = height + GATE_LINE_GAP + i * LINE_PITCH
         lines[net] = (bottom, bottom + LINE_WIDTH)
-    top = -400
+    top = SOURCE_LINE_TOP
     for net in sources:
         lines[net] = (top - SOURCE_WIDTH, top)
         top -= SOURCE_WIDTH + LINE_SPACE
@@ -232,12 +232,12 @@ def draw_rows(drawing, name, device, layout_rows, gate_of, drains, dummies, left
     strap_x = {}
     if multi_row:
         for i, net in enumerate(end_nets):
-            offset = 700 + i * LINE_PITCH
+            offset = STRAP_GAP + i * LINE_PITCH
             strap_x[net] = (left - offset - LINE_WIDTH, right + offset)
-        line_left = strap_x[end_nets[-1]][0] - 200
-        line_right = strap_x[end_nets[-1]][1] + LINE_WIDTH + 200
+        line_left = strap_x[end_nets[-1]][0] - LINE_OVERHANG
+        line_right = strap_x[end_nets[-1]][1] + LINE_WIDTH + LINE_OVERHANG
     else:
-        line_left, line_right = left - 200, right + 200
+        line_left, line_right = left - LINE_OVERHANG, right + LINE_OVERHANG
     line_left -= left_room
 
     placed = {net: [] for net in lines}
@@ -299,7 +299,7 @@ def draw_rows(drawing, name, device, layout_rows, gate_of, drains, dummies, left
             placed[net].append(box)
         for net in sources:
             bottom, top = lines[net]
-            overlay = (left - 200, y + bottom, right + 200, y + top)
+            overlay = (left - LINE_OVERHANG, y + bottom, right + LINE_OVERHANG, y + top)
             drawing.rect("Metal3", overlay)
             drawing.vias(2, overlay)
 
@@ -325,7 +325,7 @@ def draw_rows(drawing, name, device, layout_rows, gate_of, drains, dummies, left
     kind = "ptap" if device == "sg13_lv_nmos" else "ntap"
     sides = drawing.tap_ring(outer, TAP_WIDTH, kind)
     if kind == "ntap":
-        drawing.rect("NWell", grow(outer, rule("NW_e") + 60))
+        drawing.rect("NWell", grow(outer, rule("NW_e") + RING_WELL_MARGIN))
     return Rows(placed, centre_x, line_left, sides, tuple(sources))
 
 
