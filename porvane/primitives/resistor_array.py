@@ -173,11 +173,15 @@ def array_extent(params, kit, w, l, units, fingers, switch_w=0, switch_l=0):
     bars_height = legs * (l + 2 * CORE_HEAD) + ring
     if not fingers:
         return bars_width + LINE_PITCH + STRAP_ROOM, bars_height
-    room = legs * STRAP_PITCH + STRAP_ROOM
-    switch_width, switch_height = rows.extent(kit, SWITCH, [[sum(fingers) + 2]], switch_w, switch_l,
-                                              gates=legs, sources=1, drains=legs, left_room=room)
-    straps = rows.TAP_CLEARANCE + TAP_WIDTH + room - STRAP_PITCH + STRAP_WIDTH + LINE_PITCH
+    switch_width, switch_height = switch_extent(kit, legs, fingers, switch_w, switch_l)
+    straps = rows.TAP_CLEARANCE + TAP_WIDTH + legs * STRAP_PITCH + STRAP_ROOM - STRAP_PITCH + STRAP_WIDTH + LINE_PITCH
     return max(switch_width, straps + bars_width), switch_height + LINE_PITCH + bars_height
+
+
+def switch_extent(kit, legs, fingers, switch_w, switch_l):
+    """Width and height in nm of the switch row with the room for the straps left of it."""
+    return rows.extent(kit, SWITCH, [[sum(fingers) + 2]], switch_w, switch_l, gates=legs, sources=1, drains=legs,
+                       left_room=legs * STRAP_PITCH + STRAP_ROOM)
 
 
 def check_extent(params, kit, w, l, units, fingers, switch_w=0, switch_l=0):
@@ -187,9 +191,7 @@ def check_extent(params, kit, w, l, units, fingers, switch_w=0, switch_l=0):
     least_l = kit.rule_nm("rppd_minL")
     if width > MAX_SIDE:
         # The kit's finger limit keeps the switch row short unless its fingers are long
-        room = len(units) * STRAP_PITCH + STRAP_ROOM
-        if fingers and rows.extent(kit, SWITCH, [[sum(fingers) + 2]], switch_w, switch_l, gates=len(units), sources=1,
-                                   drains=len(units), left_room=room)[0] > MAX_SIDE:
+        if fingers and switch_extent(kit, len(units), fingers, switch_w, switch_l)[0] > MAX_SIDE:
             parameter = "switch_l"
         elif array_extent(params, kit, least_w, l, units, fingers, switch_w, switch_l)[0] <= MAX_SIDE:
             parameter = "w"
