@@ -8,7 +8,7 @@ import gdstk
 
 from porvane import cores, kit as kits
 from porvane.draw import DrawError
-from porvane.primitives import ParameterError, cap_array, guard_ring, mirror, pair, read_params, resistor_array
+from porvane.primitives import ParameterError, cap_array, diff_route, guard_ring, mirror, pair, read_params, resistor_array
 
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
@@ -18,6 +18,7 @@ GENERATORS = {
     "guard_ring": guard_ring,
     "resistor_array": resistor_array,
     "cap_array": cap_array,
+    "diff_route": diff_route,
 }
 
 PARAMS = {
@@ -26,6 +27,7 @@ PARAMS = {
     "guard_ring": guard_ring.GuardRingParams,
     "resistor_array": resistor_array.ResistorArrayParams,
     "cap_array": cap_array.CapArrayParams,
+    "diff_route": diff_route.DiffRouteParams,
 }
 
 

@@ -1,0 +1,302 @@
+from dataclasses import dataclass
+
+from porvane.draw import Drawing
+from porvane.primitives import ParameterError, check_side, microns, on_grid
+from porvane.spice import Subckt
+
+SHIELD = "VSS"
+PORTS = ("P", "N", SHIELD)
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+SIGNAL_METALS = METALS[1:]
+
+# Lines across the bundle, left to right as the path runs: shield, P, N, shield, each at its offset in line pitches
+LINES = ((SHIELD, 3), ("P", 1), ("N", -1), (SHIELD, -3))  # offsets in half pitches from the centreline
+
+MAX_POINTS = 32  # corners and ends of one path
+TIE_PITCH_LEAST = 1000  # nm; closer ties than this crowd the vias of neighbouring ties
+TIE_PITCH_MOST = 10000  # nm; "every few micrometres": the shield line between two ties stays short against the plane
+
+
+@dataclass(frozen=True)
+class DiffRouteParams:
+    name: str
+    path: list[list[float]]  # um, the centreline's ends and corners in order, each run along x or y
+    metal: str = "Metal3"  # of the P and N lines and the shield lines beside them
+    shield_metal: str = "Metal2"  # of the shield plane under the bundle, any metal below metal
+    width: float = 0.4  # um, of every line
+    spacing: float = 0.4  # um, between neighbouring lines
+    tie_pitch: float = 5.0  # um, the most between two ties of a shield line to the plane
+
+
+@dataclass(frozen=True)
+class Sizes:
+    points: tuple  # nm, the centreline's ends and corners
+    width: int
+    spacing: int
+    tie_pitch: int
+    metals: tuple  # from the plane's metal up to the lines' metal
+    extent: tuple  # nm, width and height of the drawn cell as estimated before drawing
+
+    @property
+    def pitch(self):
+        return self.width + self.spacing
+
+    @property
+    def half_bundle(self):
+        """From the centreline to a shield line's outer edge."""
+        return 3 * self.pitch // 2 + self.width // 2
+
+
+def metal_space(kit, metal, width, run):
+    """Least space in nm beside a line of that width on metal, over a parallel run of run nm."""
+    rule = kit.rule_nm
+    prefix = "M1" if metal == "Metal1" else "Mn"
+    space = rule(f"{prefix}_b")
+    for wide in ("e", "f"):
+        if width > rule(f"{prefix}_{wide}_w") and run > rule(f"{prefix}_{wide}_cr"):
+            space = rule(f"{prefix}_{wide}")
+    return space
+
+
+def via_rules(kit, level):
+    """Cut side, enclosure across a line and endcap along it, in nm, of Via<level> between its two metals."""
+    rule = kit.rule_nm
+    prefix = "V1" if level == 1 else "Vn"
+    metal_below = "M1" if level == 1 else "Mn"
+    enclosure = max(rule(f"{prefix}_c"), rule("Mn_c"), rule(f"{metal_below}_c"))
+    endcap = max(rule(f"{prefix}_c1"), rule("Mn_c1"), rule(f"{metal_below}_c1"))
+    return rule(f"{prefix}_a"), enclosure, endcap
+
+
+def tie_length(kit, metals):
+    """Length along a shield line of one tie, enough for a cut with its endcaps on every level."""
+    levels = range(METALS.index(metals[0]) + 1, METALS.index(metals[-1]) + 1)
+    longest = max(side + 2 * endcap for side, _, endcap in (via_rules(kit, level) for level in levels))
+    step = 2 * kit.grid_nm
+    return -(-longest // step) * step
+
+
+def least_width(kit, metals):
+    """Least line width: each metal's own, and a cut with its enclosure across the line on every level."""
+    rule = kit.rule_nm
+    widths = [rule("M1_a") if metal == "Metal1" else rule("Mn_a") for metal in metals]
+    levels = range(METALS.index(metals[0]) + 1, METALS.index(metals[-1]) + 1)
+    widths += [side + 2 * enclosure for side, enclosure, _ in (via_rules(kit, level) for level in levels)]
+    return max(widths)
+
+
+def directions(points):
+    """Unit direction (dx, dy) of each run between two points."""
+    runs = []
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        runs.append(((x1 > x0) - (x1 < x0), (y1 > y0) - (y1 < y0)))
+    return runs
+
+
+def read_path(params, kit):
+    name = params.name
+    path = params.path
+    if not 2 <= len(path) <= MAX_POINTS or any(len(point) != 2 for point in path):
+        raise ParameterError(name, "path", f"must list 2 to {MAX_POINTS} points, each an x and a y in um")
+    points = tuple(tuple(on_grid(name, "path", value, kit.grid_nm) for value in point) for point in path)
+    for index, ((x0, y0), (x1, y1)) in enumerate(zip(points, points[1:])):
+        if (x0 == x1) == (y0 == y1):
+            raise ParameterError(name, "path", f"the run from point {index} to point {index + 1} is not along x or along y, or has no length")
+    runs = directions(points)
+    for index, (before, after) in enumerate(zip(runs, runs[1:]), 1):
+        if before[0] * after[0] + before[1] * after[1] != 0:
+            raise ParameterError(name, "path", f"point {index} is no right-angle corner: the path runs straight on or turns back there")
+    return points
+
+
+def validate(params, kit, known=None):
+    name = params.name
+    grid = kit.grid_nm
+    for parameter in ("metal", "shield_metal"):
+        if getattr(params, parameter) not in METALS:
+            raise ParameterError(name, parameter, f"{getattr(params, parameter)!r} is none of {', '.join(METALS)}")
+    if params.metal not in SIGNAL_METALS:
+        raise ParameterError(name, "metal", f"{params.metal} has no metal below it for the shield plane")
+    if METALS.index(params.shield_metal) >= METALS.index(params.metal):
+        raise ParameterError(name, "shield_metal", f"{params.shield_metal} is not below {params.metal}")
+    metals = METALS[METALS.index(params.shield_metal):METALS.index(params.metal) + 1]
+
+    # Halves of the width and of the pitch fall on lines' edges and centres, so both stay on the grid
+    width = on_grid(name, "width", params.width, 2 * grid)
+    spacing = on_grid(name, "spacing", params.spacing, 2 * grid)
+    least = least_width(kit, metals)
+    if width < least:
+        raise ParameterError(name, "width", f"{microns(width)} um is under {microns(least)} um, the least that every metal from {metals[0]} to {metals[-1]} and a tie's cuts take")
+    points = read_path(params, kit)
+    runs = [abs(x1 - x0) + abs(y1 - y0) for (x0, y0), (x1, y1) in zip(points, points[1:])]
+    space = metal_space(kit, params.metal, width, max(runs))
+    if spacing < space:
+        raise ParameterError(name, "spacing", f"{microns(spacing)} um is under the {microns(space)} um that {params.metal} needs beside lines {microns(width)} um wide")
+    tie_pitch = on_grid(name, "tie_pitch", params.tie_pitch, grid)
+    if not TIE_PITCH_LEAST <= tie_pitch <= TIE_PITCH_MOST:
+        raise ParameterError(name, "tie_pitch", f"{microns(tie_pitch)} um is outside {microns(TIE_PITCH_LEAST)} to {microns(TIE_PITCH_MOST)} um")
+
+    sizes = Sizes(points, width, spacing, tie_pitch, metals, ())
+    check_runs(params, kit, sizes, runs)
+    check_clear(params, kit, sizes)
+    xs = [x for x, _ in points]
+    ys = [y for _, y in points]
+    extent = tuple(check_side(name, "path", high - low + 2 * sizes.half_bundle) for low, high in ((min(xs), max(xs)), (min(ys), max(ys))))
+    return Sizes(points, width, spacing, tie_pitch, metals, extent)
+
+
+def check_runs(params, kit, sizes, runs):
+    """Every run long enough that its innermost shield line, shortened at both corners, still holds a tie clear of them."""
+    tie = tie_length(kit, sizes.metals)
+    for index, run in enumerate(runs):
+        corners = (index > 0) + (index < len(runs) - 1)
+        least = corners * (sizes.half_bundle + sizes.width // 2) + tie
+        if run < least:
+            raise ParameterError(params.name, "path", f"the run from point {index} to point {index + 1} is {microns(run)} um, under the {microns(least)} um that a tie on every shield line needs")
+
+
+def check_clear(params, kit, sizes):
+    """Runs that do not meet at a corner keep their bundles and planes apart by the spacing that the wider plane needs."""
+    points = sizes.points
+    bundle = 2 * sizes.half_bundle
+    longest = max(abs(x1 - x0) + abs(y1 - y0) for (x0, y0), (x1, y1) in zip(points, points[1:])) + bundle
+    apart = max(sizes.spacing, *(metal_space(kit, metal, bundle, longest) for metal in sizes.metals))
+    boxes = []
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        boxes.append((min(x0, x1) - sizes.half_bundle, min(y0, y1) - sizes.half_bundle,
+                      max(x0, x1) + sizes.half_bundle, max(y0, y1) + sizes.half_bundle))
+    for first in range(len(boxes)):
+        for second in range(first + 2, len(boxes)):
+            a, b = boxes[first], boxes[second]
+            gap = max(b[0] - a[2], a[0] - b[2], b[1] - a[3], a[1] - b[3])
+            if gap < apart:
+                raise ParameterError(params.name, "path", f"the runs from point {first} and from point {second} come within {microns(max(gap, 0))} um of each other, under the {microns(apart)} um between two bundles")
+
+
+def ports(params):
+    return PORTS
+
+
+def core_spec(params, sizes):
+    return None
+
+
+def netlist(params, sizes):
+    """The route holds no device: its ports are its three nets."""
+    return Subckt(params.name, PORTS)
+
+
+# GEOMETRY
+
+def normal(run):
+    """Left normal of a run's direction."""
+    dx, dy = run
+    return -dy, dx
+
+
+def offset_line(points, offset):
+    """The corners of the line at offset nm left of the centreline: each corner moves along both runs' normals."""
+    runs = directions(points)
+    line = []
+    for index, (x, y) in enumerate(points):
+        shift = [normal(runs[index - 1])] if index > 0 else []
+        shift += [normal(runs[index])] if index < len(runs) else []
+        if len(shift) == 1:
+            shift.append((0, 0))
+        line.append((x + offset * (shift[0][0] + shift[1][0]), y + offset * (shift[0][1] + shift[1][1])))
+    return line
+
+
+def run_boxes(line, width):
+    """One box a run of a line, reaching half the width past each corner so that the runs overlap there, flush at the
+    path's ends."""
+    boxes = []
+    last = len(line) - 2
+    half = width // 2
+    for index, ((x0, y0), (x1, y1)) in enumerate(zip(line, line[1:])):
+        dx, dy = (x1 > x0) - (x1 < x0), (y1 > y0) - (y1 < y0)
+        start = half if index > 0 else 0
+        end = half if index < last else 0
+        xs = (x0 - dx * start, x1 + dx * end)
+        ys = (y0 - dy * start, y1 + dy * end)
+        boxes.append((min(xs) - half * abs(dy), min(ys) - half * abs(dx), max(xs) + half * abs(dy), max(ys) + half * abs(dx)))
+    return boxes
+
+
+def tie_boxes(line, width, tie, pitch, grid):
+    """Boxes of the ties along each run of a line, each with whether its run is along x: evenly spread, at most pitch
+    apart, clear of the corners."""
+    ties = []
+    last = len(line) - 2
+    half = width // 2
+    for index, ((x0, y0), (x1, y1)) in enumerate(zip(line, line[1:])):
+        dx, dy = (x1 > x0) - (x1 < x0), (y1 > y0) - (y1 < y0)
+        length = abs(x1 - x0) + abs(y1 - y0)
+        # A corner's square and a cut's width beside it stay clear, so the cuts of two runs' ties keep their space
+        start = width if index > 0 else 0
+        end = length - (width if index < last else 0)
+        count = max(1, -(-(end - start - tie) // pitch) + 1)
+        for number in range(count):
+            # First tie flush with the clear part's start, the last flush with its end, the rest evenly between
+            along = start + (end - start - tie) * number // max(count - 1, 1)
+            along -= along % grid
+            a, b = along, along + tie
+            if dx:
+                xa, xb = x0 + dx * a, x0 + dx * b
+                ties.append(((min(xa, xb), y0 - half, max(xa, xb), y0 + half), True))
+            else:
+                ya, yb = y0 + dy * a, y0 + dy * b
+                ties.append(((x0 - half, min(ya, yb), x0 + half, max(ya, yb)), False))
+    return ties
+
+
+def tie_vias(drawing, level, box, along_x):
+    """Cuts of Via<level> in a tie: the endcap along the line, which runs on past the tie, and the enclosure across it."""
+    side, enclosure, endcap = via_rules(drawing.kit, level)
+    prefix = "V1" if level == 1 else "Vn"
+    rule = drawing.kit.rule_nm
+    margin_x, margin_y = (endcap, enclosure) if along_x else (enclosure, endcap)
+    drawing.cut_array(f"Via{level}", box, side, rule(f"{prefix}_b"), margin_x, margin_y,
+                      rule(f"{prefix}_b1"), int(drawing.kit.rule(f"{prefix}_b1_nr")))
+
+
+def end_box(line, width, at_start):
+    """A square of the line at the path's start or end."""
+    (x0, y0), (x1, y1) = (line[0], line[1]) if at_start else (line[-1], line[-2])
+    dx, dy = (x1 > x0) - (x1 < x0), (y1 > y0) - (y1 < y0)
+    half = width // 2
+    xs, ys = (x0, x0 + dx * width), (y0, y0 + dy * width)
+    return (min(xs) - half * abs(dy), min(ys) - half * abs(dx), max(xs) + half * abs(dy), max(ys) + half * abs(dx))
+
+
+def draw(params, sizes, kit, core=None, drawn=None):
+    drawing = Drawing(kit, params.name)
+    width = sizes.width
+    half_pitch = sizes.pitch // 2
+    tie = tie_length(kit, sizes.metals)
+    plane, *walls = sizes.metals[:-1]
+    levels = range(METALS.index(sizes.metals[0]) + 1, METALS.index(sizes.metals[-1]) + 1)
+
+    # THE SHIELD PLANE UNDER THE WHOLE BUNDLE
+    for box in run_boxes(offset_line(sizes.points, 0), 2 * sizes.half_bundle):
+        drawing.rect(plane, box)
+
+    # THE LINES, AND UNDER EACH SHIELD LINE A WALL ON EVERY METAL BETWEEN IT AND THE PLANE
+    for net, offset in LINES:
+        line = offset_line(sizes.points, offset * half_pitch)
+        for box in run_boxes(line, width):
+            drawing.rect(params.metal, box)
+            if net == SHIELD:
+                for metal in walls:
+                    drawing.rect(metal, box)
+        if net == SHIELD:
+            for box, along_x in tie_boxes(line, width, tie, sizes.tie_pitch, kit.grid_nm):
+                for level in levels:
+                    tie_vias(drawing, level, box, along_x)
+        else:
+            drawing.pin(params.metal, end_box(line, width, True), net)
+            drawing.pin(params.metal, end_box(line, width, False), net)
+
+    # ONE SHIELD PIN, AT THE START OF THE LEFT SHIELD LINE
+    drawing.pin(params.metal, end_box(offset_line(sizes.points, LINES[0][1] * half_pitch), width, True), SHIELD)
+    return drawing.cell
