@@ -23,6 +23,7 @@ checks: cells
 	$(PY) -m porvane.checks dummies build/gds
 	$(PY) -m porvane.checks centroids build/gds
 	$(PY) -m porvane.checks orientation build/gds
+	$(PY) -m porvane.checks shields build/gds
 
 # Each configuration runs whole; make -j3 runs the three side by side
 $(addprefix signoff-,$(CONFIGS)): signoff-%: cells

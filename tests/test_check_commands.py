@@ -9,8 +9,9 @@ COMMANDS = {
     "dummies": ('[[pair]]\nname = "{}"\ndevice = "sg13_lv_nmos"\nw = 2.0\nl = 0.4\nfingers = 4\n', "pair or mirror or resistor_array or cap_array"),
     "centroids": ('[[pair]]\nname = "{}"\ndevice = "sg13_lv_nmos"\nw = 2.0\nl = 0.4\nfingers = 4\n', "pair or mirror or cap_array"),
     "orientation": ('[[resistor_array]]\nname = "{}"\nw = 0.5\nl = 1.0\nfirst = 2\n', "resistor_array"),
+    "shields": ('[[diff_route]]\nname = "{}"\npath = [[0, 0], [20, 0]]\n', "diff_route"),
 }
-OTHER = {"rings": "centroids", "dummies": "rings", "centroids": "orientation", "orientation": "centroids"}
+OTHER = {"rings": "centroids", "dummies": "rings", "centroids": "orientation", "orientation": "centroids", "shields": "rings"}
 
 
 def cells_file(tmp_path, command, names):

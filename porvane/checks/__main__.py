@@ -7,6 +7,7 @@ from porvane.checks import CheckError
 from porvane.checks.centroid import caps_centroid, centroid
 from porvane.checks.dummies_tied import bars_tied, caps_tied, dummies_tied
 from porvane.checks.ring_closed import ring_closed
+from porvane.checks.shield_tied import shield_tied
 from porvane.checks.unit_orientation import unit_orientation
 
 from porvane.primitives import mirror, pair
@@ -28,6 +29,9 @@ BAR_RAILS = ("VSS",)
 # Generators of MIM capacitor arrays, and the rail that both plates of their dummy units tie to
 CAP_ARRAYS = ("cap_array",)
 CAP_RAILS = ("VSS",)
+
+# Generators of shielded routes
+ROUTES = ("diff_route",)
 
 
 def each_cell(args, generators, check_one, verdict):
@@ -87,11 +91,19 @@ def orientations(args, kit):
     return each_cell(args, ARRAYS, check_one, "arrays in one direction")
 
 
+def shields(args, kit):
+    def check_one(generator, params, path):
+        return shield_tied(path, params.name, kit, params.name, (params.metal, params.shield_metal))
+
+    return each_cell(args, ROUTES, check_one, "routes with every shield tied")
+
+
 COMMANDS = {
     "rings": ("every guard ring closed around its guarded box", rings),
     "dummies": ("every gate and capacitor plate named, and every dummy finger, bar and capacitor unit tied to a rail", dummies),
     "centroids": ("the matched groups of every cell and capacitor array share one centroid", centroids),
     "orientation": ("every unit resistor of every array runs in one direction", orientations),
+    "shields": ("every shield shape of every route on the net of its VSS pin, and its P, N and VSS each one net", shields),
 }
 
 
