@@ -150,7 +150,8 @@ def check_runs(params, kit, sizes, runs):
     tie = tie_length(kit, sizes.metals)
     for index, run in enumerate(runs):
         corners = (index > 0) + (index < len(runs) - 1)
-        least = corners * (sizes.half_bundle + sizes.width // 2) + tie
+        # At a corner the innermost line is shorter than the centreline by its offset, and its tie keeps clear of the corner
+        least = corners * (sizes.half_bundle - sizes.width // 2 + corner_clearance(kit, sizes.width)) + tie
         if run < least:
             raise ParameterError(params.name, "path", f"the run from point {index} to point {index + 1} is {microns(run)} um, under the {microns(least)} um that a tie on every shield line needs")
 
@@ -223,24 +224,33 @@ def run_boxes(line, width):
     return boxes
 
 
-def tie_boxes(line, width, tie, pitch, grid):
+def corner_clearance(kit, width):
+    """How far a tie keeps from a line's corner point: past the corner's square, by a cut's space and half the width,
+    so the cuts of the two runs' ties keep their space across the corner."""
+    return width + max(kit.rule_nm("V1_b"), kit.rule_nm("Vn_b"))
+
+
+def tie_boxes(line, width, tie, pitch, grid, clearance):
     """Boxes of the ties along each run of a line, each with whether its run is along x: evenly spread, at most pitch
-    apart, clear of the corners."""
+    apart, clearance from the corners."""
     ties = []
     last = len(line) - 2
     half = width // 2
     for index, ((x0, y0), (x1, y1)) in enumerate(zip(line, line[1:])):
         dx, dy = (x1 > x0) - (x1 < x0), (y1 > y0) - (y1 < y0)
         length = abs(x1 - x0) + abs(y1 - y0)
-        # A corner's square and a cut's width beside it stay clear, so the cuts of two runs' ties keep their space
-        start = width if index > 0 else 0
-        end = length - (width if index < last else 0)
-        count = max(1, -(-(end - start - tie) // pitch) + 1)
-        for number in range(count):
-            # First tie flush with the clear part's start, the last flush with its end, the rest evenly between
-            along = start + (end - start - tie) * number // max(count - 1, 1)
-            along -= along % grid
-            a, b = along, along + tie
+        start = clearance if index > 0 else 0
+        spare = length - (clearance if index < last else 0) - start - tie
+        if spare < TIE_PITCH_LEAST:
+            # Room for one tie only: two would crowd each other's cuts
+            places = [start + spare // 2]
+        else:
+            # First tie flush with the clear part's start, the last flush with its end, the rest evenly between, so
+            # two neighbours are at least half the pitch apart
+            count = -(-spare // pitch) + 1
+            places = [start + spare * number // (count - 1) for number in range(count)]
+        for along in places:
+            a, b = along - along % grid, along - along % grid + tie
             if dx:
                 xa, xb = x0 + dx * a, x0 + dx * b
                 ties.append(((min(xa, xb), y0 - half, max(xa, xb), y0 + half), True))
@@ -290,7 +300,7 @@ def draw(params, sizes, kit, core=None, drawn=None):
                 for metal in walls:
                     drawing.rect(metal, box)
         if net == SHIELD:
-            for box, along_x in tie_boxes(line, width, tie, sizes.tie_pitch, kit.grid_nm):
+            for box, along_x in tie_boxes(line, width, tie, sizes.tie_pitch, kit.grid_nm, corner_clearance(kit, width)):
                 for level in levels:
                     tie_vias(drawing, level, box, along_x)
         else:
