@@ -3,7 +3,7 @@ Design review
 
 This table carries the findings of Design review of the plan (DR1 to DR7) in our own words, with the fix that Porvane architecture now contains and the test or run that will cover each one. Every fix below is already part of the plan, and no requirement was eased to make room for it. We update the table whenever work changes the architecture. A row changes only when a build step changes it.
 
-The repository so far holds the first five steps of the build order (up to the common-centroid cap_cmim array). Of the tests and runs named for DR1 to DR7, only the leg ratios of the switched arrays on the resistors bench (for DR3) exist; they were delivered with step four. Each entry names the test or run and the step of Porvane architecture, section Build order, that delivers it. Step names are given in italics.
+The repository so far holds the first six steps of the build order (up to the shielded differential route and shield_tied), which are every primitive of release 1. Of the tests and runs named for DR1 to DR7, two exist: the leg ratios of the switched arrays on the resistors bench (for DR3), delivered with step four, and the test of shield_tied with a labelled subcell and a cut strap (for DR7), delivered with step six. Each entry names the test or run and the step of Porvane architecture, section Build order, that delivers it. Step names are given in italics.
 
 Findings on the plan
 --------------------
@@ -65,7 +65,7 @@ Findings on the plan
      - A diff_route cell carries its own shield label. Placed inside lpf, that label makes every shield shape look connected to the labelled shield net even when its strap to VSS is cut. LVS cannot catch the open strap, because the shield connects to no device.
      - medium
      - shield_tied traces connection only from the VSS pin of the top cell under check and ignores labels in subcells (Porvane architecture, section Primitives).
-     - * Test of shield_tied with a labelled subcell and a cut strap, from *shielded differential route and shield_tied, with the open-shield fault*.
+     - * Test of shield_tied with a labelled subcell and a cut strap, from *shielded differential route and shield_tied, with the open-shield fault*, delivered: ``test_wrapper_of_a_cut_route_with_its_own_label_on_the_cut_line_fails`` in ``tests/test_shield_tied.py``. The route's own VSS label sits on the shield line whose cuts to the plane are taken out, and the wrapper's VSS label on the tied line; the check names the cut line as not tied to VSS.
        * open_input_shield fault on lpf, from *filter layout, code picker and signoff, with the cap and shield faults*.
 
 Changes from build step one
@@ -259,3 +259,38 @@ A third review of the generators built random parameter sets and judged each wit
      - medium
      - A netlist records the nets that the cell ties to the substrate through taps outside any device, and a substrate ring records its own net there. A second substrate ring around it defaults to that net and refuses any other, naming ``net``.
      - A second ring on VDD refused with no file written, and the default VSS and an NWell ring's VDD accepted (``tests/test_guard_ring.py``). A PMOS pair in a ring on VSS in a second ring on VSS, judged clean by signoff's drc and lvs in a scratch configuration that is not kept.
+
+Changes from build step six
+---------------------------
+
+The work of *shielded differential route and shield_tied, with the open-shield fault* did not change the architecture. The route may put its shield plane more than one metal below its lines, and then draws a wall under each shield line on every metal between, which the plan's table allows with its shield metal parameter. Four findings made while building the route are kept below as DF1 to DF4. The routes were judged by the signoff run of the primitives configuration that .ci/run made on a clean clone of main while building this step, and by the scratch runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it, and the step that delivered it
+   * - DF1
+     - The first drawing of route_bends failed the kit's V1.b and V2.b (cut space 0.22 um) at all four corners: the ties of the two runs that meet at a corner each stopped at the corner's square, so their cuts stood 155 nm apart along both axes. With the ties a half width further out, forty random parameter sets drawn with a fixed seed (seed 7; metals Metal2 to Metal5 over any lower metal, lines 0.2 to 2 um, spacings 0.21 to 1 um, one to six runs of 3 to 33.5 um, tie pitches of 1 to 10 um), built and judged by ``signoff run --only drc,pex`` in a scratch configuration, found the same fault at 0.2 um lines in six of the 25 accepted sets: their cuts stood 219 nm apart across the corner.
+     - medium
+     - A tie keeps the line's width plus a cut's space (0.22 um) from the corner point along its run (``corner_clearance``), and the least run length grows by the same.
+     - The failing set, with corners both ways, is route_narrow of ``cells/primitives.toml`` (0.2 um lines, 0.21 um spacing), through drc and pex in the primitives configuration. After the change all 24 accepted sets of the same random review passed drc and pex in the scratch run. ``test_random_sets_build_with_every_shield_tied`` in ``tests/test_route_review.py`` draws the same forty sets, asserts that the generator accepts the same 24, and finds every shield of them tied with P, N and VSS each one net; it runs no drc.
+   * - DF2
+     - The same random review: a set of 0.21 um lines with a run of 3 um failed V1.a and V2.a (cut size 0.19 um). Where a run had room for one tie and less than one more, the ties were spread to its two ends, 100 nm or less apart, and their cuts merged into one shape too large.
+     - medium
+     - A run whose clear length exceeds one tie by less than 1 um (the least tie pitch) holds one tie, centred. Otherwise neighbouring ties stand at least half the tie pitch apart.
+     - ``test_short_run_holds_one_tie_on_each_shield_line`` in ``tests/test_route_review.py``: a run 0.39 um long holds one tie on each shield line, and its two cuts on each level stand apart, each of the kit's one size.
+   * - DF3
+     - signoff's lvs fails every route with "the schematic holds no device". A route is wiring only, so its schematic holds its three ports and nothing else. Magic's extraction of the same cells passes (pex), with capacitance only.
+     - medium
+     - None in the route: adding a device only to pass the check would change the design to suit the tool. The routes' lvs stands in ``signoff/pending`` as ``primitives:lvs:route_*`` with a reason that starts with 'tool:'. The net trace of the shield check stands in: on every route, P and N (each labelled at both ends) and VSS are each one net and no two are joined. Once a route sits in a cell with devices (the filter), signoff's lvs of that cell covers its wiring.
+     - ``python -m porvane.checks shields build/gds`` in ``make checks``, on every route. ``test_opened_line_fails`` and ``test_line_joined_to_a_shield_fails`` in ``tests/test_shield_tied.py``.
+   * - DF4
+     - The extracted routes hold no resistance: signoff's pex reports 0 resistors on them, as its help says Magic's resistance extraction can fail on a cell with no MOS. From the kit's Magic extraction file (88 mohm per square typical for Metal2 to Metal5, 73 to 103 over its range), route_long's 550 um of 0.6 um lines is about 917 squares, 81 ohm in each of P and N, and route_straight's 40 um of 0.4 um lines 9 ohm (a hand calculation, not a run). In the filter the input route is in series with the first biquad's input resistor, near 1.5 kohm in the plan, so a route as long as route_long would add about 5 % to it, in both halves alike.
+     - medium
+     - None in the route. When the filter is drawn, the input route's resistance is to be taken out of the input resistor, and the filter's benches run on the filter's own extraction, in which signoff's pex of a cell with devices gives resistance.
+     - Pending as plan:review:route_resistance, to be covered by the ac bench of the extracted filter in *filter layout, code picker and signoff, with the cap and shield faults*.

@@ -12,9 +12,10 @@ Geometry is drawn with gdstk. Device cores (MOS, rppd and cap_cmim) come from th
 | mirror | mirror_n1x4, mirror_p1x1x2x4, mirror_n2x3_gate | reference and outputs built of equal units in one row, mirror-symmetric about its centre, dummy units at both ends tied to the source, reference drain tied to the gates in the cell or brought out, ports labelled on metal (doc/mirror.rst) |
 | resistor_array | res_fixed_5, res_r3_8leg, res_r4_8leg | equal rppd unit bars in one direction, one row for each leg, joined in series on Metal1; a fixed resistor is one leg, a tuned one has parallel legs in a geometric series with an NMOS switch each, scaled to its leg; dummy bars at both ends of every row tied to VSS, ptap rings, ports labelled on metal (doc/resistor_array.rst) |
 | cap_array | cap_pn_8, cap_2x3x4, cap_4x4x8 | equal cap_cmim units on one grid, each group's units placed in pairs mirrored through the grid's centre, rings of dummy units with both plates on VSS; every unit's bottom and top plate tabbed to its group's lines in the channel beside its column, a VSS shield line between the bottom and top lines, Metal2 trunks to the pins (doc/cap_array.rst) |
+| diff_route | route_straight, route_bends, route_long | a P and an N line on one metal along a path of straight runs and right-angle corners, a VSS shield line on each side of them on the same metal, a VSS shield plane under the whole bundle on a lower metal, and under each shield line a wall on every metal between; each shield line tied to the plane by cuts at most a given pitch apart (1 to 10 um) on every run; P and N labelled at both ends, VSS once at the start. The cell holds no device (doc/diff_route.rst) |
 | guard_ring | ring_ptap_pair_p8, ring_ntap_pair_n4, ring_ptap_pair_n8_2row, ring_ptap_pair_n4 | one continuous ptap or NWell ntap ring of diffusion, contacts and Metal1 around a box or a cell, the cell's ports brought out across it on Metal2 or higher (doc/guard_ring.rst) |
 
-Each generator checks its parameter set before anything is drawn. A set that it cannot draw clean (off the 5 nm grid, past a kit limit, a cell over 1 mm on a side or over its generator's count of units, fingers or bars, a pair pattern without a common centroid, a substrate ring on a net other than the substrate's) is refused with the parameter named, and no file is written. A parameter file that is not valid TOML, or a value of the wrong type, is refused in one line that names the file, the cell and the parameter.
+Each generator checks its parameter set before anything is drawn. A set that it cannot draw clean (off the 5 nm grid, past a kit limit, a cell over 1 mm on a side or over its generator's count of units, fingers or bars, a pair pattern without a common centroid, a substrate ring on a net other than the substrate's, a route whose runs are too short for a tie or come too close to each other) is refused with the parameter named, and no file is written. A parameter file that is not valid TOML, or a value of the wrong type, is refused in one line that names the file, the cell and the parameter.
 
 Our own layout checks read the GDS with klayout.db, and `make checks` runs them after the build:
 
@@ -24,6 +25,7 @@ Our own layout checks read the GDS with klayout.db, and `make checks` runs them 
 | `python -m porvane.checks dummies build/gds` | in every pair and mirror, and the switch row of every tuned resistor array, every gate is on a labelled net and every dummy finger (gate on a rail) has a rail on both sides; in every resistor array, a bar with a head on VSS has both heads on VSS, and no chain of bars reaches no labelled net; in every capacitor array, both plates of every MIM unit are on labelled nets, a unit with a plate on VSS has both plates on VSS, and no other unit has both plates on one net |
 | `python -m porvane.checks centroids build/gds` | in every pair and mirror, the gate-area centroids of the matched groups lie within one grid step (5 nm) of each other, and so do the MIM-area centroids of the groups of every capacitor array (units of one top and bottom plate net) |
 | `python -m porvane.checks orientation build/gds` | in every resistor array, every unit body runs in the same direction |
+| `python -m porvane.checks shields build/gds` | in every route, every shield shape (every piece of its metals that is on neither its P nor its N line) is on the net of the VSS pin of the cell under check, and P, N and VSS are each one net, none joined to another. The check takes a cell that places routes too, and ignores the routes' own labels |
 
 Nets are traced from the top cell's own labels only, so a label inside a placed core or subcell never makes a net look connected.
 
@@ -43,7 +45,7 @@ Both need `PDK_ROOT` pointing at the process kits (with `ihp-sg13g2` in it), and
 
 ## Sign-off
 
-Sign-off is the `signoff` command, a tool the project needs: `signoff run signoff/NAME.toml` runs DRC with the kit's KLayout deck, LVS, extraction and the benches at every corner of the locked specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+Sign-off is the `signoff` command, a tool the project needs: `signoff run signoff/NAME.toml` runs DRC with the kit's KLayout deck, LVS, extraction and the benches at every corner of the locked specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. signoff's lvs refuses a cell that holds no device, which a route never does, so the routes' lvs stands in `signoff/pending` as a row whose reason starts with 'tool:', and the net trace of `python -m porvane.checks shields` stands in for it.
 
 The specification is the set of `signoff/*.limits.toml` files, which are copies of the locked limits and are never edited. They are copied from the shared lock folder with `rsync -rl --exclude pending`, and `signoff lock` compares them.
 
