@@ -139,9 +139,9 @@ def validate(params, kit, known=None):
     sizes = Sizes(points, width, spacing, tie_pitch, metals, ())
     check_runs(params, kit, sizes, runs)
     check_clear(params, kit, sizes)
-    xs = [x for x, _ in points]
-    ys = [y for _, y in points]
-    extent = tuple(check_side(name, "path", high - low + 2 * sizes.half_bundle) for low, high in ((min(xs), max(xs)), (min(ys), max(ys))))
+    # The plane under the whole bundle is the cell's outline: flush at the path's ends, half the bundle past its sides
+    boxes = run_boxes(offset_line(points, 0), 2 * sizes.half_bundle)
+    extent = tuple(check_side(name, "path", max(box[2 + axis] for box in boxes) - min(box[axis] for box in boxes)) for axis in (0, 1))
     return Sizes(points, width, spacing, tie_pitch, metals, extent)
 
 
