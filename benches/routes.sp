@@ -19,21 +19,27 @@ Xlong p_long n_long 0 route_long
 Vp_long p_long cm 0 ac 0
 Vn_long n_long cm 0 ac 0
 
+* route_narrow
+Xnarrow p_narrow n_narrow 0 route_narrow
+Vp_narrow p_narrow cm 0 ac 0
+Vn_narrow n_narrow cm 0 ac 0
+
 .control
 * Results live in the constant plot, because every ac below opens a plot of its own
 setplot const
 let omega = 2 * pi * 10e6
-set routes = ( straight bends long )
+set routes = ( straight bends long narrow )
 
 * Centreline length in um of each route, summed over the runs of its path in cells/primitives.toml
 * A left turn shortens the line on the left (P) by twice its offset from the centreline and lengthens N by as much, and a
 * right turn the other way round. route_bends turns left, right, right, left and route_long left, right, so P and N come
-* out as long as the centreline in every route.
-compose lengths values 40 115 550
+* out as long as the centreline. route_narrow turns right, left, right, so its P is one line pitch (0.41 um) longer than
+* the centreline and its N one pitch shorter, and the imbalance reads that difference.
+compose lengths values 40 115 550 81.5
 
-let caps_p = vector(3)
-let caps_n = vector(3)
-let caps_pn = vector(3)
+let caps_p = vector(4)
+let caps_n = vector(4)
+let caps_pn = vector(4)
 let k = 0
 foreach route $routes
   alter vp_$route acmag = 1

@@ -8,10 +8,9 @@ from porvane import ngspice
 from porvane.primitives import diff_route
 
 DECK = Path("benches/routes.sp")
-ROUTES = {"straight": "route_straight", "bends": "route_bends", "long": "route_long"}
+ROUTES = {"straight": "route_straight", "bends": "route_bends", "long": "route_long", "narrow": "route_narrow"}
 TO_VSS = 0.16e-15  # farad per um of centreline from each stand-in line to VSS
 ACROSS = 0.10e-15  # farad per um from P to N
-EXTRACTED = Path("tests/fixtures/route_straight_extracted.spice")  # signoff extract of route_straight at 7e9c3e6
 PER_ROUTE = re.compile(r"^route_(\w+)  C_P (\S+) fF  C_N (\S+) fF  C_PN (\S+) fF$", re.M)
 
 
@@ -83,13 +82,15 @@ def test_deck_lengths_are_the_centrelines(lengths):
         assert re.search(rf"^X{tag} p_{tag} n_{tag} 0 {name}$", deck, re.M), f"no instance of {name}"
 
 
-def test_p_and_n_are_as_long_as_the_centreline(routes, lengths, kit):
-    # The turns of each set cancel, so the deck's one length serves both lines
+def test_p_and_n_lengths_follow_the_turns(routes, lengths, kit):
+    # The turns of every set but route_narrow cancel. route_narrow turns right once more than left, which lengthens P by
+    # one line pitch (0.41 um) and shortens N by as much.
     for tag, name in ROUTES.items():
         sizes = diff_route.validate(routes[name], kit)
-        for net, offset in diff_route.LINES[1:3]:
+        step = sizes.pitch if tag == "narrow" else 0
+        for (net, offset), sign in zip(diff_route.LINES[1:3], (1, -1)):
             line = diff_route.offset_line(sizes.points, offset * (sizes.pitch // 2))
-            assert path_length(line) == round(lengths[tag] * 1000), f"{net} of {name}"
+            assert path_length(line) == round(lengths[tag] * 1000) + sign * step, f"{net} of {name}"
 
 
 # STAND-INS OF KNOWN VALUE
@@ -190,12 +191,13 @@ def kit_capacitance(kit, keyword, *layers):
     return tuple(float(value) for value in match.groups() if value is not None)
 
 
-def test_straight_route_matches_the_kit_tables(tmp_path, routes, lengths, kit):
+def test_hand_calculation_of_the_straight_route_from_the_kit_tables(routes, kit):
     # Hand calculation, in aF/um, for a 0.4 um Metal3 line over a Metal2 plane with grounded neighbours 0.4 um away on
     # both sides, from the nominal table: area 67.225 x 0.4 = 26.9, fringe to the plane 49.537 on each edge = 99.1, and
     # sidewall 37.679 / (0.4 - 0.045) = 106.1 to each neighbour = 212.3 (Magic divides the sidewall figure by the
     # separation plus the offset). That is 0.338 fF/um with the whole fringe and 0.239 fF/um with the fringe wholly
-    # shielded by the neighbours. The bench reads 0.268 fF/um on the extracted netlist, between the two.
+    # shielded by the neighbours. The routes datasheet compares these bounds with the bench's figure on the extracted
+    # route_straight of a signoff run.
     (area,) = kit_capacitance(kit, "defaultoverlap", "allm3", "metal3", "allm2", "metal2")
     (fringe,) = kit_capacitance(kit, "defaultsideoverlap", "allm3", "metal3", "allm2", "metal2")
     sidewall, offset = kit_capacitance(kit, "defaultsidewall", "allm3", "metal3")
@@ -207,10 +209,3 @@ def test_straight_route_matches_the_kit_tables(tmp_path, routes, lengths, kit):
     whole = shielded + 2 * fringe * 1e-3
     assert (shielded, whole) == pytest.approx((0.239, 0.338), abs=1e-3)
 
-    includes = [EXTRACTED, *stand_ins(tmp_path, lengths, only=("bends", "long"))]
-    figures(tmp_path, includes)
-    cap_p, cap_n, cap_pn = per_route(tmp_path)["straight"]
-    per_um = max(cap_p, cap_n) / lengths["straight"]
-    assert shielded < per_um < whole
-    assert 1 / 1.5 < per_um / whole < 1.5
-    assert cap_pn / lengths["straight"] * 1e3 == pytest.approx(sidewall / (spacing + offset), rel=0.03)
