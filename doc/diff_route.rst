@@ -96,7 +96,57 @@ Cells and figures
      - 0.2, 0.21
      - 2.5
 
-ROUTE_FIGURES
+The figures below come from the ``signoff run signoff/primitives.toml`` made in the main work tree at commit e3920df on 2026-12-23, on the cells of ``cells/primitives.toml`` extracted by signoff's pex. Magic extracts the routes with capacitance only (design review, DF4), and from one table at every corner, so typical, slow_hot and fast_cold read the same to every digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - C_P (fF)
+     - C_N (fF)
+     - C_PN (fF)
+     - fF/um of path
+     - C_PN / C_P
+     - R per line, by hand (ohm)
+   * - route_straight
+     - 10.72
+     - 10.72
+     - 4.19
+     - 0.268
+     - 39.1 %
+     - 9
+   * - route_bends
+     - 27.16
+     - 27.16
+     - 11.87
+     - 0.236
+     - 43.7 %
+     - 25
+   * - route_long
+     - 151.59
+     - 151.59
+     - 54.38
+     - 0.276
+     - 35.9 %
+     - 81
+   * - route_narrow
+     - 38.63
+     - 38.24
+     - 17.92
+     - 0.474
+     - 46.4 %
+     - 36
+
+C_P is the whole capacitance of P with N and VSS held, C_PN the part of it to N. The three stretch rows of our own, which have no limit, read the worst over the routes: route_cap 0.474 fF/um and route_coupling 46.4 %, both from route_narrow, whose lines are 0.2 um wide at 0.21 um, and route_imbalance 1.01 %, also from route_narrow. In the filter C_PN loads the input differentially and C_P to VSS in common mode. The imbalance of route_narrow is its turns: its P is 81.91 um long and its N 81.09 um, 1.006 % of their mean, against 1.012 % read. The others turn as often left as right and read 0.
+
+The resistance column is a hand calculation, not a run: 88 mohm per square (the kit's Magic extraction file, typical, Metal2 to Metal5) times the length of the line over its width, P's length for route_narrow.
+
+Routes bench
+~~~~~~~~~~~~
+
+The bench (``benches/routes.sp``) holds P and N on sources at 0.25 V and VSS at ground. It puts an AC amplitude of 1 V on P's source alone and runs one point at 10 MHz: C_P is the imaginary part of the current in P's source over 2 pi x 10 MHz, and C_PN that in N's source. Then it drives N alone for C_N. It prints cap_ff_per_um (the larger of C_P and C_N over the centreline's length), imbalance_pct (abs(C_P - C_N) over their mean) and coupling_pct (C_PN over C_P), each the worst over the routes, and fails the run with no figure where a route reads under 1 aF, as the schematic netlists do.
+
+The bench was compared with stand-ins and a hand calculation (``tests/test_routes_bench.py``). Routes of ideal capacitors in place of the cells read their values; a line 10 % larger on P or on N sets the figure either way round; the worst route is read as the shortest and as the longest; a stray from P to VSS adds to C_P only and one from P to N to C_PN too; a missing route, the schematic netlists and wrong ports void the run. By hand from the nominal part of the kit's Magic extraction table, a 0.4 um Metal3 line over a Metal2 plane with grounded neighbours 0.4 um away has 26.9 aF/um of area, 99.1 aF/um of fringe to the plane on its two edges and 212.3 aF/um of sidewall to the neighbours (37.679 aF/um over the spacing less 0.045 um, on each side): 0.338 fF/um with the whole fringe, and 0.239 fF/um with the fringe shielded. route_straight reads 0.268 fF/um, between the two, and its C_PN of 0.105 fF/um is within 2 % of the 0.106 fF/um of sidewall to one neighbour.
 
 Checks
 ------
