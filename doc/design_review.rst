@@ -283,7 +283,7 @@ The work of *shielded differential route and shield_tied, with the open-shield f
      - The same random review: a set of 0.21 um lines with a run of 3 um failed V1.a and V2.a (cut size 0.19 um). Where a run had room for one tie and less than one more, the ties were spread to its two ends, 100 nm or less apart, and their cuts merged into one shape too large.
      - medium
      - A run whose clear length exceeds one tie by less than 1 um (the least tie pitch) holds one tie, centred. Otherwise neighbouring ties stand at least half the tie pitch apart.
-     - ``test_short_run_holds_one_tie_on_each_shield_line`` in ``tests/test_route_review.py``: a run 0.39 um long holds one tie on each shield line, and its two cuts on each level stand apart, each of the kit's one size.
+     - ``test_short_run_holds_one_tie_on_each_shield_line`` in ``tests/test_route_review.py``: a run 0.69 um long holds one tie on each shield line, and its two cuts on each level stand apart, each of the kit's one size.
    * - DF3
      - signoff's lvs fails every route with "the schematic holds no device". A route is wiring only, so its schematic holds its three ports and nothing else. Magic's extraction of the same cells passes (pex), with capacitance only.
      - medium

@@ -12,7 +12,7 @@ Route = diff_route.DiffRouteParams
 # A set of the random review whose two ties on a 3 um run overlapped before a run with room for one tie got one
 # (design review, DF2). The set whose cuts stood too close across a corner is route_narrow of cells/primitives.toml,
 # which signoff's drc judges in every run.
-SHORT_RUN = Route("route_t", [[0, 0], [0.39, 0]], "Metal3", "Metal1", 0.21, 0.5, 2.5)
+SHORT_RUN = Route("route_t", [[0, 0], [0.69, 0]], "Metal3", "Metal1", 0.21, 0.5, 2.5)
 
 
 def cuts(gds, kit, level):
