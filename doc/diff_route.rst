@@ -40,7 +40,7 @@ Parameters
      - meaning and bounds
    * - path
      -
-     - um, 2 to 32 points on the 5 nm grid, each run along x or y, each corner a right angle. A run must be long enough that its innermost shield line, shortened at its corners, holds a tie clear of them. Runs that do not meet at a corner keep their bundles apart by the spacing and by the space that their planes' metals need between shapes as wide as the bundle. No side of the cell may exceed 1 mm.
+     - um, 2 to 32 points on the 5 nm grid, each run along x or y, each corner a right angle. A run must be long enough that its innermost shield line, shortened at its corners, holds a tie clear of them. A path of one run must also be at least as long as the width, for the pins at its ends, and long enough for lines of that width to hold the metal's least area (0.144 um2, so 0.72 um for 0.2 um lines). Runs that do not meet at a corner keep their bundles apart by the spacing and by the space that their planes' metals need between shapes as wide as the bundle. No side of the cell may exceed 1 mm.
    * - metal
      - Metal3
      - Metal2 to Metal5

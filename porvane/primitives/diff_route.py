@@ -156,11 +156,12 @@ def check_runs(params, kit, sizes, runs):
             raise ParameterError(params.name, "path", f"the run from point {index} to point {index + 1} is {microns(run)} um, under the {microns(least)} um that a tie on every shield line needs")
 
     # Lines of a path of one run are no longer than the run, so it alone must give each line the metal's least area
+    # and hold the square pin at each end
     area = round(kit.rule("Mn_d") * 1_000_000)
     step = kit.grid_nm
-    least = -(-area // (sizes.width * step)) * step
+    least = max(-(-area // (sizes.width * step)) * step, sizes.width)
     if len(runs) == 1 and runs[0] < least:
-        raise ParameterError(params.name, "path", f"the run is {microns(runs[0])} um, under the {microns(least)} um at which lines {microns(sizes.width)} um wide hold the least {params.metal} area of {kit.rule('Mn_d')} um2")
+        raise ParameterError(params.name, "path", f"the run is {microns(runs[0])} um, under the {microns(least)} um at which lines {microns(sizes.width)} um wide hold the least {params.metal} area of {kit.rule('Mn_d')} um2 and a square pin")
 
 
 def check_clear(params, kit, sizes):
