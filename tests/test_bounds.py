@@ -2,12 +2,13 @@ import gdstk
 import pytest
 
 from porvane import build
-from porvane.primitives import MAX_SIDE, ParameterError, check_side, guard_ring, mirror, pair, resistor_array
+from porvane.primitives import MAX_SIDE, ParameterError, check_side, diff_route, guard_ring, mirror, pair, resistor_array
 from porvane.spice import Subckt
 
 Array = resistor_array.ResistorArrayParams
 Pair = pair.PairParams
 Ring = guard_ring.GuardRingParams
+Route = diff_route.DiffRouteParams
 
 # The set of the third review: 16 legs at a step of 1.7, the longest 80148 units
 MILLIONS = Array("res_t", 3.21, 0.515, 28, legs=16, step=1.7, switch_w=1.825, switch_l=0.145, switch_fingers=8)
@@ -44,7 +45,7 @@ def test_side_at_the_bound_passes_and_one_nm_past_is_refused():
 
 
 # Rows of unequal width with the widest first and last, a switch row wider than its bars and bars wider than their
-# switch row, and rings around boxes and cells
+# switch row, rings around boxes and cells, and routes that run west and south or spiral inward
 ESTIMATED = [
     ("pair", Pair("pair_wide_first", "sg13_lv_nmos", 1.0, 0.5, 12, "ABBA/AABB/BBAA", sources="split")),
     ("pair", Pair("pair_wide_last", "sg13_lv_nmos", 1.0, 0.5, 12, "AABB/BBAA/ABBA", sources="split")),
@@ -59,6 +60,8 @@ ESTIMATED = [
     ("guard_ring", Ring("ring_tall", "ntap", 3.0, inner=(0.0, -5.0, 7.0, 30.0), clearance=2.0)),
     ("guard_ring", Ring("ring_res", "ptap", 1.0, around="res_r3_8leg")),
     ("guard_ring", Ring("ring_ring", "ptap", 0.5, around="ring_ntap_pair_n4")),
+    ("diff_route", Route("route_west_south", [[0, 0], [-30, 0], [-30, -12], [-50, -12]], "Metal5", "Metal2", width=1.0, spacing=0.5)),
+    ("diff_route", Route("route_spiral_in", [[0, 0], [40, 0], [40, 30], [8, 30], [8, 10], [28, 10]])),
 ]
 
 
