@@ -263,7 +263,7 @@ A third review of the generators built random parameter sets and judged each wit
 Changes from build step six
 ---------------------------
 
-The work of *shielded differential route and shield_tied, with the open-shield fault* did not change the architecture. The route may put its shield plane more than one metal below its lines, and then draws a wall under each shield line on every metal between, which the plan's table allows with its shield metal parameter. Four findings made while building the route are kept below as DF1 to DF4. The routes were judged by the signoff run of the primitives configuration that .ci/run made on a clean clone of main while building this step, and by the scratch runs named in each row.
+The work of *shielded differential route and shield_tied, with the open-shield fault* did not change the architecture. The route may put its shield plane more than one metal below its lines, and then draws a wall under each shield line on every metal between, which the plan's table allows with its shield metal parameter. Six findings made while building the route are kept below as DF1 to DF6. The routes were judged by the signoff run of the primitives configuration that .ci/run made on a clean clone of main while building this step, and by the scratch runs named in each row.
 
 .. list-table::
    :header-rows: 1
@@ -278,7 +278,7 @@ The work of *shielded differential route and shield_tied, with the open-shield f
      - The first drawing of route_bends failed the kit's V1.b and V2.b (cut space 0.22 um) at all four corners: the ties of the two runs that meet at a corner each stopped at the corner's square, so their cuts stood 155 nm apart along both axes. With the ties a half width further out, forty random parameter sets drawn with a fixed seed (seed 7; metals Metal2 to Metal5 over any lower metal, lines 0.2 to 2 um, spacings 0.21 to 1 um, one to six runs of 3 to 33.5 um, tie pitches of 1 to 10 um), built and judged by ``signoff run --only drc,pex`` in a scratch configuration, found the same fault at 0.2 um lines in six of the 25 accepted sets: their cuts stood 219 nm apart across the corner.
      - medium
      - A tie keeps the line's width plus a cut's space (0.22 um) from the corner point along its run (``corner_clearance``), and the least run length grows by the same.
-     - The failing set, with corners both ways, is route_narrow of ``cells/primitives.toml`` (0.2 um lines, 0.21 um spacing), through drc and pex in the primitives configuration. After the change all 24 accepted sets of the same random review passed drc and pex in the scratch run. ``test_random_sets_build_with_every_shield_tied`` in ``tests/test_route_review.py`` draws the same forty sets, asserts that the generator accepts the same 24, and finds every shield of them tied with P, N and VSS each one net; it runs no drc.
+     - The failing set, with corners both ways, is route_narrow of ``cells/primitives.toml`` (0.2 um lines, 0.21 um spacing), through drc and pex in the primitives configuration. After the change all 24 accepted sets of the same random review passed drc and pex in the scratch run. ``test_random_sets_build_with_every_shield_tied`` in ``tests/test_route_review.py`` draws the same forty sets, asserts that the generator accepts 16 of them (DF6 refuses eight of the 24 since), and finds every shield of them tied with P, N and VSS each one net; it runs no drc.
    * - DF2
      - The same random review: a set of 0.21 um lines with a run of 3 um failed V1.a and V2.a (cut size 0.19 um). Where a run had room for one tie and less than one more, the ties were spread to its two ends, 100 nm or less apart, and their cuts merged into one shape too large.
      - medium
@@ -294,3 +294,13 @@ The work of *shielded differential route and shield_tied, with the open-shield f
      - medium
      - None in the route. When the filter is drawn, the input route's resistance is to be taken out of the input resistor, and the filter's benches run on the filter's own extraction, in which signoff's pex of a cell with devices gives resistance.
      - Pending as plan:review:route_resistance, to be covered by the ac bench of the extracted filter in *filter layout, code picker and signoff, with the cap and shield faults*.
+   * - DF5
+     - A straight route of one short run was accepted and failed the kit's drc: 0.29 um of 0.2 um lines failed M3.d (Metal3 area under 0.144 um2), the random review's 0.39 um run of 0.21 um lines failed M2.d and M3.d, and a route 0.36 um long of 0.4 um lines failed Pin.f_M3, its square end pins reaching past the line. In a bent path every line is longer than one tie and a corner's clearance on each side, so only a path of one run was short enough. Found by the generator's tests, in a scratch configuration of 30 routes at every bound judged with ``signoff run --only drc,pex``.
+     - low
+     - A path of one run is refused, naming ``path``, under the length at which lines of its width hold the metal's least area, and under the width itself.
+     - The refusals just under each length and the sets at each length built (``tests/test_diff_route.py``). The 30 routes of that scratch run, with the pitch of eight of them raised to the least that DF6 allows, and the 24 accepted sets of the random review, 50 routes in all, passed drc and pex in a second scratch run, and the shield check found all 50 tied.
+   * - DF6
+     - The tie pitch held within each run but not across a corner. Ties stand a corner's clearance either side of the corner point, so with 0.4 um lines and a tie pitch of 1 um two ties stood 1.53 um apart along the line across each corner. Where both runs held one centred tie the gap grew further: 2.025 um against a pitch of 2 um, and 5.225 um against the default 5 um with 2 um lines. Found by the generator's tests, which measure the gaps along each shield line.
+     - low
+     - On a bent path the tie pitch is refused, naming ``tie_pitch``, under twice the corner clearance plus a tie plus 1 um and a grid step, the largest gap that the placement leaves across a corner. With 0.4 um lines that is 2.535 um, under the default of 5 um; with 2 um lines it is 5.735 um. Of the forty random sets, 16 are now accepted, all among the 24 that passed drc before.
+     - ``test_ties_along_every_shield_line_are_at_most_the_tie_pitch_apart_across_its_corners`` in ``tests/test_diff_route.py``, on the four sets and six of its own at the least pitch, among them the three that failed. The refusals one step under the bound for 0.4 and 2 um lines, and the sets at it built. The second scratch run of DF5.

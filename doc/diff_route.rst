@@ -9,7 +9,7 @@ Layout
 * The path is the centreline of the bundle: its two ends and its corners, in order, each run along x or along y and each corner a right angle.
 * Across the bundle, left to right as the path runs: a shield line, P, N, a shield line, all of ``width`` on ``metal``, ``spacing`` apart. Each line follows the path at its own offset, so at a corner the lines keep their spacing and the outer ones are longer. Every run of a line is one box that reaches half the width past each corner, so two runs overlap in a square at the corner. The lines end flush at the path's ends.
 * Under the whole bundle, from the outer edge of one shield line to the outer edge of the other, a plane on ``shield_metal``. Where the plane is more than one metal below, each shield line has a wall of the same width under it on every metal between.
-* Each shield line is tied to the plane by ties: on every level from the plane up, one or more cuts of that level in a length of the line that holds a cut with its endcaps (0.29 um). On every run of every shield line the ties stand at most ``tie_pitch`` apart, the first and the last flush with the clear part of the run, and each keeps the line's width plus a cut's space (0.22 um) from a corner point (design review, DF1). A run with room for one tie and less than 1 um more holds one tie, centred (DF2).
+* Each shield line is tied to the plane by ties: on every level from the plane up, one or more cuts of that level in a length of the line that holds a cut with its endcaps (0.29 um). Along every shield line the ties stand at most ``tie_pitch`` apart, measured along the line and across its corners. On each run the first and the last are flush with the clear part of the run, and each keeps the line's width plus a cut's space (0.22 um) from a corner point (design review, DF1). A run with room for one tie and less than 1 um more holds one tie, centred (DF2).
 * No cut lies under P or N. The cell holds no device and no substrate tie: VSS is a metal net that the cell above ties to its ground.
 
 Ports
@@ -55,7 +55,7 @@ Parameters
      - um, on a 10 nm step, at least the metal's least space beside lines of that width: 0.21 um, and 0.24 um beside lines wider than 0.39 um on a run over 1 um
    * - tie_pitch
      - 5.0
-     - um, 1 to 10, the most between two ties of a shield line
+     - um, 1 to 10, the most between two neighbouring ties along a shield line, across its corners too. On a bent path it must be at least twice the corner clearance (the width plus 0.22 um) plus a tie (0.29 um) plus 1 um and a grid step: 2.135 um for 0.2 um lines, 2.535 um for 0.4 um lines and 5.735 um for 2 um lines (design review, DF6)
 
 The width and the spacing take a 10 nm step because the lines' edges fall at half a width and at half a pitch from the centreline. A set outside any bound is refused with the parameter named, before any file is written.
 

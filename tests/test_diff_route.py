@@ -85,6 +85,10 @@ def staircase(count):
     (dict(tie_pitch=0.995), "tie_pitch", "outside 1 to 10 um"),
     (dict(tie_pitch=10.005), "tie_pitch", "outside 1 to 10 um"),
     (dict(tie_pitch=5.0025), "tie_pitch", "grid"),
+    # Across a corner, two ties of 0.4 um lines stand 2 x 0.62 um of clearance and a tie of 0.29 um apart, and up to
+    # 1 um more where both runs hold one centred tie
+    (dict(path=BENT, tie_pitch=2.53), "tie_pitch", "under the 2.535 um that ties of lines 0.4 um wide can keep along the line across a corner"),
+    (dict(path=BENT, width=2.0, spacing=0.5), "tie_pitch", "5 um is under the 5.735 um"),
 ])
 def test_refused_with_the_parameter_named_and_nothing_written(tmp_path, kit, changes, parameter, words):
     error = refused(tmp_path, kit, params(**changes))
@@ -109,6 +113,8 @@ def test_refused_with_the_parameter_named_and_nothing_written(tmp_path, kit, cha
     dict(path=[[0, 0], [10, 0], [10, 8], [3, 8], [3, 3.2]]),
     dict(tie_pitch=1.0),
     dict(tie_pitch=10.0),
+    dict(path=BENT, tie_pitch=2.535),
+    dict(path=BENT, width=2.0, spacing=0.5, tie_pitch=5.735),
 ])
 def test_just_inside_each_limit_is_built(tmp_path, kit, changes):
     assert built(tmp_path, kit, params(**changes))
@@ -141,14 +147,14 @@ def test_path_past_the_side_is_refused(tmp_path, kit, path):
 
 # Left and right turns over a plane two metals down, lines of 1 um from Metal5 to Metal2, an inward spiral of four
 # turns, ties at their least pitch, and U-turns whose middle run leaves the inner shield line room for one tie only
-# (0.99 um over a tie), at a 2 um pitch and with 2 um lines at the default pitch
+# (0.99 um over a tie), with 0.4 um and with 2 um lines, each at the least tie pitch of its lines
 OWN = [
-    Route("route_turns", [[0, 0], [10, 0], [10, 10], [20, 10], [20, -5], [5, -5], [5, -15]], "Metal4", "Metal2", tie_pitch=2.0),
-    Route("route_m5_m2", [[0, 0], [30, 0], [30, -25], [60, -25]], "Metal5", "Metal2", width=1.0, spacing=0.5, tie_pitch=3.0),
+    Route("route_turns", [[0, 0], [10, 0], [10, 10], [20, 10], [20, -5], [5, -5], [5, -15]], "Metal4", "Metal2", tie_pitch=2.535),
+    Route("route_m5_m2", [[0, 0], [30, 0], [30, -25], [60, -25]], "Metal5", "Metal2", width=1.0, spacing=0.5, tie_pitch=3.735),
     Route("route_spiral", [[0, 0], [40, 0], [40, 30], [8, 30], [8, 10], [28, 10]]),
-    Route("route_tight_ties", [[0, 0], [12, 0], [12, 6], [4, 6]], tie_pitch=1.0),
-    Route("route_one_tie_run", [[0, 0], [10, 0], [10, 4.92], [0, 4.92]], tie_pitch=2.0),
-    Route("route_wide_one_tie_run", [[0, 0], [20, 0], [20, 13.22], [0, 13.22]], width=2.0, spacing=0.5),
+    Route("route_tight_ties", [[0, 0], [12, 0], [12, 6], [4, 6]], tie_pitch=2.535),
+    Route("route_one_tie_run", [[0, 0], [10, 0], [10, 4.92], [0, 4.92]], tie_pitch=2.535),
+    Route("route_wide_one_tie_run", [[0, 0], [20, 0], [20, 13.22], [0, 13.22]], width=2.0, spacing=0.5, tie_pitch=5.735),
 ]
 ROUTES = {**parameter_sets("diff_route"), **{p.name: p for p in OWN}}
 NAMES = sorted(ROUTES)
@@ -287,16 +293,7 @@ def test_ties_on_every_run_of_every_shield_line_are_at_most_the_tie_pitch_apart(
 
 # The last tie of a run and the first of the next keep the width and a cut's space from the corner on either side, two
 # of those clearances and a tie apart along the line; a run with room for one tie centres it, up to 0.5 um further out
-PAST_THE_PITCH = {
-    "route_tight_ties": "ties 1.53 um apart along the line across each corner, over the tie_pitch of 1 um",
-    "route_one_tie_run": "the centred tie of the inner middle run 2.025 um along the line from its neighbours, over the tie_pitch of 2 um",
-    "route_wide_one_tie_run": "the centred tie of the inner middle run 5.225 um along the line from its neighbours, over the default tie_pitch of 5 um",
-}
-
-
-@pytest.mark.parametrize("name", [
-    pytest.param(name, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=PAST_THE_PITCH[name]))
-    if name in PAST_THE_PITCH else name for name in NAMES])
+@pytest.mark.parametrize("name", NAMES)
 def test_ties_along_every_shield_line_are_at_most_the_tie_pitch_apart_across_its_corners(routes, kit, name):
     sizes, placed = ties_of(routes, kit, name)
     assert all(gap <= sizes.tie_pitch for ties in placed for gap in gaps(ties))

@@ -56,17 +56,17 @@ def random_sets(seed, count):
 
 
 def test_random_sets_build_with_every_shield_tied(tmp_path, kit):
-    # The forty sets of the random review (seed 7); the 24 that the generator accepts passed signoff's drc and pex in
-    # the review's scratch run
+    # The forty sets of the random review (seed 7). The generator now accepts 16 of them, all among the 24 that it
+    # accepted when the review's scratch run passed them through signoff's drc and pex
     accepted = []
     for params in random_sets(7, 40):
         try:
             diff_route.validate(params, kit)
         except ParameterError as error:
-            assert error.parameter in ("width", "spacing", "path")
+            assert error.parameter in ("width", "spacing", "path", "tie_pitch")
             continue
         accepted.append(params)
-    assert len(accepted) == 24
+    assert len(accepted) == 16
     build.build([("diff_route", params) for params in accepted], tmp_path, kit)
     for params in accepted:
         gds = tmp_path / "gds" / f"{params.name}.gds"

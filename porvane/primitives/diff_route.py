@@ -25,7 +25,7 @@ class DiffRouteParams:
     shield_metal: str = "Metal2"  # of the shield plane under the bundle, any metal below metal
     width: float = 0.4  # um, of every line
     spacing: float = 0.4  # um, between neighbouring lines
-    tie_pitch: float = 5.0  # um, the most between two ties of a shield line to the plane
+    tie_pitch: float = 5.0  # um, the most between two neighbouring ties along a shield line, across its corners too
 
 
 @dataclass(frozen=True)
@@ -146,7 +146,8 @@ def validate(params, kit, known=None):
 
 
 def check_runs(params, kit, sizes, runs):
-    """Every run long enough that its innermost shield line, shortened at both corners, still holds a tie clear of them."""
+    """Every run long enough that its innermost shield line, shortened at both corners, still holds a tie clear of them,
+    and the tie pitch one that the ties can keep across the corners."""
     tie = tie_length(kit, sizes.metals)
     for index, run in enumerate(runs):
         corners = (index > 0) + (index < len(runs) - 1)
@@ -154,6 +155,13 @@ def check_runs(params, kit, sizes, runs):
         least = corners * (sizes.half_bundle - sizes.width // 2 + corner_clearance(kit, sizes.width)) + tie
         if run < least:
             raise ParameterError(params.name, "path", f"the run from point {index} to point {index + 1} is {microns(run)} um, under the {microns(least)} um that a tie on every shield line needs")
+
+    # Across a corner two neighbouring ties stand a corner's clearance either side of it, and where both runs hold one
+    # centred tie, up to the least tie pitch further; the ties of a bent path keep the pitch along the line only above that
+    if len(runs) > 1:
+        least = 2 * corner_clearance(kit, sizes.width) + tie + TIE_PITCH_LEAST + kit.grid_nm
+        if sizes.tie_pitch < least:
+            raise ParameterError(params.name, "tie_pitch", f"{microns(sizes.tie_pitch)} um is under the {microns(least)} um that ties of lines {microns(sizes.width)} um wide can keep along the line across a corner")
 
     # Lines of a path of one run are no longer than the run, so it alone must give each line the metal's least area
     # and hold the square pin at each end
