@@ -12,7 +12,7 @@ Geometry is drawn with gdstk. Device cores (MOS, rppd and cap_cmim) come from th
 | mirror | mirror_n1x4, mirror_p1x1x2x4, mirror_n2x3_gate | reference and outputs built of equal units in one row, mirror-symmetric about its centre, dummy units at both ends tied to the source, reference drain tied to the gates in the cell or brought out, ports labelled on metal (doc/mirror.rst) |
 | resistor_array | res_fixed_5, res_r3_8leg, res_r4_8leg | equal rppd unit bars in one direction, one row for each leg, joined in series on Metal1; a fixed resistor is one leg, a tuned one has parallel legs in a geometric series with an NMOS switch each, scaled to its leg; dummy bars at both ends of every row tied to VSS, ptap rings, ports labelled on metal (doc/resistor_array.rst) |
 | cap_array | cap_pn_8, cap_2x3x4, cap_4x4x8 | equal cap_cmim units on one grid, each group's units placed in pairs mirrored through the grid's centre, rings of dummy units with both plates on VSS; every unit's bottom and top plate tabbed to its group's lines in the channel beside its column, a VSS shield line between the bottom and top lines, Metal2 trunks to the pins (doc/cap_array.rst) |
-| diff_route | route_straight, route_bends, route_long, route_narrow | a P and an N line on one metal along a path of straight runs and right-angle corners, a VSS shield line on each side of them on the same metal, a VSS shield plane under the whole bundle on a lower metal, and under each shield line a wall on every metal between; each shield line tied to the plane by cuts at most a given pitch apart (1 to 10 um) on every run; P and N labelled at both ends, VSS once at the start. The cell holds no device (doc/diff_route.rst) |
+| diff_route | route_straight, route_bends, route_long, route_narrow | a P and an N line on one metal along a path of straight runs and right-angle corners, a VSS shield line on each side of them on the same metal, a VSS shield plane under the whole bundle on a lower metal, and under each shield line a wall on every metal between; each shield line tied to the plane by cuts on every run, at most a given pitch apart along the line (1 to 10 um, and on a bent path at least what its corners allow); P and N labelled at both ends, VSS once at the start. The cell holds no device (doc/diff_route.rst) |
 | guard_ring | ring_ptap_pair_p8, ring_ntap_pair_n4, ring_ptap_pair_n8_2row, ring_ptap_pair_n4 | one continuous ptap or NWell ntap ring of diffusion, contacts and Metal1 around a box or a cell, the cell's ports brought out across it on Metal2 or higher (doc/guard_ring.rst) |
 
 Each generator checks its parameter set before anything is drawn. A set that it cannot draw clean (off the 5 nm grid, past a kit limit, a cell over 1 mm on a side or over its generator's count of units, fingers or bars, a pair pattern without a common centroid, a substrate ring on a net other than the substrate's, a route whose runs are too short for a tie or come too close to each other) is refused with the parameter named, and no file is written. A parameter file that is not valid TOML, or a value of the wrong type, is refused in one line that names the file, the cell and the parameter.
