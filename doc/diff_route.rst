@@ -96,7 +96,7 @@ Cells and figures
      - 0.2, 0.21
      - 2.5
 
-The figures below come from the ``signoff run signoff/primitives.toml`` made in the main work tree at commit e3920df on 2026-12-23, on the cells of ``cells/primitives.toml`` extracted by signoff's pex. Magic extracts the routes with capacitance only (design review, DF4), and from one table at every corner, so typical, slow_hot and fast_cold read the same to every digit.
+The figures below come from the ``signoff run signoff/primitives.toml`` that ``.ci/run`` made on a clean clone of main at commit 6fa2619 on 2026-12-23 (an earlier run in the main work tree at e3920df gave the same values to every digit), on the cells of ``cells/primitives.toml`` extracted by signoff's pex. Magic extracts the routes with capacitance only (design review, DF4), and from one table at every corner, so typical, slow_hot and fast_cold read the same to every digit.
 
 .. list-table::
    :header-rows: 1
