@@ -78,15 +78,17 @@ class Drawing:
         self.cut_array("Cont", box, rule("Cnt_a"), rule("Cnt_b"), margin_x, margin_y,
                        rule("Cnt_b1"), int(self.kit.rule("Cnt_b1_nr")))
 
-    def vias(self, level, box):
-        """Cuts of Via<level> filling box, which the metals below and above must both cover."""
+    def vias(self, level, box, along_x=None):
+        """Cuts of Via<level> filling box, which the metals below and above must both cover. The endcap is kept along x
+        where along_x, along y where not, and along the box's longer side where it is not given."""
         rule = self.kit.rule_nm
         prefix = "V1" if level == 1 else "Vn"
-        enclosure = max(rule(f"{prefix}_c"), rule("Mn_c"))
-        endcap = max(rule(f"{prefix}_c1"), rule("Mn_c1"))
+        side, enclosure, endcap = via_rules(self.kit, level)
         x0, y0, x1, y1 = box
-        margin_x, margin_y = (endcap, enclosure) if x1 - x0 >= y1 - y0 else (enclosure, endcap)
-        self.cut_array(f"Via{level}", box, rule(f"{prefix}_a"), rule(f"{prefix}_b"), margin_x, margin_y,
+        if along_x is None:
+            along_x = x1 - x0 >= y1 - y0
+        margin_x, margin_y = (endcap, enclosure) if along_x else (enclosure, endcap)
+        self.cut_array(f"Via{level}", box, side, rule(f"{prefix}_b"), margin_x, margin_y,
                        rule(f"{prefix}_b1"), int(self.kit.rule(f"{prefix}_b1_nr")))
 
     # COMPOSITES
@@ -124,6 +126,13 @@ class Drawing:
         centre = (self.snap((box[0] + box[2]) // 2), self.snap((box[1] + box[3]) // 2))
         self.label(metal, net, centre, "pin")
         self.label(metal, net, centre, "text")
+
+
+def via_rules(kit, level):
+    """Cut side, the least enclosure of a cut by both its metals, and the least endcap, of Via<level>, in nm."""
+    rule = kit.rule_nm
+    prefix = "V1" if level == 1 else "Vn"
+    return rule(f"{prefix}_a"), max(rule(f"{prefix}_c"), rule("Mn_c")), max(rule(f"{prefix}_c1"), rule("Mn_c1"))
 
 
 def ring(outer, width):

@@ -1,6 +1,7 @@
 import gdstk
 
 from row_layouts import label, rect
+import parameter_sets
 
 BAR_RAILS = ("VSS",)
 
@@ -105,7 +106,4 @@ def place(index, y=LENGTH // 2):
 
 def cells_file(tmp_path, names):
     """A parameter file of resistor arrays of those names, for the check commands."""
-    text = "".join(f'[[resistor_array]]\nname = "{name}"\nw = 0.5\nl = 1.0\nfirst = 2\n\n' for name in names)
-    path = tmp_path / "cells.toml"
-    path.write_text(text)
-    return str(path)
+    return parameter_sets.cells_file(tmp_path, "resistor_array", names, "w = 0.5\nl = 1.0\nfirst = 2\n")

@@ -3,6 +3,7 @@ import gdstk
 from bar_layouts import cut
 from porvane.checks.__main__ import CAP_ARRAYS
 from row_layouts import label, rect
+import parameter_sets
 
 # Unit geometry in nm
 SIDE = 2000  # MIM side
@@ -128,7 +129,4 @@ def place(units, row, column, width=SIDE):
 
 def cells_file(tmp_path, names):
     """A parameter file of capacitor arrays of those names, for the check commands, which read no other parameter."""
-    text = "".join(f'[[{CAP_ARRAYS[0]}]]\nname = "{name}"\nw = 5.0\nl = 5.0\ngroups = [2, 2]\ncolumns = 2\n\n' for name in names)
-    path = tmp_path / "cells.toml"
-    path.write_text(text)
-    return str(path)
+    return parameter_sets.cells_file(tmp_path, CAP_ARRAYS[0], names, "w = 5.0\nl = 5.0\ngroups = [2, 2]\ncolumns = 2\n")

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from parameter_sets import built_netlists, parameter_sets
+from parameter_sets import bench_figures, built_netlists, parameter_sets, stand_in_netlist
 from porvane import ngspice
 from porvane.primitives import cap_array
 
@@ -41,15 +41,11 @@ def stand_ins(tmp_path, arrays, errors=None, strays=None, crossed=None):
         for (group, other), farad in crossed.get(tag, {}).items():
             text.append(f"CX{group}{other} {cap_array.bottom(group)} {cap_array.top(other)} {farad}")
         text.append(f".ends {name}")
-    path = tmp_path / "stand_ins.spice"
-    path.write_text("\n".join(text) + "\n")
-    return [path]
+    return stand_in_netlist(tmp_path, text)
 
 
 def figures(tmp_path, includes, deck=None):
-    result = ngspice.run(deck or DECK.read_text(), tmp_path / "run", includes=includes)
-    assert len(result["ratio_error_pct"]) == 3 and len(result["unit_ff"]) == 3 and len(result["cross_pct"]) == 3
-    return result
+    return bench_figures(deck or DECK.read_text(), tmp_path, includes, {"ratio_error_pct": 3, "unit_ff": 3, "cross_pct": 3})
 
 
 # THE DECK FOLLOWS THE PARAMETERS

@@ -5,6 +5,7 @@ from porvane.checks.__main__ import main
 from porvane.checks.dummies_tied import dummies_tied
 from porvane.checks.fingers import read_fingers
 from row_layouts import LENGTH, RAILS, WIDTH, label, matched_row, rect, write_row
+import parameter_sets
 
 
 def fingers(path, cell_name, kit):
@@ -130,10 +131,7 @@ def test_built_pairs_and_mirrors_are_tied(matched_cells, kit):
 # COMMAND LINE
 
 def cells_file(tmp_path, names):
-    text = "".join(f'[[pair]]\nname = "{name}"\ndevice = "sg13_lv_nmos"\nw = 2.0\nl = 0.4\nfingers = 4\n\n' for name in names)
-    path = tmp_path / "cells.toml"
-    path.write_text(text)
-    return str(path)
+    return parameter_sets.cells_file(tmp_path, "pair", names, 'device = "sg13_lv_nmos"\nw = 2.0\nl = 0.4\nfingers = 4\n')
 
 
 @pytest.mark.parametrize("order", [("row_a", "row_b"), ("row_b", "row_a")])

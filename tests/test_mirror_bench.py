@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from parameter_sets import built_netlists
+from parameter_sets import bench_figures, built_netlists, stand_in_netlist
 from porvane import ngspice
 
 DECK = Path("benches/mirror.sp")
@@ -25,15 +25,11 @@ def stand_ins(tmp_path, n14=(4,), p=(1, 2, 4), n23=(1.5,)):
     text += [".subckt mirror_p1x1x2x4 D1 D2 D3 G S B", "Rref S inner 10k", "Vsense inner G 0"]
     text += [f"F{k} S D{k + 1} Vsense {gain}" for k, gain in enumerate(p)]
     text += [".ends mirror_p1x1x2x4"]
-    path = tmp_path / "stand_ins.spice"
-    path.write_text("\n".join(text) + "\n")
-    return [path]
+    return stand_in_netlist(tmp_path, text)
 
 
 def errors(tmp_path, includes, deck=None):
-    result = ngspice.run(deck or DECK.read_text(), tmp_path / "run", includes=includes)["ratio_error_pct"]
-    assert len(result) == 3
-    return result
+    return bench_figures(deck or DECK.read_text(), tmp_path, includes, {"ratio_error_pct": 3})["ratio_error_pct"]
 
 
 def test_schematic_mirrors_read_almost_no_error(tmp_path, netlists):
@@ -77,9 +73,7 @@ def test_missing_mirror_fails(tmp_path, netlists):
 # OUTPUTS 100 MV FURTHER FROM THEIR RAILS
 
 def shifted(tmp_path, includes, deck=None):
-    result = ngspice.run(deck or DECK.read_text(), tmp_path / "run", includes=includes)["ratio_error_100mv_pct"]
-    assert len(result) == 5
-    return result
+    return bench_figures(deck or DECK.read_text(), tmp_path, includes, {"ratio_error_100mv_pct": 5})["ratio_error_100mv_pct"]
 
 
 def test_shifted_error_keeps_its_sign(tmp_path):

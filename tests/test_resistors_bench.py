@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from parameter_sets import built_netlists, parameter_sets
+from parameter_sets import bench_figures, built_netlists, parameter_sets, stand_in_netlist
 from porvane import ngspice
 from porvane.primitives import resistor_array
 
@@ -38,15 +38,11 @@ def stand_ins(tmp_path, arrays, errors=None, switches=None, fixed=1650.0):
             text.append(f"R{k} A T{k} {count * UNIT * (1 + error)}")
             text.append(f"B{k} T{k} B I = V(T{k}, B) * V(G{k}) / ({ohm} * 1.2)")
         text.append(f".ends {name}")
-    path = tmp_path / "stand_ins.spice"
-    path.write_text("\n".join(text) + "\n")
-    return [path]
+    return stand_in_netlist(tmp_path, text)
 
 
 def figures(tmp_path, includes, deck=None):
-    result = ngspice.run(deck or DECK.read_text(), tmp_path / "run", includes=includes)
-    assert len(result["ratio_error_pct"]) == 2 and len(result["switch_ohm"]) == 2 and len(result["leg_ohm"]) == 3
-    return result
+    return bench_figures(deck or DECK.read_text(), tmp_path, includes, {"ratio_error_pct": 2, "switch_ohm": 2, "leg_ohm": 3})
 
 
 # THE DECK FOLLOWS THE PARAMETERS

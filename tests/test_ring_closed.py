@@ -5,6 +5,7 @@ from porvane.checks import CheckError
 from porvane.checks.__main__ import main
 from porvane.checks.ring_closed import ring_closed
 from porvane.draw import ring
+import parameter_sets
 
 GUARDED = (0.0, 0.0, 10.0, 6.0)
 OUTER = (-1500, -1500, 11500, 7500)  # nm, a ring 0.5 um wide at 1 um from the guarded box
@@ -153,10 +154,7 @@ def test_missing_guarded_cell_fails(tmp_path, kit):
 # COMMAND LINE
 
 def cells_file(tmp_path, names):
-    text = "".join(f'[[guard_ring]]\nname = "{name}"\nkind = "ptap"\nwidth = 0.5\ninner = {list(GUARDED)}\n\n' for name in names)
-    path = tmp_path / "cells.toml"
-    path.write_text(text)
-    return str(path)
+    return parameter_sets.cells_file(tmp_path, "guard_ring", names, f'kind = "ptap"\nwidth = 0.5\ninner = {list(GUARDED)}\n')
 
 
 @pytest.mark.parametrize("order", [("ring_a", "ring_b"), ("ring_b", "ring_a")])

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from parameter_sets import built_netlists, parameter_sets
+from parameter_sets import bench_figures, built_netlists, parameter_sets, stand_in_netlist
 from porvane import ngspice
 from porvane.primitives import diff_route
 
@@ -46,14 +46,12 @@ def stand_ins(tmp_path, lengths, lines=None, across=None, strays=None, only=ROUT
         for number, (first, second, farad) in enumerate(strays.get(tag, [])):
             text.append(f"CS{number} {first} {second} {farad * length}")
         text.append(f".ends {name}")
-    path = tmp_path / "stand_ins.spice"
-    path.write_text("\n".join(text) + "\n")
-    return [path]
+    return stand_in_netlist(tmp_path, text)
 
 
 def figures(tmp_path, includes):
-    result = ngspice.run(DECK.read_text(), tmp_path / "run", includes=includes)
-    assert all(len(result[name]) == 1 for name in ("cap_ff_per_um", "imbalance_pct", "coupling_pct"))
+    counts = {"cap_ff_per_um": 1, "imbalance_pct": 1, "coupling_pct": 1}
+    result = bench_figures(DECK.read_text(), tmp_path, includes, counts)
     return {name: values[0] for name, values in result.items()}
 
 

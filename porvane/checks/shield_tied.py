@@ -19,8 +19,9 @@ def placements(layout, cell, route):
     return found
 
 
-def name_of(net):
-    return net if net is not None else "no labelled net"
+def names(net):
+    """The names of a net as the trace gives it, where one net with two labels reads as both, comma-joined."""
+    return set((net or "").split(",")) - {""}
 
 
 def shields(layout, route, kit, metals):
@@ -28,16 +29,16 @@ def shields(layout, route, kit, metals):
 
     The route cell's own P and N labels tell its lines from its shields; nothing here reads whether a shield is tied."""
     extractor, _ = trace(layout, route, kit, route.name, {}, metals)
-    names = {name for circuit in extractor.netlist().each_circuit() for net in circuit.each_net() for name in (net.name or "").split(",")}
+    labelled = set().union(*(names(net.name) for circuit in extractor.netlist().each_circuit() for net in circuit.each_net()))
     for signal in SIGNALS:
-        if signal not in names:
+        if signal not in labelled:
             raise CheckError(f"{route.name} has no {signal} label on its metal, so its lines cannot be told from its shields")
     found = []
     for metal in METALS:
         shapes = extractor.layer_by_name(metal)
         for polygon in shapes.merged().each():
             net, _ = probe(extractor, shapes, polygon)
-            if not set((net or "").split(",")) & set(SIGNALS):
+            if not names(net) & set(SIGNALS):
                 found.append((metal, polygon))
     return found
 
@@ -64,7 +65,7 @@ def shield_tied(path, cell_name, kit, route_name, metals):
         for metal, polygon in found:
             placed = polygon.transformed(trans)
             net, _ = probe(extractor, extractor.layer_by_name(metal), placed)
-            if SHIELD not in (net or "").split(","):
+            if SHIELD not in names(net):
                 point = inside(placed)
-                findings.append(f"{cell_name}: {metal} shield of {route_name} at {location((point.x * scale, point.y * scale))} is not tied to {SHIELD}: it is on {name_of(net)}")
+                findings.append(f"{cell_name}: {metal} shield of {route_name} at {location((point.x * scale, point.y * scale))} is not tied to {SHIELD}: it is on {net or 'no labelled net'}")
     return findings

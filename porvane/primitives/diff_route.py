@@ -1,6 +1,6 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
-from porvane.draw import Drawing
+from porvane.draw import Drawing, via_rules
 from porvane.primitives import ParameterError, check_side, microns, on_grid
 from porvane.spice import Subckt
 
@@ -58,20 +58,14 @@ def metal_space(kit, metal, width, run):
     return space
 
 
-def via_rules(kit, level):
-    """Cut side, enclosure across a line and endcap along it, in nm, of Via<level> between its two metals."""
-    rule = kit.rule_nm
-    prefix = "V1" if level == 1 else "Vn"
-    metal_below = "M1" if level == 1 else "Mn"
-    enclosure = max(rule(f"{prefix}_c"), rule("Mn_c"), rule(f"{metal_below}_c"))
-    endcap = max(rule(f"{prefix}_c1"), rule("Mn_c1"), rule(f"{metal_below}_c1"))
-    return rule(f"{prefix}_a"), enclosure, endcap
+def cut_levels(metals):
+    """The via levels from the lowest of metals to the highest."""
+    return range(METALS.index(metals[0]) + 1, METALS.index(metals[-1]) + 1)
 
 
 def tie_length(kit, metals):
     """Length along a shield line of one tie, enough for a cut with its endcaps on every level."""
-    levels = range(METALS.index(metals[0]) + 1, METALS.index(metals[-1]) + 1)
-    longest = max(side + 2 * endcap for side, _, endcap in (via_rules(kit, level) for level in levels))
+    longest = max(side + 2 * endcap for side, _, endcap in (via_rules(kit, level) for level in cut_levels(metals)))
     step = 2 * kit.grid_nm
     return -(-longest // step) * step
 
@@ -80,17 +74,19 @@ def least_width(kit, metals):
     """Least line width: each metal's own, and a cut with its enclosure across the line on every level."""
     rule = kit.rule_nm
     widths = [rule("M1_a") if metal == "Metal1" else rule("Mn_a") for metal in metals]
-    levels = range(METALS.index(metals[0]) + 1, METALS.index(metals[-1]) + 1)
-    widths += [side + 2 * enclosure for side, enclosure, _ in (via_rules(kit, level) for level in levels)]
+    widths += [side + 2 * enclosure for side, enclosure, _ in (via_rules(kit, level) for level in cut_levels(metals))]
     return max(widths)
 
 
+def direction(start, end):
+    """Unit direction (dx, dy) from one point to another along x or y."""
+    (x0, y0), (x1, y1) = start, end
+    return (x1 > x0) - (x1 < x0), (y1 > y0) - (y1 < y0)
+
+
 def directions(points):
-    """Unit direction (dx, dy) of each run between two points."""
-    runs = []
-    for (x0, y0), (x1, y1) in zip(points, points[1:]):
-        runs.append(((x1 > x0) - (x1 < x0), (y1 > y0) - (y1 < y0)))
-    return runs
+    """Unit direction of each run between two points."""
+    return [direction(start, end) for start, end in zip(points, points[1:])]
 
 
 def read_path(params, kit):
@@ -138,11 +134,11 @@ def validate(params, kit, known=None):
 
     sizes = Sizes(points, width, spacing, tie_pitch, metals, ())
     check_runs(params, kit, sizes, runs)
-    check_clear(params, kit, sizes)
+    check_clear(params, kit, sizes, runs)
     # The plane under the whole bundle is the cell's outline: flush at the path's ends, half the bundle past its sides
     boxes = run_boxes(offset_line(points, 0), 2 * sizes.half_bundle)
     extent = tuple(check_side(name, "path", max(box[2 + axis] for box in boxes) - min(box[axis] for box in boxes)) for axis in (0, 1))
-    return Sizes(points, width, spacing, tie_pitch, metals, extent)
+    return replace(sizes, extent=extent)
 
 
 def check_runs(params, kit, sizes, runs):
@@ -172,11 +168,11 @@ def check_runs(params, kit, sizes, runs):
         raise ParameterError(params.name, "path", f"the run is {microns(runs[0])} um, under the {microns(least)} um at which lines {microns(sizes.width)} um wide hold the least {params.metal} area of {kit.rule('Mn_d')} um2 and a square pin")
 
 
-def check_clear(params, kit, sizes):
+def check_clear(params, kit, sizes, runs):
     """Runs that do not meet at a corner keep their bundles and planes apart by the spacing that the wider plane needs."""
     points = sizes.points
     bundle = 2 * sizes.half_bundle
-    longest = max(abs(x1 - x0) + abs(y1 - y0) for (x0, y0), (x1, y1) in zip(points, points[1:])) + bundle
+    longest = max(runs) + bundle
     apart = max(sizes.spacing, *(metal_space(kit, metal, bundle, longest) for metal in sizes.metals))
     boxes = []
     for (x0, y0), (x1, y1) in zip(points, points[1:]):
@@ -231,7 +227,7 @@ def run_boxes(line, width):
     last = len(line) - 2
     half = width // 2
     for index, ((x0, y0), (x1, y1)) in enumerate(zip(line, line[1:])):
-        dx, dy = (x1 > x0) - (x1 < x0), (y1 > y0) - (y1 < y0)
+        dx, dy = direction((x0, y0), (x1, y1))
         start = half if index > 0 else 0
         end = half if index < last else 0
         xs = (x0 - dx * start, x1 + dx * end)
@@ -253,7 +249,7 @@ def tie_boxes(line, width, tie, pitch, grid, clearance):
     last = len(line) - 2
     half = width // 2
     for index, ((x0, y0), (x1, y1)) in enumerate(zip(line, line[1:])):
-        dx, dy = (x1 > x0) - (x1 < x0), (y1 > y0) - (y1 < y0)
+        dx, dy = direction((x0, y0), (x1, y1))
         length = abs(x1 - x0) + abs(y1 - y0)
         start = clearance if index > 0 else 0
         spare = length - (clearance if index < last else 0) - start - tie
@@ -276,20 +272,10 @@ def tie_boxes(line, width, tie, pitch, grid, clearance):
     return ties
 
 
-def tie_vias(drawing, level, box, along_x):
-    """Cuts of Via<level> in a tie: the endcap along the line, which runs on past the tie, and the enclosure across it."""
-    side, enclosure, endcap = via_rules(drawing.kit, level)
-    prefix = "V1" if level == 1 else "Vn"
-    rule = drawing.kit.rule_nm
-    margin_x, margin_y = (endcap, enclosure) if along_x else (enclosure, endcap)
-    drawing.cut_array(f"Via{level}", box, side, rule(f"{prefix}_b"), margin_x, margin_y,
-                      rule(f"{prefix}_b1"), int(drawing.kit.rule(f"{prefix}_b1_nr")))
-
-
 def end_box(line, width, at_start):
     """A square of the line at the path's start or end."""
     (x0, y0), (x1, y1) = (line[0], line[1]) if at_start else (line[-1], line[-2])
-    dx, dy = (x1 > x0) - (x1 < x0), (y1 > y0) - (y1 < y0)
+    dx, dy = direction((x0, y0), (x1, y1))
     half = width // 2
     xs, ys = (x0, x0 + dx * width), (y0, y0 + dy * width)
     return (min(xs) - half * abs(dy), min(ys) - half * abs(dx), max(xs) + half * abs(dy), max(ys) + half * abs(dx))
@@ -301,7 +287,7 @@ def draw(params, sizes, kit, core=None, drawn=None):
     half_pitch = sizes.pitch // 2
     tie = tie_length(kit, sizes.metals)
     plane, *walls = sizes.metals[:-1]
-    levels = range(METALS.index(sizes.metals[0]) + 1, METALS.index(sizes.metals[-1]) + 1)
+    levels = cut_levels(sizes.metals)
 
     # THE SHIELD PLANE UNDER THE WHOLE BUNDLE
     for box in run_boxes(offset_line(sizes.points, 0), 2 * sizes.half_bundle):
@@ -318,7 +304,7 @@ def draw(params, sizes, kit, core=None, drawn=None):
         if net == SHIELD:
             for box, along_x in tie_boxes(line, width, tie, sizes.tie_pitch, kit.grid_nm, corner_clearance(kit, width)):
                 for level in levels:
-                    tie_vias(drawing, level, box, along_x)
+                    drawing.vias(level, box, along_x)
         else:
             drawing.pin(params.metal, end_box(line, width, True), net)
             drawing.pin(params.metal, end_box(line, width, False), net)
