@@ -146,7 +146,7 @@ Routes bench
 
 The bench (``benches/routes.sp``) holds P and N on sources at 0.25 V and VSS at ground. It puts an AC amplitude of 1 V on P's source alone and runs one point at 10 MHz: C_P is the imaginary part of the current in P's source over 2 pi x 10 MHz, and C_PN that in N's source. Then it drives N alone for C_N. It prints cap_ff_per_um (the larger of C_P and C_N over the centreline's length), imbalance_pct (abs(C_P - C_N) over their mean) and coupling_pct (C_PN over C_P), each the worst over the routes, and fails the run with no figure where a route reads under 1 aF, as the schematic netlists do.
 
-The bench was compared with stand-ins and a hand calculation (``tests/test_routes_bench.py``). Routes of ideal capacitors in place of the cells read their values; a line 10 % larger on P or on N sets the figure either way round; the worst route is read as the shortest and as the longest; a stray from P to VSS adds to C_P only and one from P to N to C_PN too; a missing route, the schematic netlists and wrong ports void the run. By hand from the nominal part of the kit's Magic extraction table, a 0.4 um Metal3 line over a Metal2 plane with grounded neighbours 0.4 um away has 26.9 aF/um of area, 99.1 aF/um of fringe to the plane on its two edges and 212.3 aF/um of sidewall to the neighbours (37.679 aF/um over the spacing less 0.045 um, on each side): 0.338 fF/um with the whole fringe, and 0.239 fF/um with the fringe shielded. route_straight reads 0.268 fF/um, between the two, and its C_PN of 0.105 fF/um is within 2 % of the 0.106 fF/um of sidewall to one neighbour.
+The bench was compared with stand-ins and a hand calculation (``tests/test_routes_bench.py``). Routes of ideal capacitors in place of the cells read their values; a line 10 % larger on P or on N sets the figure either way round; the worst route is read as the shortest and as the longest; a stray from P to VSS adds to C_P only and one from P to N to C_PN too; a missing route, the schematic netlists and wrong ports void the run. By hand from the nominal part of the kit's Magic extraction table, a 0.4 um Metal3 line over a Metal2 plane with grounded neighbours 0.4 um away has 26.9 aF/um of area, 99.1 aF/um of fringe to the plane on its two edges and 212.3 aF/um of sidewall to the neighbours (37.679 aF/um over the spacing less 0.045 um, on each side): 0.338 fF/um with the whole fringe, and 0.239 fF/um with the fringe shielded. route_straight reads 0.268 fF/um in the run above, between the two, and its C_PN of 0.105 fF/um is within 2 % of the 0.106 fF/um of sidewall to one neighbour.
 
 Checks
 ------
