@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := primitives opamp lpf
 
-.PHONY: setup cells test unit checks signoff $(addprefix signoff-,$(CONFIGS)) clean
+.PHONY: setup cells tables test unit checks signoff $(addprefix signoff-,$(CONFIGS)) clean
 
 setup: $(VENV)/.installed
 
@@ -15,7 +15,11 @@ $(VENV)/.installed: pyproject.toml
 cells: setup
 	$(PY) -m porvane.build cells/primitives.toml
 
-unit: setup
+# Rebuilt only when missing or when its fingerprint differs from the generator's and the kit's
+tables: setup
+	$(PY) -m porvane.amplifier.gmid build build/gmid/gmid.csv
+
+unit: tables
 	$(PY) -m pytest -q
 
 checks: cells

@@ -1,0 +1,198 @@
+import csv
+from pathlib import Path
+
+import pytest
+
+from porvane import ngspice
+from porvane.amplifier import gmid
+from porvane.amplifier.gmid import GmidError
+
+TABLE = Path(__file__).parents[1] / "build/gmid/gmid.csv"
+CASES = Path(__file__).parent / "cases"
+NMOS, PMOS = gmid.DEVICES
+
+
+@pytest.fixture(scope="session")
+def table_path(kit):
+    if not gmid.is_current(TABLE, kit):
+        TABLE.parent.mkdir(parents=True, exist_ok=True)
+        gmid.build(TABLE, kit)
+    return TABLE
+
+
+@pytest.fixture(scope="session")
+def table(table_path, kit):
+    return gmid.load(table_path, kit)
+
+
+def case(name, tmp_path, kit):
+    """A case file with the current fingerprint in place of the word FINGERPRINT."""
+    path = tmp_path / name
+    path.write_text((CASES / name).read_text().replace("FINGERPRINT", gmid.fingerprint(kit)))
+    return path
+
+
+# PHYSICS
+
+def test_gm_id_stays_below_q_over_kt(table_path):
+    # 0.1 % above the bound covers the six digits the table keeps
+    with open(table_path) as file:
+        file.readline()
+        rows = list(csv.DictReader(file))
+    assert len(rows) > 10000
+    for row in rows:
+        bound = gmid.CHARGE / (gmid.BOLTZMANN * (float(row["temp_c"]) + 273.15))
+        assert float(row["gm_id"]) <= bound * 1.001, row
+
+
+def test_short_devices_in_weak_inversion_pass_20_per_volt(table):
+    for device in gmid.DEVICES:
+        assert table.at(device, "typical", 0.13, 0.4, vgs_v=0.25)["gm_id"] > 20
+
+
+def test_table_covers_grid(table):
+    for device in gmid.DEVICES:
+        for corner, (_, temp) in gmid.CORNERS.items():
+            for l_um, vds in gmid.grid_points():
+                rows = table.curve(device, corner, l_um, vds)
+                assert rows[-1]["vgs_v"] == pytest.approx(gmid.VGS_STOP_V)
+                assert rows[0]["temp_c"] == temp
+                assert min(row["id_w"] for row in rows) >= gmid.ID_W_FLOOR
+
+
+# SECOND SIMULATION
+
+def operating_point(device, corner, vgs, l_um, vds, folder, kit):
+    sign = -1 if device == PMOS else 1
+    name = f"@n.xm1.n{device}"
+    deck = f"""operating point of one {device}
+XM1 d g 0 0 {device} w={gmid.W_UM}u l={l_um}u ng={gmid.FINGERS}
+Vg g 0 {sign * vgs}
+Vd d 0 {sign * vds}
+.control
+op
+let ids = abs({name}[ids])
+let gm = {name}[gm]
+let gds = {name}[gds]
+let fug = {name}[fug]
+print ids gm gds fug
+.endc
+.end
+"""
+    process, temp = gmid.CORNERS[corner]
+    found = ngspice.run(deck, folder, process=process, temp=temp, kit=kit)
+    return {quantity: values[0] for quantity, values in found.items()}
+
+
+@pytest.mark.parametrize("device", gmid.DEVICES)
+@pytest.mark.parametrize("corner", ["typical", "slow_hot"])
+def test_table_agrees_with_operating_point(table, tmp_path, kit, device, corner):
+    vgs, l_um, vds = 0.5125, 0.25, 0.4
+    point = table.at(device, corner, l_um, vds, vgs_v=vgs)
+    run = operating_point(device, corner, vgs, l_um, vds, tmp_path, kit)
+    width = gmid.W_UM * 1e-6
+    ids = point["id_w"] * width
+    gm = point["gm_id"] * ids
+    assert ids == pytest.approx(run["ids"], rel=0.02)
+    assert gm == pytest.approx(run["gm"], rel=0.02)
+    assert gm / point["gm_gds"] == pytest.approx(run["gds"], rel=0.02)
+    assert point["ft_hz"] == pytest.approx(run["fug"], rel=0.02)
+
+
+# GARBLED INPUTS
+
+def test_missing_file_fails(tmp_path, kit):
+    with pytest.raises(GmidError, match="no gm/ID table"):
+        gmid.load(tmp_path / "gmid.csv", kit)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("gmid_garbled_row.csv", "line 4: a value is not a number"),
+    ("gmid_missing_column.csv", "missing column gamma"),
+    ("gmid_wrong_first_line.csv", "first line is not the generator's note"),
+    ("gmid_changed_fingerprint.csv", "stale table: rebuild with make tables"),
+])
+def test_garbled_table_fails(tmp_path, kit, name, message):
+    with pytest.raises(GmidError, match=message):
+        gmid.load(case(name, tmp_path, kit), kit)
+
+
+def test_changed_fingerprint_reads_stale(tmp_path, kit):
+    assert not gmid.is_current(case("gmid_changed_fingerprint.csv", tmp_path, kit), kit)
+    assert gmid.is_current(case("gmid_two_branches.csv", tmp_path, kit), kit)
+
+
+@pytest.mark.parametrize("device, corner, message", [
+    ("nokit_nmos", "typical", "unknown device nokit_nmos"),
+    (NMOS, "nokit_corner", "unknown corner nokit_corner"),
+])
+def test_unknown_device_or_corner_fails(tmp_path, kit, device, corner, message):
+    table = gmid.load(case("gmid_two_branches.csv", tmp_path, kit), kit)
+    with pytest.raises(GmidError, match=message):
+        table.at(device, corner, 0.13, 0.4, vgs_v=0.2)
+
+
+# LOOKUP
+
+def test_grid_point_returns_its_row(table_path, table):
+    with open(table_path) as file:
+        file.readline()
+        row = next(row for row in csv.DictReader(file)
+                   if row["device"] == PMOS and row["corner"] == "ff_hot" and row["l_um"] == "0.35"
+                   and row["vds_v"] == "0.6" and row["vgs_v"] == "0.7")
+    point = table.at(PMOS, "ff_hot", 0.35, 0.6, vgs_v=0.7)
+    assert point == {name: value if name in gmid.TEXT_COLUMNS else float(value) for name, value in row.items()}
+
+
+def test_between_grid_points_interpolates(tmp_path, kit):
+    table = gmid.load(case("gmid_two_branches.csv", tmp_path, kit), kit)
+    point = table.at(NMOS, "typical", 0.13, 0.4, vgs_v=0.2125)
+    assert point["gm_id"] == pytest.approx(22.5)
+    assert point["id_w"] == pytest.approx(0.01 * 2 ** 0.5)
+
+
+@pytest.mark.parametrize("l_um, vds_v, message", [
+    (0.13 + 1e-6, 0.4, "l_um=0.130001 is not on the grid"),
+    (0.2, 0.4, "l_um=0.2 is not on the grid"),
+    (0.13, 0.3, "vds_v=0.3 is not on the grid"),
+])
+def test_off_grid_point_fails(table, l_um, vds_v, message):
+    with pytest.raises(GmidError, match=message):
+        table.at(NMOS, "typical", l_um, vds_v, vgs_v=0.5)
+
+
+@pytest.mark.parametrize("vgs_v", [1.2 + 1e-6, -0.1])
+def test_vgs_outside_sweep_fails(table, vgs_v):
+    with pytest.raises(GmidError, match="outside the table"):
+        table.at(NMOS, "typical", 0.13, 0.4, vgs_v=vgs_v)
+
+
+def test_vgs_and_gm_id_together_fail(table):
+    with pytest.raises(GmidError, match="exactly one"):
+        table.at(NMOS, "typical", 0.13, 0.4, vgs_v=0.5, gm_id=15)
+
+
+@pytest.mark.parametrize("device", gmid.DEVICES)
+@pytest.mark.parametrize("l_um", [0.13, 2.0])
+@pytest.mark.parametrize("target", [8, 15, 22])
+def test_gm_id_inversion_round_trips(table, device, l_um, target):
+    point = table.at(device, "typical", l_um, 0.4, gm_id=target)
+    again = table.at(device, "typical", l_um, 0.4, vgs_v=point["vgs_v"])
+    assert again["gm_id"] == pytest.approx(target, rel=0.01)
+
+
+@pytest.mark.parametrize("vds_v, target, vgs_v", [
+    (0.4, 24, 0.225 + 0.025 / 3),  # also met at 0.22 V on the rising branch
+    (0.4, 21, 0.25625),            # also met at 0.205 V on the rising branch
+    (0.2, 23.5, 0.2125),           # the peak is the first row
+])
+def test_gm_id_inversion_takes_falling_branch(tmp_path, kit, vds_v, target, vgs_v):
+    table = gmid.load(case("gmid_two_branches.csv", tmp_path, kit), kit)
+    assert table.at(NMOS, "typical", 0.13, vds_v, gm_id=target)["vgs_v"] == pytest.approx(vgs_v)
+
+
+@pytest.mark.parametrize("target", [25.001, 17.999])
+def test_gm_id_past_either_end_fails(tmp_path, kit, target):
+    table = gmid.load(case("gmid_two_branches.csv", tmp_path, kit), kit)
+    with pytest.raises(GmidError, match="outside 18 to 25 1/V"):
+        table.at(NMOS, "typical", 0.13, 0.4, gm_id=target)

@@ -41,6 +41,8 @@ Run the tests, the layout checks, and sign-off of the primitives, opamp and lpf 
 
     make setup test
 
+`make unit` first runs `make tables`, which sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice at five corners and writes the gm/ID table `build/gmid/gmid.csv` (`python -m porvane.amplifier.gmid build build/gmid/gmid.csv`). The table's first line carries a fingerprint of its generator, the sweep grid and the kit's model files, and it is rebuilt only when it is missing or its fingerprint differs. The reader refuses a table with another fingerprint, and the table is never committed.
+
 Both need `PDK_ROOT` pointing at the process kits (with `ihp-sg13g2` in it), and KLayout, ngspice, Magic and netgen on the PATH. `make setup` makes a virtual environment in `.venv` and installs the package with `pip install -e .`.
 
 ## Sign-off
@@ -53,7 +55,7 @@ The specification is the set of `signoff/*.limits.toml` files, which are copies 
 
 | folder | contents |
 |---|---|
-| porvane/ | the library: kit, cores, draw, spice, ngspice, build, primitives/, checks/ |
+| porvane/ | the library: kit, cores, draw, spice, ngspice, build, primitives/, checks/, amplifier/ |
 | cells/ | parameter sets of every built cell |
 | benches/ | ngspice decks |
 | signoff/ | sign-off configurations, locked limits, pending list |
