@@ -16,22 +16,28 @@ class SimulationError(Exception):
     pass
 
 
-def header(process="tt", temp=27, vdd=1.2, kit=None):
+PASSIVE_CORNERS = ("typ", "wcs", "bcs")
+
+
+def header(process="tt", temp=27, vdd=1.2, kit=None, res="typ", cap="typ"):
     kit = kit or load_kit()
     models = kit.root / "libs.tech/ngspice/models"
     if process not in MOS_SECTIONS:
         raise SimulationError(f"unknown process corner {process}")
+    for name, value in (("resistor", res), ("capacitor", cap)):
+        if value not in PASSIVE_CORNERS:
+            raise SimulationError(f"unknown {name} corner {value}")
     return "\n".join([
         f".lib {models / 'cornerMOSlv.lib'} {MOS_SECTIONS[process]}",
-        f".lib {models / 'cornerRES.lib'} res_typ",
-        f".lib {models / 'cornerCAP.lib'} cap_typ",
+        f".lib {models / 'cornerRES.lib'} res_{res}",
+        f".lib {models / 'cornerCAP.lib'} cap_{cap}",
         f".param vdd={vdd}",
         f".temp {temp}",
         ".option seed=1",
     ]) + "\n"
 
 
-def run(deck, folder, includes=(), process="tt", temp=27, vdd=1.2, kit=None):
+def run(deck, folder, includes=(), process="tt", temp=27, vdd=1.2, kit=None, res="typ", cap="typ", timeout=600):
     """Run a bench deck in batch mode with the kit's models and return its printed figures."""
     kit = kit or load_kit()
     folder = Path(folder)
@@ -41,21 +47,24 @@ def run(deck, folder, includes=(), process="tt", temp=27, vdd=1.2, kit=None):
     if not lines:
         raise SimulationError("empty deck")
     body = "\n".join(lines[1:])
-    text = lines[0] + "\n" + header(process, temp, vdd, kit)
+    text = lines[0] + "\n" + header(process, temp, vdd, kit, res, cap)
     text += "".join(f".include {Path(path).resolve()}\n" for path in includes)
     text += body + "\n"
     (folder / "bench.sp").write_text(text)
     env = dict(os.environ, PDK_ROOT=str(kit.root.parent), PDK=kit.name, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, env=env,
-                                capture_output=True, text=True, timeout=600)
+                                capture_output=True, text=True, timeout=timeout)
     except FileNotFoundError:
         raise SimulationError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise SimulationError("ngspice did not finish in 600 s") from None
+        raise SimulationError(f"ngspice did not finish in {timeout} s") from None
     (folder / "bench.out").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M):
         raise SimulationError(f"ngspice failed (exit {result.returncode}), see {folder / 'bench.out'}")
+    reset = re.search(r"^.*too small, set to.*$", result.stdout + result.stderr, re.M)
+    if reset:
+        raise SimulationError(f"ngspice reset a value ({reset.group(0).strip()}), see {folder / 'bench.out'}")
     return figures(result.stdout)
 
 

@@ -1,0 +1,421 @@
+import math
+import re
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+from scipy import signal
+
+from porvane import ngspice
+from porvane.amplifier import schematic
+
+EDGE_HZ = 264.6e6           # the window's geometric centre
+VSS_LOAD_PF = 0.2           # rated load, each output to VSS
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+    res: str
+    cap: str
+
+
+CORNERS = {c.name: c for c in (
+    Corner("typical", "tt", 27, 1.2, "typ", "typ"),
+    Corner("slow_hot", "ss", 85, 1.2, "wcs", "wcs"),
+    Corner("fast_cold", "ff", -40, 1.2, "bcs", "bcs"),
+    Corner("ss_cold", "ss", -40, 1.2, "wcs", "wcs"),
+    Corner("ss_cold_low", "ss", -40, 1.14, "wcs", "wcs"),
+    Corner("ff_hot_low", "ff", 85, 1.14, "bcs", "bcs"),
+    Corner("ff_cold_high", "ff", -40, 1.26, "bcs", "bcs"),
+    Corner("ss_bcs", "ss", 27, 1.2, "bcs", "bcs"),
+    Corner("ff_wcs", "ff", 27, 1.2, "wcs", "wcs"),
+)}
+
+
+def chebyshev_sections(ripple_db=0.1, order=6, edge_hz=EDGE_HZ):
+    """(f0, Q) of each pole pair of a Chebyshev low-pass whose -1 dB edge is edge_hz, lowest Q first."""
+    _, poles, _ = signal.cheb1ap(order, ripple_db)
+    epsilon = math.sqrt(10 ** (ripple_db / 10) - 1)
+    edge = math.cosh(math.acosh(math.sqrt(10 ** 0.1 - 1) / epsilon) / order)
+    pairs = [p for p in poles if p.imag > 0]
+    sections = [(abs(p) * edge_hz / edge, abs(p) / (-2 * p.real)) for p in pairs]
+    return sorted(sections, key=lambda s: s[1])
+
+
+@dataclass
+class Section:
+    f0: float               # target, Hz
+    q: float
+    gain: float
+    level: float            # R2 = R3, ohm
+    r1: float = 0.0
+    r2: float = 0.0
+    r3: float = 0.0
+    r4: float = 0.0
+    c: float = 0.0          # C1 = C2, F
+
+    def ideal(self):
+        self.r2 = self.r3 = self.level
+        self.c = 1 / (2 * math.pi * self.f0 * self.level)
+        self.r4 = self.q * self.level
+        self.r1 = self.level / self.gain
+        return self
+
+
+@dataclass
+class Filter:
+    """Three fully differential Tow-Thomas sections with study op-amps, one constant-gm bias, the rated load."""
+    sections: list
+    opamps: list            # one schematic.Opamp per section, used by both of its op-amps
+    bias: schematic.Bias = field(default_factory=schematic.Bias)
+    vcm: float = 0.25       # input common mode; set to the filter's own output common mode
+    well_drop: float = 0.3  # WELL below VDD, where the loads' wells are forward-biased
+    ideal_bias: bool = False
+    noiseless: tuple = ()   # name patterns of devices made noiseless by a noiseless copy
+
+    def copy(self):
+        return replace(self, sections=[replace(s) for s in self.sections], opamps=list(self.opamps))
+
+
+def opamp_names(count):
+    return [f"x{k + 1}{half}" for k in range(count) for half in "ab"]
+
+
+def netlist(filt, r_factor=1.0, c_factor=1.0, code=1.0, source="ac"):
+    """The filter as a deck body (no title, no models). code scales every R3 by code^2 and R4 by code."""
+    lines = []
+    kinds = {}
+    for k, opamp in enumerate(filt.opamps):
+        kinds.setdefault(opamp, f"opamp{len(kinds)}")
+    for opamp, name in kinds.items():
+        lines.append(schematic.subckt(name, opamp))
+    count = 2 * len(filt.sections)
+    lines.append(schematic.bias_subckt("bias", count, filt.bias))
+    lines.append("Vdd vdd 0 {vdd}")
+    lines.append(f"Vcm cm 0 {filt.vcm}")
+    if source == "ac":
+        lines.append("Vd vd 0 dc 0 ac 1")
+    else:
+        lines.append("Vt1 vd t1 dc 0 sin(0 0.075 30e6)")
+        lines.append("Vt2 t1 0 dc 0 sin(0 0.075 40e6)")
+    lines.append("Einp in0p cm vd 0 0.5")
+    lines.append("Einn in0n cm vd 0 -0.5")
+    if filt.ideal_bias:
+        lines += [f"Iib{k} vdd ib{k} {filt.opamps[k // 2].bias_ua}u" for k in range(count)]
+    else:
+        lines.append(f"Xbias {' '.join(f'ib{k}' for k in range(count))} vdd 0 bias")
+    if any(o.load_bulk == "well" for o in filt.opamps):
+        lines.append(f"Vwell well 0 {{vdd - {filt.well_drop}}}")
+    if any(o.input == "ac" for o in filt.opamps):
+        lines.append("Vvg vg 0 0.75")
+
+    previous = "in0"
+    for k, section in enumerate(filt.sections):
+        b = k + 1
+        opamp = filt.opamps[k]
+        name = kinds[opamp]
+        a, s = f"x{b}a", f"x{b}b"
+        r3 = section.r3 * code ** 2 * r_factor
+        r4 = section.r4 * code * r_factor
+        c = section.c * c_factor
+        for side, other in (("p", "n"), ("n", "p")):
+            lines.append(f"Rb{b}r1{side} {previous}{side} s{b}a{other} {section.r1 * r_factor:.6g}")
+            lines.append(f"Rb{b}r2{side} o{b}b{side} s{b}a{side} {section.r2 * r_factor:.6g}")
+            lines.append(f"Rb{b}r4{side} o{b}a{side} s{b}a{other} {r4:.6g}")
+            lines.append(f"Cb{b}c1{side} o{b}a{side} s{b}a{other} {c:.6g}")
+            lines.append(f"Rb{b}r3{side} o{b}a{side} s{b}b{other} {r3:.6g}")
+            lines.append(f"Cb{b}c2{side} o{b}b{side} s{b}b{other} {c:.6g}")
+        for x, half in ((a, "a"), (s, "b")):
+            extra = []
+            if opamp.load_bulk == "well":
+                extra.append("well")
+            if opamp.input == "ac":
+                extra.append("vg")
+            ib = 2 * k + (half == "b")
+            lines.append(f"{x} s{b}{half}p s{b}{half}n o{b}{half}p o{b}{half}n f{b}{half}p f{b}{half}n "
+                         f"ib{ib} vdd 0 {' '.join(extra)} {name}".replace("  ", " "))
+        previous = f"o{b}b"
+    load = 2 * filt.sections[0].r1 * r_factor
+    lines.append(f"Rload {previous}p {previous}n {load:.6g}")
+    lines.append(f"Cloadp {previous}p 0 {VSS_LOAD_PF}p")
+    lines.append(f"Cloadn {previous}n 0 {VSS_LOAD_PF}p")
+    return "\n".join(lines) + "\n", previous
+
+
+# ANALYSES
+
+def _run(body, control, folder, corner, timeout=900):
+    deck = "* cascade study\n" + body + ".option reltol=1e-4\n.control\n" + control + "\n.endc\n.end\n"
+    return ngspice.run(deck, folder, process=corner.process, temp=corner.temp, vdd=corner.vdd,
+                       res=corner.res, cap=corner.cap, timeout=timeout)
+
+
+def read_table(path):
+    """Columns of a wrdata file (x, y pairs), the x of the first pair and each y."""
+    data = np.loadtxt(path, ndmin=2)
+    return data[:, 0], data[:, 1::2]
+
+
+def ac(filt, folder, corner, r_factor=1.0, c_factor=1.0, code=1.0, points=60):
+    """Frequencies and the complex differential voltage at each section's output, and the supply current."""
+    body, _ = netlist(filt, r_factor, c_factor, code)
+    nodes = [f"o{k + 1}b" for k in range(len(filt.sections))]
+    vectors = " ".join(f"v({n}p,{n}n)" for n in nodes)
+    control = (f"op\nlet idd = -i(vdd)\nprint idd\nac dec {points} 1e6 1e9\n"
+               f"let re_all = 0\nwrdata {Path(folder).resolve()}/ac.txt " +
+               " ".join(f"real(v({n}p)-v({n}n)) imag(v({n}p)-v({n}n))" for n in nodes))
+    figures = _run(body, control, folder, corner)
+    freq, columns = read_table(Path(folder) / "ac.txt")
+    outputs = [columns[:, 2 * k] + 1j * columns[:, 2 * k + 1] for k in range(len(nodes))]
+    return freq, outputs, figures["idd"][0]
+
+
+def response_figures(freq, h):
+    """edge_mhz, ripple_db, att528_db, att290_db of a differential response, as the specification defines them."""
+    gain = 20 * np.log10(np.abs(h))
+    reference = np.interp(np.log(10e6), np.log(freq), gain)
+    below = gain - (reference - 1)
+    edge = None
+    for k in range(len(freq) - 1):
+        if freq[k + 1] > 528e6:
+            break
+        if below[k] >= 0 > below[k + 1]:
+            t = below[k] / (below[k] - below[k + 1])
+            edge = math.exp(math.log(freq[k]) + t * (math.log(freq[k + 1]) - math.log(freq[k])))
+    if edge is None:
+        raise ngspice.SimulationError("the response never crosses 1 dB below its 10 MHz gain under 528 MHz")
+    band = (freq >= 1e6) & (freq <= edge)
+    at = lambda f: np.interp(np.log(f), np.log(freq), gain)
+    return {"edge_mhz": edge / 1e6, "ripple_db": float(gain[band].max() - gain[band].min()),
+            "att528_db": reference - at(528e6), "att290_db": reference - at(290e6), "gain_db": reference}
+
+
+def fit_section(freq, h, f0):
+    """f0, Q and DC gain of the second-order low-pass that best fits h from f0/10 to 1.2 f0."""
+    band = (freq > f0 / 10) & (freq < 1.2 * f0)
+    s = 2j * math.pi * freq[band]
+    hb = h[band]
+    # h (s^2 + a1 s + a0) = b0, linear in b0, a1, a0
+    matrix = np.column_stack([np.ones_like(s), -s * hb, -hb])
+    rhs = s ** 2 * hb
+    stacked = np.vstack([matrix.real, matrix.imag])
+    solution = np.linalg.lstsq(stacked, np.concatenate([rhs.real, rhs.imag]), rcond=None)[0]
+    b0, a1, a0 = solution
+    w0 = math.sqrt(a0)
+    return w0 / (2 * math.pi), w0 / a1, b0 / a0
+
+
+def target_db(freq, sections):
+    """The ideal cascade's gain in dB at freq, relative to its gain at 10 MHz."""
+    def gain(f):
+        total = np.ones_like(f, dtype=complex)
+        for section in sections:
+            w0, s = 2 * math.pi * section.f0, 2j * math.pi * f
+            total *= w0 ** 2 / (s ** 2 + s * w0 / section.q + w0 ** 2)
+        return 20 * np.log10(np.abs(total))
+    return gain(freq) - gain(np.array([10e6]))[0]
+
+
+def predistort(filt, folder, corner, rounds=40, log=None):
+    """Scale each section's R3 and R4 so that the cascade's shape, relative to its 10 MHz gain, fits the ideal
+    cascade's from 5 to 700 MHz in dB (the passband weighted three times), then set each R1 for its section's gain."""
+    from scipy.optimize import least_squares
+    base = [(s.r3, s.r4) for s in filt.sections]
+    runs = [0]
+
+    def response(x):
+        for section, (r3, r4), (a, b) in zip(filt.sections, base, x.reshape(-1, 2)):
+            section.r3, section.r4 = r3 * a, r4 * b
+        runs[0] += 1
+        return ac(filt, Path(folder) / "fit", corner, points=30)
+
+    def residual(x):
+        freq, outputs, _ = response(x)
+        keep = (freq >= 5e6) & (freq <= 700e6)
+        f, h = freq[keep], outputs[-1][keep]
+        measured = 20 * np.log10(np.abs(h))
+        measured -= np.interp(np.log(10e6), np.log(f), measured)
+        weight = np.where(f <= EDGE_HZ * 1.05, 3.0, 1.0)
+        return weight * (measured - target_db(f, filt.sections))
+
+    # Factors start at one, so that the relative finite-difference step is never zero
+    start = np.ones(2 * len(filt.sections))
+    result = least_squares(residual, start, diff_step=1e-3, max_nfev=rounds * 8, bounds=(0.2 * start, 20 * start))
+    freq, outputs, _ = response(result.x)
+    previous = np.ones_like(outputs[0])
+    for section, out in zip(filt.sections, outputs):
+        low = np.interp(np.log(10e6), np.log(freq), np.abs(out / previous))
+        section.r1 *= low / section.gain
+        previous = out
+    if log is not None:
+        log.append({"status": result.message, "runs": runs[0], "cost": float(result.cost), "x": result.x.tolist(),
+                    "rms_db": float(np.sqrt(np.mean(residual(result.x) ** 2)))})
+    return filt
+
+
+def retune(filt, folder, corner, r_factor, c_factor, target=EDGE_HZ, rounds=8):
+    """The continuous code (R3 by code^2, R4 by code) that puts the edge at target, and the figures there."""
+    code, last = 1.0, None
+    for round_ in range(rounds):
+        freq, outputs, idd = ac(filt, Path(folder) / f"tune{round_}", corner, r_factor, c_factor, code)
+        figures = response_figures(freq, outputs[-1])
+        edge = figures["edge_mhz"] * 1e6
+        if abs(edge / target - 1) < 5e-4:
+            figures["code"], figures["idd_ma"] = code, idd * 1e3
+            return code, figures
+        if last is None:
+            step = code * edge / target
+        else:
+            slope = (edge - last[1]) / (code - last[0])
+            step = code + (target - edge) / slope
+        last = (code, edge)
+        code = step
+    raise ngspice.SimulationError(f"retuning did not reach {target / 1e6} MHz in {rounds} rounds")
+
+
+NOISE_SUFFIXES = ("flicker", "ibd", "ibs", "idid", "ididedge", "igd", "igig", "igs", "rbulk", "rdrain", "rgate",
+                  "rjund", "rjuns", "rsource", "rwell", "1overf", "thermal")
+
+
+def read_raw(path):
+    """Variables and values of an ASCII rawfile with one plot; complex values are reduced to magnitudes."""
+    text = Path(path).read_text().splitlines()
+    names, k = [], 0
+    while not text[k].startswith("Variables:"):
+        k += 1
+    k += 1
+    while not text[k].startswith("Values:"):
+        names.append(text[k].split()[1])
+        k += 1
+    values = [[] for _ in names]
+    column = 0
+    for line in text[k + 1:]:
+        parts = line.split()
+        if not parts:
+            continue
+        token = parts[-1]
+        values[column].append(abs(complex(*map(float, token.split(",")))) if "," in token else float(token))
+        column = (column + 1) % len(names)
+    return {name: np.array(v) for name, v in zip(names, values)}
+
+
+def noise(filt, folder, corner, r_factor=1.0, c_factor=1.0, code=1.0, points=96):
+    """vn_in_nv over 10 to 200 MHz, and each device's share of its power, input-referred."""
+    body, out = netlist(filt, r_factor, c_factor, code)
+    raw = Path(folder).resolve() / "noise.raw"
+    control = (f"op\nlet idd = -i(vdd)\nprint idd\nnoise v({out}p,{out}n) vd lin {points} 10e6 200e6 1\n"
+               f"setplot noise1\nset filetype=ascii\nwrite {raw} all")
+    figures = _run(body, control, folder, corner)
+    data = read_raw(raw)
+    inoise = data["inoise_spectrum"]
+    gain2 = data["onoise_spectrum"] ** 2 / inoise ** 2
+    total = float(np.sqrt(np.mean(inoise ** 2)))
+    shares = {}
+    for name, density in data.items():
+        if not name.startswith("onoise_") or name == "onoise_spectrum":
+            continue
+        device = name[len("onoise_"):]
+        if device.rsplit("_", 1)[-1] in NOISE_SUFFIXES and "_" in device:
+            continue
+        shares[device] = float(np.mean(density ** 2 / gain2))
+    summed = sum(shares.values())
+    if abs(summed / total ** 2 - 1) > 0.02:
+        raise ngspice.SimulationError(f"device shares sum to {summed:.4g} V^2/Hz, not {total ** 2:.4g}")
+    return {"vn_in_nv": total * 1e9, "idd_ma": figures["idd"][0] * 1e3, "shares": shares}
+
+
+def source_class(device):
+    """The budget's name for the part a noisy device belongs to."""
+    rules = [(r"^rb(\d)r(\d)", lambda m: f"biquad {m[1]} R{m[2]}"),
+             (r"^rload", lambda m: "rated load"),
+             (r"\.x(\d)([ab])\.xm(pair|diode|cross|shift|shsrc|tail|follow|sink|ref|pref|pref_n|pseudo)",
+              lambda m: f"biquad {m[1]} {m[3]}"),
+             (r"\.x(\d)([ab])\.rdeg", lambda m: f"biquad {m[1]} degeneration"),
+             (r"\.xbias\.", lambda m: "bias generator")]
+    for pattern, label in rules:
+        match = re.search(pattern, device)
+        if match:
+            return label(match)
+    raise ngspice.SimulationError(f"noise source {device} belongs to no part of the budget")
+
+
+def im3(filt, folder, corner, r_factor=1.0, c_factor=1.0, code=1.0, step_ps=20, settle_ns=100, window_ns=300):
+    """im3_dbc at the output, and the trough of every output of biquad 1 with the sinks' VDSAT from the operating
+    point."""
+    body, out = netlist(filt, r_factor, c_factor, code, source="tran")
+    stop = settle_ns + window_ns
+    nodes = [f"o1ap", "o1an", "o1bp", "o1bn"]
+    sinks = [f"@n.x1{h}.xmsink{s}.nsg13_lv_nmos[vdss]" for h in "ab" for s in "pn"]
+    path = Path(folder).resolve()
+    control = ("op\n" + "".join(f"let vdsat{k} = {v}\nprint vdsat{k}\n" for k, v in enumerate(sinks)) +
+               "".join(f"let vop{k} = v({n})\nprint vop{k}\n" for k, n in enumerate(nodes)) +
+               f"tran {step_ps}p {stop}n 0 {step_ps}p\nlinearize\n"
+               f"wrdata {path}/tran.txt v({out}p)-v({out}n) " + " ".join(f"v({n})" for n in nodes))
+    figures = _run(body, control, folder, corner, timeout=1800)
+    time, columns = read_table(Path(folder) / "tran.txt")
+    keep = time >= settle_ns * 1e-9
+    t, v = time[keep], columns[keep, 0]
+    tones = {f: abs(np.mean(v * np.exp(-2j * math.pi * f * 1e6 * t))) * 2 for f in (20, 30, 40, 50)}
+    im3_dbc = 20 * math.log10(max(tones[20], tones[50]) / min(tones[30], tones[40]))
+    troughs = [float(columns[keep, 1 + k].min()) for k in range(len(nodes))]
+    vdsat = [figures[f"vdsat{k}"][0] for k in range(len(sinks))]
+    op = [figures[f"vop{k}"][0] for k in range(len(nodes))]
+    margins = [trough - sat for trough, sat in zip(troughs, vdsat)]
+    return {"im3_dbc": im3_dbc, "tones": tones, "troughs": troughs, "vdsat": vdsat, "ocm": op,
+            "margin_v": min(margins)}
+
+
+def opamp_ac(opamp, folder, corner, load_ohm=1500.0, load_pf=0.6, ideal_bias=True, well_drop=0.3):
+    """Open-loop differential gain of one op-amp, its DC held by 1 Mohm feedback, at a load of load_ohm between the
+    outputs and load_pf from each output to VSS: dc_gain_db, gbw_ghz, phase_margin_deg, ocm_v, xp_v, idd_ma."""
+    extra = (["well"] if opamp.load_bulk == "well" else []) + (["vg"] if opamp.input == "ac" else [])
+    body = schematic.subckt("opamp", opamp)
+    body += "Vdd vdd 0 {vdd}\nVd vd 0 dc 0 ac 1\n"
+    body += f"Iib vdd ib {opamp.bias_ua}u\n" if ideal_bias else schematic.bias_subckt("bias", 1) + "Xbias ib vdd 0 bias\n"
+    if opamp.load_bulk == "well":
+        body += f"Vwell well 0 {{vdd - {well_drop}}}\n"
+    if opamp.input == "ac":
+        body += "Vvg vg 0 0.75\n"
+    body += ("Ep dp 0 vd 0 0.5\nEn dn 0 vd 0 -0.5\nCip dp inp 1\nCin dn inn 1\n"
+             "Rfp outp inn 1e6\nRfn outn inp 1e6\n"
+             f"Rl outp outn {load_ohm}\nClp outp 0 {load_pf}p\nCln outn 0 {load_pf}p\n"
+             f"Xa inp inn outp outn xp xn ib vdd 0 {' '.join(extra)} opamp\n".replace("  ", " "))
+    control = ("op\nlet idd = -i(vdd)\nprint idd\nlet ocm = (v(outp)+v(outn))/2\nprint ocm\n"
+               "let xp = v(xp)\nprint xp\nlet icm = v(inp)\nprint icm\n"
+               f"ac dec 40 1e5 2e10\nwrdata {Path(folder).resolve()}/ol.txt real(v(outp)-v(outn)) "
+               "imag(v(outp)-v(outn))")
+    figures = _run(body, control, folder, corner)
+    freq, columns = read_table(Path(folder) / "ol.txt")
+    a = columns[:, 0] + 1j * columns[:, 1]
+    magnitude = np.abs(a)
+    low = magnitude[freq <= 1e6]
+    dc_gain_db = 20 * math.log10(low[-1])
+    cross = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if len(cross) == 0:
+        raise ngspice.SimulationError("the open-loop gain never falls through one")
+    k = cross[0]
+    t = math.log(magnitude[k]) / (math.log(magnitude[k]) - math.log(magnitude[k + 1]))
+    ugf = math.exp(math.log(freq[k]) + t * (math.log(freq[k + 1]) - math.log(freq[k])))
+    phase = np.unwrap(np.angle(a))
+    phase_at = np.interp(math.log(ugf), np.log(freq), phase)
+    return {"dc_gain_db": dc_gain_db, "gbw_ghz": ugf / 1e9, "phase_margin_deg": 180 + math.degrees(phase_at - phase[0]),
+            "ocm_v": figures["ocm"][0], "xp_v": figures["xp"][0], "icm_v": figures["icm"][0],
+            "idd_ma": figures["idd"][0] * 1e3}
+
+
+def passive_factors(corner, folder):
+    """Resistance of an rppd bar and capacitance of a MIM unit at the corner, each over its value at typical, 27 C."""
+    deck = ("* passive factors\nVr r 0 dc 0.1\nXr r 0 0 rppd w=1u l=10u b=0\nVc c 0 dc 0 ac 1\n"
+            "Xc c 0 cap_cmim w=10u l=10u\n.control\nop\nlet rbar = 0.1 / (-i(vr))\nprint rbar\nac lin 1 1e7 1e7\n"
+            "let cmim = imag(-i(vc)) / (2 * pi * 1e7)\nprint cmim\n.endc\n.end\n")
+    values = {}
+    for name, c in (("typical", CORNERS["typical"]), (corner.name, corner)):
+        figures = ngspice.run(deck, Path(folder) / name, process=c.process, temp=c.temp, vdd=c.vdd, res=c.res,
+                              cap=c.cap)
+        values[name] = (figures["rbar"][0], figures["cmim"][0])
+    (r0, c0), (r1, c1) = values["typical"], values[corner.name]
+    return r1 / r0, c1 / c0
