@@ -18,17 +18,27 @@ class BudgetError(Exception):
     pass
 
 
-def read_designs(path=DESIGNS):
-    try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise BudgetError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise BudgetError(f"{path}: {error}") from None
-    for key in ("opamp", "design"):
-        if key not in data:
-            raise BudgetError(f"{path}: no [{key}] tables")
+def read_designs(paths=(DESIGNS,)):
+    """The op-amps and designs of one or more files; a name given twice is refused."""
+    data = {"opamp": {}, "design": {}}
+    for path in [paths] if isinstance(paths, (str, Path)) else paths:
+        try:
+            with open(path, "rb") as handle:
+                own = tomllib.load(handle)
+        except FileNotFoundError:
+            raise BudgetError(f"{path}: no such file") from None
+        except tomllib.TOMLDecodeError as error:
+            raise BudgetError(f"{path}: {error}") from None
+        unknown = set(own) - set(data)
+        if unknown:
+            raise BudgetError(f"{path}: unknown tables {', '.join(sorted(unknown))}")
+        for key, table in own.items():
+            for name, entry in table.items():
+                if name in data[key]:
+                    raise BudgetError(f"{path}: {key} {name} is given twice")
+                data[key][name] = entry
+    if not data["opamp"] or not data["design"]:
+        raise BudgetError(f"{', '.join(map(str, paths))}: no op-amp or no design")
     return data
 
 
@@ -171,7 +181,7 @@ def summary(result):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m porvane.amplifier.budget")
-    parser.add_argument("--designs", default=DESIGNS)
+    parser.add_argument("--designs", action="append", help=f"design file, repeatable (default {DESIGNS})")
     commands = parser.add_subparsers(dest="command", required=True)
     command = commands.add_parser("predistort")
     command.add_argument("design")
@@ -181,7 +191,7 @@ def main(argv=None):
     command.add_argument("--analyses", default="noise,im3")
     args = parser.parse_args(argv)
     try:
-        data = read_designs(args.designs)
+        data = read_designs(args.designs or [DESIGNS])
         if args.command == "predistort":
             (OUT / args.design).mkdir(parents=True, exist_ok=True)
             record = predistort(data, args.design)
