@@ -51,7 +51,7 @@ def opamp(data, name, changes=None):
     for key, value in values.items():
         if key not in known:
             raise BudgetError(f"op-amp {name}: unknown field {key}")
-        if key in DEVICE_FIELDS:
+        if key in DEVICE_FIELDS and not isinstance(value, schematic.Device):
             values[key] = schematic.Device(*value)
     try:
         return schematic.Opamp(**values)

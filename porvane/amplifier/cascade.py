@@ -344,12 +344,13 @@ def source_class(device):
 
 
 def im3(filt, folder, corner, r_factor=1.0, c_factor=1.0, code=1.0, step_ps=20, settle_ns=100, window_ns=300):
-    """im3_dbc at the output, and the trough of every output of biquad 1 with the sinks' VDSAT from the operating
-    point."""
+    """im3_dbc at the output; for every op-amp output its trough in the window, its operating point and its sink's
+    VDSAT from the operating point; margin_v, the least trough minus VDSAT of biquad 1's outputs."""
     body, out = netlist(filt, r_factor, c_factor, code, source="tran")
     stop = settle_ns + window_ns
-    nodes = [f"o1ap", "o1an", "o1bp", "o1bn"]
-    sinks = [f"@n.x1{h}.xmsink{s}.nsg13_lv_nmos[vdss]" for h in "ab" for s in "pn"]
+    names = opamp_names(len(filt.sections))
+    nodes = [f"o{n[1]}{n[2]}{side}" for n in names for side in "pn"]
+    sinks = [f"@n.{n}.xmsink{side}.nsg13_lv_nmos[vdss]" for n in names for side in "pn"]
     path = Path(folder).resolve()
     control = ("op\n" + "".join(f"let vdsat{k} = {v}\nprint vdsat{k}\n" for k, v in enumerate(sinks)) +
                "".join(f"let vop{k} = v({n})\nprint vop{k}\n" for k, n in enumerate(nodes)) +
@@ -365,13 +366,13 @@ def im3(filt, folder, corner, r_factor=1.0, c_factor=1.0, code=1.0, step_ps=20, 
     vdsat = [figures[f"vdsat{k}"][0] for k in range(len(sinks))]
     op = [figures[f"vop{k}"][0] for k in range(len(nodes))]
     margins = [trough - sat for trough, sat in zip(troughs, vdsat)]
-    return {"im3_dbc": im3_dbc, "tones": tones, "troughs": troughs, "vdsat": vdsat, "ocm": op,
-            "margin_v": min(margins)}
+    return {"im3_dbc": im3_dbc, "tones": tones, "nodes": nodes, "troughs": troughs, "vdsat": vdsat, "ocm": op,
+            "margins": margins, "margin_v": min(margins[:4]), "least_margin_v": min(margins)}
 
 
-def opamp_ac(opamp, folder, corner, load_ohm=1500.0, load_pf=0.6, ideal_bias=True, well_drop=0.3):
-    """Open-loop differential gain of one op-amp, its DC held by 1 Mohm feedback, at a load of load_ohm between the
-    outputs and load_pf from each output to VSS: dc_gain_db, gbw_ghz, phase_margin_deg, ocm_v, xp_v, idd_ma."""
+def opamp_bench(opamp, ideal_bias=True, well_drop=0.3, load_ohm=1500.0, load_pf=0.6):
+    """One op-amp driven differentially through 1 F from vd, its DC held by 1 Mohm feedback, loaded by load_ohm
+    between the outputs and load_pf from each output to VSS."""
     extra = (["well"] if opamp.load_bulk == "well" else []) + (["vg"] if opamp.input == "ac" else [])
     body = schematic.subckt("opamp", opamp)
     body += "Vdd vdd 0 {vdd}\nVd vd 0 dc 0 ac 1\n"
@@ -384,6 +385,13 @@ def opamp_ac(opamp, folder, corner, load_ohm=1500.0, load_pf=0.6, ideal_bias=Tru
              "Rfp outp inn 1e6\nRfn outn inp 1e6\n"
              f"Rl outp outn {load_ohm}\nClp outp 0 {load_pf}p\nCln outn 0 {load_pf}p\n"
              f"Xa inp inn outp outn xp xn ib vdd 0 {' '.join(extra)} opamp\n".replace("  ", " "))
+    return body
+
+
+def opamp_ac(opamp, folder, corner, **bench):
+    """Open-loop differential gain of one op-amp in opamp_bench: dc_gain_db, gbw_ghz, phase_margin_deg, ocm_v, xp_v,
+    idd_ma."""
+    body = opamp_bench(opamp, **bench)
     control = ("op\nlet idd = -i(vdd)\nprint idd\nlet ocm = (v(outp)+v(outn))/2\nprint ocm\n"
                "let xp = v(xp)\nprint xp\nlet icm = v(inp)\nprint icm\n"
                f"ac dec 40 1e5 2e10\nwrdata {Path(folder).resolve()}/ol.txt real(v(outp)-v(outn)) "
@@ -405,6 +413,23 @@ def opamp_ac(opamp, folder, corner, load_ohm=1500.0, load_pf=0.6, ideal_bias=Tru
     return {"dc_gain_db": dc_gain_db, "gbw_ghz": ugf / 1e9, "phase_margin_deg": 180 + math.degrees(phase_at - phase[0]),
             "ocm_v": figures["ocm"][0], "xp_v": figures["xp"][0], "icm_v": figures["icm"][0],
             "idd_ma": figures["idd"][0] * 1e3}
+
+
+def opamp_noise(opamp, folder, corner, points=96, **bench):
+    """en_nv, the op-amp's input-referred differential noise power-averaged over 10 to 200 MHz in opamp_bench, and
+    each device's share of its power."""
+    body = opamp_bench(opamp, **bench)
+    raw = Path(folder).resolve() / "noise.raw"
+    control = (f"op\nnoise v(outp,outn) vd lin {points} 10e6 200e6 1\nsetplot noise1\nset filetype=ascii\n"
+               f"write {raw} all")
+    _run(body, control, folder, corner)
+    data = read_raw(raw)
+    inoise = data["inoise_spectrum"]
+    gain2 = data["onoise_spectrum"] ** 2 / inoise ** 2
+    shares = {name[len("onoise_"):]: float(np.mean(density ** 2 / gain2)) for name, density in data.items()
+              if name.startswith("onoise_") and name != "onoise_spectrum"
+              and name.rsplit("_", 1)[-1] not in NOISE_SUFFIXES}
+    return {"en_nv": float(np.sqrt(np.mean(inoise ** 2))) * 1e9, "shares": shares}
 
 
 def passive_factors(corner, folder):
