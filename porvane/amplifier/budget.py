@@ -19,9 +19,10 @@ class BudgetError(Exception):
 
 
 def read_designs(paths=(DESIGNS,)):
-    """The op-amps and designs of one or more files; a name given twice is refused."""
+    """The op-amps and designs of one or more files, each checked; a name given twice is refused."""
+    paths = [paths] if isinstance(paths, (str, Path)) else list(paths)
     data = {"opamp": {}, "design": {}}
-    for path in [paths] if isinstance(paths, (str, Path)) else paths:
+    for path in paths:
         try:
             with open(path, "rb") as handle:
                 own = tomllib.load(handle)
@@ -39,6 +40,12 @@ def read_designs(paths=(DESIGNS,)):
                 data[key][name] = entry
     if not data["opamp"] or not data["design"]:
         raise BudgetError(f"{', '.join(map(str, paths))}: no op-amp or no design")
+
+    # Every entry is built once here, so that a misspelt field fails before any run
+    for name in data["opamp"]:
+        opamp(data, name)
+    for name in data["design"]:
+        design(data, name)
     return data
 
 
@@ -48,24 +55,26 @@ def opamp(data, name, changes=None):
         raise BudgetError(f"no op-amp named {name}")
     values = dict(data["opamp"][name]) | dict(changes or {})
     known = {f.name for f in fields(schematic.Opamp)}
-    for key, value in values.items():
+    for key in values:
         if key not in known:
             raise BudgetError(f"op-amp {name}: unknown field {key}")
-        if key in DEVICE_FIELDS:
-            values[key] = schematic.Device(*value)
     try:
+        for key in DEVICE_FIELDS & set(values):
+            values[key] = schematic.Device(*values[key])
         return schematic.Opamp(**values)
     except TypeError as error:
         raise BudgetError(f"op-amp {name}: {error}") from None
 
 
-def design(data, name):
+def design(data, name, below=()):
     """A design with its base's settings under its own; returns the settings as a dict."""
     if name not in data["design"]:
         raise BudgetError(f"no design named {name}")
+    if name in below:
+        raise BudgetError(f"design {name} is its own base")
     own = dict(data["design"][name])
     base = own.pop("base", None)
-    settings = design(data, base) if base else {}
+    settings = design(data, base, below + (name,)) if base else {}
     changes = dict(settings.get("changes", {})) | own.pop("changes", {})
     settings.update(own)
     settings["changes"] = changes

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
-from scipy import signal
+from scipy import interpolate, optimize, signal, special
 
 from porvane import ngspice
 from porvane.amplifier import schematic
@@ -37,10 +37,14 @@ CORNERS = {c.name: c for c in (
 
 
 def chebyshev_sections(ripple_db=0.1, order=6, edge_hz=EDGE_HZ):
-    """(f0, Q) of each pole pair of a Chebyshev low-pass whose -1 dB edge is edge_hz, lowest Q first."""
+    """(f0, Q) of each pole pair of a Chebyshev low-pass whose gain is 1 dB below its 10 MHz gain at edge_hz, as
+    response_figures reads the edge, lowest Q first."""
     _, poles, _ = signal.cheb1ap(order, ripple_db)
     epsilon = math.sqrt(10 ** (ripple_db / 10) - 1)
-    edge = math.cosh(math.acosh(math.sqrt(10 ** 0.1 - 1) / epsilon) / order)
+
+    # An even order starts a ripple below its peak, so the edge is found against the 10 MHz gain, not the peak
+    loss = lambda w: 10 * math.log10(1 + epsilon ** 2 * special.eval_chebyt(order, w) ** 2)
+    edge = optimize.brentq(lambda w: loss(w) - loss(w * 10e6 / edge_hz) - 1, 1, 10, xtol=1e-12)
     pairs = [p for p in poles if p.imag > 0]
     sections = [(abs(p) * edge_hz / edge, abs(p) / (-2 * p.real)) for p in pairs]
     return sorted(sections, key=lambda s: s[1])
@@ -176,21 +180,31 @@ def ac(filt, folder, corner, r_factor=1.0, c_factor=1.0, code=1.0, points=60):
 
 def response_figures(freq, h):
     """edge_mhz, ripple_db, att528_db, att290_db of a differential response, as the specification defines them."""
+    order = np.argsort(freq)
+    freq, h = np.asarray(freq)[order], np.asarray(h)[order]
+    if freq[0] > 1e6 or freq[-1] < 528e6:
+        raise ngspice.SimulationError("the response does not cover 1 to 528 MHz")
+
+    # A cubic through the points, with the ripple read on it up to the edge itself: on the points alone, at 60 a
+    # decade, the ideal cascade's edge came out 0.3 % low and its ripple 0.4 dB low
     gain = 20 * np.log10(np.abs(h))
-    reference = np.interp(np.log(10e6), np.log(freq), gain)
+    spline = interpolate.CubicSpline(np.log(freq), gain)
+    at = lambda f: float(spline(np.log(f)))
+    reference = at(10e6)
     below = gain - (reference - 1)
     edge = None
     for k in range(len(freq) - 1):
-        if freq[k + 1] > 528e6:
+        if freq[k] >= 528e6:
             break
         if below[k] >= 0 > below[k + 1]:
-            t = below[k] / (below[k] - below[k + 1])
-            edge = math.exp(math.log(freq[k]) + t * (math.log(freq[k + 1]) - math.log(freq[k])))
+            crossing = math.exp(optimize.brentq(lambda x: spline(x) - (reference - 1), math.log(freq[k]),
+                                                math.log(freq[k + 1])))
+            if crossing < 528e6:
+                edge = crossing
     if edge is None:
         raise ngspice.SimulationError("the response never crosses 1 dB below its 10 MHz gain under 528 MHz")
-    band = (freq >= 1e6) & (freq <= edge)
-    at = lambda f: np.interp(np.log(f), np.log(freq), gain)
-    return {"edge_mhz": edge / 1e6, "ripple_db": float(gain[band].max() - gain[band].min()),
+    band = spline(np.log(np.geomspace(1e6, edge, 2000)))
+    return {"edge_mhz": edge / 1e6, "ripple_db": float(band.max() - band.min()),
             "att528_db": reference - at(528e6), "att290_db": reference - at(290e6), "gain_db": reference}
 
 
@@ -282,24 +296,38 @@ NOISE_SUFFIXES = ("flicker", "ibd", "ibs", "idid", "ididedge", "igd", "igig", "i
 
 
 def read_raw(path):
-    """Variables and values of an ASCII rawfile with one plot; complex values are reduced to magnitudes."""
+    """Variables and values of an ASCII rawfile with one plot; complex values are reduced to magnitudes. A file whose
+    header, names or values disagree, or that holds a value that is not a number, fails."""
     text = Path(path).read_text().splitlines()
-    names, k = [], 0
-    while not text[k].startswith("Variables:"):
+    header = {}
+    k = 0
+    while k < len(text) and not text[k].startswith("Variables:"):
+        key, _, value = text[k].partition(":")
+        header[key.strip()] = value.strip()
         k += 1
-    k += 1
-    while not text[k].startswith("Values:"):
-        names.append(text[k].split()[1])
-        k += 1
+    try:
+        count, points = int(header["No. Variables"]), int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise ngspice.SimulationError(f"{path}: no variable or point count in the header") from None
+    rows = [line.split() for line in text[k + 1:k + count + 1]]
+    if k + count + 1 >= len(text) or text[k + count + 1].strip() != "Values:" or any(len(row) < 2 for row in rows):
+        raise ngspice.SimulationError(f"{path}: not {count} variables before the values")
+    names = [row[1] for row in rows]
+
+    # VALUES: each point is its index and first value on one line, then one value a line
+    tokens = [line.split() for line in text[k + count + 2:] if line.strip()]
+    if len(tokens) != count * points:
+        raise ngspice.SimulationError(f"{path}: {len(tokens)} values, not {count} variables of {points} points")
     values = [[] for _ in names]
-    column = 0
-    for line in text[k + 1:]:
-        parts = line.split()
-        if not parts:
-            continue
-        token = parts[-1]
-        values[column].append(abs(complex(*map(float, token.split(",")))) if "," in token else float(token))
-        column = (column + 1) % len(names)
+    for n, parts in enumerate(tokens):
+        point, column = divmod(n, count)
+        if len(parts) != (2 if column == 0 else 1) or (column == 0 and parts[0] != str(point)):
+            raise ngspice.SimulationError(f"{path}: point {point}, variable {names[column]} is garbled")
+        try:
+            numbers = [float(part) for part in parts[-1].split(",")]
+            values[column].append(abs(complex(*numbers)) if len(numbers) == 2 else numbers[0])
+        except (TypeError, ValueError):
+            raise ngspice.SimulationError(f"{path}: point {point}, variable {names[column]} is not a number") from None
     return {name: np.array(v) for name, v in zip(names, values)}
 
 
@@ -323,7 +351,7 @@ def noise(filt, folder, corner, r_factor=1.0, c_factor=1.0, code=1.0, points=96)
             continue
         shares[device] = float(np.mean(density ** 2 / gain2))
     summed = sum(shares.values())
-    if abs(summed / total ** 2 - 1) > 0.02:
+    if not (total > 0 and abs(summed - total ** 2) <= 0.02 * total ** 2):
         raise ngspice.SimulationError(f"device shares sum to {summed:.4g} V^2/Hz, not {total ** 2:.4g}")
     return {"vn_in_nv": total * 1e9, "idd_ma": figures["idd"][0] * 1e3, "shares": shares}
 
@@ -332,7 +360,7 @@ def source_class(device):
     """The budget's name for the part a noisy device belongs to."""
     rules = [(r"^rb(\d)r(\d)", lambda m: f"biquad {m[1]} R{m[2]}"),
              (r"^rload", lambda m: "rated load"),
-             (r"\.x(\d)([ab])\.xm(pair|diode|cross|shift|shsrc|tail|follow|sink|ref|pref|pref_n|pseudo)",
+             (r"\.x(\d)([ab])\.xm(pair|diode|cross|shift|shsrc|tail|follow|sink|ref|pref_n|pref|pseudo)",
               lambda m: f"biquad {m[1]} {m[3]}"),
              (r"\.x(\d)([ab])\.rdeg", lambda m: f"biquad {m[1]} degeneration"),
              (r"\.xbias\.", lambda m: "bias generator")]

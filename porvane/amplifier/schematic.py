@@ -114,6 +114,20 @@ def subckt(name, opamp):
     return "\n".join(lines) + "\n"
 
 
+def ideal_subckt(name, opamp, gain=1e6, ocm=0.6):
+    """A noiseless stand-in for tests and studies only, with the ports of subckt: a differential VCVS of gain around
+    an output common mode of ocm volts, XP and XN copying the outputs, and IB held by a source."""
+    lines = [f".subckt {name} {' '.join(ports(opamp))}",
+             f"Vocm CM VSS {ocm}",
+             f"Eoutp OUTP CM INP INN {gain / 2:.6g}",
+             f"Eoutn OUTN CM INP INN {-gain / 2:.6g}",
+             "Exp XP VSS OUTP VSS 1",
+             "Exn XN VSS OUTN VSS 1",
+             "Vib IB VSS 0.5",
+             f".ends {name}"]
+    return "\n".join(lines) + "\n"
+
+
 @dataclass(frozen=True)
 class Bias:
     """Constant-gm reference: NMOS diode and a wider NMOS over an rppd resistor, PMOS mirror on top, PMOS outputs

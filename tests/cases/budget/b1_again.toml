@@ -1,0 +1,2 @@
+[opamp.b1]
+side_ua = 200.0

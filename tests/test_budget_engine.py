@@ -1,0 +1,116 @@
+from pathlib import Path
+
+import pytest
+
+from porvane import ngspice
+from porvane.amplifier import budget, cascade, schematic
+from porvane.amplifier.budget import BudgetError
+
+CASES = Path(__file__).parent / "cases/budget"
+
+
+# DESIGN FILES
+
+def test_design_file_of_the_project_reads():
+    data = budget.read_designs()
+    assert {"b1", "rest"} <= set(data["opamp"])
+    assert budget.design(data, "same")["gains"] == [2.0, 1.0, 1.0]
+
+
+def test_op_amps_and_designs_from_two_files():
+    data = budget.read_designs([CASES / "opamps.toml", CASES / "designs.toml"])
+    assert budget.opamp(data, "b1").side_ua == 390.0
+    assert budget.design(data, "same")["opamps"] == ["b1", "b1", "b1"]
+
+
+@pytest.mark.parametrize("paths, message", [
+    (CASES / "nokit.toml", "no such file"),
+    (CASES / "garbled.toml", "garbled.toml"),
+    (CASES / "unknown_table.toml", "unknown tables filter"),
+    (CASES / "unknown_field.toml", "unknown field outs_ua"),
+    (CASES / "device_four_values.toml", "op-amp b1"),
+    (CASES / "no_gains.toml", "design same: no gains"),
+    (CASES / "base_loop.toml", "design loop is its own base"),
+    (CASES / "opamps.toml", "no op-amp or no design"),
+    ([CASES / "good.toml", CASES / "b1_again.toml"], "opamp b1 is given twice"),
+    ([CASES / "opamps.toml", CASES / "good.toml"], "opamp b1 is given twice"),
+    ([CASES / "good.toml", CASES / "designs.toml"], "design same is given twice"),
+])
+def test_bad_design_files_fail(paths, message):
+    with pytest.raises(BudgetError, match=message):
+        budget.read_designs(paths)
+
+
+def test_single_path_names_itself_whole():
+    with pytest.raises(BudgetError, match=r"opamps\.toml: no op-amp"):
+        budget.read_designs(str(CASES / "opamps.toml"))
+
+
+@pytest.mark.parametrize("current_ua, fingers", [(10.0, 1), (250.0, 25), (390.0, 39)])
+def test_fingers_of_whole_numbers(current_ua, fingers):
+    device = schematic.fingers_of(schematic.Device(5.0, 0.5, 1), current_ua, 10.0)
+    assert (device.w, device.l, device.fingers) == (5.0 * fingers, 0.5, fingers)
+
+
+@pytest.mark.parametrize("current_ua", [15.0, 395.0, 4.0, 0.0])
+def test_fingers_of_refuses_part_of_a_finger(current_ua):
+    with pytest.raises(ValueError, match="not a whole number"):
+        schematic.fingers_of(schematic.Device(5.0, 0.5, 1), current_ua, 10.0)
+
+
+# RESET VALUES
+
+RESET_DECK = """* reset value
+V1 a 0 1
+R1 a b {value}
+R2 b 0 1k
+.control
+op
+let vb = v(b)
+print vb
+.endc
+.end
+"""
+
+
+def test_deck_with_a_resistor_runs(tmp_path):
+    assert ngspice.run(RESET_DECK.format(value="1k"), tmp_path)["vb"] == pytest.approx([0.5])
+
+
+def test_zero_ohm_resistor_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="reset a value.*resistor r1 is too small"):
+        ngspice.run(RESET_DECK.format(value="0"), tmp_path)
+
+
+# HAND CALCULATION: LEVEL-SHIFT FOLLOWER NOISE
+
+SHIFT_DEVICES = ("xmshiftp", "xmshiftn", "xmshsrcp", "xmshsrcn")
+
+
+def test_level_shift_noise_from_its_gm(tmp_path):
+    # The shifter's and its source's drain noise both enter at the shifter's source, where the input drives gm, so
+    # each refers to the input as i / gm of the shifter. sid is the thermal drain noise (with the induced gate part)
+    # and sfl the flicker noise at 1 Hz, which at 50 MHz still adds about 40 % to the short shifter's sid. The 10 %
+    # covers what the hand value leaves out: the pair's gate capacitance on the follower and a flicker slope that
+    # is not exactly 1/f.
+    opamp = budget.opamp(budget.read_designs(), "b1")
+    body = schematic.subckt("opamp", opamp)
+    body += f"Vdd vdd 0 {{vdd}}\nVd vd 0 dc 0 ac 1\nIib vdd ib {opamp.bias_ua}u\n"
+    body += ("Ep dp 0 vd 0 0.5\nEn dn 0 vd 0 -0.5\nCip dp inp 1\nCin dn inn 1\n"
+             "Rfp outp inn 1e6\nRfn outn inp 1e6\nXa inp inn outp outn xp xn ib vdd 0 opamp\n")
+    raw = tmp_path.resolve() / "noise.raw"
+    control = "op\n"
+    for device in ("xmshiftp", "xmshsrcp"):
+        for value in ("gm", "sid", "sfl"):
+            control += f"let {device}_{value} = @n.xa.{device}.nsg13_lv_pmos[{value}]\nprint {device}_{value}\n"
+    control += f"noise v(outp,outn) vd lin 3 40e6 60e6 1\nsetplot noise1\nset filetype=ascii\nwrite {raw} all"
+    figures = cascade._run(body, control, tmp_path, cascade.CORNERS["typical"])
+    data = cascade.read_raw(raw)
+    assert data["frequency"][1] == pytest.approx(50e6)
+
+    gain2 = data["onoise_spectrum"][1] ** 2 / data["inoise_spectrum"][1] ** 2
+    simulated = sum(data[f"onoise_n.xa.{device}.nsg13_lv_pmos"][1] ** 2 / gain2 for device in SHIFT_DEVICES)
+    value = lambda device, name: figures[f"{device}_{name}"][0]
+    drain = sum(value(device, "sid") + value(device, "sfl") / 50e6 for device in ("xmshiftp", "xmshsrcp"))
+    hand = 2 * drain / value("xmshiftp", "gm") ** 2
+    assert simulated == pytest.approx(hand, rel=0.10)
