@@ -14,7 +14,7 @@ CASES = Path(__file__).parent / "cases/budget"
 def test_design_file_of_the_project_reads():
     data = budget.read_designs()
     assert {"b1", "rest"} <= set(data["opamp"])
-    assert budget.design(data, "same")["gains"] == [2.0, 1.0, 1.0]
+    assert budget.design(data, "budget")["gains"] == [2.0, 1.0, 1.0]
 
 
 def test_op_amps_and_designs_from_two_files():

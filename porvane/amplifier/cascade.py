@@ -79,7 +79,7 @@ class Filter:
     vcm: float = 0.25       # input common mode; set to the filter's own output common mode
     well_drop: float = 0.3  # WELL below VDD, where the loads' wells are forward-biased
     ideal_bias: bool = False
-    noiseless: tuple = ()   # name patterns of devices made noiseless by a noiseless copy
+    quiet_resistors: bool = False   # the filter's own resistors without thermal noise, for the split by source
 
     def copy(self):
         return replace(self, sections=[replace(s) for s in self.sections], opamps=list(self.opamps))
@@ -117,6 +117,7 @@ def netlist(filt, r_factor=1.0, c_factor=1.0, code=1.0, source="ac"):
     if any(o.input == "ac" for o in filt.opamps):
         lines.append("Vvg vg 0 0.75")
 
+    quiet = " noisy=0" if filt.quiet_resistors else ""
     previous = "in0"
     for k, section in enumerate(filt.sections):
         b = k + 1
@@ -127,11 +128,11 @@ def netlist(filt, r_factor=1.0, c_factor=1.0, code=1.0, source="ac"):
         r4 = section.r4 * code * r_factor
         c = section.c * c_factor
         for side, other in (("p", "n"), ("n", "p")):
-            lines.append(f"Rb{b}r1{side} {previous}{side} s{b}a{other} {section.r1 * r_factor:.6g}")
-            lines.append(f"Rb{b}r2{side} o{b}b{side} s{b}a{side} {section.r2 * r_factor:.6g}")
-            lines.append(f"Rb{b}r4{side} o{b}a{side} s{b}a{other} {r4:.6g}")
+            lines.append(f"Rb{b}r1{side} {previous}{side} s{b}a{other} {section.r1 * r_factor:.6g}{quiet}")
+            lines.append(f"Rb{b}r2{side} o{b}b{side} s{b}a{side} {section.r2 * r_factor:.6g}{quiet}")
+            lines.append(f"Rb{b}r4{side} o{b}a{side} s{b}a{other} {r4:.6g}{quiet}")
             lines.append(f"Cb{b}c1{side} o{b}a{side} s{b}a{other} {c:.6g}")
-            lines.append(f"Rb{b}r3{side} o{b}a{side} s{b}b{other} {r3:.6g}")
+            lines.append(f"Rb{b}r3{side} o{b}a{side} s{b}b{other} {r3:.6g}{quiet}")
             lines.append(f"Cb{b}c2{side} o{b}b{side} s{b}b{other} {c:.6g}")
         for x, half in ((a, "a"), (s, "b")):
             extra = []
@@ -371,6 +372,13 @@ def source_class(device):
     raise ngspice.SimulationError(f"noise source {device} belongs to no part of the budget")
 
 
+def two_tone_dbc(t, v):
+    """The larger third-order product (20 or 50 MHz) over the smaller tone (30 or 40 MHz), in dB, of v sampled
+    uniformly at t over whole periods of 10 MHz."""
+    tones = {f: abs(np.mean(v * np.exp(-2j * math.pi * f * 1e6 * t))) for f in (20, 30, 40, 50)}
+    return 20 * math.log10(max(tones[20], tones[50]) / min(tones[30], tones[40]))
+
+
 def im3(filt, folder, corner, r_factor=1.0, c_factor=1.0, code=1.0, step_ps=20, settle_ns=100, window_ns=300):
     """im3_dbc at the output; for every op-amp output its trough in the window, its operating point and its sink's
     VDSAT from the operating point; margin_v, the least trough minus VDSAT of biquad 1's outputs."""
@@ -389,12 +397,14 @@ def im3(filt, folder, corner, r_factor=1.0, c_factor=1.0, code=1.0, step_ps=20, 
     keep = time >= settle_ns * 1e-9
     t, v = time[keep], columns[keep, 0]
     tones = {f: abs(np.mean(v * np.exp(-2j * math.pi * f * 1e6 * t))) * 2 for f in (20, 30, 40, 50)}
-    im3_dbc = 20 * math.log10(max(tones[20], tones[50]) / min(tones[30], tones[40]))
+    im3_dbc = two_tone_dbc(t, v)
+    by_output = {names[k // 2]: two_tone_dbc(t, columns[keep, 1 + k] - columns[keep, 2 + k])
+                 for k in range(0, len(nodes), 2)}
     troughs = [float(columns[keep, 1 + k].min()) for k in range(len(nodes))]
     vdsat = [figures[f"vdsat{k}"][0] for k in range(len(sinks))]
     op = [figures[f"vop{k}"][0] for k in range(len(nodes))]
     margins = [trough - sat for trough, sat in zip(troughs, vdsat)]
-    return {"im3_dbc": im3_dbc, "tones": tones, "nodes": nodes, "troughs": troughs, "vdsat": vdsat, "ocm": op,
+    return {"im3_dbc": im3_dbc, "tones": tones, "im3_by_output": by_output, "nodes": nodes, "troughs": troughs, "vdsat": vdsat, "ocm": op,
             "margins": margins, "margin_v": min(margins[:4]), "least_margin_v": min(margins)}
 
 

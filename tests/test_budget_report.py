@@ -1,0 +1,70 @@
+import json
+
+import pytest
+
+from porvane.amplifier import budget
+from porvane.amplifier.budget import BudgetError
+
+
+def result(noise=21.0, idd=8.3, im3=-43.0, margin=-0.02, ocm=(0.16, 0.17)):
+    return {"design": "budget", "corner": "slow_hot", "code": 0.8,
+            "ac": {"edge_mhz": 264.6, "ripple_db": 1.0, "att528_db": 44.0},
+            "op": {"idd_ma": idd, "ocm_v": list(ocm)},
+            "noise": {"vn_in_nv": noise, "parts_v2": {"biquad 1 R1": 1e-16, "biquad 1 shift": 3e-16},
+                      "vn_quiet_resistors_nv": 17.0, "vn_quiet_resistors_from_shares_nv": 17.3},
+            "im3": {"im3_dbc": im3, "margin_v": margin, "im3_by_output": {"x1a": -35.0}}}
+
+
+@pytest.fixture
+def out(tmp_path, monkeypatch):
+    monkeypatch.setattr(budget, "OUT", tmp_path)
+    (tmp_path / "budget").mkdir()
+    return tmp_path / "budget"
+
+
+def test_a_missing_result_fails(out):
+    with pytest.raises(BudgetError, match="no such result"):
+        budget.load_result("budget", "slow_hot")
+
+
+def test_a_garbled_result_fails(out):
+    (out / "slow_hot.json").write_text('{"ac": ')
+    with pytest.raises(BudgetError, match="slow_hot.json"):
+        budget.load_result("budget", "slow_hot")
+
+
+@pytest.mark.parametrize("section", ["ac", "op", "noise", "im3"])
+def test_a_result_without_a_section_fails(out, section):
+    figures = result()
+    del figures[section]
+    (out / "slow_hot.json").write_text(json.dumps(figures))
+    with pytest.raises(BudgetError, match=f"no {section} section"):
+        budget.load_result("budget", "slow_hot")
+
+
+@pytest.mark.parametrize("noise, idd, im3, signs", [
+    (24.99, 11.99, -40.01, (1, 1, 1)),
+    (25.01, 12.01, -39.99, (-1, -1, -1)),
+])
+def test_margins_change_sign_at_each_limit(out, monkeypatch, noise, idd, im3, signs):
+    monkeypatch.setattr(budget, "decoder_leakage", lambda corner: 0.0)
+    for corner in ("slow_hot", "typical"):
+        (out / f"{corner}.json").write_text(json.dumps(result(noise, idd, im3)))
+    text = budget.targets(budget.read_designs(), "budget", {})
+    values = dict(line.split(" = ") for line in text.splitlines() if " = " in line)
+    margins = [float(values[key]) for key in ("noise_margin_nv", "supply_margin_ma", "im3_margin_db")]
+    assert [1 if m > 0 else -1 for m in margins] == list(signs)
+
+
+@pytest.mark.parametrize("ocm, least", [((0.16, 0.17), 0.16), ((0.17, 0.16), 0.16)])
+def test_targets_take_the_lower_biquad_1_common_mode(out, monkeypatch, ocm, least):
+    monkeypatch.setattr(budget, "decoder_leakage", lambda corner: 0.0)
+    for corner in ("slow_hot", "typical"):
+        (out / f"{corner}.json").write_text(json.dumps(result(ocm=ocm)))
+    text = budget.targets(budget.read_designs(), "budget", {})
+    assert f"vocm_v = {least:.4f}" in text
+
+
+def test_decoder_leakage_is_small_and_positive(tmp_path):
+    leak = budget.decoder_leakage("typical", tmp_path)
+    assert 0 < leak < 1.0
