@@ -257,9 +257,10 @@ def predistort(filt, folder, corner, rounds=40, log=None):
     return filt
 
 
-def retune(filt, folder, corner, r_factor, c_factor, target=EDGE_HZ, rounds=8):
+def retune(filt, folder, corner, r_factor, c_factor, target=EDGE_HZ, rounds=16):
     """The continuous code (R3 by code^2, R4 by code) that puts the edge at target, and the figures there."""
     code, last = 1.0, None
+    above, below = None, None   # codes whose edge lies above and below target
     for round_ in range(rounds):
         freq, outputs, idd = ac(filt, Path(folder) / f"tune{round_}", corner, r_factor, c_factor, code)
         figures = response_figures(freq, outputs[-1])
@@ -267,11 +268,19 @@ def retune(filt, folder, corner, r_factor, c_factor, target=EDGE_HZ, rounds=8):
         if abs(edge / target - 1) < 5e-4:
             figures["code"], figures["idd_ma"] = code, idd * 1e3
             return code, figures
-        if last is None:
+        if edge > target:
+            above = code
+        else:
+            below = code
+        if last is None or edge == last[1]:
             step = code * edge / target
         else:
             slope = (edge - last[1]) / (code - last[0])
             step = code + (target - edge) / slope
+        # The edge jumps with the code where the passband runs along the 1 dB line, so a secant step may leave the
+        # bracket and then never return; such a step is replaced by bisection.
+        if above is not None and below is not None and not min(above, below) < step < max(above, below):
+            step = (above + below) / 2
         last = (code, edge)
         code = step
     raise ngspice.SimulationError(f"retuning did not reach {target / 1e6} MHz in {rounds} rounds")
