@@ -83,20 +83,19 @@ def build_filter(data, settings):
     changes = settings["changes"]
     opamps = [opamp(data, name, changes.get(name, {}) | changes.get("all", {})) for name in settings["opamps"]]
     return cascade.Filter(built, opamps, ideal_bias=settings.get("ideal_bias", False),
-                          well_drop=settings.get("well_drop", 0.3), vcm=settings.get("vcm", 0.25))
+                          well_drop=settings.get("well_drop", 0.3), vcm=settings.get("vcm", 0.25),
+                          gate_bias=settings.get("gate_bias", 0.75))
 
 
 def passives_file(name):
     return OUT / name / "sections.json"
 
 
-def predistorted(data, name):
-    """The filter of a design with the passives that predistort wrote for it, or for its passives design."""
-    settings = design(data, name)
-    filt = build_filter(data, settings)
-    source = passives_file(settings.get("passives", name))
+def load_passives(filt, name):
+    """Put the passives that predistort wrote for design name into filt."""
+    source = passives_file(name)
     if not source.exists():
-        raise BudgetError(f"{source}: run predistort for {settings.get('passives', name)} first")
+        raise BudgetError(f"{source}: run predistort for {name} first")
     saved = json.loads(source.read_text())
     for section, values in zip(filt.sections, saved["sections"]):
         for key in ("r1", "r2", "r3", "r4", "c"):
@@ -105,9 +104,18 @@ def predistorted(data, name):
     return filt
 
 
+def predistorted(data, name):
+    """The filter of a design with the passives that predistort wrote for it, or for its passives design."""
+    settings = design(data, name)
+    return load_passives(build_filter(data, settings), settings.get("passives", name))
+
+
 def predistort(data, name):
+    """Fit the design's passives at typical, from the ideal sections or from those of its predistort_from design."""
     settings = design(data, name)
     filt = build_filter(data, settings)
+    if "predistort_from" in settings:
+        load_passives(filt, settings["predistort_from"])
     folder = OUT / name / "predistort"
     typical = cascade.CORNERS["typical"]
     # The input common mode follows the filter's own output common mode

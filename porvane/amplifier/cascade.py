@@ -74,6 +74,7 @@ class Filter:
     bias: schematic.Bias = field(default_factory=schematic.Bias)
     vcm: float = 0.25       # input common mode; set to the filter's own output common mode
     well_drop: float = 0.3  # WELL below VDD, where the loads' wells are forward-biased
+    gate_bias: float = 0.75  # VG of AC-coupled inputs
     ideal_bias: bool = False
     noiseless: tuple = ()   # name patterns of devices made noiseless by a noiseless copy
 
@@ -111,7 +112,7 @@ def netlist(filt, r_factor=1.0, c_factor=1.0, code=1.0, source="ac"):
     if any(o.load_bulk == "well" for o in filt.opamps):
         lines.append(f"Vwell well 0 {{vdd - {filt.well_drop}}}")
     if any(o.input == "ac" for o in filt.opamps):
-        lines.append("Vvg vg 0 0.75")
+        lines.append(f"Vvg vg 0 {filt.gate_bias}")
 
     previous = "in0"
     for k, section in enumerate(filt.sections):
@@ -344,6 +345,7 @@ def source_class(device):
              (r"\.x(\d)([ab])\.xm(pair|diode|cross|shift|shsrc|tail|follow|sink|ref|pref|pref_n|pseudo)",
               lambda m: f"biquad {m[1]} {m[3]}"),
              (r"\.x(\d)([ab])\.rdeg", lambda m: f"biquad {m[1]} degeneration"),
+             (r"\.x(\d)([ab])\.rpseudo", lambda m: f"biquad {m[1]} pseudo"),
              (r"\.xbias\.", lambda m: "bias generator")]
     for pattern, label in rules:
         match = re.search(pattern, device)
@@ -378,7 +380,7 @@ def im3(filt, folder, corner, r_factor=1.0, c_factor=1.0, code=1.0, step_ps=20, 
             "margin_v": min(margins)}
 
 
-def opamp_ac(opamp, folder, corner, load_ohm=1500.0, load_pf=0.6, ideal_bias=True, well_drop=0.3):
+def opamp_ac(opamp, folder, corner, load_ohm=1500.0, load_pf=0.6, ideal_bias=True, well_drop=0.3, gate_bias=0.75):
     """Open-loop differential gain of one op-amp, its DC held by 1 Mohm feedback, at a load of load_ohm between the
     outputs and load_pf from each output to VSS: dc_gain_db, gbw_ghz, phase_margin_deg, ocm_v, xp_v, idd_ma."""
     extra = (["well"] if opamp.load_bulk == "well" else []) + (["vg"] if opamp.input == "ac" else [])
@@ -388,7 +390,7 @@ def opamp_ac(opamp, folder, corner, load_ohm=1500.0, load_pf=0.6, ideal_bias=Tru
     if opamp.load_bulk == "well":
         body += f"Vwell well 0 {{vdd - {well_drop}}}\n"
     if opamp.input == "ac":
-        body += "Vvg vg 0 0.75\n"
+        body += f"Vvg vg 0 {gate_bias}\n"
     body += ("Ep dp 0 vd 0 0.5\nEn dn 0 vd 0 -0.5\nCip dp inp 1\nCin dn inn 1\n"
              "Rfp outp inn 1e6\nRfn outn inp 1e6\n"
              f"Rl outp outn {load_ohm}\nClp outp 0 {load_pf}p\nCln outn 0 {load_pf}p\n"

@@ -36,6 +36,7 @@ class Opamp:
     input: str = "shift"    # shift (PMOS followers) or ac (coupling capacitors)
     coupling_pf: float = 2.0
     pseudo: Device = Device(0.5, 2.0)
+    pseudo_ohm: float = 0.0      # above zero, a plain resistor from each gate to VG stands in for the pseudo-resistor
 
     def scaled(self, **changes):
         return replace(self, **changes)
@@ -81,8 +82,11 @@ def subckt(name, opamp):
             lines.append(f"XMshsrc{side} {gate} PB VDD VDD {PMOS} {source.spice()}")
         else:
             lines.append(f"Ccouple{side} {inp} {gate} {o.coupling_pf}p")
-            lines.append(f"XMpseudo{side}a {gate} {gate} M{side} M{side} {PMOS} {o.pseudo.spice()}")
-            lines.append(f"XMpseudo{side}b VG VG M{side} M{side} {PMOS} {o.pseudo.spice()}")
+            if o.pseudo_ohm > 0:
+                lines.append(f"Rpseudo{side} {gate} VG {o.pseudo_ohm:.6g}")
+            else:
+                lines.append(f"XMpseudo{side}a {gate} {gate} M{side} M{side} {PMOS} {o.pseudo.spice()}")
+                lines.append(f"XMpseudo{side}b VG VG M{side} M{side} {PMOS} {o.pseudo.spice()}")
 
     # PAIR AND TAILS: INP's side pulls XN down, so OUTP follows INP
     tail = fingers_of(o.sink, o.side_ua, unit)
