@@ -78,6 +78,7 @@ class Filter:
     bias: schematic.Bias = field(default_factory=schematic.Bias)
     vcm: float = 0.25       # input common mode; set to the filter's own output common mode
     well_drop: float = 0.3  # WELL below VDD, where the loads' wells are forward-biased
+    gate_bias: float = 0.75  # VG of AC-coupled inputs
     ideal_bias: bool = False
     quiet_resistors: bool = False   # the filter's own resistors without thermal noise, for the split by source
 
@@ -115,7 +116,7 @@ def netlist(filt, r_factor=1.0, c_factor=1.0, code=1.0, source="ac"):
     if any(o.load_bulk == "well" for o in filt.opamps):
         lines.append(f"Vwell well 0 {{vdd - {filt.well_drop}}}")
     if any(o.input == "ac" for o in filt.opamps):
-        lines.append("Vvg vg 0 0.75")
+        lines.append(f"Vvg vg 0 {filt.gate_bias}")
 
     quiet = " noisy=0" if filt.quiet_resistors else ""
     previous = "in0"
@@ -272,9 +273,10 @@ def predistort(filt, folder, corner, rounds=40, log=None):
     return filt
 
 
-def retune(filt, folder, corner, r_factor, c_factor, target=EDGE_HZ, rounds=8):
+def retune(filt, folder, corner, r_factor, c_factor, target=EDGE_HZ, rounds=16):
     """The continuous code (R3 by code^2, R4 by code) that puts the edge at target, and the figures there."""
     code, last = 1.0, None
+    above, below = None, None   # codes whose edge lies above and below target
     for round_ in range(rounds):
         freq, outputs, idd = ac(filt, Path(folder) / f"tune{round_}", corner, r_factor, c_factor, code)
         figures = response_figures(freq, outputs[-1])
@@ -282,11 +284,19 @@ def retune(filt, folder, corner, r_factor, c_factor, target=EDGE_HZ, rounds=8):
         if abs(edge / target - 1) < 5e-4:
             figures["code"], figures["idd_ma"] = code, idd * 1e3
             return code, figures
-        if last is None:
+        if edge > target:
+            above = code
+        else:
+            below = code
+        if last is None or edge == last[1]:
             step = code * edge / target
         else:
             slope = (edge - last[1]) / (code - last[0])
             step = code + (target - edge) / slope
+        # The edge jumps with the code where the passband runs along the 1 dB line, so a secant step may leave the
+        # bracket and then never return; such a step is replaced by bisection.
+        if above is not None and below is not None and not min(above, below) < step < max(above, below):
+            step = (above + below) / 2
         last = (code, edge)
         code = step
     raise ngspice.SimulationError(f"retuning did not reach {target / 1e6} MHz in {rounds} rounds")
@@ -364,6 +374,7 @@ def source_class(device):
              (r"\.x(\d)([ab])\.xm(pair|diode|cross|shift|shsrc|tail|follow|sink|ref|pref_n|pref|pseudo)",
               lambda m: f"biquad {m[1]} {m[3]}"),
              (r"\.x(\d)([ab])\.rdeg", lambda m: f"biquad {m[1]} degeneration"),
+             (r"\.x(\d)([ab])\.rpseudo", lambda m: f"biquad {m[1]} pseudo"),
              (r"\.xbias\.", lambda m: "bias generator")]
     for pattern, label in rules:
         match = re.search(pattern, device)
@@ -408,7 +419,7 @@ def im3(filt, folder, corner, r_factor=1.0, c_factor=1.0, code=1.0, step_ps=20, 
             "margins": margins, "margin_v": min(margins[:4]), "least_margin_v": min(margins)}
 
 
-def opamp_bench(opamp, ideal_bias=True, well_drop=0.3, load_ohm=1500.0, load_pf=0.6):
+def opamp_bench(opamp, ideal_bias=True, well_drop=0.3, load_ohm=1500.0, load_pf=0.6, gate_bias=0.75):
     """One op-amp driven differentially through 1 F from vd, its DC held by 1 Mohm feedback, loaded by load_ohm
     between the outputs and load_pf from each output to VSS."""
     extra = (["well"] if opamp.load_bulk == "well" else []) + (["vg"] if opamp.input == "ac" else [])
@@ -418,7 +429,7 @@ def opamp_bench(opamp, ideal_bias=True, well_drop=0.3, load_ohm=1500.0, load_pf=
     if opamp.load_bulk == "well":
         body += f"Vwell well 0 {{vdd - {well_drop}}}\n"
     if opamp.input == "ac":
-        body += "Vvg vg 0 0.75\n"
+        body += f"Vvg vg 0 {gate_bias}\n"
     body += ("Ep dp 0 vd 0 0.5\nEn dn 0 vd 0 -0.5\nCip dp inp 1\nCin dn inn 1\n"
              "Rfp outp inn 1e6\nRfn outn inp 1e6\n"
              f"Rl outp outn {load_ohm}\nClp outp 0 {load_pf}p\nCln outn 0 {load_pf}p\n"
