@@ -38,17 +38,17 @@ def test_corner_ignores_points_above_the_top():
 
 def test_missing_run_is_refused(tmp_path):
     with pytest.raises(inputs.InputsError, match="no such file"):
-        inputs.report(["split"], root=tmp_path)
+        inputs.report(["budget"], root=tmp_path)
 
 
 def test_garbled_run_is_refused():
     with pytest.raises(inputs.InputsError, match="not JSON"):
-        inputs.report(["split"], root="tests/cases/inputs_garbled")
+        inputs.report(["budget"], root="tests/cases/inputs_garbled")
 
 
 def test_run_without_noise_is_refused():
     with pytest.raises(inputs.InputsError, match="no noise, im3"):
-        inputs.report(["split"], root="tests/cases/inputs_keyless")
+        inputs.report(["budget"], root="tests/cases/inputs_keyless")
 
 
 def test_unknown_noise_part_is_refused():
@@ -61,9 +61,9 @@ def test_unknown_noise_part_is_refused():
 
 def test_gate_bias_reaches_the_netlist():
     data = budget.read_designs(inputs.DESIGNS)
-    body, _ = cascade.netlist(budget.build_filter(data, budget.design(data, "split_ac")))
+    body, _ = cascade.netlist(budget.build_filter(data, budget.design(data, "budget_ac")))
     assert "Vvg vg 0 0.747" in body.splitlines()
-    body, _ = cascade.netlist(budget.build_filter(data, budget.design(data, "split")))
+    body, _ = cascade.netlist(budget.build_filter(data, budget.design(data, "budget")))
     assert not any(line.startswith("Vvg") for line in body.splitlines())
 
 
