@@ -257,21 +257,42 @@ def predistort(filt, folder, corner, rounds=40, log=None):
     return filt
 
 
-def retune(filt, folder, corner, r_factor, c_factor, target=EDGE_HZ, rounds=8):
+def retune(filt, folder, corner, r_factor, c_factor, target=EDGE_HZ, rounds=20):
     """The continuous code (R3 by code^2, R4 by code) that puts the edge at target, and the figures there."""
-    code, last = 1.0, None
-    for round_ in range(rounds):
-        freq, outputs, idd = ac(filt, Path(folder) / f"tune{round_}", corner, r_factor, c_factor, code)
+    tries = iter(range(rounds))
+
+    def edge_at(code):
+        freq, outputs, idd = ac(filt, Path(folder) / f"tune{next(tries)}", corner, r_factor, c_factor, code)
         figures = response_figures(freq, outputs[-1])
-        edge = figures["edge_mhz"] * 1e6
+        figures["code"], figures["idd_ma"] = code, idd * 1e3
+        return figures["edge_mhz"] * 1e6, figures
+
+    return solve_code(edge_at, target, rounds)
+
+
+def solve_code(edge_at, target, rounds, largest_step=0.15):
+    """The code at which edge_at(code) returns an edge within 5e-4 of target, with edge_at's figures there.
+
+    The edge falls as the code rises, but it jumps when a passband dip crosses the 1 dB line, so a secant step is
+    limited to largest_step of the code, and once the target is bracketed a step bisects the bracket when the secant
+    leaves it or when the last step did not halve the error."""
+    code, last, low, high = 1.0, None, None, None
+    for _ in range(rounds):
+        edge, figures = edge_at(code)
         if abs(edge / target - 1) < 5e-4:
-            figures["code"], figures["idd_ma"] = code, idd * 1e3
             return code, figures
-        if last is None:
+        if edge > target:
+            low = code
+        else:
+            high = code
+        if last is None or edge == last[1]:
             step = code * edge / target
         else:
-            slope = (edge - last[1]) / (code - last[0])
-            step = code + (target - edge) / slope
+            step = code + (target - edge) * (code - last[0]) / (edge - last[1])
+        step = min(max(step, code * (1 - largest_step)), code * (1 + largest_step))
+        slow = last is not None and abs(edge - target) > abs(last[1] - target) / 2
+        if low is not None and high is not None and (slow or not low < step < high):
+            step = (low + high) / 2
         last = (code, edge)
         code = step
     raise ngspice.SimulationError(f"retuning did not reach {target / 1e6} MHz in {rounds} rounds")
