@@ -127,20 +127,27 @@ def output_common_mode(filt, folder, corner, r_factor=1.0, c_factor=1.0, code=1.
 
 
 def operating_point(filt, folder, corner, r_factor, c_factor, code):
-    """Output common mode of every op-amp, the supply current, and the bias generator's current."""
+    """Output common mode of every op-amp, the supply current, the sinks' VDSAT, and with load wells the current
+    that the wells' forward-biased junctions drive into the Vwell source."""
     body, _ = cascade.netlist(filt, r_factor, c_factor, code)
     names = cascade.opamp_names(len(filt.sections))
+    well = any(o.load_bulk == "well" for o in filt.opamps)
     control = "op\nlet idd = -i(vdd)\nprint idd\n"
+    if well:
+        control += "let iwell = i(vwell)\nprint iwell\n"
     for k, name in enumerate(names):
         b, half = name[1], name[2]
         control += f"let ocm{k} = (v(o{b}{half}p) + v(o{b}{half}n)) / 2\nprint ocm{k}\n"
         control += f"let xp{k} = v(f{b}{half}p)\nprint xp{k}\n"
         control += f"let sat{k} = @n.{name}.xmsinkp.nsg13_lv_nmos[vdss]\nprint sat{k}\n"
     figures = cascade._run(body, control, folder, corner)
-    return {"idd_ma": figures["idd"][0] * 1e3,
-            "ocm_v": [figures[f"ocm{k}"][0] for k in range(len(names))],
-            "xp_v": [figures[f"xp{k}"][0] for k in range(len(names))],
-            "sink_vdsat_v": [figures[f"sat{k}"][0] for k in range(len(names))]}
+    result = {"idd_ma": figures["idd"][0] * 1e3,
+              "ocm_v": [figures[f"ocm{k}"][0] for k in range(len(names))],
+              "xp_v": [figures[f"xp{k}"][0] for k in range(len(names))],
+              "sink_vdsat_v": [figures[f"sat{k}"][0] for k in range(len(names))]}
+    if well:
+        result["well_ua"] = figures["iwell"][0] * 1e6
+    return result
 
 
 def run(data, name, corner_name, analyses):
