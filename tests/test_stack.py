@@ -1,0 +1,40 @@
+from pathlib import Path
+
+import pytest
+
+from porvane.amplifier import stack
+from porvane.amplifier.stack import StackError
+
+CASES = Path(__file__).parent / "cases/stack"
+
+
+def test_least_margin_first_output():
+    row = stack.figures(CASES / "least_first.json")
+    assert row["output"] == "o1ap"
+    assert row["margin_mv"] == pytest.approx(50.0)
+    assert (row["trough_v"], row["vdsat_v"]) == (0.150, 0.100)
+    assert row["ocm_v"] == 0.201
+
+
+def test_least_margin_last_output():
+    row = stack.figures(CASES / "least_last.json")
+    assert row["output"] == "o1bn"
+    assert row["margin_mv"] == pytest.approx(50.0)
+    assert row["ocm_v"] == 0.202
+
+
+def test_least_refuses_unpaired_lists():
+    with pytest.raises(StackError):
+        stack.least([0.1, 0.2], [0.1])
+
+
+@pytest.mark.parametrize("name", ["truncated.json", "no_im3.json", "text_vdsat.json", "absent.json"])
+def test_figures_refuse_bad_json(name):
+    with pytest.raises(StackError):
+        stack.figures(CASES / name)
+
+
+def test_report_refuses_missing_run(tmp_path):
+    with pytest.raises(StackError):
+        stack.report(tmp_path, tmp_path / "tables.rst")
+    assert not (tmp_path / "tables.rst").exists()
