@@ -13,15 +13,15 @@ CORNERS = ("typical", "slow_hot", "fast_cold", "ss_cold", "ss_cold_low", "ff_hot
 GAINS = {"1": "1", "1p4": "1.4", "2": "2"}     # design suffix, biquad 1's gain
 UNITY = {"1": "1"}
 FAMILIES = {
-    "plain": ("Op-amp b1 as it is", GAINS),
-    "well": ("Load wells 0.3 V below VDD", GAINS),
-    "source": ("Follower bulk on its source", GAINS),
+    "plain": ("The plain design's op-amps as they are", GAINS),
+    "well": ("Load wells 0.3 V below VDD in every op-amp", GAINS),
+    "source": ("Follower bulk on its source in every op-amp", GAINS),
     "both": ("Load wells 0.3 V below VDD and follower bulk on its source", GAINS),
     "sink_wide": ("Both, with a sink finger of 10/0.5 um", UNITY),
     "sink_long": ("Both, with a sink finger of 10/1 um", UNITY),
     "sink_long_wide": ("Both, with a sink finger of 20/1 um", UNITY),
-    "follower_wide": ("Sink finger of 10/0.5 um, followers of 160/0.13 um", UNITY),
-    "loads_wide": ("Sink finger of 10/0.5 um, followers of 160/0.13 um, loads of twice the width", UNITY),
+    "follower_wide": ("Both, a sink finger of 10/0.5 um, biquad 1's followers of 160/0.13 um", UNITY),
+    "loads_wide": ("As follower_wide, with biquad 1's loads of twice the width", UNITY),
 }
 OUTPUTS = ("o1ap", "o1an", "o1bp", "o1bn")     # order of cascade.im3's troughs and VDSATs
 PROCESSES = 3
