@@ -23,6 +23,13 @@ def test_op_amps_and_designs_from_two_files():
     assert budget.design(data, "same")["opamps"] == ["b1", "b1", "b1"]
 
 
+def test_changes_add_to_the_base_field_by_field():
+    data = budget.read_designs([CASES / "opamps.toml", CASES / "changes.toml"])
+    changes = budget.design(data, "raised_common")["changes"]
+    assert changes == {"all": {"load_bulk": "well", "follower_bulk": "vss", "tail": "common"}, "b1": {"out_ua": 200.0}}
+    assert budget.design(data, "raised")["changes"]["all"] == {"load_bulk": "well", "follower_bulk": "source"}
+
+
 @pytest.mark.parametrize("paths, message", [
     (CASES / "nokit.toml", "no such file"),
     (CASES / "garbled.toml", "garbled.toml"),

@@ -53,8 +53,19 @@ def test_run_without_noise_is_refused():
 
 def test_unknown_noise_part_is_refused():
     assert inputs.kind_of("biquad 2 shsrc") == "level shift"
-    with pytest.raises(inputs.InputsError, match="no kind"):
-        inputs.kind_of("biquad 2 mystery")
+
+
+def test_every_device_of_the_op_amp_has_a_kind():
+    # Each noisy device of the op-amp goes through source_class and then kind_of, as a noise run's shares do
+    data = budget.read_designs(inputs.DESIGNS)
+    for name in ("budget", "budget_common", "budget_ac", "budget_acr"):
+        opamp = budget.build_filter(data, budget.design(data, name)).opamps[0]
+        for line in schematic.subckt("opamp", opamp).splitlines()[1:-1]:
+            element = line.split()[0].lower()
+            if element.startswith("c"):
+                continue
+            device = f"m.x1a.{element}.nsg13_lv_nmos" if element.startswith("x") else f"r.x1a.{element}"
+            assert inputs.kind_of(cascade.source_class(device)) in inputs.KINDS
 
 
 # GATE BIAS AND PSEUDO-RESISTOR

@@ -38,3 +38,8 @@ def test_report_refuses_missing_run(tmp_path):
     with pytest.raises(StackError):
         stack.report(tmp_path, tmp_path / "tables.rst")
     assert not (tmp_path / "tables.rst").exists()
+
+
+def test_run_refuses_no_processes(capsys):
+    assert stack.main(["run", "--processes", "0"]) == 1
+    assert "at least one run" in capsys.readouterr().err

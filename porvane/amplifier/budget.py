@@ -78,7 +78,10 @@ def design(data, name, below=()):
     own = dict(data["design"][name])
     base = own.pop("base", None)
     settings = design(data, base, below + (name,)) if base else {}
-    changes = dict(settings.get("changes", {})) | own.pop("changes", {})
+    # A design's changes add to its base's, op-amp by op-amp and field by field
+    changes = {key: dict(fields) for key, fields in settings.get("changes", {}).items()}
+    for key, fields in own.pop("changes", {}).items():
+        changes[key] = changes.get(key, {}) | fields
     settings.update(own)
     settings["changes"] = changes
     for key in ("opamps", "order", "gains", "levels"):

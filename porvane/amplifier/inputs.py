@@ -18,7 +18,7 @@ INTERNAL = ("pair", "diode", "cross", "follow", "sink", "tail", "degeneration", 
 DRIFT_CORNERS = ("typical", "slow_hot", "fast_cold", "ss_cold")
 KINDS = {"network R": ("R1", "R2", "R3", "R4"), "pair": ("pair",), "loads": ("diode", "cross"),
          "followers": ("follow",), "sinks": ("sink",), "tail": ("tail",), "degeneration": ("degeneration",),
-         "level shift": ("shift", "shsrc", "pref"), "pseudo-R": ("pseudo",), "bias": ("ref", "bias generator"),
+         "level shift": ("shift", "shsrc", "pref", "pref_n"), "pseudo-R": ("pseudo",), "bias": ("ref", "bias generator"),
          "load": ("rated load",)}
 
 

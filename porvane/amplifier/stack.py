@@ -69,7 +69,7 @@ def figures(path):
 
 # RUNS
 
-def run():
+def run(processes=PROCESSES):
     data = budget.read_designs(DESIGNS)
     names = {name for _, name, _ in cases()}
     sources = sorted({budget.design(data, name).get("passives", name) for name in names})
@@ -89,7 +89,7 @@ def run():
             failed.append(f"{name} {corner}: {error}")
 
     # Each job runs one ngspice at a time, so the pool's size bounds the processes
-    with ThreadPoolExecutor(PROCESSES) as pool:
+    with ThreadPoolExecutor(processes) as pool:
         list(pool.map(predistort, missing))
         list(pool.map(one, todo))
     for line in failed:
@@ -140,13 +140,16 @@ def report(folder=budget.OUT, out=TABLES):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m porvane.amplifier.stack")
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("run", help="run every missing case of the grid")
+    command = commands.add_parser("run", help="run every missing case of the grid")
+    command.add_argument("--processes", type=int, default=PROCESSES, help=f"ngspice runs at once (default {PROCESSES})")
     command = commands.add_parser("report", help=f"write {TABLES} from the runs' JSONs")
     command.add_argument("--out", default=TABLES)
     args = parser.parse_args(argv)
     try:
         if args.command == "run":
-            return 0 if run() else 1
+            if args.processes < 1:
+                raise StackError(f"--processes {args.processes}: at least one run is needed")
+            return 0 if run(args.processes) else 1
         report(out=args.out)
     except (StackError, budget.BudgetError) as error:
         print(f"stack: {error}", file=sys.stderr)
