@@ -102,9 +102,9 @@ def test_level_shift_noise_from_its_gm(tmp_path):
     # is not exactly 1/f.
     opamp = budget.opamp(budget.read_designs(), "b1")
     body = schematic.subckt("opamp", opamp)
-    body += f"Vdd vdd 0 {{vdd}}\nVd vd 0 dc 0 ac 1\nIib vdd ib {opamp.bias_ua}u\n"
+    body += f"Vdd vdd 0 {{vdd}}\nVwell well 0 {{vdd - 0.3}}\nVd vd 0 dc 0 ac 1\nIib vdd ib {opamp.bias_ua}u\n"
     body += ("Ep dp 0 vd 0 0.5\nEn dn 0 vd 0 -0.5\nCip dp inp 1\nCin dn inn 1\n"
-             "Rfp outp inn 1e6\nRfn outn inp 1e6\nXa inp inn outp outn xp xn ib vdd 0 opamp\n")
+             "Rfp outp inn 1e6\nRfn outn inp 1e6\nXa inp inn outp outn xp xn ib vdd 0 well opamp\n")
     raw = tmp_path.resolve() / "noise.raw"
     control = "op\n"
     for device in ("xmshiftp", "xmshsrcp"):
