@@ -68,3 +68,12 @@ def test_targets_take_the_lower_biquad_1_common_mode(out, monkeypatch, ocm, leas
 def test_decoder_leakage_is_small_and_positive(tmp_path):
     leak = budget.decoder_leakage("typical", tmp_path)
     assert 0 < leak < 1.0
+
+
+@pytest.mark.parametrize("name, groups, message", [
+    ("narrow_follower", {}, "changes its op-amps"),
+    ("budget", {"biquad1": "nokit_opamp"}, "uses no op-amp nokit_opamp"),
+])
+def test_targets_refuse_op_amps_that_the_design_does_not_use_as_given(name, groups, message):
+    with pytest.raises(BudgetError, match=message):
+        budget.targets(budget.read_designs(), name, groups)

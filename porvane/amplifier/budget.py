@@ -328,6 +328,12 @@ def targets(data, name, groups, corner="slow_hot"):
     """The targets that the sizing reads, as TOML text: the design's settings, and per op-amp group its current, en,
     gain and GBW at the corner, with the filter's figures there and their margins to the specification."""
     settings = design(data, name)
+    # The groups' figures come from the op-amps as the file gives them, so a design must not change them
+    if any(settings["changes"].values()):
+        raise BudgetError(f"design {name} changes its op-amps; targets need a design that uses them as they are")
+    unknown = sorted(set(groups.values()) - set(settings["opamps"]))
+    if unknown:
+        raise BudgetError(f"design {name} uses no op-amp {', '.join(unknown)}")
     result = load_result(name, corner)
     typical = load_result(name, "typical")
     sections = cascade.chebyshev_sections(settings.get("ripple_db", 0.1))
@@ -347,14 +353,20 @@ def targets(data, name, groups, corner="slow_hot"):
              f"supply_margin_ma = {12 - result['op']['idd_ma'] - leak_ua / 1e3:.3f}",
              f"decoder_leakage_ua = {leak_ua:.4f}",
              f"im3_dbc = {result['im3']['im3_dbc']:.2f}",
-             f"im3_margin_db = {-40 - result['im3']['im3_dbc']:.2f}"]
+             f"im3_margin_db = {-40 - result['im3']['im3_dbc']:.2f}",
+             f"well_drop_v = {settings.get('well_drop', 0.3):g}"]
     for group, opamp_name in groups.items():
         f = opamp_figures(data, opamp_name, corner)
         a = data["opamp"][opamp_name]
+        amplifier = opamp(data, opamp_name)
         lines += ["", f"[group.{group}]", f'opamp = "{opamp_name}"',
                   f"sections = [{', '.join(str(k + 1) for k, o in enumerate(settings['opamps']) if o == opamp_name)}]",
                   f"current_ma = {f['idd_ma']:.3f}", f"en_nv = {f['en_nv']:.2f}",
                   f"side_ua = {a['side_ua']:g}", f"out_ua = {a['out_ua']:g}", f"shift_ua = {a['shift_ua']:g}",
+                  f'load_bulk = "{amplifier.load_bulk}"', f'follower_bulk = "{amplifier.follower_bulk}"',
+                  f'tail = "{amplifier.tail}"', f"degeneration_ohm = {amplifier.degeneration:g}",
+                  f"sink_unit_um = [{amplifier.sink.w:g}, {amplifier.sink.l:g}]",
+                  f"follower_um = [{amplifier.follower.w:g}, {amplifier.follower.l:g}]",
                   f"dc_gain_db = {f['dc_gain_db']:.2f}", f"gbw_ghz = {f['gbw_ghz']:.3f}",
                   f"phase_margin_deg = {f['phase_margin_deg']:.1f}"]
     return "\n".join(lines) + "\n"

@@ -43,6 +43,20 @@ Run the tests, the layout checks, and sign-off of the primitives, opamp and lpf 
 
 `make unit` first runs `make tables`, which sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice at five corners and writes the gm/ID table `build/gmid/gmid.csv` (`python -m porvane.amplifier.gmid build build/gmid/gmid.csv`). The table's first line carries a fingerprint of its generator, the sweep grid and the kit's model files, and it is rebuilt only when it is missing or its fingerprint differs. The reader refuses a table with another fingerprint, and the table is never committed.
 
+The op-amp budget (doc/budget.rst) is not part of the test run. Its whole-filter runs take two to four minutes each and write JSON under `build/budget`. With the designs of `cells/budget.toml` (and of `cells/budget_stack.toml` or `cells/budget_inputs.toml`, given with `--designs`):
+
+    .venv/bin/python -m porvane.amplifier.budget predistort DESIGN
+    .venv/bin/python -m porvane.amplifier.budget run DESIGN CORNER... [--analyses noise,im3]
+    .venv/bin/python -m porvane.amplifier.budget report doc/budget_tables.rst --design DESIGN... --opamp OPAMP...
+    .venv/bin/python -m porvane.amplifier.budget targets DESIGN cells/opamp_targets.toml --group NAME=OPAMP...
+    .venv/bin/python -m porvane.amplifier.stack run [--processes N]
+    .venv/bin/python -m porvane.amplifier.stack report
+    .venv/bin/python -m porvane.amplifier.inputs run DESIGN...
+    .venv/bin/python -m porvane.amplifier.inputs drift DESIGN VG...
+    .venv/bin/python -m porvane.amplifier.inputs report DESIGN... [--drift DESIGN]
+
+`stack report` writes doc/stack_tables.rst and `inputs report` doc/input_tables.rst.
+
 Both need `PDK_ROOT` pointing at the process kits (with `ihp-sg13g2` in it), and KLayout, ngspice, Magic and netgen on the PATH. `make setup` makes a virtual environment in `.venv` and installs the package with `pip install -e .`.
 
 ## Sign-off
