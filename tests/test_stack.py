@@ -43,3 +43,15 @@ def test_report_refuses_missing_run(tmp_path):
 def test_run_refuses_no_processes(capsys):
     assert stack.main(["run", "--processes", "0"]) == 1
     assert "at least one run" in capsys.readouterr().err
+
+
+def test_least_margin_is_read_on_biquad_1_when_another_op_amp_has_less():
+    row = stack.figures(CASES / "least_elsewhere.json")
+    assert row["output"] == "o1bn"
+    assert row["margin_mv"] == pytest.approx(-28.0)
+    assert row["others_mv"] == pytest.approx(-53.0)
+    assert row["ocm_v"] == 0.118
+
+
+def test_other_op_amps_least_margin_is_the_last_output():
+    assert stack.figures(CASES / "least_first.json")["others_mv"] == pytest.approx(90.0)
