@@ -304,3 +304,93 @@ The work of *shielded differential route and shield_tied, with the open-shield f
      - low
      - On a bent path the tie pitch is refused, naming ``tie_pitch``, under twice the corner clearance plus a tie plus 1 um and a grid step, the largest gap that the placement leaves across a corner. With 0.4 um lines that is 2.535 um, under the default of 5 um; with 2 um lines it is 5.735 um. Of the forty random sets, 16 are now accepted, all among the 24 that passed drc before.
      - ``test_ties_along_every_shield_line_are_at_most_the_tie_pitch_apart_across_its_corners`` in ``tests/test_diff_route.py``, on the four sets and six of its own at the least pitch, among them the three that failed. The refusals one step under the bound for 0.4 and 2 um lines, and the sets at it built. The second scratch run of DF5.
+
+Budget of the op-amp, before sizing
+-----------------------------------
+
+The work of *gm/ID tables, the output-stack study and the joint budget* (doc/budget.rst) changed the op-amp that the plan describes. It adopts forward well bias of the loads, the follower's bulk on its source (an isolated p-well) and a sink unit of half the plan's ID/W in every op-amp, biquad 1's followers at twice the width, and it keeps the DC-coupled input with split tails. The rows below give, for each finding of the plan that this step closes or moves, what the runs showed, and then the findings that the step made itself (BU1 to BU5). Every run named is a ``python -m porvane.amplifier.budget``, ``stack`` or ``inputs`` run of doc/budget.rst, whose commits that document gives. None of them is part of CI, and none was run on extracted views.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - DR4
+     - Noise, current, swing and bandwidth had to be closed in one budget at the worst corner before sizing.
+     - high
+     - Closed at slow_hot on the transistor-level filter with the constant-gm bias: 22.18 nV/sqrt(Hz), 9.05 mA with the bias and the decoder, IM3 -47.8 dBc, biquad-1 sink margin +26 mV, op-amp GBW 1.2 to 1.36 GHz. Ripple stays unmet (BU3). The targets are in ``cells/opamp_targets.toml``.
+     - ``budget run budget typical slow_hot``, the budget tables in doc/budget.rst; the noise and supply_current rows of lpf once the filter is built.
+   * - DR5
+     - The follower's sink leaves saturation at the IM3 trough at slow_hot and at ss, -40 C.
+     - high
+     - The stack was raised in every op-amp (load wells 0.3 V below VDD, follower bulk on its source, sink unit 10/0.5 um) and biquad 1's followers doubled. At slow_hot, gain 2, the margin went from -52 mV (plain) to +26 mV, at ss, -40 C, 1.2 V it is +14 mV. At ss, -40 C, 1.14 V it stays at -31 mV (DR9).
+     - ``stack run`` (doc/stack_tables.rst), ``budget run budget`` at nine corners; the headroom bench of the op-amp step.
+   * - DR9
+     - V_ocm of 0.03 V in the bare stack at ss, -40 C, 1.14 V leaves no room for the IM3 swing.
+     - high
+     - Moved, not closed. On the whole filter the plain stack sits at 0.050 V there and the budget's design at 0.105 V. Three attempts on top of both options (sink 10/0.5 um, followers 160/0.13 um, loads twice as wide) reached -41, -25 and +8 mV on biquad 1 at gain 1, with the other op-amps at -35 mV. The crossing stands as plan:review:ss_cold_low_swing with -31 mV and -39.8 dBc on the budget's design.
+     - ``stack run``: families sink_wide, follower_wide and loads_wide at ss_cold_low; ``budget run budget ss_cold_low --analyses im3``; the crossings run of the release step.
+   * - DR13
+     - An isolated-well follower needs a pair option that no primitive draws.
+     - high
+     - The budget adopts the follower bulk on its source (13 to 16 mV of V_ocm at slow_hot on top of the well bias). The pair's isolated p-well option is to be drawn and signed off before the op-amp is drawn, and stands as plan:review:isolated_well_pair. Forward well bias uses its own WELL port on the loads.
+     - ``stack run``, families source and both; the pair set of the op-amp layout step.
+   * - DR14
+     - Six op-amps sized for biquad 1's en would draw 11.9 mA.
+     - high
+     - Six b1 op-amps draw 12.01 mA at slow_hot for 20.88 nV/sqrt(Hz). Biquads 2 and 3 use the smaller rest sizing (1.19 against 1.89 mA), which saves 3.0 mA for 1.3 nV/sqrt(Hz).
+     - ``budget run six_b1 typical slow_hot`` against ``budget run budget``.
+   * - DR19
+     - The noise was three to four times the limit with the hand sizing and needed biquad-1 gain to close.
+     - high
+     - At biquad-1 gain 2 and 3 kohm the noise is 22.18 nV/sqrt(Hz) at slow_hot with real bias sources. Gains 1.4 and 1.7 give 30.18 and 25.46, over the limit. The common tail adds nothing (tails 0.02 % of the noise) and the AC-coupled input does not bias as drawn (gates 0.2 to 0.5 V low from gate leakage), so the followers stay.
+     - ``budget run gain_1p4``, ``gain_1p7`` and ``budget``; ``inputs run`` of the five input designs (doc/input_tables.rst).
+   * - DR23
+     - The whole-filter runs could not split the noise by source.
+     - high
+     - Every device's share comes from the noise run, summed by part, and a second run with the filter's resistors noiseless agrees with the non-resistor shares to 0.01 nV/sqrt(Hz). At slow_hot: resistors 43.9 %, level shift 28.3 %, loads 16.9 %, pairs 9.8 %, the rest under 1 %.
+     - ``budget run`` noise and noise_quiet runs; ``test_shares_within_2_percent_of_the_total_pass`` and its failing cases in ``tests/test_cascade.py``; the two hand calculations of doc/budget.rst.
+   * - DR24
+     - At slow_hot the noise needs a gain of about 1.85 and a swing that V_ocm could not hold.
+     - high
+     - V_ocm was raised first (0.158 to 0.239 V at slow_hot), then the gain set to 2, and the trough judged by the im3 run: margin +26 mV, IM3 -47.8 dBc. The constant-gm bias draws 0.53 mA at slow_hot, and the filter 9.05 mA.
+     - ``budget run budget slow_hot``, ``budget run narrow_follower`` and ``plain`` for the steps between.
+   * - DR25
+     - An AC-coupled gate node needs a precharge switch and a start-up run.
+     - high (if adopted)
+     - Not adopted, so no precharge or start-up run was made. The runs that decided it are the input tables: with a 100 Mohm stand-in it would save 4.3 nV/sqrt(Hz) and 2.7 mA, with a corner of 151 to 161 Hz, but the PMOS pseudo-resistor as drawn leaves the tails in triode at typical, fast_cold and ss, -40 C.
+     - ``inputs run budget_ac budget_acr``, ``inputs drift budget_ac 0.70 0.747 0.80``.
+   * - DR28
+     - The trough is not V_ocm minus the peak, and the isolated-well follower needs its pair option.
+     - medium
+     - Confirmed: the trough sits 45 to 65 mV below V_ocm at gains 1 to 2, not 75 mV times the gain. The budget judges the trough by the im3 run on real sinks. The filter's IM3 at slow_hot does not rise with biquad-1 gain (-41.9, -38.9 and -43.7 dBc for the plain stack at 1, 1.4 and 2). The pair option stands as in DR13.
+     - ``stack run``, doc/stack_tables.rst.
+   * - BU1
+     - A design that added changes to a base with changes of its own lost the base's: the input designs replaced the budget's raised stack by their own change, so the first input runs compared the common tail and the AC input against the plain stack.
+     - high
+     - ``budget.design`` merges changes op-amp by op-amp and field by field, and the input runs were made again.
+     - ``test_changes_add_to_the_base_field_by_field`` in ``tests/test_budget_engine.py``.
+   * - BU2
+     - The stack study read the least margin over all twelve op-amp outputs and then named it as one of biquad 1's four, which failed on every design whose least margin lay in biquad 2 or 3.
+     - medium
+     - The study reads biquad 1's outputs, and shows the least margin of the other op-amps in a column of its own.
+     - ``test_least_margin_is_read_on_biquad_1_when_another_op_amp_has_less`` in ``tests/test_stack.py``.
+   * - BU3
+     - Ripple is 2.04 dB at typical and 2.61 dB at slow_hot on the budget's design, and 7.2 to 8.3 dB at ss, -40 C, against 1.5 dB. The pre-distortion leaves 1.58 dB rms with the high-Q section's R4 at its bound.
+     - high
+     - None in this step: the op-amps' loaded gain (13 to 14 dB) and the fit set it, and both belong to the sizing and the pole fit. Pending as plan:review:pole_set_reach.
+     - ``budget run budget`` at every corner; the ripple row once the filter is built.
+   * - BU4
+     - At ff, 85 C, 1.14 V the budget's design gives -37.0 dBc of IM3 with sink margins above 130 mV, and the filter draws 13.80 mA, as the constant-gm current rises with bcs resistors and temperature.
+     - medium
+     - None yet. The device behind the IM3 was not named by a run. Both stand in ``signoff/pending`` (plan:review:im3_ff_hot_low, plan:review:supply_ff_hot_low) for the sizing and the bias generator.
+     - ``budget run budget ff_hot_low --analyses im3``; the crossings run.
+   * - BU5
+     - Runs started in separate sessions share the cores by session, so a study of five runs in one session beside ten single runs got about a fifth of a core for each run, and one case stopped at the 1800 s limit.
+     - low
+     - The case was run again alone (39 s). A limit in seconds fails a sound run whenever the cores are shared, so ``ngspice.run`` and the cascade's runs no longer set one, and ngspice's own iteration limits end a run that does not converge.
+     - ``stack run`` of both_2 at ss_cold, run again; the whole test suite after the change.

@@ -37,8 +37,10 @@ def header(process="tt", temp=27, vdd=1.2, kit=None, res="typ", cap="typ"):
     ]) + "\n"
 
 
-def run(deck, folder, includes=(), process="tt", temp=27, vdd=1.2, kit=None, res="typ", cap="typ", timeout=600):
-    """Run a bench deck in batch mode with the kit's models and return its printed figures."""
+def run(deck, folder, includes=(), process="tt", temp=27, vdd=1.2, kit=None, res="typ", cap="typ"):
+    """Run a bench deck in batch mode with the kit's models and return its printed figures. No wall-clock limit is
+    set, because a run's time depends on what else shares the cores; ngspice's own iteration limits end a run that
+    does not converge."""
     kit = kit or load_kit()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -54,11 +56,9 @@ def run(deck, folder, includes=(), process="tt", temp=27, vdd=1.2, kit=None, res
     env = dict(os.environ, PDK_ROOT=str(kit.root.parent), PDK=kit.name, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, env=env,
-                                capture_output=True, text=True, timeout=timeout)
+                                capture_output=True, text=True)
     except FileNotFoundError:
         raise SimulationError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice did not finish in {timeout} s") from None
     (folder / "bench.out").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M):
         raise SimulationError(f"ngspice failed (exit {result.returncode}), see {folder / 'bench.out'}")

@@ -154,10 +154,10 @@ def netlist(filt, r_factor=1.0, c_factor=1.0, code=1.0, source="ac"):
 
 # ANALYSES
 
-def _run(body, control, folder, corner, timeout=900):
+def _run(body, control, folder, corner):
     deck = "* cascade study\n" + body + ".option reltol=1e-4\n.control\n" + control + "\n.endc\n.end\n"
     return ngspice.run(deck, folder, process=corner.process, temp=corner.temp, vdd=corner.vdd,
-                       res=corner.res, cap=corner.cap, timeout=timeout)
+                       res=corner.res, cap=corner.cap)
 
 
 def read_table(path):
@@ -415,7 +415,7 @@ def im3(filt, folder, corner, r_factor=1.0, c_factor=1.0, code=1.0, step_ps=20, 
                "".join(f"let vop{k} = v({n})\nprint vop{k}\n" for k, n in enumerate(nodes)) +
                f"tran {step_ps}p {stop}n 0 {step_ps}p\nlinearize\n"
                f"wrdata {path}/tran.txt v({out}p)-v({out}n) " + " ".join(f"v({n})" for n in nodes))
-    figures = _run(body, control, folder, corner, timeout=1800)
+    figures = _run(body, control, folder, corner)
     time, columns = read_table(Path(folder) / "tran.txt")
     keep = time >= settle_ns * 1e-9
     t, v = time[keep], columns[keep, 0]
