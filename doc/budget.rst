@@ -3,14 +3,14 @@ Op-amp budget
 
 This note decides, before the op-amp is sized or drawn, whether the lead paper's self-biased op-amp (its Section 4.2) can close noise, supply current and output swing together at 1.2 V, and with which input. It holds the gm/ID tables, the output-stack study, the joint budget at biquad 1's output and the weighing of the two input changes of Porvane architecture, section Budgets. The targets that the sizing reads are in ``cells/opamp_targets.toml``.
 
-Every figure below was made on this machine by the commands named with it, at commit 728cc7d of main (the designs and the engine) unless a table says otherwise. Results are written to ``build/budget`` and are not committed. The generated tables are committed with the command that wrote them in their first line.
+Every figure below was made on this machine by the commands named with it, and each section names the commit of its runs. Results are written to ``build/budget`` and are not committed. The generated tables are committed with the command that wrote them in their first line.
 
 The study op-amp
 ----------------
 
-The op-amp is the schematic of ``porvane/amplifier/schematic.py``. A degenerated NMOS pair with split tails (one degeneration resistor between the two sources) drives a diode-connected PMOS load in parallel with a cross-coupled PMOS pair. Each first-stage output drives an NMOS source follower with an NMOS current sink. Each input reaches its pair gate through a PMOS level-shift follower with its bulk on its source. Every current is mirrored from one IB input, which the constant-gm bias generator of ``schematic.bias_subckt`` feeds, and every sink is built of fingers of one unit geometry that carries the IB current. Nothing is ideal in the op-amp or in the bias except the supply and, with forward well bias, the 0.3 V well source, which the bias block will make.
+The op-amp is the schematic of ``porvane/amplifier/schematic.py``. A degenerated NMOS pair with split tails (one degeneration resistor between the two sources) drives a diode-connected PMOS load in parallel with a cross-coupled PMOS pair. Each first-stage output drives an NMOS source follower with an NMOS current sink. Each input reaches its pair gate through a PMOS level-shift follower with its bulk on its source. Every current is mirrored from one IB input, which the constant-gm bias generator of ``schematic.bias_subckt`` feeds, and every sink is built of fingers of one unit geometry that carries the IB current. Nothing is ideal in the op-amp or in the bias except the supply and, with forward well bias, the 0.3 V well source, which the bias block will make. The filter's resistors and capacitors are ideal elements scaled by the kit's resistor and MIM corner factors, with the thermal noise of their values.
 
-Two sizings are used, both from ``cells/budget.toml``. They were set by hand from the gm/ID tables for the en that each section's noise gain allows, and the next issue sizes them properly.
+Two sizings are used, both from ``cells/budget.toml``. They are first sizings for the en that each section's share of the noise allows, and the next issue sizes them from the tables.
 
 .. list-table:: Op-amp sizings (total width/length in um, fingers; currents per side)
    :header-rows: 1
@@ -28,7 +28,7 @@ Two sizings are used, both from ``cells/budget.toml``. They were set by hand fro
      - 28.5/0.13, 15
      - 19/0.13, 10
    * - NMOS output follower
-     - 80/0.13, 40
+     - 160/0.13, 80 (plain design 80/0.13, 40)
      - 54/0.13, 27
    * - PMOS level-shift follower
      - 80/0.13, 40
@@ -56,11 +56,11 @@ The corners are those of ``cascade.CORNERS``. The three locked corners are typic
 gm/ID tables
 ------------
 
-``make tables`` runs ``python -m porvane.amplifier.gmid build build/gmid/gmid.csv``, which sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice (VGS from 0 to 1.2 V in 25 mV steps, lengths 0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1 and 2 um, |VDS| of 0.1, 0.2, 0.4, 0.6 and 0.9 V) at typical, slow_hot, fast_cold, ss at -40 C and ff at 85 C. Each row holds gm/ID, ID/W, gm/gds, fT, VDSAT, VTH, Cgg/W and the noise factor. The table runs to about 17 000 rows, so it is built, not committed. Its first line names the generator with a fingerprint of the grid and the kit's model files, and the reader refuses a table whose fingerprint differs.
+``make tables`` runs ``python -m porvane.amplifier.gmid build build/gmid/gmid.csv``, which sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice (VGS from 0 to 1.2 V in 25 mV steps, lengths 0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1 and 2 um, VDS magnitudes of 0.1, 0.2, 0.4, 0.6 and 0.9 V) at typical, slow_hot, fast_cold, ss at -40 C and ff at 85 C. Each row holds gm/ID, ID/W, gm/gds, fT, VDSAT, VTH, Cgg/W and the noise factor. The table runs to about 17 000 rows, so it is built, not committed. Its first line names the generator with a fingerprint of the grid and the kit's model files, and the reader refuses a table whose fingerprint differs.
 
 ``tests/test_gmid.py`` holds the table to physics and to a second simulation. gm/ID stays below q/kT at the temperature of every row (38.7 /V at 27 C), gm, ID and gds read from the table at one bias agree with an ngspice operating point of one device at that bias within 2 %, and a missing file, a garbled row, a missing column or a stale fingerprint each fail with an error that names the file.
 
-The sink's unit was chosen from these tables. Read at |VDS| = 0.2 V (``gmid.load`` and ``Table.curve`` on the table of ``make tables``):
+The sink's unit was chosen from these tables. Read at a VDS magnitude of 0.2 V (``gmid.load`` and ``Table.curve`` on the table that ``make tables`` built at 728cc7d, whose generator is unchanged since):
 
 .. list-table:: NMOS sink unit at 10 uA, from the gm/ID table
    :header-rows: 1
