@@ -160,6 +160,8 @@ At slow_hot and gain 1 the plain stack sits at a V_ocm of 0.159 V and its sink's
 
 Forward well bias of the loads is the largest single lever (+38 mV), and the follower's bulk on its source adds 13 to 16 mV on top of it, close to the 7 to 25 mV of the bare-stack run. Halving the sink's ID/W lowers its VDSAT by 12 mV, as the gm/ID table predicts, and a longer sink buys no margin. Doubling the follower's width lowers its VGS by about 30 mV at slow_hot, and doubling the loads raises V_ocm by a further 45 mV but lowers the first stage's gain, which moved ripple at slow_hot from 2.86 to 4.27 dB on the same passives. The trough stays 45 to 65 mV below V_ocm at gains 1 to 2, well short of the 75 mV times the gain that a symmetric swing would give, because the followers swing asymmetrically.
 
+None of the stack runs in weak inversion. Read from the gm/ID table at slow_hot (as above), the 80/0.13 um follower at 300 uA sits at a gm/ID of 16.3 /V (VGS 0.487 V) and the 160/0.13 um one at 19.7 /V (0.448 V), and the 30/0.13 um diode load at about 200 uA at 10.7 /V (VSG 0.590 V), against about 30 /V for weak inversion at 85 C. The load is the furthest from weak inversion and holds the largest drop, which is why doubling it buys the most V_ocm. Doubling it also costs gain, because the first stage's gain is the pair's gm over the diode's gm less the cross device's, and doubling both loads doubles that difference.
+
 The well current, the current that the forward-biased source junctions of the 24 load devices of six op-amps draw from the well source, is 28.4 nA at slow_hot and 33.5 nA at ff, 85 C, 1.14 V (40.6 and 48.0 nA with biquad 1's loads doubled), about 5 nA an op-amp. At -40 C it is a few pA. The bias block can hold the wells with a replica of that size.
 
 Biquad-1 gain moves the trough less than its size suggests. At slow_hot the plain stack's margin is -42, -47 and -52 mV at gains 1, 1.4 and 2, and with both well and source options +9, +1 and -5 mV. The filter's IM3 at the output does not follow the swing of biquad 1 at all: at slow_hot it is -41.9, -38.9 and -43.7 dBc for the plain stack at the three gains, because the third-order products of the three sections add with their own phases at the output.
