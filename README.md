@@ -74,4 +74,4 @@ The specification is the set of `signoff/*.limits.toml` files, which are copies 
 | benches/ | ngspice decks |
 | signoff/ | sign-off configurations, locked limits, pending list |
 | tests/ | pytest files, with cases/, fixtures/ and faults/ |
-| doc/ | design review and datasheets |
+| doc/ | design review, datasheets and the op-amp budget (doc/budget.rst) |
