@@ -77,3 +77,10 @@ def test_decoder_leakage_is_small_and_positive(tmp_path):
 def test_targets_refuse_op_amps_that_the_design_does_not_use_as_given(name, groups, message):
     with pytest.raises(BudgetError, match=message):
         budget.targets(budget.read_designs(), name, groups)
+
+
+def test_designs_table_names_each_design_s_changes():
+    data = budget.read_designs()
+    assert budget.changes_text(budget.design(data, "budget")["changes"]) == "none"
+    assert budget.changes_text(budget.design(data, "plain")["changes"]) == (
+        "all: load_bulk vdd, follower_bulk vss, sink 5/0.5 um, 1 finger; b1: follower 80/0.13 um, 40 fingers")

@@ -237,6 +237,17 @@ def test_shares_past_2_percent_of_the_total_fail(monkeypatch, factor):
         made_up_noise(monkeypatch, shares, 2e-9)
 
 
+@pytest.mark.parametrize("factor", [0.975, 1.025])
+def test_op_amp_noise_shares_past_2_percent_of_the_total_fail(monkeypatch, factor):
+    shares = {"n.xa.xmpairp.nsg13_lv_nmos": 3e-18 * factor, "n.xa.xmdiodep.nsg13_lv_pmos": 1e-18 * factor}
+    made_up_noise(monkeypatch, {key: value / factor for key, value in shares.items()}, 2e-9)
+    data = cascade.read_raw("unused")
+    for device, power in shares.items():
+        data[f"onoise_{device}"] = np.full_like(data["frequency"], 3.0 * math.sqrt(power))
+    with pytest.raises(ngspice.SimulationError, match="shares sum"):
+        cascade.opamp_noise(schematic_opamp(), "unused", cascade.CORNERS["typical"])
+
+
 @pytest.mark.filterwarnings("ignore:invalid value:RuntimeWarning")
 @pytest.mark.parametrize("total", [0.0, float("nan")])
 def test_shares_against_no_total_fail(monkeypatch, total):

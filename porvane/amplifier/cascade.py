@@ -172,7 +172,7 @@ def ac(filt, folder, corner, r_factor=1.0, c_factor=1.0, code=1.0, points=60):
     nodes = [f"o{k + 1}b" for k in range(len(filt.sections))]
     vectors = " ".join(f"v({n}p,{n}n)" for n in nodes)
     control = (f"op\nlet idd = -i(vdd)\nprint idd\nac dec {points} 1e6 1e9\n"
-               f"let re_all = 0\nwrdata {Path(folder).resolve()}/ac.txt " +
+               f"wrdata {Path(folder).resolve()}/ac.txt " +
                " ".join(f"real(v({n}p)-v({n}n)) imag(v({n}p)-v({n}n))" for n in nodes))
     figures = _run(body, control, folder, corner)
     freq, columns = read_table(Path(folder) / "ac.txt")
@@ -239,7 +239,6 @@ def target_db(freq, sections):
 def predistort(filt, folder, corner, rounds=40, log=None):
     """Scale each section's R3 and R4 so that the cascade's shape, relative to its 10 MHz gain, fits the ideal
     cascade's from 5 to 700 MHz in dB (the passband weighted three times), then set each R1 for its section's gain."""
-    from scipy.optimize import least_squares
     base = [(s.r3, s.r4) for s in filt.sections]
     runs = [0]
 
@@ -260,7 +259,7 @@ def predistort(filt, folder, corner, rounds=40, log=None):
 
     # Factors start at one, so that the relative finite-difference step is never zero
     start = np.ones(2 * len(filt.sections))
-    result = least_squares(residual, start, diff_step=1e-3, max_nfev=rounds * 8, bounds=(0.2 * start, 20 * start))
+    result = optimize.least_squares(residual, start, diff_step=1e-3, max_nfev=rounds * 8, bounds=(0.2 * start, 20 * start))
     freq, outputs, _ = response(result.x)
     previous = np.ones_like(outputs[0])
     for section, out in zip(filt.sections, outputs):
@@ -361,7 +360,13 @@ def noise(filt, folder, corner, r_factor=1.0, c_factor=1.0, code=1.0, points=96)
     control = (f"op\nlet idd = -i(vdd)\nprint idd\nnoise v({out}p,{out}n) vd lin {points} 10e6 200e6 1\n"
                f"setplot noise1\nset filetype=ascii\nwrite {raw} all")
     figures = _run(body, control, folder, corner)
-    data = read_raw(raw)
+    total, shares = device_shares(read_raw(raw))
+    return {"vn_in_nv": total * 1e9, "idd_ma": figures["idd"][0] * 1e3, "shares": shares}
+
+
+def device_shares(data):
+    """The input-referred noise power-averaged over a noise run's rawfile, and each device's share of its power.
+    Shares that do not sum to the total within 2 % fail."""
     inoise = data["inoise_spectrum"]
     gain2 = data["onoise_spectrum"] ** 2 / inoise ** 2
     total = float(np.sqrt(np.mean(inoise ** 2)))
@@ -376,7 +381,7 @@ def noise(filt, folder, corner, r_factor=1.0, c_factor=1.0, code=1.0, points=96)
     summed = sum(shares.values())
     if not (total > 0 and abs(summed - total ** 2) <= 0.02 * total ** 2):
         raise ngspice.SimulationError(f"device shares sum to {summed:.4g} V^2/Hz, not {total ** 2:.4g}")
-    return {"vn_in_nv": total * 1e9, "idd_ma": figures["idd"][0] * 1e3, "shares": shares}
+    return total, shares
 
 
 def source_class(device):
@@ -395,10 +400,15 @@ def source_class(device):
     raise ngspice.SimulationError(f"noise source {device} belongs to no part of the budget")
 
 
+def tone_amplitudes(t, v):
+    """Amplitude of v at 20, 30, 40 and 50 MHz, keyed by the frequency in MHz, of v sampled uniformly at t over whole
+    periods of 10 MHz."""
+    return {f: 2 * abs(np.mean(v * np.exp(-2j * math.pi * f * 1e6 * t))) for f in (20, 30, 40, 50)}
+
+
 def two_tone_dbc(t, v):
-    """The larger third-order product (20 or 50 MHz) over the smaller tone (30 or 40 MHz), in dB, of v sampled
-    uniformly at t over whole periods of 10 MHz."""
-    tones = {f: abs(np.mean(v * np.exp(-2j * math.pi * f * 1e6 * t))) for f in (20, 30, 40, 50)}
+    """The larger third-order product (20 or 50 MHz) over the smaller tone (30 or 40 MHz), in dB."""
+    tones = tone_amplitudes(t, v)
     return 20 * math.log10(max(tones[20], tones[50]) / min(tones[30], tones[40]))
 
 
@@ -419,7 +429,7 @@ def im3(filt, folder, corner, r_factor=1.0, c_factor=1.0, code=1.0, step_ps=20, 
     time, columns = read_table(Path(folder) / "tran.txt")
     keep = time >= settle_ns * 1e-9
     t, v = time[keep], columns[keep, 0]
-    tones = {f: abs(np.mean(v * np.exp(-2j * math.pi * f * 1e6 * t))) * 2 for f in (20, 30, 40, 50)}
+    tones = tone_amplitudes(t, v)
     im3_dbc = two_tone_dbc(t, v)
     by_output = {names[k // 2]: two_tone_dbc(t, columns[keep, 1 + k] - columns[keep, 2 + k])
                  for k in range(0, len(nodes), 2)}
@@ -484,13 +494,8 @@ def opamp_noise(opamp, folder, corner, points=96, **bench):
     control = (f"op\nnoise v(outp,outn) vd lin {points} 10e6 200e6 1\nsetplot noise1\nset filetype=ascii\n"
                f"write {raw} all")
     _run(body, control, folder, corner)
-    data = read_raw(raw)
-    inoise = data["inoise_spectrum"]
-    gain2 = data["onoise_spectrum"] ** 2 / inoise ** 2
-    shares = {name[len("onoise_"):]: float(np.mean(density ** 2 / gain2)) for name, density in data.items()
-              if name.startswith("onoise_") and name != "onoise_spectrum"
-              and name.rsplit("_", 1)[-1] not in NOISE_SUFFIXES}
-    return {"en_nv": float(np.sqrt(np.mean(inoise ** 2))) * 1e9, "shares": shares}
+    total, shares = device_shares(read_raw(raw))
+    return {"en_nv": total * 1e9, "shares": shares}
 
 
 def passive_factors(corner, folder):
