@@ -184,7 +184,7 @@ Joint budget
 
 The budget's design is the one that the stack study and the runs below chose: the highest-Q section first, biquad-1 gain 2, every resistor at 3 kohm, op-amp b1 in biquad 1 and op-amp rest in biquads 2 and 3, both with the raised stack (load wells 0.3 V below VDD, follower bulk on its source, sink unit 10/0.5 um) and biquad 1's followers at 160/0.13 um, DC-coupled through the PMOS level-shift followers, with split tails and 10 ohm of degeneration, and the constant-gm bias generator. The other designs of doc/budget_tables.rst each change one thing.
 
-``python -m porvane.amplifier.budget run DESIGN typical slow_hot`` ran each design at commit 48fa265 (the plain design at 728cc7d, whose netlist did not change), and ``python -m porvane.amplifier.budget report doc/budget_tables.rst --design budget --design plain --design narrow_follower --design gain_1p4 --design gain_1p7 --design level_1k5 --design low_q_first --design six_b1 --design ideal_bias --opamp b1 --opamp rest`` wrote the tables at ae04872. The noise split is the contribution of every device in the noise run, summed by part. A second noise run with the filter's resistors made noiseless checks that split: its total agrees with the non-resistor shares to within 0.01 nV/sqrt(Hz) in every design.
+``python -m porvane.amplifier.budget run DESIGN typical slow_hot`` ran each design at commit 48fa265 (the plain design at 728cc7d, whose netlist did not change), and ``python -m porvane.amplifier.budget report doc/budget_tables.rst --design budget --design plain --design narrow_follower --design gain_1p4 --design gain_1p7 --design level_1k5 --design low_q_first --design six_b1 --design ideal_bias --opamp b1 --opamp rest`` wrote the tables at 1d9824a (the op-amp groups table ran again there, with the same figures). The noise split is the contribution of every device in the noise run, summed by part. A second noise run with the filter's resistors made noiseless checks that split: its total agrees with the non-resistor shares to within 0.01 nV/sqrt(Hz) in every design.
 
 .. include:: budget_tables.rst
 
