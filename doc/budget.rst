@@ -8,7 +8,7 @@ Every figure below was made on this machine by the commands named with it, and e
 The study op-amp
 ----------------
 
-The op-amp is the schematic of ``porvane/amplifier/schematic.py``. A degenerated NMOS pair with split tails (one degeneration resistor between the two sources) drives a diode-connected PMOS load in parallel with a cross-coupled PMOS pair. Each first-stage output drives an NMOS source follower with an NMOS current sink. Each input reaches its pair gate through a PMOS level-shift follower with its bulk on its source. Every current is mirrored from one IB input, which the constant-gm bias generator of ``schematic.bias_subckt`` feeds, and every sink is built of fingers of one unit geometry that carries the IB current. Nothing is ideal in the op-amp or in the bias except the supply and, with forward well bias, the 0.3 V well source, which the bias block will make. The filter's resistors and capacitors are ideal elements scaled by the kit's resistor and MIM corner factors, with the thermal noise of their values.
+The op-amp is the schematic of ``porvane/amplifier/schematic.py``. A degenerated NMOS pair with split tails (one degeneration resistor between the two sources) drives a diode-connected PMOS load in parallel with a cross-coupled PMOS pair. Each first-stage output drives an NMOS source follower with an NMOS current sink. Each input reaches its pair gate through a PMOS level-shift follower with its bulk on its source. Every current is mirrored from one IB input, which the constant-gm bias generator of ``schematic.bias_subckt`` feeds, and every sink is built of fingers of one unit geometry that carries the IB current. The op-amp and the bias are drawn in the kit's transistors, and the bias generator's resistor is the kit's rppd. These elements of the study are ideal. The supply is an ideal source. With forward well bias, the 0.3 V well source is ideal until the bias block makes it. The degeneration is a plain SPICE resistor, with no corner, no parasitic and no noise beyond the thermal noise of its value, and the sizing draws it in rppd. In the AC-coupled designs of the input weighing, the 2 pF coupling capacitor and the gate-bias source VG are ideal, and where ``pseudo_ohm`` is set a plain resistor stands in for the pseudo-resistor. The designs with ``ideal_bias`` replace the bias generator by ideal current sources. The filter's resistors and capacitors are ideal elements scaled by the kit's resistor and MIM corner factors, with the thermal noise of their values.
 
 Two sizings are used, both from ``cells/budget.toml``. They are first sizings for the en that each section's share of the noise allows, and the next issue sizes them from the tables.
 

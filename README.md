@@ -8,12 +8,12 @@ Geometry is drawn with gdstk. Device cores (MOS, rppd and cap_cmim) come from th
 
 | primitive | cells (cells/primitives.toml) | layout |
 |---|---|---|
-| pair | pair_n4, pair_p8, pair_n8_2row, pair_n8_abbabaab, pair_n4_split, pair_p4_wells | common-centroid fingers (ABBA or ABBABAAB in one row, ABBA/BAAB in two rows), one dummy finger at each end tied to the source, body tie ring, ports labelled on metal. Split sources (SA, SB) give each run of A or B fingers its own diffusion island with its own dummies, and split wells (PMOS, BA, BB) put each island in an NWell of its own with ntap straps at its ends (doc/pair.rst) |
-| mirror | mirror_n1x4, mirror_p1x1x2x4, mirror_n2x3_gate | reference and outputs built of equal units in one row, mirror-symmetric about its centre, dummy units at both ends tied to the source, reference drain tied to the gates in the cell or brought out, ports labelled on metal (doc/mirror.rst) |
-| resistor_array | res_fixed_5, res_r3_8leg, res_r4_8leg | equal rppd unit bars in one direction, one row for each leg, joined in series on Metal1; a fixed resistor is one leg, a tuned one has parallel legs in a geometric series with an NMOS switch each, scaled to its leg; dummy bars at both ends of every row tied to VSS, ptap rings, ports labelled on metal (doc/resistor_array.rst) |
-| cap_array | cap_pn_8, cap_2x3x4, cap_4x4x8 | equal cap_cmim units on one grid, each group's units placed in pairs mirrored through the grid's centre, rings of dummy units with both plates on VSS; every unit's bottom and top plate tabbed to its group's lines in the channel beside its column, a VSS shield line between the bottom and top lines, Metal2 trunks to the pins (doc/cap_array.rst) |
-| diff_route | route_straight, route_bends, route_long, route_narrow | a P and an N line on one metal along a path of straight runs and right-angle corners, a VSS shield line on each side of them on the same metal, a VSS shield plane under the whole bundle on a lower metal, and under each shield line a wall on every metal between; each shield line tied to the plane by cuts on every run, at most a given pitch apart along the line (1 to 10 um, and on a bent path at least what its corners allow); P and N labelled at both ends, VSS once at the start. The cell holds no device (doc/diff_route.rst) |
-| guard_ring | ring_ptap_pair_p8, ring_ntap_pair_n4, ring_ptap_pair_n8_2row, ring_ptap_pair_n4 | one continuous ptap or NWell ntap ring of diffusion, contacts and Metal1 around a box or a cell, the cell's ports brought out across it on Metal2 or higher (doc/guard_ring.rst) |
+| pair | pair_n4, pair_p8, pair_n8_2row, pair_n8_abbabaab, pair_n4_split, pair_p4_wells | common-centroid fingers (ABBA or ABBABAAB in one row, ABBA/BAAB in two rows), one dummy finger at each end tied to the source, body tie ring, ports labelled on metal. Split sources (SA, SB) give each run of A or B fingers its own diffusion island with its own dummies, and split wells (PMOS, BA, BB) put each island in an NWell of its own with ntap straps at its ends (datasheet: Common-centroid MOS pair) |
+| mirror | mirror_n1x4, mirror_p1x1x2x4, mirror_n2x3_gate | reference and outputs built of equal units in one row, mirror-symmetric about its centre, dummy units at both ends tied to the source, reference drain tied to the gates in the cell or brought out, ports labelled on metal (datasheet: Ratioed current mirror) |
+| resistor_array | res_fixed_5, res_r3_8leg, res_r4_8leg | equal rppd unit bars in one direction, one row for each leg, joined in series on Metal1; a fixed resistor is one leg, a tuned one has parallel legs in a geometric series with an NMOS switch each, scaled to its leg; dummy bars at both ends of every row tied to VSS, ptap rings, ports labelled on metal (datasheet: Unit rppd resistor array) |
+| cap_array | cap_pn_8, cap_2x3x4, cap_4x4x8 | equal cap_cmim units on one grid, each group's units placed in pairs mirrored through the grid's centre, rings of dummy units with both plates on VSS; every unit's bottom and top plate tabbed to its group's lines in the channel beside its column, a VSS shield line between the bottom and top lines, Metal2 trunks to the pins (datasheet: Common-centroid MIM capacitor array) |
+| diff_route | route_straight, route_bends, route_long, route_narrow | a P and an N line on one metal along a path of straight runs and right-angle corners, a VSS shield line on each side of them on the same metal, a VSS shield plane under the whole bundle on a lower metal, and under each shield line a wall on every metal between; each shield line tied to the plane by cuts on every run, at most a given pitch apart along the line (1 to 10 um, and on a bent path at least what its corners allow); P and N labelled at both ends, VSS once at the start. The cell holds no device (datasheet: Shielded differential route) |
+| guard_ring | ring_ptap_pair_p8, ring_ntap_pair_n4, ring_ptap_pair_n8_2row, ring_ptap_pair_n4 | one continuous ptap or NWell ntap ring of diffusion, contacts and Metal1 around a box or a cell, the cell's ports brought out across it on Metal2 or higher (datasheet: Guard ring) |
 
 Each generator checks its parameter set before anything is drawn. A set that it cannot draw clean (off the 5 nm grid, past a kit limit, a cell over 1 mm on a side or over its generator's count of units, fingers or bars, a pair pattern without a common centroid, a substrate ring on a net other than the substrate's, a route whose runs are too short for a tie or come too close to each other) is refused with the parameter named, and no file is written. A parameter file that is not valid TOML, or a value of the wrong type, is refused in one line that names the file, the cell and the parameter.
 
@@ -29,6 +29,10 @@ Our own layout checks read the GDS with klayout.db, and `make checks` runs them 
 
 Nets are traced from the top cell's own labels only, so a label inside a placed core or subcell never makes a net look connected.
 
+Each check reads the cells of `cells/primitives.toml` unless it is given other parameter files with `--cells`, which goes after the GDS folder, because it takes every name that follows it:
+
+    .venv/bin/python -m porvane.checks dummies build/mine/gds --cells mine.toml
+
 Everything that the plan still needs stands in `signoff/pending`, which CI prints.
 
 ## Commands
@@ -36,6 +40,28 @@ Everything that the plan still needs stands in `signoff/pending`, which CI print
 Build every cell with its default parameter set:
 
     make setup cells
+
+Cells of your own go in a parameter file of the same form, one `[[generator]]` table for each cell, with the generator one of pair, mirror, resistor_array, cap_array, diff_route and guard_ring. A ring may go around a cell listed before it in the same run. For example, `mine.toml`:
+
+    [[pair]]
+    name = "pair_mine"
+    device = "sg13_lv_nmos"
+    w = 1.0
+    l = 0.13
+    fingers = 4
+    pattern = "ABBA"
+
+    [[guard_ring]]
+    name = "ring_mine"
+    kind = "ptap"
+    width = 0.5
+    around = "pair_mine"
+
+is built by
+
+    .venv/bin/python -m porvane.build mine.toml --out build/mine
+
+which writes `build/mine/gds/CELL.gds` and `build/mine/spice/CELL.spice` for each cell, and keeps the device cores under `build/mine/cores`. The parameters of each generator and their units are the fields of its parameter class in `porvane/primitives/`, and `cells/primitives.toml` holds a set of every kind. Several files may be given in one run.
 
 Run the tests, the layout checks, and sign-off of the primitives, opamp and lpf configurations:
 
@@ -74,4 +100,4 @@ The specification is the set of `signoff/*.limits.toml` files, which are copies 
 | benches/ | ngspice decks |
 | signoff/ | sign-off configurations, locked limits, pending list |
 | tests/ | pytest files, with cases/, fixtures/ and faults/ |
-| doc/ | design review, datasheets and the op-amp budget (doc/budget.rst) |
+| doc/ | the design review, the datasheets and the op-amp budget note, in reStructuredText |
