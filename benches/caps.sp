@@ -29,6 +29,7 @@ Vbw3_1 bw3_1 cm 0 ac 0
 Vbw3_2 bw3_2 cm 0 ac 0
 
 .control
+set num_threads=1
 * Results live in the constant plot, because every ac below opens a plot of its own
 setplot const
 let omega = 2 * pi * 10e6

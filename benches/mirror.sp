@@ -30,6 +30,7 @@ Eon23_1 hn23_1 up gn23 0 1
 Von23_1 hn23_1 dn23_1 0
 
 .control
+set num_threads=1
 op
 let errors_n14 = i(von14_1) / i(vren14) / 4 - 1
 let errors_p = vector(3)

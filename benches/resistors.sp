@@ -74,6 +74,7 @@ Isr4_6 0 tsr4_6 0
 Isr4_7 0 tsr4_7 0
 
 .control
+set num_threads=1
 * Results live in the constant plot, because every op below opens a plot of its own
 op
 let fixed = (v(bf) - v(cm)) / 10e-6

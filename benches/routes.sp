@@ -25,6 +25,7 @@ Vp_narrow p_narrow cm 0 ac 0
 Vn_narrow n_narrow cm 0 ac 0
 
 .control
+set num_threads=1
 * Results live in the constant plot, because every ac below opens a plot of its own
 setplot const
 let omega = 2 * pi * 10e6

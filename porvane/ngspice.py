@@ -8,6 +8,9 @@ from porvane.kit import load as load_kit
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
+# The PSP models start a second thread unless the deck asks for one, whatever OMP_NUM_THREADS says
+ONE_THREAD = "set num_threads=1"
+
 # Model sections of the kit's corner libraries for each process corner
 MOS_SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 
@@ -42,6 +45,7 @@ def run(deck, folder, includes=(), process="tt", temp=27, vdd=1.2, kit=None, res
     set, because a run's time depends on what else shares the cores; ngspice's own iteration limits end a run that
     does not converge."""
     kit = kit or load_kit()
+    check_one_thread(deck)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit.root / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
@@ -66,6 +70,14 @@ def run(deck, folder, includes=(), process="tt", temp=27, vdd=1.2, kit=None, res
     if reset:
         raise SimulationError(f"ngspice reset a value ({reset.group(0).strip()}), see {folder / 'bench.out'}")
     return figures(result.stdout)
+
+
+def check_one_thread(deck):
+    """Refuse a deck with no control block, or with one whose first line is not ONE_THREAD."""
+    lines = [line.strip() for line in deck.splitlines()]
+    starts = [k for k, line in enumerate(lines) if line.lower() == ".control"]
+    if not starts or any(lines[k + 1:k + 2] != [ONE_THREAD] for k in starts):
+        raise SimulationError(f"a deck needs a .control block, and each must open with {ONE_THREAD}")
 
 
 def figures(text):

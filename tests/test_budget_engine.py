@@ -72,6 +72,7 @@ V1 a 0 1
 R1 a b {value}
 R2 b 0 1k
 .control
+set num_threads=1
 op
 let vb = v(b)
 print vb

@@ -70,6 +70,7 @@ XM1 d g 0 0 {device} w={gmid.W_UM}u l={l_um}u ng={gmid.FINGERS}
 Vg g 0 {sign * vgs}
 Vd d 0 {sign * vds}
 .control
+set num_threads=1
 op
 let ids = abs({name}[ids])
 let gm = {name}[gm]

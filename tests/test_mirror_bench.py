@@ -84,7 +84,7 @@ def test_shifted_error_keeps_its_sign(tmp_path):
 
 def test_shifted_error_matches_the_output_conductance(tmp_path, netlists):
     # First order: 100 mV times gds / ids of the 1:4 output at the unshifted point
-    deck = DECK.read_text().replace(".control\nop\n", ".control\nop\n"
+    deck = DECK.read_text().replace(".control\nset num_threads=1\nop\n", ".control\nset num_threads=1\nop\n"
                                     "let gds_n14 = @n.xn14.xm1.nsg13_lv_nmos[gds]\n"
                                     "let ids_n14 = @n.xn14.xm1.nsg13_lv_nmos[ids]\n"
                                     'echo "gds = $&gds_n14"\necho "ids = $&ids_n14"\n', 1)

@@ -229,11 +229,11 @@ def decoder_leakage(corner_name, folder=None):
     for code in range(8):
         inputs = [f"c{bit}" if code >> bit & 1 else f"n{bit}" for bit in range(3)]
         lines.append(f"Xa{code} tap{code} {' '.join(inputs)} vdd 0 sg13g2_and3_1")
-    control = ["op", "let worst = 0"]
+    control = [ngspice.ONE_THREAD, "op"]
     for code in range(8):
         levels = [f"alter vc{bit} dc = {corner.vdd if code >> bit & 1 else 0}" for bit in range(3)]
         control += levels + ["op", f"let leak{code} = -i(vdd)", f"print leak{code}"]
-    deck = "\n".join(lines) + "\n.control\n" + "\n".join(control[:1] + control[2:]) + "\n.endc\n.end\n"
+    deck = "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
     folder = folder or OUT / "decoder" / corner_name
     figures = ngspice.run(deck, folder, process=corner.process, temp=corner.temp, vdd=corner.vdd, res=corner.res,
                           cap=corner.cap)

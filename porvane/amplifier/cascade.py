@@ -155,7 +155,7 @@ def netlist(filt, r_factor=1.0, c_factor=1.0, code=1.0, source="ac"):
 # ANALYSES
 
 def _run(body, control, folder, corner):
-    deck = "* cascade study\n" + body + ".option reltol=1e-4\n.control\n" + control + "\n.endc\n.end\n"
+    deck = f"* cascade study\n{body}.option reltol=1e-4\n.control\n{ngspice.ONE_THREAD}\n{control}\n.endc\n.end\n"
     return ngspice.run(deck, folder, process=corner.process, temp=corner.temp, vdd=corner.vdd,
                        res=corner.res, cap=corner.cap)
 
@@ -501,7 +501,8 @@ def opamp_noise(opamp, folder, corner, points=96, **bench):
 def passive_factors(corner, folder):
     """Resistance of an rppd bar and capacitance of a MIM unit at the corner, each over its value at typical, 27 C."""
     deck = ("* passive factors\nVr r 0 dc 0.1\nXr r 0 0 rppd w=1u l=10u b=0\nVc c 0 dc 0 ac 1\n"
-            "Xc c 0 cap_cmim w=10u l=10u\n.control\nop\nlet rbar = 0.1 / (-i(vr))\nprint rbar\nac lin 1 1e7 1e7\n"
+            f"Xc c 0 cap_cmim w=10u l=10u\n.control\n{ngspice.ONE_THREAD}\nop\n"
+            "let rbar = 0.1 / (-i(vr))\nprint rbar\nac lin 1 1e7 1e7\n"
             "let cmim = imag(-i(vc)) / (2 * pi * 1e7)\nprint cmim\n.endc\n.end\n")
     values = {}
     for name, c in (("typical", CORNERS["typical"]), (corner.name, corner)):

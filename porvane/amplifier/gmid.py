@@ -72,7 +72,7 @@ def deck(device):
         lines.append(f"XM{i} d{i} gate 0 0 {device} w={W_UM}u l={l_um}u ng={FINGERS}")
         lines.append(f"Vd{i} d{i} 0 {sign * vds}")
         names += [f"@n.xm{i}.n{device}[{quantity}]" for quantity in QUANTITIES]
-    lines += [".control", "save " + " ".join(names), f"dc Vg 0 {VGS_STOP_V} {VGS_STEP_V}",
+    lines += [".control", ngspice.ONE_THREAD, "save " + " ".join(names), f"dc Vg 0 {VGS_STOP_V} {VGS_STEP_V}",
               "set wr_singlescale", "wrdata sweep.dat " + " ".join(names), ".endc", ".end"]
     return "\n".join(lines)
 
