@@ -53,6 +53,86 @@ def test_single_path_names_itself_whole():
         budget.read_designs(str(CASES / "opamps.toml"))
 
 
+# GARBLED DESIGNS
+
+def refusal(name):
+    """The error that opamps.toml with the case's designs fails with, checked to be one line naming the case."""
+    path = CASES / name
+    with pytest.raises(BudgetError) as caught:
+        budget.read_designs([CASES / "opamps.toml", path])
+    message = str(caught.value)
+    assert "\n" not in message and message.startswith(f"{path}: design ")
+    return message
+
+
+def test_gains_of_two_entries_fail():
+    assert "design short: gains has 2 entries, not 3" in refusal("gains_of_two.toml")
+
+
+def test_order_of_two_entries_fails():
+    assert "design short: order has 2 entries, not 3" in refusal("order_of_two.toml")
+
+
+def test_order_naming_a_section_twice_fails():
+    assert "design twice: order must name each of sections 0 to 2 once" in refusal("order_repeats.toml")
+
+
+def test_changes_under_an_unknown_op_amp_fail():
+    assert "design renamed: changes name no op-amp b2" in refusal("changes_unknown_opamp.toml")
+
+
+def test_changes_under_an_op_amp_the_design_does_not_use_fail():
+    assert "design spared: changes name op-amp spare, which opamps does not use" in refusal(
+        "changes_unused_opamp.toml")
+
+
+def test_changes_with_an_unknown_field_fail():
+    assert "design changed: changes under b1: unknown field outs_ua" in refusal("changes_unknown_field.toml")
+
+
+def test_a_field_under_all_and_under_an_op_amp_fails():
+    assert "design both: changes give side_ua under all and under b1" in refusal("all_and_opamp.toml")
+
+
+def test_a_field_under_all_and_under_an_op_amp_of_the_base_fails():
+    message = refusal("all_over_base_opamp.toml")
+    assert "design lowered: changes give side_ua under all and under b1" in message
+
+
+def test_misspelt_design_key_fails():
+    assert "design ideal: unknown key ideal_bais" in refusal("misspelt_key.toml")
+
+
+def test_passives_of_an_unknown_design_fail():
+    assert "design borrowed: passives names no design nokit" in refusal("passives_unknown.toml")
+
+
+def test_misspelt_choice_of_an_op_amp_fails():
+    data = budget.read_designs([CASES / "opamps.toml", CASES / "designs.toml"])
+    with pytest.raises(BudgetError, match="op-amp b1: tail must be one of split, common, not 'comon'"):
+        budget.opamp(data, "b1", {"tail": "comon"})
+
+
+def test_misspelt_analysis_fails_before_any_run(monkeypatch, capsys):
+    monkeypatch.setattr(budget, "predistorted", lambda *args: pytest.fail("a run started"))
+    assert budget.main(["run", "budget", "typical", "--analyses", "noise,nosie"]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1
+    assert "design budget: --analyses names no analysis nosie" in error
+
+
+def test_unknown_corner_fails_before_any_run(monkeypatch, capsys):
+    monkeypatch.setattr(budget, "predistorted", lambda *args: pytest.fail("a run started"))
+    assert budget.main(["run", "budget", "typical", "nokit_corner"]) == 1
+    assert "unknown corner nokit_corner" in capsys.readouterr().err
+
+
+def test_designs_option_says_it_replaces_the_default(capsys):
+    with pytest.raises(SystemExit):
+        budget.main(["--help"])
+    assert f"replace the default {budget.DESIGNS}" in " ".join(capsys.readouterr().out.split())
+
+
 @pytest.mark.parametrize("current_ua, fingers", [(10.0, 1), (250.0, 25), (390.0, 39)])
 def test_fingers_of_whole_numbers(current_ua, fingers):
     device = schematic.fingers_of(schematic.Device(5.0, 0.5, 1), current_ua, 10.0)

@@ -14,6 +14,13 @@ DESIGNS = "cells/budget.toml"
 RESISTOR_PART = re.compile(r"^biquad \d R\d$")
 OUT = Path("build/budget")
 DEVICE_FIELDS = {f.name for f in fields(schematic.Opamp) if f.type in ("Device", schematic.Device)}
+OPAMP_FIELDS = {f.name for f in fields(schematic.Opamp)}
+TABLES = ("opamp", "design")
+DESIGN_KEYS = ("base", "opamps", "order", "gains", "levels", "changes", "ripple_db", "ideal_bias", "well_drop", "vcm",
+               "gate_bias", "passives", "predistort_from")
+SECTION_KEYS = ("opamps", "order", "gains", "levels")   # one entry per section
+SECTIONS = len(cascade.chebyshev_sections())
+ANALYSES = ("noise", "im3")
 
 
 class BudgetError(Exception):
@@ -23,7 +30,7 @@ class BudgetError(Exception):
 def read_designs(paths=(DESIGNS,)):
     """The op-amps and designs of one or more files, each checked; a name given twice is refused."""
     paths = [paths] if isinstance(paths, (str, Path)) else list(paths)
-    data = {"opamp": {}, "design": {}}
+    data = {"opamp": {}, "design": {}, "file": {}}
     for path in paths:
         try:
             with open(path, "rb") as handle:
@@ -32,7 +39,7 @@ def read_designs(paths=(DESIGNS,)):
             raise BudgetError(f"{path}: no such file") from None
         except tomllib.TOMLDecodeError as error:
             raise BudgetError(f"{path}: {error}") from None
-        unknown = set(own) - set(data)
+        unknown = set(own) - set(TABLES)
         if unknown:
             raise BudgetError(f"{path}: unknown tables {', '.join(sorted(unknown))}")
         for key, table in own.items():
@@ -40,15 +47,24 @@ def read_designs(paths=(DESIGNS,)):
                 if name in data[key]:
                     raise BudgetError(f"{path}: {key} {name} is given twice")
                 data[key][name] = entry
+                data["file"][key, name] = path
     if not data["opamp"] or not data["design"]:
         raise BudgetError(f"{', '.join(map(str, paths))}: no op-amp or no design")
 
-    # Every entry is built once here, so that a misspelt field fails before any run
+    # Every entry built before any run
     for name in data["opamp"]:
-        opamp(data, name)
+        try:
+            opamp(data, name)
+        except BudgetError as error:
+            raise BudgetError(f"{source(data, 'opamp', name)}: {error}") from None
     for name in data["design"]:
         design(data, name)
     return data
+
+
+def source(data, table, name):
+    """The file that gave an op-amp or a design."""
+    return data.get("file", {}).get((table, name), "(no file)")
 
 
 def opamp(data, name, changes=None):
@@ -56,48 +72,97 @@ def opamp(data, name, changes=None):
     if name not in data["opamp"]:
         raise BudgetError(f"no op-amp named {name}")
     values = dict(data["opamp"][name]) | dict(changes or {})
-    known = {f.name for f in fields(schematic.Opamp)}
     for key in values:
-        if key not in known:
+        if key not in OPAMP_FIELDS:
             raise BudgetError(f"op-amp {name}: unknown field {key}")
     try:
         for key in DEVICE_FIELDS & set(values):
             if not isinstance(values[key], schematic.Device):
                 values[key] = schematic.Device(*values[key])
         return schematic.Opamp(**values)
-    except TypeError as error:
+    except (TypeError, ValueError) as error:
         raise BudgetError(f"op-amp {name}: {error}") from None
 
 
 def design(data, name, below=()):
-    """A design with its base's settings under its own; returns the settings as a dict."""
+    """A design with its base's settings under its own; returns the settings as a dict. A garbled design fails with
+    one line naming its file, itself and the key."""
     if name not in data["design"]:
         raise BudgetError(f"no design named {name}")
+    where = f"{source(data, 'design', name)}: design {name}"
     if name in below:
-        raise BudgetError(f"design {name} is its own base")
+        raise BudgetError(f"{where} is its own base")
     own = dict(data["design"][name])
+    unknown = sorted(set(own) - set(DESIGN_KEYS))
+    if unknown:
+        raise BudgetError(f"{where}: unknown key {', '.join(unknown)}")
+    for key in ("base", "passives", "predistort_from"):
+        if key in own and own[key] not in data["design"]:
+            raise BudgetError(f"{where}: {key} names no design {own[key]}")
     base = own.pop("base", None)
     settings = design(data, base, below + (name,)) if base else {}
-    # A design's changes add to its base's, op-amp by op-amp and field by field
-    changes = {key: dict(fields) for key, fields in settings.get("changes", {}).items()}
-    for key, fields in own.pop("changes", {}).items():
-        changes[key] = changes.get(key, {}) | fields
+
+    # Changes merged op-amp by op-amp, field by field
+    changes = {key: dict(changed) for key, changed in settings.get("changes", {}).items()}
+    for key, changed in own.pop("changes", {}).items():
+        if not isinstance(changed, dict):
+            raise BudgetError(f"{where}: changes under {key} must be a table")
+        changes[key] = changes.get(key, {}) | changed
     settings.update(own)
     settings["changes"] = changes
-    for key in ("opamps", "order", "gains", "levels"):
-        if key not in settings:
-            raise BudgetError(f"design {name}: no {key}")
+    check_settings(data, settings, where)
     return settings
+
+
+def check_settings(data, settings, where):
+    for key in SECTION_KEYS:
+        if key not in settings:
+            raise BudgetError(f"{where}: no {key}")
+        if not isinstance(settings[key], list):
+            raise BudgetError(f"{where}: {key} must be a list of {SECTIONS} entries")
+        if len(settings[key]) != SECTIONS:
+            raise BudgetError(f"{where}: {key} has {len(settings[key])} entries, not {SECTIONS}")
+    order = settings["order"]
+    if not all(type(k) is int for k in order) or sorted(order) != list(range(SECTIONS)):
+        raise BudgetError(f"{where}: order must name each of sections 0 to {SECTIONS - 1} once")
+    for key in ("gains", "levels"):
+        if not all(type(v) in (int, float) and v > 0 for v in settings[key]):
+            raise BudgetError(f"{where}: {key} must be positive numbers")
+    for name in settings["opamps"]:
+        if name not in data["opamp"]:
+            raise BudgetError(f"{where}: opamps names no op-amp {name}")
+
+    # Changes name the op-amps in use, and a field under all is given under no op-amp
+    changes = settings["changes"]
+    for key, changed in changes.items():
+        if key != "all" and key not in data["opamp"]:
+            raise BudgetError(f"{where}: changes name no op-amp {key}")
+        if key != "all" and key not in settings["opamps"]:
+            raise BudgetError(f"{where}: changes name op-amp {key}, which opamps does not use")
+        unknown = sorted(set(changed) - OPAMP_FIELDS)
+        if unknown:
+            raise BudgetError(f"{where}: changes under {key}: unknown field {', '.join(unknown)}")
+        both = sorted(set(changed) & set(changes.get("all", {}))) if key != "all" else []
+        if both:
+            raise BudgetError(f"{where}: changes give {', '.join(both)} under all and under {key}")
+    try:
+        changed_opamps(data, settings)
+    except BudgetError as error:
+        raise BudgetError(f"{where}: {error}") from None
+
+
+def changed_opamps(data, settings):
+    """The op-amp of each section with the design's changes, those under all and those under its own name."""
+    changes = settings["changes"]
+    return [opamp(data, name, changes.get("all", {}) | changes.get(name, {})) for name in settings["opamps"]]
 
 
 def build_filter(data, settings):
     sections = cascade.chebyshev_sections(settings.get("ripple_db", 0.1))
     picked = [sections[k] for k in settings["order"]]
     built = [cascade.Section(f0, q, gain, level).ideal()
-             for (f0, q), gain, level in zip(picked, settings["gains"], settings["levels"])]
-    changes = settings["changes"]
-    opamps = [opamp(data, name, changes.get(name, {}) | changes.get("all", {})) for name in settings["opamps"]]
-    return cascade.Filter(built, opamps, ideal_bias=settings.get("ideal_bias", False),
+             for (f0, q), gain, level in zip(picked, settings["gains"], settings["levels"], strict=True)]
+    return cascade.Filter(built, changed_opamps(data, settings), ideal_bias=settings.get("ideal_bias", False),
                           well_drop=settings.get("well_drop", 0.3), vcm=settings.get("vcm", 0.25),
                           gate_bias=settings.get("gate_bias", 0.75))
 
@@ -177,6 +242,10 @@ def run(data, name, corner_name, analyses):
     corner = cascade.CORNERS.get(corner_name)
     if corner is None:
         raise BudgetError(f"unknown corner {corner_name}")
+    unknown = [analysis for analysis in analyses if analysis not in ANALYSES]
+    if unknown:
+        raise BudgetError(f"design {name}: --analyses names no analysis {', '.join(unknown)}; the analyses are "
+                          f"{', '.join(ANALYSES)}")
     filt = predistorted(data, name)
     folder = OUT / name / corner_name
     r_factor, c_factor = cascade.passive_factors(corner, folder / "passives")
@@ -386,14 +455,16 @@ def targets(data, name, groups, corner="slow_hot"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m porvane.amplifier.budget")
-    parser.add_argument("--designs", action="append", help=f"design file, repeatable (default {DESIGNS})")
+    parser.add_argument("--designs", action="append",
+                        help=f"design file, repeatable; the files given replace the default {DESIGNS}, so name it "
+                             "too when a file adds designs to its op-amps")
     commands = parser.add_subparsers(dest="command", required=True)
     command = commands.add_parser("predistort")
     command.add_argument("design")
     command = commands.add_parser("run")
     command.add_argument("design")
     command.add_argument("corners", nargs="+")
-    command.add_argument("--analyses", default="noise,im3")
+    command.add_argument("--analyses", default=",".join(ANALYSES), help="comma-separated, of " + ", ".join(ANALYSES))
     command = commands.add_parser("targets")
     command.add_argument("design")
     command.add_argument("output")
@@ -415,8 +486,12 @@ def main(argv=None):
         elif args.command == "report":
             Path(args.output).write_text(report(data, args.design, args.opamp))
         else:
+            unknown = [corner for corner in args.corners if corner not in cascade.CORNERS]
+            if unknown:
+                raise BudgetError(f"unknown corner {', '.join(unknown)}")
+            analyses = [analysis for analysis in args.analyses.split(",") if analysis]
             for corner in args.corners:
-                print(summary(run(data, args.design, corner, args.analyses.split(","))), flush=True)
+                print(summary(run(data, args.design, corner, analyses)), flush=True)
     except (BudgetError, ngspice.SimulationError) as error:
         print(f"budget: {error}", file=sys.stderr)
         return 1

@@ -2,6 +2,8 @@ from dataclasses import dataclass, replace
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
+CHOICES = {"tail": ("split", "common"), "load_bulk": ("vdd", "well"), "follower_bulk": ("vss", "source"),
+           "input": ("shift", "ac")}
 
 
 @dataclass(frozen=True)
@@ -37,6 +39,11 @@ class Opamp:
     coupling_pf: float = 2.0
     pseudo: Device = Device(0.5, 2.0)
     pseudo_ohm: float = 0.0      # above zero, a plain resistor from each gate to VG stands in for the pseudo-resistor
+
+    def __post_init__(self):
+        for name, allowed in CHOICES.items():
+            if getattr(self, name) not in allowed:
+                raise ValueError(f"{name} must be one of {', '.join(allowed)}, not {getattr(self, name)!r}")
 
     def scaled(self, **changes):
         return replace(self, **changes)

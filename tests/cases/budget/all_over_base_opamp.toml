@@ -1,0 +1,10 @@
+[design.raised]
+opamps = ["b1", "b1", "b1"]
+order = [2, 1, 0]
+gains = [2.0, 1.0, 1.0]
+levels = [1500.0, 1500.0, 1500.0]
+changes = {b1 = {side_ua = 400.0}}
+
+[design.lowered]
+base = "raised"
+changes = {all = {side_ua = 250.0}}

@@ -1,0 +1,6 @@
+[design.changed]
+opamps = ["b1", "b1", "b1"]
+order = [2, 1, 0]
+gains = [2.0, 1.0, 1.0]
+levels = [1500.0, 1500.0, 1500.0]
+changes = {b1 = {outs_ua = 200.0}}

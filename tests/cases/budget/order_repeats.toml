@@ -1,0 +1,5 @@
+[design.twice]
+opamps = ["b1", "b1", "b1"]
+order = [2, 2, 0]
+gains = [2.0, 1.0, 1.0]
+levels = [1500.0, 1500.0, 1500.0]
