@@ -56,6 +56,63 @@ def test_margins_change_sign_at_each_limit(out, monkeypatch, noise, idd, im3, si
     assert [1 if m > 0 else -1 for m in margins] == list(signs)
 
 
+LIMITS = """
+[[spec]]
+name = "noise"
+figure = "noise.vn_in_nv"
+max = 30
+
+[[spec]]
+name = "supply_current"
+figure = "ac.idd_ma"
+max = 10
+
+[[spec]]
+name = "im3"
+figure = "im3.im3_dbc"
+max = -50
+"""
+
+
+def margins(text):
+    values = dict(line.split(" = ") for line in text.splitlines() if " = " in line)
+    return [float(values[key]) for key in ("noise_margin_nv", "supply_margin_ma", "im3_margin_db")]
+
+
+def test_margins_are_read_against_the_limits_file(out, tmp_path, monkeypatch):
+    limits = tmp_path / "lpf.limits.toml"
+    limits.write_text(LIMITS)
+    monkeypatch.setattr(budget, "LIMITS", limits)
+    monkeypatch.setattr(budget, "decoder_leakage", lambda corner: 0.0)
+    for corner in ("slow_hot", "typical"):
+        (out / f"{corner}.json").write_text(json.dumps(result(21.0, 8.3, -43.0)))
+    assert margins(budget.targets(budget.read_designs(), "budget", {})) == pytest.approx([9.0, 1.7, -7.0])
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('name = "im3"', 'name = "im3_typo"', "no row im3"),
+    ("max = 10", "min = 10", "row supply_current has no max"),
+    ("max = 30", 'max = "30"', "row noise has no max"),
+    ("max = -50", "max = -50\n[x", "lpf.limits.toml: "),
+])
+def test_garbled_limits_fail(tmp_path, monkeypatch, old, new, message):
+    limits = tmp_path / "lpf.limits.toml"
+    limits.write_text(LIMITS.replace(old, new))
+    monkeypatch.setattr(budget, "LIMITS", limits)
+    with pytest.raises(BudgetError, match=message):
+        budget.limits()
+
+
+def test_missing_limits_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(budget, "LIMITS", tmp_path / "lpf.limits.toml")
+    with pytest.raises(BudgetError, match="lpf.limits.toml: no such file"):
+        budget.limits()
+
+
+def test_limits_file_of_the_project_holds_every_row():
+    assert set(budget.limits()) == set(budget.LIMIT_ROWS)
+
+
 @pytest.mark.parametrize("ocm, least", [((0.16, 0.17), 0.16), ((0.17, 0.16), 0.16)])
 def test_targets_take_the_lower_biquad_1_common_mode(out, monkeypatch, ocm, least):
     monkeypatch.setattr(budget, "decoder_leakage", lambda corner: 0.0)

@@ -21,6 +21,8 @@ DESIGN_KEYS = ("base", "opamps", "order", "gains", "levels", "changes", "ripple_
 SECTION_KEYS = ("opamps", "order", "gains", "levels")   # one entry per section
 SECTIONS = len(cascade.chebyshev_sections())
 ANALYSES = ("noise", "im3")
+LIMITS = Path("signoff/lpf.limits.toml")
+LIMIT_ROWS = ("noise", "supply_current", "im3")     # each a max
 
 
 class BudgetError(Exception):
@@ -405,9 +407,30 @@ def report(data, designs, groups, corners=("typical", "slow_hot")):
     return text
 
 
+def limits():
+    """The max of each of LIMIT_ROWS in the filter's limits file, by row name."""
+    try:
+        with open(LIMITS, "rb") as handle:
+            rows = tomllib.load(handle).get("spec", [])
+    except FileNotFoundError:
+        raise BudgetError(f"{LIMITS}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise BudgetError(f"{LIMITS}: {error}") from None
+    found = {}
+    for name in LIMIT_ROWS:
+        named = [row for row in rows if isinstance(row, dict) and row.get("name") == name]
+        if len(named) != 1:
+            raise BudgetError(f"{LIMITS}: no row {name}" if not named else f"{LIMITS}: {len(named)} rows {name}")
+        if type(named[0].get("max")) not in (int, float):
+            raise BudgetError(f"{LIMITS}: row {name} has no max")
+        found[name] = named[0]["max"]
+    return found
+
+
 def targets(data, name, groups, corner="slow_hot"):
     """The targets that the sizing reads, as TOML text: the design's settings, and per op-amp group its current, en,
-    gain and GBW at the corner, with the filter's figures there and their margins to the specification."""
+    gain and GBW at the corner, with the filter's figures there and their margins to the limits in LIMITS."""
+    limit = limits()
     settings = design(data, name)
     # The groups' figures come from the op-amps as the file gives them, so a design must not change them
     if any(settings["changes"].values()):
@@ -429,12 +452,12 @@ def targets(data, name, groups, corner="slow_hot"):
              f"vocm_typical_v = {min(typical['op']['ocm_v'][:2]):.4f}",
              f"sink_margin_mv = {result['im3']['margin_v'] * 1e3:.1f}",
              f"noise_nv = {result['noise']['vn_in_nv']:.2f}",
-             f"noise_margin_nv = {25 - result['noise']['vn_in_nv']:.2f}",
+             f"noise_margin_nv = {limit['noise'] - result['noise']['vn_in_nv']:.2f}",
              f"supply_ma = {result['op']['idd_ma'] + leak_ua / 1e3:.3f}",
-             f"supply_margin_ma = {12 - result['op']['idd_ma'] - leak_ua / 1e3:.3f}",
+             f"supply_margin_ma = {limit['supply_current'] - result['op']['idd_ma'] - leak_ua / 1e3:.3f}",
              f"decoder_leakage_ua = {leak_ua:.4f}",
              f"im3_dbc = {result['im3']['im3_dbc']:.2f}",
-             f"im3_margin_db = {-40 - result['im3']['im3_dbc']:.2f}",
+             f"im3_margin_db = {limit['im3'] - result['im3']['im3_dbc']:.2f}",
              f"well_drop_v = {settings.get('well_drop', 0.3):g}"]
     for group, opamp_name in groups.items():
         f = opamp_figures(data, opamp_name, corner)
