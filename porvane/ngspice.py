@@ -1,3 +1,5 @@
+import hashlib
+import json
 import os
 import re
 import shutil
@@ -70,6 +72,19 @@ def run(deck, folder, includes=(), process="tt", temp=27, vdd=1.2, kit=None, res
     if reset:
         raise SimulationError(f"ngspice reset a value ({reset.group(0).strip()}), see {folder / 'bench.out'}")
     return figures(result.stdout)
+
+
+def fingerprint(sources, values, models, kit=None):
+    """Hash of source files, JSON values and the kit's model files (paths under libs.tech), with this runner's own
+    source: what a result made by these decks depends on."""
+    kit = kit or load_kit()
+    digest = hashlib.sha256()
+    for source in (*sources, Path(__file__)):
+        digest.update(Path(source).read_bytes())
+    digest.update(json.dumps(values, sort_keys=True).encode())
+    for name in models:
+        digest.update((kit.root / "libs.tech" / name).read_bytes())
+    return digest.hexdigest()[:16]
 
 
 def check_one_thread(deck):

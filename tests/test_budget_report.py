@@ -8,6 +8,7 @@ from porvane.amplifier.budget import BudgetError
 
 def result(noise=21.0, idd=8.3, im3=-43.0, margin=-0.02, ocm=(0.16, 0.17)):
     return {"design": "budget", "corner": "slow_hot", "code": 0.8,
+            "fingerprint": budget.result_fingerprint(budget.read_designs(), "budget"),
             "ac": {"edge_mhz": 264.6, "ripple_db": 1.0, "att528_db": 44.0},
             "op": {"idd_ma": idd, "ocm_v": list(ocm)},
             "noise": {"vn_in_nv": noise, "parts_v2": {"biquad 1 R1": 1e-16, "biquad 1 shift": 3e-16},
@@ -24,13 +25,13 @@ def out(tmp_path, monkeypatch):
 
 def test_a_missing_result_fails(out):
     with pytest.raises(BudgetError, match="no such result"):
-        budget.load_result("budget", "slow_hot")
+        budget.load_result(budget.read_designs(), "budget", "slow_hot")
 
 
 def test_a_garbled_result_fails(out):
     (out / "slow_hot.json").write_text('{"ac": ')
     with pytest.raises(BudgetError, match="slow_hot.json"):
-        budget.load_result("budget", "slow_hot")
+        budget.load_result(budget.read_designs(), "budget", "slow_hot")
 
 
 @pytest.mark.parametrize("section", ["ac", "op", "noise", "im3"])
@@ -39,7 +40,7 @@ def test_a_result_without_a_section_fails(out, section):
     del figures[section]
     (out / "slow_hot.json").write_text(json.dumps(figures))
     with pytest.raises(BudgetError, match=f"no {section} section"):
-        budget.load_result("budget", "slow_hot")
+        budget.load_result(budget.read_designs(), "budget", "slow_hot")
 
 
 @pytest.mark.parametrize("noise, idd, im3, signs", [

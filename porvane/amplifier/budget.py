@@ -2,13 +2,14 @@ import argparse
 import collections
 import json
 import re
+import subprocess
 import sys
 import tomllib
 from dataclasses import asdict, fields
 from pathlib import Path
 
 from porvane import ngspice
-from porvane.amplifier import cascade, schematic
+from porvane.amplifier import cascade, gmid, schematic
 
 DESIGNS = "cells/budget.toml"
 RESISTOR_PART = re.compile(r"^biquad \d R\d$")
@@ -21,6 +22,10 @@ DESIGN_KEYS = ("base", "opamps", "order", "gains", "levels", "changes", "ripple_
 SECTION_KEYS = ("opamps", "order", "gains", "levels")   # one entry per section
 SECTIONS = len(cascade.chebyshev_sections())
 ANALYSES = ("noise", "im3")
+ENGINE = (Path(__file__), Path(cascade.__file__), Path(schematic.__file__))
+MODEL_FILES = gmid.MODEL_FILES + ("ngspice/osdi/r3_cmc.osdi", "ngspice/models/cornerRES.lib",
+                                  "ngspice/models/resistors_mod.lib", "ngspice/models/cornerCAP.lib",
+                                  "ngspice/models/capacitors_mod.lib")
 LIMITS = Path("signoff/lpf.limits.toml")
 LIMIT_ROWS = ("noise", "supply_current", "im3")     # each a max
 
@@ -169,16 +174,77 @@ def build_filter(data, settings):
                           gate_bias=settings.get("gate_bias", 0.75))
 
 
+# FINGERPRINTS
+
+def passives_fingerprint(data, name, below=()):
+    """Hash of what predistort's sections for a design follow: its settings and op-amps, the sections that its fit
+    starts from, the engine's sources and the kit's models."""
+    if name in below:
+        raise BudgetError(f"{source(data, 'design', name)}: design {name}: predistort_from leads back to it")
+    settings = design(data, name)
+    start = settings.get("predistort_from")
+    values = {"settings": settings, "opamps": [asdict(o) for o in changed_opamps(data, settings)],
+              "start": passives_fingerprint(data, start, below + (name,)) if start else None}
+    return ngspice.fingerprint(ENGINE, values, MODEL_FILES)
+
+
+def result_fingerprint(data, name):
+    """Hash of what a design's corner results follow: its settings and op-amps, the sections that it takes, the
+    engine's sources and the kit's models."""
+    settings = design(data, name)
+    values = {"settings": settings, "opamps": [asdict(o) for o in changed_opamps(data, settings)],
+              "passives": passives_fingerprint(data, settings.get("passives", name))}
+    return ngspice.fingerprint(ENGINE, values, MODEL_FILES)
+
+
+def commit():
+    """The working tree's commit, marked dirty when it has changes; kept in a record for the reader only."""
+    try:
+        found = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=Path(__file__).parent,
+                               capture_output=True, text=True)
+    except FileNotFoundError:
+        return None
+    return found.stdout.strip() or None
+
+
+def check_fingerprint(path, record, expected, again):
+    found = record.get("fingerprint")
+    if found is None:
+        raise BudgetError(f"{path}: no fingerprint; {again}")
+    if found != expected:
+        raise BudgetError(f"{path}: fingerprint {found}, not the design's {expected}; {again}")
+
+
+def is_current(path, expected):
+    """Whether path holds a record with the expected fingerprint."""
+    try:
+        return json.loads(Path(path).read_text()).get("fingerprint") == expected
+    except (OSError, ValueError, AttributeError):
+        return False
+
+
+# PASSIVES
+
 def passives_file(name):
     return OUT / name / "sections.json"
 
 
-def load_passives(filt, name):
-    """Put the passives that predistort wrote for design name into filt."""
-    source = passives_file(name)
-    if not source.exists():
-        raise BudgetError(f"{source}: run predistort for {name} first")
-    saved = json.loads(source.read_text())
+def load_passives(data, filt, name):
+    """Put the passives that predistort wrote for design name into filt; a record of another design or engine, or
+    of another count of sections, fails."""
+    path = passives_file(name)
+    again = f"run predistort for {name} again"
+    try:
+        saved = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise BudgetError(f"{path}: no such file; run predistort for {name} first") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise BudgetError(f"{path}: not JSON ({error})") from None
+    if not isinstance(saved, dict) or not all(key in saved for key in ("vcm", "sections")):
+        raise BudgetError(f"{path}: no vcm or no sections; {again}")
+    check_fingerprint(path, saved, passives_fingerprint(data, name), again)
+    if len(saved["sections"]) != len(filt.sections):
+        raise BudgetError(f"{path}: {len(saved['sections'])} sections, not {len(filt.sections)}; {again}")
     for section, values in zip(filt.sections, saved["sections"]):
         for key in ("r1", "r2", "r3", "r4", "c"):
             setattr(section, key, values[key])
@@ -189,7 +255,7 @@ def load_passives(filt, name):
 def predistorted(data, name):
     """The filter of a design with the passives that predistort wrote for it, or for its passives design."""
     settings = design(data, name)
-    return load_passives(build_filter(data, settings), settings.get("passives", name))
+    return load_passives(data, build_filter(data, settings), settings.get("passives", name))
 
 
 def predistort(data, name):
@@ -197,7 +263,7 @@ def predistort(data, name):
     settings = design(data, name)
     filt = build_filter(data, settings)
     if "predistort_from" in settings:
-        load_passives(filt, settings["predistort_from"])
+        load_passives(data, filt, settings["predistort_from"])
     folder = OUT / name / "predistort"
     typical = cascade.CORNERS["typical"]
     # The input common mode follows the filter's own output common mode
@@ -205,7 +271,8 @@ def predistort(data, name):
         filt.vcm = output_common_mode(filt, folder / "vcm", typical)
     log = []
     cascade.predistort(filt, folder, typical, log=log)
-    record = {"vcm": filt.vcm, "fit": log, "sections": [asdict(s) for s in filt.sections]}
+    record = {"design": name, "fingerprint": passives_fingerprint(data, name), "commit": commit(), "vcm": filt.vcm,
+              "fit": log, "sections": [asdict(s) for s in filt.sections]}
     passives_file(name).write_text(json.dumps(record, indent=1))
     return record
 
@@ -254,8 +321,9 @@ def run(data, name, corner_name, analyses):
     for _ in range(2):
         filt.vcm = output_common_mode(filt, folder / "vcm", corner, r_factor, c_factor)
     code, response = cascade.retune(filt, folder / "retune", corner, r_factor, c_factor)
-    result = {"design": name, "corner": corner_name, "vcm": filt.vcm, "r_factor": r_factor, "c_factor": c_factor, "code": code,
-              "ac": response, "op": operating_point(filt, folder / "op", corner, r_factor, c_factor, code)}
+    result = {"design": name, "corner": corner_name, "fingerprint": result_fingerprint(data, name), "commit": commit(),
+              "vcm": filt.vcm, "r_factor": r_factor, "c_factor": c_factor, "code": code, "ac": response,
+              "op": operating_point(filt, folder / "op", corner, r_factor, c_factor, code)}
     if "noise" in analyses:
         noise = cascade.noise(filt, folder / "noise", corner, r_factor, c_factor, code)
         parts = collections.defaultdict(float)
@@ -271,7 +339,7 @@ def run(data, name, corner_name, analyses):
         result["noise"]["vn_quiet_resistors_from_shares_nv"] = others ** 0.5 * 1e9
     if "im3" in analyses:
         result["im3"] = cascade.im3(filt, folder / "im3", corner, r_factor, c_factor, code)
-    (OUT / name / f"{corner_name}.json").write_text(json.dumps(result, indent=1, default=float))
+    result_file(name, corner_name).write_text(json.dumps(result, indent=1, default=float))
     return result
 
 
@@ -313,17 +381,24 @@ def decoder_leakage(corner_name, folder=None):
 
 # REPORT
 
-def load_result(name, corner):
-    path = OUT / name / f"{corner}.json"
+def result_file(name, corner):
+    return OUT / name / f"{corner}.json"
+
+
+def load_result(data, name, corner):
+    path = result_file(name, corner)
     try:
         result = json.loads(path.read_text())
     except FileNotFoundError:
         raise BudgetError(f"{path}: no such result; run the design at that corner first") from None
-    except json.JSONDecodeError as error:
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise BudgetError(f"{path}: {error}") from None
+    if not isinstance(result, dict):
+        raise BudgetError(f"{path}: not a JSON object")
     for key in ("ac", "op", "noise", "im3"):
         if key not in result:
             raise BudgetError(f"{path}: no {key} section")
+    check_fingerprint(path, result, result_fingerprint(data, name), "run the design at that corner again")
     return result
 
 
@@ -373,7 +448,7 @@ def report(data, designs, groups, corners=("typical", "slow_hot")):
     rows = []
     for name in designs:
         for corner in corners:
-            r = load_result(name, corner)
+            r = load_result(data, name, corner)
             n, m = r["noise"], r["im3"]
             rows.append([name, corner, f"{r['code']:.3f}", f"{r['ac']['edge_mhz']:.1f}", f"{r['ac']['ripple_db']:.2f}",
                          f"{r['ac']['att528_db']:.1f}", f"{n['vn_in_nv']:.2f}",
@@ -386,7 +461,7 @@ def report(data, designs, groups, corners=("typical", "slow_hot")):
 
     for name in designs[:1]:
         for corner in corners:
-            r = load_result(name, corner)
+            r = load_result(data, name, corner)
             parts = r["noise"]["parts_v2"]
             total = sum(parts.values())
             rows = [[part, f"{power ** 0.5 * 1e9:.2f}", f"{100 * power / total:.1f}"]
@@ -438,8 +513,8 @@ def targets(data, name, groups, corner="slow_hot"):
     unknown = sorted(set(groups.values()) - set(settings["opamps"]))
     if unknown:
         raise BudgetError(f"design {name} uses no op-amp {', '.join(unknown)}")
-    result = load_result(name, corner)
-    typical = load_result(name, "typical")
+    result = load_result(data, name, corner)
+    typical = load_result(data, name, "typical")
     sections = cascade.chebyshev_sections(settings.get("ripple_db", 0.1))
     leak_ua = decoder_leakage(corner)
     lines = [f"# generated by python -m porvane.amplifier.budget targets {name}, from the runs in {OUT / name}",

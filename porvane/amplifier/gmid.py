@@ -1,8 +1,6 @@
 import argparse
 import bisect
 import csv
-import hashlib
-import json
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -50,15 +48,8 @@ class GmidError(Exception):
 
 def fingerprint(kit=None):
     """Hash of this generator, the deck runner, the grid and the model files that the sweeps read."""
-    kit = kit or load_kit()
-    digest = hashlib.sha256()
-    for source in (Path(__file__), Path(ngspice.__file__)):
-        digest.update(source.read_bytes())
     grid = [DEVICES, CORNERS, LENGTHS_UM, VDS_V, VGS_STOP_V, VGS_STEP_V, W_UM, FINGERS, ID_W_FLOOR]
-    digest.update(json.dumps(grid).encode())
-    for name in MODEL_FILES:
-        digest.update((kit.root / "libs.tech" / name).read_bytes())
-    return digest.hexdigest()[:16]
+    return ngspice.fingerprint([Path(__file__)], grid, MODEL_FILES, kit)
 
 
 # SWEEP

@@ -112,13 +112,15 @@ def coupling(filt, folder, corner, r_factor, c_factor, code):
 
 def probe(data, name, corner_name, root=budget.OUT):
     """Tail and gate operating point, and for an AC-coupled input its corners, at the code that run found."""
-    result = load(root, name, corner_name, ("vcm", "r_factor", "c_factor", "code"))
+    fingerprint = budget.result_fingerprint(data, name)
+    result = load(root, name, corner_name, ("vcm", "r_factor", "c_factor", "code"), fingerprint)
     filt = budget.predistorted(data, name)
     filt.vcm = result["vcm"]
     corner = cascade.CORNERS[corner_name]
     folder = Path(root) / name / corner_name / "inputs"
     factors = (result["r_factor"], result["c_factor"], result["code"])
-    record = {"design": name, "corner": corner_name, "tail": tail_point(filt, folder / "op", corner, *factors)}
+    record = {"design": name, "corner": corner_name, "fingerprint": fingerprint, "commit": budget.commit(),
+              "tail": tail_point(filt, folder / "op", corner, *factors)}
     if coupled(filt):
         record["coupling"] = coupling(filt, folder / "ac", corner, *factors)
     (Path(root) / name / f"{corner_name}.inputs.json").write_text(json.dumps(record, indent=1))
@@ -138,14 +140,16 @@ def gate_drift(data, name, biases, corners=DRIFT_CORNERS, root=budget.OUT):
             folder = Path(root) / name / "drift" / f"{corner_name}_{bias:g}"
             rows.append({"corner": corner_name, "gate_bias": bias,
                          **tail_point(filt, folder, cascade.CORNERS[corner_name], 1.0, 1.0, 1.0)})
-    (Path(root) / name / "drift.json").write_text(json.dumps({"design": name, "rows": rows}, indent=1))
+    record = {"design": name, "fingerprint": budget.result_fingerprint(data, name), "commit": budget.commit(),
+              "rows": rows}
+    (Path(root) / name / "drift.json").write_text(json.dumps(record, indent=1))
     return rows
 
 
 # REPORT
 
-def load(root, name, corner, keys, suffix=""):
-    """One corner's JSON, refused when it is missing, garbled or lacks one of keys."""
+def load(root, name, corner, keys, fingerprint, suffix=""):
+    """One corner's JSON, refused when it is missing, garbled, lacks one of keys or holds another fingerprint."""
     path = Path(root) / name / f"{corner}{suffix}.json"
     try:
         record = json.loads(path.read_text())
@@ -158,6 +162,7 @@ def load(root, name, corner, keys, suffix=""):
     missing = [key for key in keys if key not in record]
     if missing:
         raise InputsError(f"{path}: no {', '.join(missing)}")
+    budget.check_fingerprint(path, record, fingerprint, "run the design at that corner again")
     return record
 
 
@@ -209,10 +214,11 @@ def report(names, root=budget.OUT, data=None, drifts=()):
     figures, parts, tails, couplings, drifted = [], [], [], [], []
     for name in names:
         filt = budget.build_filter(data, budget.design(data, name))
+        fingerprint = budget.result_fingerprint(data, name)
         ac = coupled(filt)
         for corner, analyses in plan(filt):
-            result = load(root, name, corner, ("op", "ac", "code") + analyses)
-            probed = load(root, name, corner, ("tail",) + (("coupling",) if ac else ()), ".inputs")
+            result = load(root, name, corner, ("op", "ac", "code") + analyses, fingerprint)
+            probed = load(root, name, corner, ("tail",) + (("coupling",) if ac else ()), fingerprint, ".inputs")
             op, tail = result["op"], probed["tail"]
             row = [name, corner, f"{result['ac']['edge_mhz']:.1f}", f"{op['idd_ma']:.2f}", span(op["ocm_v"])]
             if analyses:
@@ -235,7 +241,7 @@ def report(names, root=budget.OUT, data=None, drifts=()):
                                   " / ".join(f"{1e3 / (2 * math.pi * f):.3g}" for f in found["gate_corner_hz"]),
                                   " / ".join(f"{d:.3f}" for d in found["divider"]), cost, pseudo, span(tail["gate"])])
     for name in drifts:
-        rows = load(root, name, "drift", ("rows",))["rows"]
+        rows = load(root, name, "drift", ("rows",), budget.result_fingerprint(data, name))["rows"]
         if not rows:
             raise InputsError(f"{Path(root) / name / 'drift.json'}: no rows")
         for row in rows:
