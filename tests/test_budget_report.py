@@ -2,8 +2,10 @@ import json
 
 import pytest
 
-from porvane.amplifier import budget
+from porvane import ngspice
+from porvane.amplifier import budget, cascade
 from porvane.amplifier.budget import BudgetError
+from budget_runs import predistorted_without_ngspice, run_without_ngspice
 
 
 def result(noise=21.0, idd=8.3, im3=-43.0, margin=-0.02, ocm=(0.16, 0.17)):
@@ -123,6 +125,16 @@ def test_targets_take_the_lower_biquad_1_common_mode(out, monkeypatch, ocm, leas
     assert f"vocm_v = {least:.4f}" in text
 
 
+@pytest.mark.parametrize("leaks", [[1e-9 * (code + 1) for code in range(8)], [1e-9 * (8 - code) for code in range(8)]])
+def test_decoder_leakage_is_the_largest_code(leaks):
+    assert budget.largest_leak({f"leak{code}": [leak] for code, leak in enumerate(leaks)}) == pytest.approx(8e-3)
+
+
+def test_decoder_leakage_without_a_code_fails():
+    with pytest.raises(ngspice.SimulationError, match="no figure for code 5"):
+        budget.largest_leak({f"leak{code}": [1e-9] for code in range(8) if code != 5})
+
+
 def test_decoder_leakage_is_small_and_positive(tmp_path):
     leak = budget.decoder_leakage("typical", tmp_path)
     assert 0 < leak < 1.0
@@ -142,3 +154,34 @@ def test_designs_table_names_each_design_s_changes():
     assert budget.changes_text(budget.design(data, "budget")["changes"]) == "none"
     assert budget.changes_text(budget.design(data, "plain")["changes"]) == (
         "all: load_bulk vdd, follower_bulk vss, sink 5/0.5 um, 1 finger; b1: follower 80/0.13 um, 40 fingers")
+
+
+# NOISE SPLIT BY SOURCE
+
+@pytest.mark.parametrize("quiet_nv", [10.19, 9.81])
+def test_quiet_run_within_2_percent_of_the_shares_passes(quiet_nv):
+    budget.check_split(quiet_nv, 10.0)
+
+
+@pytest.mark.parametrize("shares_nv", [10.21, 9.79])
+def test_quiet_run_past_2_percent_of_the_shares_fails(shares_nv):
+    with pytest.raises(ngspice.SimulationError, match="more than 2 % apart"):
+        budget.check_split(10.0, shares_nv)
+
+
+@pytest.mark.parametrize("quiet_nv, passes", [(10.19, True), (10.21, False)])
+def test_run_compares_the_quiet_run_with_the_shares(tmp_path, monkeypatch, quiet_nv, passes):
+    # Shares of 1e-16 V^2/Hz outside the filter's resistors are 10 nV/sqrt(Hz)
+    monkeypatch.setattr(budget, "OUT", tmp_path)
+    data = budget.read_designs()
+    predistorted_without_ngspice(monkeypatch, data, "budget")
+    shares = {"rb1r1p": 3e-16, "n.x1a.xmpairp.nsg13_lv_nmos": 0.6e-16, "n.xbias.xmn1.nsg13_lv_nmos": 0.4e-16}
+    monkeypatch.setattr(cascade, "noise", lambda filt, *args: {"vn_in_nv": quiet_nv if filt.quiet_resistors else 20.0,
+                                                                "shares": shares})
+    if passes:
+        noise = run_without_ngspice(monkeypatch, data, "budget", ["noise"])["noise"]
+        assert noise["vn_quiet_resistors_from_shares_nv"] == pytest.approx(10.0)
+    else:
+        with pytest.raises(ngspice.SimulationError, match="more than 2 % apart"):
+            run_without_ngspice(monkeypatch, data, "budget", ["noise"])
+        assert not (tmp_path / "budget/typical.json").exists()

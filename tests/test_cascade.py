@@ -300,3 +300,71 @@ def test_resistor_pairs_referred_to_the_input(tmp_path, monkeypatch):
     r2_pair = result["shares"]["rb1r2p"] + result["shares"]["rb1r2n"]
     assert r1_pair == pytest.approx(2 * four_kt * section.r1, rel=0.03)
     assert r2_pair == pytest.approx(2 * four_kt * section.r2 * (section.r1 / section.r2) ** 2, rel=0.03)
+
+
+# TWO-TONE IM3
+
+TIME = np.arange(1000) * 1e-9      # 1 GHz over 1 us, whole periods of 10 MHz
+
+
+def tone(amplitude, mhz, time=TIME):
+    return amplitude * np.cos(2 * math.pi * mhz * 1e6 * time)
+
+
+def test_im3_of_a_known_cubic():
+    # x = A cos(w1 t) + A cos(w2 t) through a1 x + a3 x^3 puts 3/4 a3 A^3 at 2 w1 - w2 and 2 w2 - w1
+    a1, a3, amplitude = 2.0, -2.0, 0.075
+    x = tone(amplitude, 30) + tone(amplitude, 40)
+    hand = 20 * math.log10(0.75 * abs(a3) * amplitude ** 2 / a1)
+    assert cascade.two_tone_dbc(TIME, a1 * x + a3 * x ** 3) == pytest.approx(hand, abs=0.5)
+
+
+def test_doubled_im3_product_reads_6_db_higher():
+    a1, a3, amplitude = 2.0, -2.0, 0.075
+    x = tone(amplitude, 30) + tone(amplitude, 40)
+    v = a1 * x + a3 * x ** 3
+    product = tone(0.75 * a3 * amplitude ** 3, 20) + tone(0.75 * a3 * amplitude ** 3, 50)
+    rise = cascade.two_tone_dbc(TIME, v + product) - cascade.two_tone_dbc(TIME, v)
+    assert rise == pytest.approx(20 * math.log10(2), abs=0.05)
+
+
+@pytest.mark.parametrize("products, tones", [((0.01, 0.02), (1.0, 0.5)), ((0.02, 0.01), (0.5, 1.0))])
+def test_im3_is_the_larger_product_over_the_smaller_tone(products, tones):
+    v = tone(products[0], 20) + tone(products[1], 50) + tone(tones[0], 30) + tone(tones[1], 40)
+    assert cascade.two_tone_dbc(TIME, v) == pytest.approx(20 * math.log10(0.02 / 0.5), abs=1e-6)
+
+
+# SINK MARGIN
+
+@pytest.mark.parametrize("troughs, vdsat, index", [
+    ([0.15, 0.14, 0.16], [0.10, 0.08, 0.105], 0),      # margins 50, 60 and 55 mV
+    ([0.16, 0.14, 0.15], [0.105, 0.08, 0.10], 2),
+])
+def test_least_margin_of_unequal_outputs(troughs, vdsat, index):
+    assert cascade.least_margin(troughs, vdsat) == (index, pytest.approx(0.05))
+
+
+@pytest.mark.parametrize("troughs, vdsat", [([0.1, 0.2], [0.1]), ([], [])])
+def test_least_margin_refuses_unpaired_lists(troughs, vdsat):
+    with pytest.raises(ngspice.SimulationError, match="do not pair up"):
+        cascade.least_margin(troughs, vdsat)
+
+
+def test_im3_margins_are_the_least_trough_over_vdsat(monkeypatch):
+    # Two sections: margin_v is read on biquad 1's four outputs, least_margin_v on all eight
+    filt = cascade.Filter([cascade.Section(200e6, 0.7, 1.0, 1500.0).ideal() for _ in range(2)],
+                          [schematic_opamp()] * 2, ideal_bias=True)
+    time = (np.arange(400) + 0.5) * 1e-9       # 300 ns after the 100 ns settling, whole periods of 10 MHz
+    out = tone(0.15, 30, time) + tone(0.15, 40, time) + tone(0.0015, 20, time) + tone(0.0015, 50, time)
+    offsets = [0.30, 0.28, 0.29, 0.31, 0.25, 0.27, 0.26, 0.29]
+    nodes = [offset + (0.5 if k % 2 == 0 else -0.5) * out for k, offset in enumerate(offsets)]
+    figures = {f"vdsat{k}": [0.1] for k in range(8)} | {f"vop{k}": [offset] for k, offset in enumerate(offsets)}
+    monkeypatch.setattr(cascade, "_run", lambda *args: figures)
+    monkeypatch.setattr(cascade, "read_table", lambda path: (time, np.column_stack([out] + nodes)))
+    result = cascade.im3(filt, "unused", cascade.CORNERS["typical"])
+    kept = time >= 100e-9
+    margins = [node[kept].min() - 0.1 for node in nodes]
+    assert result["margins"] == pytest.approx(margins)
+    assert result["margin_v"] == pytest.approx(margins[1])
+    assert result["least_margin_v"] == pytest.approx(margins[4])
+    assert result["im3_dbc"] == pytest.approx(-40, abs=0.1)

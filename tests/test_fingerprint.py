@@ -3,10 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from porvane.amplifier import budget, cascade, inputs, stack
+from porvane.amplifier import budget, inputs, stack
 from porvane.amplifier.budget import BudgetError
-
-CASES = Path(__file__).parent / "cases/budget"
+from budget_runs import predistorted_without_ngspice, run_without_ngspice
 
 
 @pytest.fixture
@@ -18,21 +17,6 @@ def out(tmp_path, monkeypatch):
 @pytest.fixture
 def data():
     return budget.read_designs(("cells/budget.toml", "cells/budget_inputs.toml"))
-
-
-def predistorted_without_ngspice(monkeypatch, data, name):
-    """budget.predistort with the fit and the operating point replaced, so that only the record is written."""
-    monkeypatch.setattr(budget, "output_common_mode", lambda *args: 0.25)
-    monkeypatch.setattr(cascade, "predistort", lambda filt, folder, corner, log: log.append({"rms_db": 0.1}))
-    (budget.OUT / name).mkdir(parents=True, exist_ok=True)
-    return budget.predistort(data, name)
-
-
-def run_without_ngspice(monkeypatch, data, name):
-    monkeypatch.setattr(cascade, "passive_factors", lambda corner, folder: (1.0, 1.0))
-    monkeypatch.setattr(cascade, "retune", lambda *args: (1.0, {"edge_mhz": 264.6}))
-    monkeypatch.setattr(budget, "operating_point", lambda *args: {"idd_ma": 9.0})
-    return budget.run(data, name, "typical", [])
 
 
 # WRITTEN

@@ -36,11 +36,6 @@ def test_least_margin_last_output(tmp_path):
     assert row["ocm_v"] == 0.202
 
 
-def test_least_refuses_unpaired_lists():
-    with pytest.raises(StackError):
-        stack.least([0.1, 0.2], [0.1])
-
-
 @pytest.mark.parametrize("name", ["truncated.json", "no_im3.json", "text_vdsat.json", "absent.json"])
 def test_figures_refuse_bad_json(tmp_path, name):
     with pytest.raises(StackError):

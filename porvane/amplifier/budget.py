@@ -330,17 +330,27 @@ def run(data, name, corner_name, analyses):
         for device, power in noise["shares"].items():
             parts[cascade.source_class(device)] += power
         result["noise"] = {"vn_in_nv": noise["vn_in_nv"], "parts_v2": dict(parts), "devices_v2": noise["shares"]}
-        # A second run with the filter's resistors quiet checks the split by source
+
+        # Split by source, against a run with quiet resistors
         quiet = filt.copy()
         quiet.quiet_resistors = True
         rest = cascade.noise(quiet, folder / "noise_quiet", corner, r_factor, c_factor, code)
         others = sum(power for part, power in parts.items() if not RESISTOR_PART.match(part))
         result["noise"]["vn_quiet_resistors_nv"] = rest["vn_in_nv"]
         result["noise"]["vn_quiet_resistors_from_shares_nv"] = others ** 0.5 * 1e9
+        check_split(rest["vn_in_nv"], others ** 0.5 * 1e9)
     if "im3" in analyses:
         result["im3"] = cascade.im3(filt, folder / "im3", corner, r_factor, c_factor, code)
     result_file(name, corner_name).write_text(json.dumps(result, indent=1, default=float))
     return result
+
+
+def check_split(quiet_nv, shares_nv, tolerance=0.02):
+    """The noise of a run with the filter's resistors quiet against the full run's shares of every other device, in
+    nV/sqrt(Hz); apart by more than tolerance of the former, the split by source is not to be trusted."""
+    if not abs(shares_nv - quiet_nv) <= tolerance * quiet_nv:
+        raise ngspice.SimulationError(f"noise without the filter's resistors: {quiet_nv:.3f} nV/sqrt(Hz) by its own "
+                                      f"run, {shares_nv:.3f} by the shares, more than {tolerance * 100:g} % apart")
 
 
 def summary(result):
@@ -376,6 +386,14 @@ def decoder_leakage(corner_name, folder=None):
     folder = folder or OUT / "decoder" / corner_name
     figures = ngspice.run(deck, folder, process=corner.process, temp=corner.temp, vdd=corner.vdd, res=corner.res,
                           cap=corner.cap)
+    return largest_leak(figures)
+
+
+def largest_leak(figures):
+    """The largest of the eight codes' supply currents, leak0 to leak7 in A, in uA."""
+    missing = [str(code) for code in range(8) if len(figures.get(f"leak{code}", ())) != 1]
+    if missing:
+        raise ngspice.SimulationError(f"decoder leakage: no figure for code {', '.join(missing)}")
     return max(figures[f"leak{code}"][0] for code in range(8)) * 1e6
 
 

@@ -412,6 +412,15 @@ def two_tone_dbc(t, v):
     return 20 * math.log10(max(tones[20], tones[50]) / min(tones[30], tones[40]))
 
 
+def least_margin(troughs, vdsat):
+    """Index of the output with the least trough minus VDSAT, and that margin."""
+    if not troughs or len(troughs) != len(vdsat):
+        raise ngspice.SimulationError("troughs and VDSATs do not pair up")
+    margins = [trough - sat for trough, sat in zip(troughs, vdsat)]
+    k = min(range(len(margins)), key=margins.__getitem__)
+    return k, margins[k]
+
+
 def im3(filt, folder, corner, r_factor=1.0, c_factor=1.0, code=1.0, step_ps=20, settle_ns=100, window_ns=300):
     """im3_dbc at the output; for every op-amp output its trough in the window, its operating point and its sink's
     VDSAT from the operating point; margin_v, the least trough minus VDSAT of biquad 1's outputs."""
@@ -436,9 +445,9 @@ def im3(filt, folder, corner, r_factor=1.0, c_factor=1.0, code=1.0, step_ps=20, 
     troughs = [float(columns[keep, 1 + k].min()) for k in range(len(nodes))]
     vdsat = [figures[f"vdsat{k}"][0] for k in range(len(sinks))]
     op = [figures[f"vop{k}"][0] for k in range(len(nodes))]
-    margins = [trough - sat for trough, sat in zip(troughs, vdsat)]
-    return {"im3_dbc": im3_dbc, "tones": tones, "im3_by_output": by_output, "nodes": nodes, "troughs": troughs, "vdsat": vdsat, "ocm": op,
-            "margins": margins, "margin_v": min(margins[:4]), "least_margin_v": min(margins)}
+    return {"im3_dbc": im3_dbc, "tones": tones, "im3_by_output": by_output, "nodes": nodes, "troughs": troughs,
+            "vdsat": vdsat, "ocm": op, "margins": [trough - sat for trough, sat in zip(troughs, vdsat)],
+            "margin_v": least_margin(troughs[:4], vdsat[:4])[1], "least_margin_v": least_margin(troughs, vdsat)[1]}
 
 
 def opamp_bench(opamp, ideal_bias=True, well_drop=0.3, load_ohm=1500.0, load_pf=0.6, gate_bias=0.75):

@@ -40,15 +40,6 @@ def result_file(folder, name, corner):
     return Path(folder) / name / f"{corner}.json"
 
 
-def least(troughs, vdsat):
-    """Index of the output with the least trough - VDSAT, and that margin."""
-    if not troughs or len(troughs) != len(vdsat):
-        raise StackError("troughs and VDSATs do not pair up")
-    margins = [t - s for t, s in zip(troughs, vdsat)]
-    k = min(range(len(margins)), key=margins.__getitem__)
-    return k, margins[k]
-
-
 def figures(path, fingerprint):
     """The study's figures of one run's JSON, at biquad 1's output with the least margin, and the least margin of
     the other op-amps' outputs. A run of another design or engine than fingerprint names fails."""
@@ -56,8 +47,8 @@ def figures(path, fingerprint):
         result = json.loads(Path(path).read_text())
         budget.check_fingerprint(path, result, fingerprint, "run it again")
         im3 = result["im3"]
-        k, margin = least(im3["troughs"][:len(OUTPUTS)], im3["vdsat"][:len(OUTPUTS)])
-        others = least(im3["troughs"][len(OUTPUTS):], im3["vdsat"][len(OUTPUTS):])[1]
+        k, margin = cascade.least_margin(im3["troughs"][:len(OUTPUTS)], im3["vdsat"][:len(OUTPUTS)])
+        others = cascade.least_margin(im3["troughs"][len(OUTPUTS):], im3["vdsat"][len(OUTPUTS):])[1]
         row = {"output": OUTPUTS[k], "ocm_v": result["op"]["ocm_v"][k // 2], "vdsat_v": im3["vdsat"][k],
                "trough_v": im3["troughs"][k], "margin_mv": margin * 1e3, "others_mv": others * 1e3,
                "im3_dbc": im3["im3_dbc"], "well_ua": result["op"].get("well_ua")}
@@ -65,7 +56,7 @@ def figures(path, fingerprint):
         raise StackError(f"{path}: no such file") from None
     except budget.BudgetError as error:
         raise StackError(str(error)) from None
-    except (json.JSONDecodeError, KeyError, IndexError, TypeError, AttributeError, StackError) as error:
+    except (json.JSONDecodeError, KeyError, IndexError, TypeError, AttributeError, ngspice.SimulationError) as error:
         raise StackError(f"{path}: garbled ({type(error).__name__} {error})") from None
     if not all(isinstance(v, (int, float)) for key, v in row.items() if key not in ("output", "well_ua")):
         raise StackError(f"{path}: a figure is not a number")
