@@ -11,10 +11,12 @@ CASES = Path(__file__).parent / "cases/budget"
 
 # DESIGN FILES
 
-def test_design_file_of_the_project_reads():
-    data = budget.read_designs()
-    assert {"b1", "rest"} <= set(data["opamp"])
-    assert budget.design(data, "budget")["gains"] == [2.0, 1.0, 1.0]
+def test_design_files_of_the_project_read_together():
+    # Every design resolves and builds its filter; no figure of the files is compared with itself
+    data = budget.read_designs(("cells/budget.toml", "cells/budget_inputs.toml", "cells/budget_stack.toml"))
+    for name in data["design"]:
+        filt = budget.build_filter(data, budget.design(data, name))
+        assert len(filt.sections) == len(filt.opamps) == budget.SECTIONS
 
 
 def test_op_amps_and_designs_from_two_files():
@@ -170,17 +172,18 @@ def test_zero_ohm_resistor_fails(tmp_path):
         ngspice.run(RESET_DECK.format(value="0"), tmp_path)
 
 
-# HAND CALCULATION: LEVEL-SHIFT FOLLOWER NOISE
+# REFERRAL: LEVEL-SHIFT FOLLOWER NOISE
 
 SHIFT_DEVICES = ("xmshiftp", "xmshiftn", "xmshsrcp", "xmshsrcn")
 
 
-def test_level_shift_noise_from_its_gm(tmp_path):
-    # The shifter's and its source's drain noise both enter at the shifter's source, where the input drives gm, so
-    # each refers to the input as i / gm of the shifter. sid is the thermal drain noise (with the induced gate part)
-    # and sfl the flicker noise at 1 Hz, which at 50 MHz still adds about 40 % to the short shifter's sid. The 10 %
-    # covers what the hand value leaves out: the pair's gate capacitance on the follower and a flicker slope that
-    # is not exactly 1/f.
+def test_level_shift_noise_is_referred_through_the_shifter_gm(tmp_path):
+    # This checks the referral, not the model's noise: sid (thermal, with the induced gate part) and sfl (flicker at
+    # 1 Hz) are the model's own densities at the operating point of the same run. The shifter's and its source's
+    # drain noise both enter at the shifter's source, where the input drives gm, so each refers to the input as
+    # i / gm of the shifter, and the two sides add. At 50 MHz the flicker part still adds about 40 % to the short
+    # shifter's sid. The 10 % covers what the referral leaves out: the pair's gate capacitance on the follower and a
+    # flicker slope that is not exactly 1/f.
     opamp = budget.opamp(budget.read_designs(), "b1")
     body = schematic.subckt("opamp", opamp)
     body += f"Vdd vdd 0 {{vdd}}\nVwell well 0 {{vdd - 0.3}}\nVd vd 0 dc 0 ac 1\nIib vdd ib {opamp.bias_ua}u\n"

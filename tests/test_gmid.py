@@ -57,32 +57,26 @@ def test_table_covers_grid(table):
                 rows = table.curve(device, corner, l_um, vds)
                 assert rows[-1]["vgs_v"] == pytest.approx(gmid.VGS_STOP_V)
                 assert rows[0]["temp_c"] == temp
-                assert min(row["id_w"] for row in rows) >= gmid.ID_W_FLOOR
 
 
 # SECOND SIMULATION
 
-def operating_point(device, corner, vgs, l_um, vds, folder, kit):
+def operating_points(device, corner, points, folder, kit):
+    """ids, gm, gds and fug of one device of the table's width at each (l_um, vds, vgs) of points, in one deck."""
     sign = -1 if device == PMOS else 1
-    name = f"@n.xm1.n{device}"
-    deck = f"""operating point of one {device}
-XM1 d g 0 0 {device} w={gmid.W_UM}u l={l_um}u ng={gmid.FINGERS}
-Vg g 0 {sign * vgs}
-Vd d 0 {sign * vds}
-.control
-set num_threads=1
-op
-let ids = abs({name}[ids])
-let gm = {name}[gm]
-let gds = {name}[gds]
-let fug = {name}[fug]
-print ids gm gds fug
-.endc
-.end
-"""
+    lines = [f"operating points of {device}"]
+    control = []
+    for k, (l_um, vds, vgs) in enumerate(points, 1):
+        lines += [f"XM{k} d{k} g{k} 0 0 {device} w={gmid.W_UM}u l={l_um}u ng={gmid.FINGERS}",
+                  f"Vg{k} g{k} 0 {sign * vgs}", f"Vd{k} d{k} 0 {sign * vds}"]
+        name = f"@n.xm{k}.n{device}"
+        control += [f"let ids{k} = abs({name}[ids])", f"let gm{k} = {name}[gm]", f"let gds{k} = {name}[gds]",
+                    f"let fug{k} = {name}[fug]", f"print ids{k} gm{k} gds{k} fug{k}"]
+    deck = "\n".join(lines + [".control", ngspice.ONE_THREAD, "op"] + control + [".endc", ".end"]) + "\n"
     process, temp = gmid.CORNERS[corner]
     found = ngspice.run(deck, folder, process=process, temp=temp, kit=kit)
-    return {quantity: values[0] for quantity, values in found.items()}
+    return [{quantity: found[f"{quantity}{k}"][0] for quantity in ("ids", "gm", "gds", "fug")}
+            for k in range(1, len(points) + 1)]
 
 
 @pytest.mark.parametrize("device", gmid.DEVICES)
@@ -90,7 +84,7 @@ print ids gm gds fug
 def test_table_agrees_with_operating_point(table, tmp_path, kit, device, corner):
     vgs, l_um, vds = 0.5125, 0.25, 0.4
     point = table.at(device, corner, l_um, vds, vgs_v=vgs)
-    run = operating_point(device, corner, vgs, l_um, vds, tmp_path, kit)
+    run = operating_points(device, corner, [(l_um, vds, vgs)], tmp_path, kit)[0]
     width = gmid.W_UM * 1e-6
     ids = point["id_w"] * width
     gm = point["gm_id"] * ids
@@ -98,6 +92,27 @@ def test_table_agrees_with_operating_point(table, tmp_path, kit, device, corner)
     assert gm == pytest.approx(run["gm"], rel=0.02)
     assert gm / point["gm_gds"] == pytest.approx(run["gds"], rel=0.02)
     assert point["ft_hz"] == pytest.approx(run["fug"], rel=0.02)
+
+
+@pytest.mark.parametrize("device", gmid.DEVICES)
+def test_curve_starts_where_the_current_reaches_the_floor(table, tmp_path, kit, device):
+    # The first row kept and the step below it, simulated again: only rows under the floor were dropped
+    rows = table.curve(device, "typical", 0.25, 0.4)
+    first = rows[0]["vgs_v"]
+    assert first > 0
+    kept, dropped = operating_points(device, "typical", [(0.25, 0.4, first), (0.25, 0.4, first - gmid.VGS_STEP_V)],
+                                     tmp_path, kit)
+    width = gmid.W_UM * 1e-6
+    assert kept["ids"] / width >= gmid.ID_W_FLOOR > dropped["ids"] / width
+
+
+@pytest.mark.parametrize("device", gmid.DEVICES)
+def test_gm_id_inversion_agrees_with_operating_point(table, tmp_path, kit, device):
+    # The VGS that the table gives for each gm/ID, simulated again
+    targets = [(l_um, target) for l_um in (0.13, 2.0) for target in (8, 15, 22)]
+    points = [(l_um, 0.4, table.at(device, "typical", l_um, 0.4, gm_id=target)["vgs_v"]) for l_um, target in targets]
+    runs = operating_points(device, "typical", points, tmp_path, kit)
+    assert [run["gm"] / run["ids"] for run in runs] == pytest.approx([target for _, target in targets], rel=0.01)
 
 
 # GARBLED INPUTS
@@ -136,6 +151,7 @@ def test_unknown_device_or_corner_fails(tmp_path, kit, device, corner, message):
 # LOOKUP
 
 def test_grid_point_returns_its_row(table_path, table):
+    # The reader, not the values: a grid point's row comes back as the file holds it, without interpolation
     with open(table_path) as file:
         file.readline()
         row = next(row for row in csv.DictReader(file)
@@ -171,15 +187,6 @@ def test_vgs_outside_sweep_fails(table, vgs_v):
 def test_vgs_and_gm_id_together_fail(table):
     with pytest.raises(GmidError, match="exactly one"):
         table.at(NMOS, "typical", 0.13, 0.4, vgs_v=0.5, gm_id=15)
-
-
-@pytest.mark.parametrize("device", gmid.DEVICES)
-@pytest.mark.parametrize("l_um", [0.13, 2.0])
-@pytest.mark.parametrize("target", [8, 15, 22])
-def test_gm_id_inversion_round_trips(table, device, l_um, target):
-    point = table.at(device, "typical", l_um, 0.4, gm_id=target)
-    again = table.at(device, "typical", l_um, 0.4, vgs_v=point["vgs_v"])
-    assert again["gm_id"] == pytest.approx(target, rel=0.01)
 
 
 @pytest.mark.parametrize("vds_v, target, vgs_v", [
