@@ -4,7 +4,7 @@ from porvane.amplifier import budget, cascade
 def predistorted_without_ngspice(monkeypatch, data, name):
     """budget.predistort with the fit and the operating point replaced, so that only the record is written."""
     monkeypatch.setattr(budget, "output_common_mode", lambda *args: 0.25)
-    monkeypatch.setattr(cascade, "predistort", lambda filt, folder, corner, log: log.append({"rms_db": 0.1}))
+    monkeypatch.setattr(cascade, "predistort", lambda lowpass, folder, corner, log: log.append({"rms_db": 0.1}))
     (budget.OUT / name).mkdir(parents=True, exist_ok=True)
     return budget.predistort(data, name)
 

@@ -15,8 +15,8 @@ def test_design_files_of_the_project_read_together():
     # Every design resolves and builds its filter; no figure of the files is compared with itself
     data = budget.read_designs(("cells/budget.toml", "cells/budget_inputs.toml", "cells/budget_stack.toml"))
     for name in data["design"]:
-        filt = budget.build_filter(data, budget.design(data, name))
-        assert len(filt.sections) == len(filt.opamps) == budget.SECTIONS
+        lowpass = budget.build_filter(data, budget.design(data, name))
+        assert len(lowpass.sections) == len(lowpass.opamps) == budget.SECTIONS
 
 
 def test_op_amps_and_designs_from_two_files():

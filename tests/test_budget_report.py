@@ -176,8 +176,8 @@ def test_run_compares_the_quiet_run_with_the_shares(tmp_path, monkeypatch, quiet
     data = budget.read_designs()
     predistorted_without_ngspice(monkeypatch, data, "budget")
     shares = {"rb1r1p": 3e-16, "n.x1a.xmpairp.nsg13_lv_nmos": 0.6e-16, "n.xbias.xmn1.nsg13_lv_nmos": 0.4e-16}
-    monkeypatch.setattr(cascade, "noise", lambda filt, *args: {"vn_in_nv": quiet_nv if filt.quiet_resistors else 20.0,
-                                                                "shares": shares})
+    monkeypatch.setattr(cascade, "noise", lambda lowpass, *args: {
+        "vn_in_nv": quiet_nv if lowpass.quiet_resistors else 20.0, "shares": shares})
     if passes:
         noise = run_without_ngspice(monkeypatch, data, "budget", ["noise"])["noise"]
         assert noise["vn_quiet_resistors_from_shares_nv"] == pytest.approx(10.0)

@@ -214,8 +214,8 @@ def made_up_noise(monkeypatch, shares, total):
         data[f"onoise_{device}_thermal"] = flat(gain * math.sqrt(power))     # a component, never a device
     monkeypatch.setattr(cascade, "_run", lambda *args, **kwargs: {"idd": [1e-3]})
     monkeypatch.setattr(cascade, "read_raw", lambda path: data)
-    filt = cascade.Filter([cascade.Section(200e6, 0.7, 1.0, 1500.0).ideal()], [schematic_opamp()], ideal_bias=True)
-    return cascade.noise(filt, "unused", cascade.CORNERS["typical"])
+    circuit = cascade.Filter([cascade.Section(200e6, 0.7, 1.0, 1500.0).ideal()], [schematic_opamp()], ideal_bias=True)
+    return cascade.noise(circuit, "unused", cascade.CORNERS["typical"])
 
 
 def schematic_opamp():
@@ -293,8 +293,8 @@ def test_resistor_pairs_referred_to_the_input(tmp_path, monkeypatch):
     # Ideal op-amps hold the summing node, so R1's noise adds to the input and R2's is scaled by R1/R2
     monkeypatch.setattr(schematic, "subckt", schematic.ideal_subckt)
     section = cascade.Section(2e9, 0.7071, 2.0, 1500.0).ideal()
-    filt = cascade.Filter([section], [schematic_opamp()], ideal_bias=True)
-    result = cascade.noise(filt, tmp_path, cascade.CORNERS["typical"])
+    circuit = cascade.Filter([section], [schematic_opamp()], ideal_bias=True)
+    result = cascade.noise(circuit, tmp_path, cascade.CORNERS["typical"])
     four_kt = 4 * BOLTZMANN * (27 + 273.15)
     r1_pair = result["shares"]["rb1r1p"] + result["shares"]["rb1r1n"]
     r2_pair = result["shares"]["rb1r2p"] + result["shares"]["rb1r2n"]
@@ -352,7 +352,7 @@ def test_least_margin_refuses_unpaired_lists(troughs, vdsat):
 
 def test_im3_margins_are_the_least_trough_over_vdsat(monkeypatch):
     # Two sections: margin_v is read on biquad 1's four outputs, least_margin_v on all eight
-    filt = cascade.Filter([cascade.Section(200e6, 0.7, 1.0, 1500.0).ideal() for _ in range(2)],
+    circuit = cascade.Filter([cascade.Section(200e6, 0.7, 1.0, 1500.0).ideal() for _ in range(2)],
                           [schematic_opamp()] * 2, ideal_bias=True)
     time = (np.arange(400) + 0.5) * 1e-9       # 300 ns after the 100 ns settling, whole periods of 10 MHz
     out = tone(0.15, 30, time) + tone(0.15, 40, time) + tone(0.0015, 20, time) + tone(0.0015, 50, time)
@@ -361,7 +361,7 @@ def test_im3_margins_are_the_least_trough_over_vdsat(monkeypatch):
     figures = {f"vdsat{k}": [0.1] for k in range(8)} | {f"vop{k}": [offset] for k, offset in enumerate(offsets)}
     monkeypatch.setattr(cascade, "_run", lambda *args: figures)
     monkeypatch.setattr(cascade, "read_table", lambda path: (time, np.column_stack([out] + nodes)))
-    result = cascade.im3(filt, "unused", cascade.CORNERS["typical"])
+    result = cascade.im3(circuit, "unused", cascade.CORNERS["typical"])
     kept = time >= 100e-9
     margins = [node[kept].min() - 0.1 for node in nodes]
     assert result["margins"] == pytest.approx(margins)

@@ -43,7 +43,8 @@ def test_fingerprint_follows_the_design_and_its_op_amps(data):
     fingerprint = budget.result_fingerprint(data, "budget")
     assert budget.result_fingerprint(changed(data, "design", "budget", gains=[1.5, 1.0, 1.0]), "budget") != fingerprint
     assert budget.result_fingerprint(changed(data, "opamp", "rest", side_ua=260.0), "budget") != fingerprint
-    assert budget.result_fingerprint(changed(data, "design", "gain_1p4", gains=[1.5, 1.0, 1.0]), "budget") == fingerprint
+    other = changed(data, "design", "gain_1p4", gains=[1.5, 1.0, 1.0])
+    assert budget.result_fingerprint(other, "budget") == fingerprint
 
 
 def test_fingerprint_follows_the_passives_it_borrows(data):

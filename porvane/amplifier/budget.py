@@ -14,8 +14,8 @@ from porvane.amplifier import cascade, gmid, schematic
 DESIGNS = "cells/budget.toml"
 RESISTOR_PART = re.compile(r"^biquad \d R\d$")
 OUT = Path("build/budget")
-DEVICE_FIELDS = {f.name for f in fields(schematic.Opamp) if f.type in ("Device", schematic.Device)}
-OPAMP_FIELDS = {f.name for f in fields(schematic.Opamp)}
+DEVICE_FIELDS = {field.name for field in fields(schematic.Opamp) if field.type in ("Device", schematic.Device)}
+OPAMP_FIELDS = {field.name for field in fields(schematic.Opamp)}
 TABLES = ("opamp", "design")
 DESIGN_KEYS = ("base", "opamps", "order", "gains", "levels", "changes", "ripple_db", "ideal_bias", "well_drop", "vcm",
                "gate_bias", "passives", "predistort_from")
@@ -58,7 +58,7 @@ def read_designs(paths=(DESIGNS,)):
     if not data["opamp"] or not data["design"]:
         raise BudgetError(f"{', '.join(map(str, paths))}: no op-amp or no design")
 
-    # Every entry built before any run
+    # Every entry, before any run
     for name in data["opamp"]:
         try:
             opamp(data, name)
@@ -109,7 +109,7 @@ def design(data, name, below=()):
     base = own.pop("base", None)
     settings = design(data, base, below + (name,)) if base else {}
 
-    # Changes merged op-amp by op-amp, field by field
+    # Changes, op-amp by op-amp and field by field
     changes = {key: dict(changed) for key, changed in settings.get("changes", {}).items()}
     for key, changed in own.pop("changes", {}).items():
         if not isinstance(changed, dict):
@@ -139,7 +139,7 @@ def check_settings(data, settings, where):
         if name not in data["opamp"]:
             raise BudgetError(f"{where}: opamps names no op-amp {name}")
 
-    # Changes name the op-amps in use, and a field under all is given under no op-amp
+    # Changes to the op-amps in use
     changes = settings["changes"]
     for key, changed in changes.items():
         if key != "all" and key not in data["opamp"]:
@@ -183,7 +183,7 @@ def passives_fingerprint(data, name, below=()):
         raise BudgetError(f"{source(data, 'design', name)}: design {name}: predistort_from leads back to it")
     settings = design(data, name)
     start = settings.get("predistort_from")
-    values = {"settings": settings, "opamps": [asdict(o) for o in changed_opamps(data, settings)],
+    values = {"settings": settings, "opamps": [asdict(amplifier) for amplifier in changed_opamps(data, settings)],
               "start": passives_fingerprint(data, start, below + (name,)) if start else None}
     return ngspice.fingerprint(ENGINE, values, MODEL_FILES)
 
@@ -192,7 +192,7 @@ def result_fingerprint(data, name):
     """Hash of what a design's corner results follow: its settings and op-amps, the sections that it takes, the
     engine's sources and the kit's models."""
     settings = design(data, name)
-    values = {"settings": settings, "opamps": [asdict(o) for o in changed_opamps(data, settings)],
+    values = {"settings": settings, "opamps": [asdict(amplifier) for amplifier in changed_opamps(data, settings)],
               "passives": passives_fingerprint(data, settings.get("passives", name))}
     return ngspice.fingerprint(ENGINE, values, MODEL_FILES)
 
@@ -229,8 +229,8 @@ def passives_file(name):
     return OUT / name / "sections.json"
 
 
-def load_passives(data, filt, name):
-    """Put the passives that predistort wrote for design name into filt; a record of another design or engine, or
+def load_passives(data, lowpass, name):
+    """Put the passives that predistort wrote for design name into lowpass; a record of another design or engine, or
     of another count of sections, fails."""
     path = passives_file(name)
     again = f"run predistort for {name} again"
@@ -243,13 +243,13 @@ def load_passives(data, filt, name):
     if not isinstance(saved, dict) or not all(key in saved for key in ("vcm", "sections")):
         raise BudgetError(f"{path}: no vcm or no sections; {again}")
     check_fingerprint(path, saved, passives_fingerprint(data, name), again)
-    if len(saved["sections"]) != len(filt.sections):
-        raise BudgetError(f"{path}: {len(saved['sections'])} sections, not {len(filt.sections)}; {again}")
-    for section, values in zip(filt.sections, saved["sections"]):
+    if len(saved["sections"]) != len(lowpass.sections):
+        raise BudgetError(f"{path}: {len(saved['sections'])} sections, not {len(lowpass.sections)}; {again}")
+    for section, values in zip(lowpass.sections, saved["sections"]):
         for key in ("r1", "r2", "r3", "r4", "c"):
             setattr(section, key, values[key])
-    filt.vcm = saved["vcm"]
-    return filt
+    lowpass.vcm = saved["vcm"]
+    return lowpass
 
 
 def predistorted(data, name):
@@ -261,34 +261,34 @@ def predistorted(data, name):
 def predistort(data, name):
     """Fit the design's passives at typical, from the ideal sections or from those of its predistort_from design."""
     settings = design(data, name)
-    filt = build_filter(data, settings)
+    lowpass = build_filter(data, settings)
     if "predistort_from" in settings:
-        load_passives(data, filt, settings["predistort_from"])
+        load_passives(data, lowpass, settings["predistort_from"])
     folder = OUT / name / "predistort"
     typical = cascade.CORNERS["typical"]
-    # The input common mode follows the filter's own output common mode
+    # Input common mode at the output's
     for _ in range(2):
-        filt.vcm = output_common_mode(filt, folder / "vcm", typical)
+        lowpass.vcm = output_common_mode(lowpass, folder / "vcm", typical)
     log = []
-    cascade.predistort(filt, folder, typical, log=log)
-    record = {"design": name, "fingerprint": passives_fingerprint(data, name), "commit": commit(), "vcm": filt.vcm,
-              "fit": log, "sections": [asdict(s) for s in filt.sections]}
+    cascade.predistort(lowpass, folder, typical, log=log)
+    record = {"design": name, "fingerprint": passives_fingerprint(data, name), "commit": commit(), "vcm": lowpass.vcm,
+              "fit": log, "sections": [asdict(section) for section in lowpass.sections]}
     passives_file(name).write_text(json.dumps(record, indent=1))
     return record
 
 
-def output_common_mode(filt, folder, corner, r_factor=1.0, c_factor=1.0, code=1.0):
-    body, out = cascade.netlist(filt, r_factor, c_factor, code)
+def output_common_mode(lowpass, folder, corner, r_factor=1.0, c_factor=1.0, code=1.0):
+    body, out = cascade.netlist(lowpass, r_factor, c_factor, code)
     control = f"op\nlet ocm = (v({out}p) + v({out}n)) / 2\nprint ocm"
     return cascade._run(body, control, folder, corner)["ocm"][0]
 
 
-def operating_point(filt, folder, corner, r_factor, c_factor, code):
+def operating_point(lowpass, folder, corner, r_factor, c_factor, code):
     """Output common mode of every op-amp, the supply current, the sinks' VDSAT, and with load wells the current
     that the wells' forward-biased junctions drive into the Vwell source."""
-    body, _ = cascade.netlist(filt, r_factor, c_factor, code)
-    names = cascade.opamp_names(len(filt.sections))
-    well = any(o.load_bulk == "well" for o in filt.opamps)
+    body, _ = cascade.netlist(lowpass, r_factor, c_factor, code)
+    names = cascade.opamp_names(len(lowpass.sections))
+    well = any(amplifier.load_bulk == "well" for amplifier in lowpass.opamps)
     control = "op\nlet idd = -i(vdd)\nprint idd\n"
     if well:
         control += "let iwell = i(vwell)\nprint iwell\n"
@@ -315,24 +315,24 @@ def run(data, name, corner_name, analyses):
     if unknown:
         raise BudgetError(f"design {name}: --analyses names no analysis {', '.join(unknown)}; the analyses are "
                           f"{', '.join(ANALYSES)}")
-    filt = predistorted(data, name)
+    lowpass = predistorted(data, name)
     folder = OUT / name / corner_name
     r_factor, c_factor = cascade.passive_factors(corner, folder / "passives")
     for _ in range(2):
-        filt.vcm = output_common_mode(filt, folder / "vcm", corner, r_factor, c_factor)
-    code, response = cascade.retune(filt, folder / "retune", corner, r_factor, c_factor)
+        lowpass.vcm = output_common_mode(lowpass, folder / "vcm", corner, r_factor, c_factor)
+    code, response = cascade.retune(lowpass, folder / "retune", corner, r_factor, c_factor)
     result = {"design": name, "corner": corner_name, "fingerprint": result_fingerprint(data, name), "commit": commit(),
-              "vcm": filt.vcm, "r_factor": r_factor, "c_factor": c_factor, "code": code, "ac": response,
-              "op": operating_point(filt, folder / "op", corner, r_factor, c_factor, code)}
+              "vcm": lowpass.vcm, "r_factor": r_factor, "c_factor": c_factor, "code": code, "ac": response,
+              "op": operating_point(lowpass, folder / "op", corner, r_factor, c_factor, code)}
     if "noise" in analyses:
-        noise = cascade.noise(filt, folder / "noise", corner, r_factor, c_factor, code)
+        noise = cascade.noise(lowpass, folder / "noise", corner, r_factor, c_factor, code)
         parts = collections.defaultdict(float)
         for device, power in noise["shares"].items():
             parts[cascade.source_class(device)] += power
         result["noise"] = {"vn_in_nv": noise["vn_in_nv"], "parts_v2": dict(parts), "devices_v2": noise["shares"]}
 
         # Split by source, against a run with quiet resistors
-        quiet = filt.copy()
+        quiet = lowpass.copy()
         quiet.quiet_resistors = True
         rest = cascade.noise(quiet, folder / "noise_quiet", corner, r_factor, c_factor, code)
         others = sum(power for part, power in parts.items() if not RESISTOR_PART.match(part))
@@ -340,7 +340,7 @@ def run(data, name, corner_name, analyses):
         result["noise"]["vn_quiet_resistors_from_shares_nv"] = others ** 0.5 * 1e9
         check_split(rest["vn_in_nv"], others ** 0.5 * 1e9)
     if "im3" in analyses:
-        result["im3"] = cascade.im3(filt, folder / "im3", corner, r_factor, c_factor, code)
+        result["im3"] = cascade.im3(lowpass, folder / "im3", corner, r_factor, c_factor, code)
     result_file(name, corner_name).write_text(json.dumps(result, indent=1, default=float))
     return result
 
@@ -357,7 +357,7 @@ def summary(result):
     parts = [f"{result['design']} {result['corner']}: code {result['code']:.4f}",
              f"edge {result['ac']['edge_mhz']:.1f} MHz", f"ripple {result['ac']['ripple_db']:.2f} dB",
              f"att528 {result['ac']['att528_db']:.1f} dB", f"idd {result['op']['idd_ma']:.2f} mA",
-             "ocm " + " ".join(f"{v:.3f}" for v in result["op"]["ocm_v"])]
+             "ocm " + " ".join(f"{value:.3f}" for value in result["op"]["ocm_v"])]
     if "noise" in result:
         parts.append(f"noise {result['noise']['vn_in_nv']:.2f} nV/rtHz")
     if "im3" in result:
@@ -466,35 +466,35 @@ def report(data, designs, groups, corners=("typical", "slow_hot")):
     rows = []
     for name in designs:
         for corner in corners:
-            r = load_result(data, name, corner)
-            n, m = r["noise"], r["im3"]
-            rows.append([name, corner, f"{r['code']:.3f}", f"{r['ac']['edge_mhz']:.1f}", f"{r['ac']['ripple_db']:.2f}",
-                         f"{r['ac']['att528_db']:.1f}", f"{n['vn_in_nv']:.2f}",
-                         f"{n['vn_quiet_resistors_nv']:.2f} / {n['vn_quiet_resistors_from_shares_nv']:.2f}",
-                         f"{r['op']['idd_ma']:.2f}", f"{m['im3_dbc']:.1f}",
-                         f"{min(r['op']['ocm_v'][:2]):.3f}", f"{m['margin_v'] * 1e3:.0f}"])
+            result = load_result(data, name, corner)
+            response, noise, im3 = result["ac"], result["noise"], result["im3"]
+            rows.append([name, corner, f"{result['code']:.3f}", f"{response['edge_mhz']:.1f}",
+                         f"{response['ripple_db']:.2f}", f"{response['att528_db']:.1f}", f"{noise['vn_in_nv']:.2f}",
+                         f"{noise['vn_quiet_resistors_nv']:.2f} / {noise['vn_quiet_resistors_from_shares_nv']:.2f}",
+                         f"{result['op']['idd_ma']:.2f}", f"{im3['im3_dbc']:.1f}",
+                         f"{min(result['op']['ocm_v'][:2]):.3f}", f"{im3['margin_v'] * 1e3:.0f}"])
     text += table("Whole-filter runs", ["design", "corner", "code", "edge (MHz)", "ripple (dB)", "att. 528 (dB)",
                                         "noise (nV/sqrt(Hz))", "without filter resistors, run / shares",
                                         "supply (mA)", "IM3 (dBc)", "biquad-1 V_ocm (V)", "sink margin (mV)"], rows)
 
     for name in designs[:1]:
         for corner in corners:
-            r = load_result(data, name, corner)
-            parts = r["noise"]["parts_v2"]
+            result = load_result(data, name, corner)
+            parts = result["noise"]["parts_v2"]
             total = sum(parts.values())
             rows = [[part, f"{power ** 0.5 * 1e9:.2f}", f"{100 * power / total:.1f}"]
                     for part, power in sorted(parts.items(), key=lambda item: -item[1]) if power / total >= 0.005]
             text += table(f"Noise of {name} by source at {corner}",
                           ["source", "input-referred (nV/sqrt(Hz))", "share of power (%)"], rows)
-            rows = [[node, f"{value:.1f}"] for node, value in r["im3"]["im3_by_output"].items()]
+            rows = [[node, f"{value:.1f}"] for node, value in result["im3"]["im3_by_output"].items()]
             text += table(f"IM3 of {name} at each op-amp's output at {corner}", ["op-amp", "IM3 (dBc)"], rows)
 
     rows = []
     for name in groups:
         for corner in corners:
-            f = opamp_figures(data, name, corner)
-            rows.append([name, corner, f"{f['idd_ma']:.2f}", f"{f['en_nv']:.2f}", f"{f['dc_gain_db']:.1f}",
-                         f"{f['gbw_ghz']:.2f}", f"{f['phase_margin_deg']:.0f}", f"{f['ocm_v']:.3f}"])
+            found = opamp_figures(data, name, corner)
+            rows.append([name, corner, f"{found['idd_ma']:.2f}", f"{found['en_nv']:.2f}", f"{found['dc_gain_db']:.1f}",
+                         f"{found['gbw_ghz']:.2f}", f"{found['phase_margin_deg']:.0f}", f"{found['ocm_v']:.3f}"])
     text += table("Op-amp groups", ["op-amp", "corner", "current (mA)", "en (nV/sqrt(Hz))", "loaded DC gain (dB)",
                                     "GBW (GHz)", "phase margin (deg)", "V_ocm (V)"], rows)
     return text
@@ -525,7 +525,7 @@ def targets(data, name, groups, corner="slow_hot"):
     gain and GBW at the corner, with the filter's figures there and their margins to the limits in LIMITS."""
     limit = limits()
     settings = design(data, name)
-    # The groups' figures come from the op-amps as the file gives them, so a design must not change them
+    # Op-amps as the file gives them
     if any(settings["changes"].values()):
         raise BudgetError(f"design {name} changes its op-amps; targets need a design that uses them as they are")
     unknown = sorted(set(groups.values()) - set(settings["opamps"]))
@@ -553,19 +553,19 @@ def targets(data, name, groups, corner="slow_hot"):
              f"im3_margin_db = {limit['im3'] - result['im3']['im3_dbc']:.2f}",
              f"well_drop_v = {settings.get('well_drop', 0.3):g}"]
     for group, opamp_name in groups.items():
-        f = opamp_figures(data, opamp_name, corner)
-        a = data["opamp"][opamp_name]
+        found = opamp_figures(data, opamp_name, corner)
         amplifier = opamp(data, opamp_name)
-        lines += ["", f"[group.{group}]", f'opamp = "{opamp_name}"',
-                  f"sections = [{', '.join(str(k + 1) for k, o in enumerate(settings['opamps']) if o == opamp_name)}]",
-                  f"current_ma = {f['idd_ma']:.3f}", f"en_nv = {f['en_nv']:.2f}",
-                  f"side_ua = {a['side_ua']:g}", f"out_ua = {a['out_ua']:g}", f"shift_ua = {a['shift_ua']:g}",
+        used = [str(k + 1) for k, name in enumerate(settings["opamps"]) if name == opamp_name]
+        lines += ["", f"[group.{group}]", f'opamp = "{opamp_name}"', f"sections = [{', '.join(used)}]",
+                  f"current_ma = {found['idd_ma']:.3f}", f"en_nv = {found['en_nv']:.2f}",
+                  f"side_ua = {amplifier.side_ua:g}", f"out_ua = {amplifier.out_ua:g}",
+                  f"shift_ua = {amplifier.shift_ua:g}",
                   f'load_bulk = "{amplifier.load_bulk}"', f'follower_bulk = "{amplifier.follower_bulk}"',
                   f'tail = "{amplifier.tail}"', f"degeneration_ohm = {amplifier.degeneration:g}",
                   f"sink_unit_um = [{amplifier.sink.w:g}, {amplifier.sink.l:g}]",
                   f"follower_um = [{amplifier.follower.w:g}, {amplifier.follower.l:g}]",
-                  f"dc_gain_db = {f['dc_gain_db']:.2f}", f"gbw_ghz = {f['gbw_ghz']:.3f}",
-                  f"phase_margin_deg = {f['phase_margin_deg']:.1f}"]
+                  f"dc_gain_db = {found['dc_gain_db']:.2f}", f"gbw_ghz = {found['gbw_ghz']:.3f}",
+                  f"phase_margin_deg = {found['phase_margin_deg']:.1f}"]
     return "\n".join(lines) + "\n"
 
 

@@ -90,18 +90,18 @@ def opamp_names(count):
     return [f"x{k + 1}{half}" for k in range(count) for half in "ab"]
 
 
-def netlist(filt, r_factor=1.0, c_factor=1.0, code=1.0, source="ac"):
+def netlist(lowpass, r_factor=1.0, c_factor=1.0, code=1.0, source="ac"):
     """The filter as a deck body (no title, no models). code scales every R3 by code^2 and R4 by code."""
     lines = []
     kinds = {}
-    for k, opamp in enumerate(filt.opamps):
+    for k, opamp in enumerate(lowpass.opamps):
         kinds.setdefault(opamp, f"opamp{len(kinds)}")
     for opamp, name in kinds.items():
         lines.append(schematic.subckt(name, opamp))
-    count = 2 * len(filt.sections)
-    lines.append(schematic.bias_subckt("bias", count, filt.bias))
+    count = 2 * len(lowpass.sections)
+    lines.append(schematic.bias_subckt("bias", count, lowpass.bias))
     lines.append("Vdd vdd 0 {vdd}")
-    lines.append(f"Vcm cm 0 {filt.vcm}")
+    lines.append(f"Vcm cm 0 {lowpass.vcm}")
     if source == "ac":
         lines.append("Vd vd 0 dc 0 ac 1")
     else:
@@ -109,20 +109,20 @@ def netlist(filt, r_factor=1.0, c_factor=1.0, code=1.0, source="ac"):
         lines.append("Vt2 t1 0 dc 0 sin(0 0.075 40e6)")
     lines.append("Einp in0p cm vd 0 0.5")
     lines.append("Einn in0n cm vd 0 -0.5")
-    if filt.ideal_bias:
-        lines += [f"Iib{k} vdd ib{k} {filt.opamps[k // 2].bias_ua}u" for k in range(count)]
+    if lowpass.ideal_bias:
+        lines += [f"Iib{k} vdd ib{k} {lowpass.opamps[k // 2].bias_ua}u" for k in range(count)]
     else:
         lines.append(f"Xbias {' '.join(f'ib{k}' for k in range(count))} vdd 0 bias")
-    if any(o.load_bulk == "well" for o in filt.opamps):
-        lines.append(f"Vwell well 0 {{vdd - {filt.well_drop}}}")
-    if any(o.input == "ac" for o in filt.opamps):
-        lines.append(f"Vvg vg 0 {filt.gate_bias}")
+    if any(amplifier.load_bulk == "well" for amplifier in lowpass.opamps):
+        lines.append(f"Vwell well 0 {{vdd - {lowpass.well_drop}}}")
+    if any(amplifier.input == "ac" for amplifier in lowpass.opamps):
+        lines.append(f"Vvg vg 0 {lowpass.gate_bias}")
 
-    quiet = " noisy=0" if filt.quiet_resistors else ""
+    quiet = " noisy=0" if lowpass.quiet_resistors else ""
     previous = "in0"
-    for k, section in enumerate(filt.sections):
+    for k, section in enumerate(lowpass.sections):
         b = k + 1
-        opamp = filt.opamps[k]
+        opamp = lowpass.opamps[k]
         name = kinds[opamp]
         a, s = f"x{b}a", f"x{b}b"
         r3 = section.r3 * code ** 2 * r_factor
@@ -145,7 +145,7 @@ def netlist(filt, r_factor=1.0, c_factor=1.0, code=1.0, source="ac"):
             lines.append(f"{x} s{b}{half}p s{b}{half}n o{b}{half}p o{b}{half}n f{b}{half}p f{b}{half}n "
                          f"ib{ib} vdd 0 {' '.join(extra)} {name}".replace("  ", " "))
         previous = f"o{b}b"
-    load = 2 * filt.sections[0].r1 * r_factor
+    load = 2 * lowpass.sections[0].r1 * r_factor
     lines.append(f"Rload {previous}p {previous}n {load:.6g}")
     lines.append(f"Cloadp {previous}p 0 {VSS_LOAD_PF}p")
     lines.append(f"Cloadn {previous}n 0 {VSS_LOAD_PF}p")
@@ -166,14 +166,13 @@ def read_table(path):
     return data[:, 0], data[:, 1::2]
 
 
-def ac(filt, folder, corner, r_factor=1.0, c_factor=1.0, code=1.0, points=60):
+def ac(lowpass, folder, corner, r_factor=1.0, c_factor=1.0, code=1.0, points=60):
     """Frequencies and the complex differential voltage at each section's output, and the supply current."""
-    body, _ = netlist(filt, r_factor, c_factor, code)
-    nodes = [f"o{k + 1}b" for k in range(len(filt.sections))]
-    vectors = " ".join(f"v({n}p,{n}n)" for n in nodes)
+    body, _ = netlist(lowpass, r_factor, c_factor, code)
+    nodes = [f"o{k + 1}b" for k in range(len(lowpass.sections))]
     control = (f"op\nlet idd = -i(vdd)\nprint idd\nac dec {points} 1e6 1e9\n"
                f"wrdata {Path(folder).resolve()}/ac.txt " +
-               " ".join(f"real(v({n}p)-v({n}n)) imag(v({n}p)-v({n}n))" for n in nodes))
+               " ".join(f"real(v({node}p)-v({node}n)) imag(v({node}p)-v({node}n))" for node in nodes))
     figures = _run(body, control, folder, corner)
     freq, columns = read_table(Path(folder) / "ac.txt")
     outputs = [columns[:, 2 * k] + 1j * columns[:, 2 * k + 1] for k in range(len(nodes))]
@@ -181,7 +180,8 @@ def ac(filt, folder, corner, r_factor=1.0, c_factor=1.0, code=1.0, points=60):
 
 
 def response_figures(freq, h):
-    """edge_mhz, ripple_db, att528_db, att290_db of a differential response, as the specification defines them."""
+    """edge_mhz (1 dB below the 10 MHz gain), ripple_db up to the edge, att528_db and att290_db (below the 10 MHz
+    gain) and gain_db (at 10 MHz) of a differential response."""
     order = np.argsort(freq)
     freq, h = np.asarray(freq)[order], np.asarray(h)[order]
     if freq[0] > 1e6 or freq[-1] < 528e6:
@@ -236,17 +236,17 @@ def target_db(freq, sections):
     return gain(freq) - gain(np.array([10e6]))[0]
 
 
-def predistort(filt, folder, corner, rounds=40, log=None):
+def predistort(lowpass, folder, corner, rounds=40, log=None):
     """Scale each section's R3 and R4 so that the cascade's shape, relative to its 10 MHz gain, fits the ideal
     cascade's from 5 to 700 MHz in dB (the passband weighted three times), then set each R1 for its section's gain."""
-    base = [(s.r3, s.r4) for s in filt.sections]
+    base = [(s.r3, s.r4) for s in lowpass.sections]
     runs = [0]
 
     def response(x):
-        for section, (r3, r4), (a, b) in zip(filt.sections, base, x.reshape(-1, 2)):
+        for section, (r3, r4), (a, b) in zip(lowpass.sections, base, x.reshape(-1, 2)):
             section.r3, section.r4 = r3 * a, r4 * b
         runs[0] += 1
-        return ac(filt, Path(folder) / "fit", corner, points=30)
+        return ac(lowpass, Path(folder) / "fit", corner, points=30)
 
     def residual(x):
         freq, outputs, _ = response(x)
@@ -255,29 +255,29 @@ def predistort(filt, folder, corner, rounds=40, log=None):
         measured = 20 * np.log10(np.abs(h))
         measured -= np.interp(np.log(10e6), np.log(f), measured)
         weight = np.where(f <= EDGE_HZ * 1.05, 3.0, 1.0)
-        return weight * (measured - target_db(f, filt.sections))
+        return weight * (measured - target_db(f, lowpass.sections))
 
     # Factors start at one, so that the relative finite-difference step is never zero
-    start = np.ones(2 * len(filt.sections))
+    start = np.ones(2 * len(lowpass.sections))
     result = optimize.least_squares(residual, start, diff_step=1e-3, max_nfev=rounds * 8, bounds=(0.2 * start, 20 * start))
     freq, outputs, _ = response(result.x)
     previous = np.ones_like(outputs[0])
-    for section, out in zip(filt.sections, outputs):
+    for section, out in zip(lowpass.sections, outputs):
         low = np.interp(np.log(10e6), np.log(freq), np.abs(out / previous))
         section.r1 *= low / section.gain
         previous = out
     if log is not None:
         log.append({"status": result.message, "runs": runs[0], "cost": float(result.cost), "x": result.x.tolist(),
                     "rms_db": float(np.sqrt(np.mean(residual(result.x) ** 2)))})
-    return filt
+    return lowpass
 
 
-def retune(filt, folder, corner, r_factor, c_factor, target=EDGE_HZ, rounds=20):
+def retune(lowpass, folder, corner, r_factor, c_factor, target=EDGE_HZ, rounds=20):
     """The continuous code (R3 by code^2, R4 by code) that puts the edge at target, and the figures there."""
     tries = iter(range(rounds))
 
     def edge_at(code):
-        freq, outputs, idd = ac(filt, Path(folder) / f"tune{next(tries)}", corner, r_factor, c_factor, code)
+        freq, outputs, idd = ac(lowpass, Path(folder) / f"tune{next(tries)}", corner, r_factor, c_factor, code)
         figures = response_figures(freq, outputs[-1])
         figures["code"], figures["idd_ma"] = code, idd * 1e3
         return figures["edge_mhz"] * 1e6, figures
@@ -341,8 +341,8 @@ def read_raw(path):
     if len(tokens) != count * points:
         raise ngspice.SimulationError(f"{path}: {len(tokens)} values, not {count} variables of {points} points")
     values = [[] for _ in names]
-    for n, parts in enumerate(tokens):
-        point, column = divmod(n, count)
+    for index, parts in enumerate(tokens):
+        point, column = divmod(index, count)
         if len(parts) != (2 if column == 0 else 1) or (column == 0 and parts[0] != str(point)):
             raise ngspice.SimulationError(f"{path}: point {point}, variable {names[column]} is garbled")
         try:
@@ -353,9 +353,9 @@ def read_raw(path):
     return {name: np.array(v) for name, v in zip(names, values)}
 
 
-def noise(filt, folder, corner, r_factor=1.0, c_factor=1.0, code=1.0, points=96):
+def noise(lowpass, folder, corner, r_factor=1.0, c_factor=1.0, code=1.0, points=96):
     """vn_in_nv over 10 to 200 MHz, and each device's share of its power, input-referred."""
-    body, out = netlist(filt, r_factor, c_factor, code)
+    body, out = netlist(lowpass, r_factor, c_factor, code)
     raw = Path(folder).resolve() / "noise.raw"
     control = (f"op\nlet idd = -i(vdd)\nprint idd\nnoise v({out}p,{out}n) vd lin {points} 10e6 200e6 1\n"
                f"setplot noise1\nset filetype=ascii\nwrite {raw} all")
@@ -386,13 +386,13 @@ def device_shares(data):
 
 def source_class(device):
     """The budget's name for the part a noisy device belongs to."""
-    rules = [(r"^rb(\d)r(\d)", lambda m: f"biquad {m[1]} R{m[2]}"),
-             (r"^rload", lambda m: "rated load"),
+    rules = [(r"^rb(\d)r(\d)", lambda match: f"biquad {match[1]} R{match[2]}"),
+             (r"^rload", lambda match: "rated load"),
              (r"\.x(\d)([ab])\.xm(pair|diode|cross|shift|shsrc|tail|follow|sink|ref|pref_n|pref|pseudo)",
-              lambda m: f"biquad {m[1]} {m[3]}"),
-             (r"\.x(\d)([ab])\.rdeg", lambda m: f"biquad {m[1]} degeneration"),
-             (r"\.x(\d)([ab])\.rpseudo", lambda m: f"biquad {m[1]} pseudo"),
-             (r"\.xbias\.", lambda m: "bias generator")]
+              lambda match: f"biquad {match[1]} {match[3]}"),
+             (r"\.x(\d)([ab])\.rdeg", lambda match: f"biquad {match[1]} degeneration"),
+             (r"\.x(\d)([ab])\.rpseudo", lambda match: f"biquad {match[1]} pseudo"),
+             (r"\.xbias\.", lambda match: "bias generator")]
     for pattern, label in rules:
         match = re.search(pattern, device)
         if match:
@@ -421,14 +421,14 @@ def least_margin(troughs, vdsat):
     return k, margins[k]
 
 
-def im3(filt, folder, corner, r_factor=1.0, c_factor=1.0, code=1.0, step_ps=20, settle_ns=100, window_ns=300):
+def im3(lowpass, folder, corner, r_factor=1.0, c_factor=1.0, code=1.0, step_ps=20, settle_ns=100, window_ns=300):
     """im3_dbc at the output; for every op-amp output its trough in the window, its operating point and its sink's
     VDSAT from the operating point; margin_v, the least trough minus VDSAT of biquad 1's outputs."""
-    body, out = netlist(filt, r_factor, c_factor, code, source="tran")
+    body, out = netlist(lowpass, r_factor, c_factor, code, source="tran")
     stop = settle_ns + window_ns
-    names = opamp_names(len(filt.sections))
-    nodes = [f"o{n[1]}{n[2]}{side}" for n in names for side in "pn"]
-    sinks = [f"@n.{n}.xmsink{side}.nsg13_lv_nmos[vdss]" for n in names for side in "pn"]
+    names = opamp_names(len(lowpass.sections))
+    nodes = [f"o{name[1]}{name[2]}{side}" for name in names for side in "pn"]
+    sinks = [f"@n.{name}.xmsink{side}.nsg13_lv_nmos[vdss]" for name in names for side in "pn"]
     path = Path(folder).resolve()
     control = ("op\n" + "".join(f"let vdsat{k} = {v}\nprint vdsat{k}\n" for k, v in enumerate(sinks)) +
                "".join(f"let vop{k} = v({n})\nprint vop{k}\n" for k, n in enumerate(nodes)) +

@@ -26,14 +26,14 @@ class InputsError(Exception):
     pass
 
 
-def coupled(filt):
-    return any(o.input == "ac" for o in filt.opamps)
+def coupled(lowpass):
+    return any(amplifier.input == "ac" for amplifier in lowpass.opamps)
 
 
-def plan(filt):
+def plan(lowpass):
     """Corners of a design and the analyses at each: the third corner is the tail's (ss_cold) or the corner
     finder's (fast_cold)."""
-    third = "fast_cold" if coupled(filt) else "ss_cold"
+    third = "fast_cold" if coupled(lowpass) else "ss_cold"
     return [("typical", NOISY), ("slow_hot", NOISY), (third, ())]
 
 
@@ -60,14 +60,14 @@ def lower_corner(freq, h, top_hz=TOP_HZ, flat_db=0.5):
     return float(math.exp(math.log(f[k]) + t * (math.log(f[k + 1]) - math.log(f[k]))))
 
 
-def tail_point(filt, folder, corner, r_factor, c_factor, code):
+def tail_point(lowpass, folder, corner, r_factor, c_factor, code):
     """Tail node, tail sink VDSAT, DC drop across one source resistor, pair gate, pair Cgg and the gate current of
     one pair device, of every op-amp."""
-    body, _ = cascade.netlist(filt, r_factor, c_factor, code)
-    names = cascade.opamp_names(len(filt.sections))
+    body, _ = cascade.netlist(lowpass, r_factor, c_factor, code)
+    names = cascade.opamp_names(len(lowpass.sections))
     control = "op\n"
     for k, x in enumerate(names):
-        if filt.opamps[k // 2].tail == "split":
+        if lowpass.opamps[k // 2].tail == "split":
             node, sink, other = f"{x}.sp", f"{x}.xmtailp", f"{x}.sn"
         else:
             node, sink, other = f"{x}.st", f"{x}.xmtail", f"{x}.st"
@@ -81,11 +81,11 @@ def tail_point(filt, folder, corner, r_factor, c_factor, code):
     return {key: [figures[f"{key}{k}"][0] for k in range(len(names))] for key in keys}
 
 
-def low_sweep(filt, folder, corner, r_factor, c_factor, code, start_hz):
+def low_sweep(lowpass, folder, corner, r_factor, c_factor, code, start_hz):
     """Frequencies, the filter's differential response, and each biquad's first gate over its summing node."""
-    body, out = cascade.netlist(filt, r_factor, c_factor, code)
+    body, out = cascade.netlist(lowpass, r_factor, c_factor, code)
     vectors = [f"v({out}p)-v({out}n)"]
-    vectors += [f"(v(x{b}a.gp)-v(x{b}a.gn))/(v(s{b}ap)-v(s{b}an))" for b in range(1, len(filt.sections) + 1)]
+    vectors += [f"(v(x{b}a.gp)-v(x{b}a.gn))/(v(s{b}ap)-v(s{b}an))" for b in range(1, len(lowpass.sections) + 1)]
     path = Path(folder).resolve() / "low.txt"
     control = (f"ac dec 20 {start_hz} 200e6\nwrdata {path} " +
                " ".join(f"real({v}) imag({v})" for v in vectors))
@@ -94,10 +94,10 @@ def low_sweep(filt, folder, corner, r_factor, c_factor, code, start_hz):
     return freq, [columns[:, 2 * k] + 1j * columns[:, 2 * k + 1] for k in range(len(vectors))]
 
 
-def coupling(filt, folder, corner, r_factor, c_factor, code):
+def coupling(lowpass, folder, corner, r_factor, c_factor, code):
     """Lower corner of the filter and of each biquad's gate node, and the coupling divider over 10 to 200 MHz."""
     for start in SWEEP_STARTS:
-        freq, responses = low_sweep(filt, Path(folder) / f"from_{start:g}", corner, r_factor, c_factor, code, start)
+        freq, responses = low_sweep(lowpass, Path(folder) / f"from_{start:g}", corner, r_factor, c_factor, code, start)
         try:
             corners = [lower_corner(freq, h) for h in responses]
         except InputsError as error:
@@ -114,15 +114,15 @@ def probe(data, name, corner_name, root=budget.OUT):
     """Tail and gate operating point, and for an AC-coupled input its corners, at the code that run found."""
     fingerprint = budget.result_fingerprint(data, name)
     result = load(root, name, corner_name, ("vcm", "r_factor", "c_factor", "code"), fingerprint)
-    filt = budget.predistorted(data, name)
-    filt.vcm = result["vcm"]
+    lowpass = budget.predistorted(data, name)
+    lowpass.vcm = result["vcm"]
     corner = cascade.CORNERS[corner_name]
     folder = Path(root) / name / corner_name / "inputs"
     factors = (result["r_factor"], result["c_factor"], result["code"])
     record = {"design": name, "corner": corner_name, "fingerprint": fingerprint, "commit": budget.commit(),
-              "tail": tail_point(filt, folder / "op", corner, *factors)}
-    if coupled(filt):
-        record["coupling"] = coupling(filt, folder / "ac", corner, *factors)
+              "tail": tail_point(lowpass, folder / "op", corner, *factors)}
+    if coupled(lowpass):
+        record["coupling"] = coupling(lowpass, folder / "ac", corner, *factors)
     (Path(root) / name / f"{corner_name}.inputs.json").write_text(json.dumps(record, indent=1))
     return record
 
@@ -130,16 +130,16 @@ def probe(data, name, corner_name, root=budget.OUT):
 def gate_drift(data, name, biases, corners=DRIFT_CORNERS, root=budget.OUT):
     """Pair gate and tail node of every op-amp at each corner and VG, on the ideal passives (the gates of an
     AC-coupled input see none of them at DC)."""
-    filt = budget.build_filter(data, budget.design(data, name))
-    if not coupled(filt):
+    lowpass = budget.build_filter(data, budget.design(data, name))
+    if not coupled(lowpass):
         raise InputsError(f"design {name} has no AC-coupled input")
     rows = []
     for corner_name in corners:
         for bias in biases:
-            filt.gate_bias = bias
+            lowpass.gate_bias = bias
             folder = Path(root) / name / "drift" / f"{corner_name}_{bias:g}"
             rows.append({"corner": corner_name, "gate_bias": bias,
-                         **tail_point(filt, folder, cascade.CORNERS[corner_name], 1.0, 1.0, 1.0)})
+                         **tail_point(lowpass, folder, cascade.CORNERS[corner_name], 1.0, 1.0, 1.0)})
     record = {"design": name, "fingerprint": budget.result_fingerprint(data, name), "commit": budget.commit(),
               "rows": rows}
     (Path(root) / name / "drift.json").write_text(json.dumps(record, indent=1))
@@ -213,10 +213,10 @@ def report(names, root=budget.OUT, data=None, drifts=()):
     data = data or budget.read_designs(DESIGNS)
     figures, parts, tails, couplings, drifted = [], [], [], [], []
     for name in names:
-        filt = budget.build_filter(data, budget.design(data, name))
+        lowpass = budget.build_filter(data, budget.design(data, name))
         fingerprint = budget.result_fingerprint(data, name)
-        ac = coupled(filt)
-        for corner, analyses in plan(filt):
+        ac = coupled(lowpass)
+        for corner, analyses in plan(lowpass):
             result = load(root, name, corner, ("op", "ac", "code") + analyses, fingerprint)
             probed = load(root, name, corner, ("tail",) + (("coupling",) if ac else ()), fingerprint, ".inputs")
             op, tail = result["op"], probed["tail"]
@@ -300,8 +300,8 @@ def main(argv=None):
         data = budget.read_designs(DESIGNS)
         if args.command == "run":
             for name in args.designs:
-                filt = budget.build_filter(data, budget.design(data, name))
-                for corner, analyses in plan(filt):
+                lowpass = budget.build_filter(data, budget.design(data, name))
+                for corner, analyses in plan(lowpass):
                     print(budget.summary(budget.run(data, name, corner, analyses)), flush=True)
                     print(json.dumps(probe(data, name, corner)), flush=True)
         elif args.command == "probe":

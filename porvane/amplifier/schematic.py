@@ -68,58 +68,57 @@ def ports(opamp):
 
 def subckt(name, opamp):
     """The op-amp as a subcircuit. XP and XN are the first-stage nodes; OUTP rises when INP rises."""
-    o = opamp
-    unit = o.bias_ua
-    well = "WELL" if o.load_bulk == "well" else "VDD"
-    lines = [f".subckt {name} {' '.join(ports(o))}"]
+    unit = opamp.bias_ua
+    well = "WELL" if opamp.load_bulk == "well" else "VDD"
+    lines = [f".subckt {name} {' '.join(ports(opamp))}"]
 
     # BIAS: IB into an NMOS diode of the sink's geometry, and a PMOS diode for the shifters' sources
-    ref = fingers_of(o.sink, unit, unit)
+    ref = fingers_of(opamp.sink, unit, unit)
     lines.append(f"XMref IB IB VSS VSS {NMOS} {ref.spice()}")
-    if o.input == "shift":
+    if opamp.input == "shift":
         lines.append(f"XMpref_n PB IB VSS VSS {NMOS} {ref.spice()}")
-        lines.append(f"XMpref PB PB VDD VDD {PMOS} {fingers_of(o.shifter_source, unit, unit).spice()}")
-        source = fingers_of(o.shifter_source, o.shift_ua, unit)
+        lines.append(f"XMpref PB PB VDD VDD {PMOS} {fingers_of(opamp.shifter_source, unit, unit).spice()}")
+        source = fingers_of(opamp.shifter_source, opamp.shift_ua, unit)
 
     # INPUT: level shift, or AC coupling with a pseudo-resistor to VG
     for side, inp in (("p", "INP"), ("n", "INN")):
         gate = f"G{side}"
-        if o.input == "shift":
-            lines.append(f"XMshift{side} VSS {inp} {gate} {gate} {PMOS} {o.shifter.spice()}")
+        if opamp.input == "shift":
+            lines.append(f"XMshift{side} VSS {inp} {gate} {gate} {PMOS} {opamp.shifter.spice()}")
             lines.append(f"XMshsrc{side} {gate} PB VDD VDD {PMOS} {source.spice()}")
         else:
-            lines.append(f"Ccouple{side} {inp} {gate} {o.coupling_pf}p")
-            if o.pseudo_ohm > 0:
-                lines.append(f"Rpseudo{side} {gate} VG {o.pseudo_ohm:.6g}")
+            lines.append(f"Ccouple{side} {inp} {gate} {opamp.coupling_pf}p")
+            if opamp.pseudo_ohm > 0:
+                lines.append(f"Rpseudo{side} {gate} VG {opamp.pseudo_ohm:.6g}")
             else:
-                lines.append(f"XMpseudo{side}a {gate} {gate} M{side} M{side} {PMOS} {o.pseudo.spice()}")
-                lines.append(f"XMpseudo{side}b VG VG M{side} M{side} {PMOS} {o.pseudo.spice()}")
+                lines.append(f"XMpseudo{side}a {gate} {gate} M{side} M{side} {PMOS} {opamp.pseudo.spice()}")
+                lines.append(f"XMpseudo{side}b VG VG M{side} M{side} {PMOS} {opamp.pseudo.spice()}")
 
     # PAIR AND TAILS: INP's side pulls XN down, so OUTP follows INP
-    tail = fingers_of(o.sink, o.side_ua, unit)
-    lines.append(f"XMpairp XN Gp SP VSS {NMOS} {o.pair.spice()}")
-    lines.append(f"XMpairn XP Gn SN VSS {NMOS} {o.pair.spice()}")
-    if o.tail == "split":
-        lines.append(f"Rdeg SP SN {2 * o.degeneration:.6g}")
+    tail = fingers_of(opamp.sink, opamp.side_ua, unit)
+    lines.append(f"XMpairp XN Gp SP VSS {NMOS} {opamp.pair.spice()}")
+    lines.append(f"XMpairn XP Gn SN VSS {NMOS} {opamp.pair.spice()}")
+    if opamp.tail == "split":
+        lines.append(f"Rdeg SP SN {2 * opamp.degeneration:.6g}")
         lines.append(f"XMtailp SP IB VSS VSS {NMOS} {tail.spice()}")
         lines.append(f"XMtailn SN IB VSS VSS {NMOS} {tail.spice()}")
     else:
-        lines.append(f"Rdegp SP ST {o.degeneration:.6g}")
-        lines.append(f"Rdegn SN ST {o.degeneration:.6g}")
-        common = fingers_of(o.sink, 2 * o.side_ua, unit)
+        lines.append(f"Rdegp SP ST {opamp.degeneration:.6g}")
+        lines.append(f"Rdegn SN ST {opamp.degeneration:.6g}")
+        common = fingers_of(opamp.sink, 2 * opamp.side_ua, unit)
         lines.append(f"XMtail ST IB VSS VSS {NMOS} {common.spice()}")
 
     # LOADS: a diode and a cross-coupled device on each first-stage node
-    lines.append(f"XMdiodep XP XP VDD {well} {PMOS} {o.diode.spice()}")
-    lines.append(f"XMdioden XN XN VDD {well} {PMOS} {o.diode.spice()}")
-    lines.append(f"XMcrossp XP XN VDD {well} {PMOS} {o.cross.spice()}")
-    lines.append(f"XMcrossn XN XP VDD {well} {PMOS} {o.cross.spice()}")
+    lines.append(f"XMdiodep XP XP VDD {well} {PMOS} {opamp.diode.spice()}")
+    lines.append(f"XMdioden XN XN VDD {well} {PMOS} {opamp.diode.spice()}")
+    lines.append(f"XMcrossp XP XN VDD {well} {PMOS} {opamp.cross.spice()}")
+    lines.append(f"XMcrossn XN XP VDD {well} {PMOS} {opamp.cross.spice()}")
 
     # OUTPUT FOLLOWERS AND SINKS
-    sink = fingers_of(o.sink, o.out_ua, unit)
+    sink = fingers_of(opamp.sink, opamp.out_ua, unit)
     for side, node, out in (("p", "XP", "OUTP"), ("n", "XN", "OUTN")):
-        bulk = out if o.follower_bulk == "source" else "VSS"
-        lines.append(f"XMfollow{side} VDD {node} {out} {bulk} {NMOS} {o.follower.spice()}")
+        bulk = out if opamp.follower_bulk == "source" else "VSS"
+        lines.append(f"XMfollow{side} VDD {node} {out} {bulk} {NMOS} {opamp.follower.spice()}")
         lines.append(f"XMsink{side} {out} IB VSS VSS {NMOS} {sink.spice()}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
@@ -164,7 +163,7 @@ def bias_subckt(name, outputs, bias=Bias()):
     for out in outs:
         lines.append(f"XMo{out} {out} GP VDD VDD {PMOS} {bias.pmos.spice()}")
 
-    # START-UP: a long PMOS pulls GN up until the NMOS diode's gate lifts the inverter's input
+    # START-UP: while GN is low, a long PMOS pulls SU up and XMsu3 joins GP to GN; once GN rises, XMsu2 pulls SU down
     lines.append(f"XMsu1 SU GN VDD VDD {PMOS} {bias.startup.spice()}")
     lines.append(f"XMsu2 SU GN VSS VSS {NMOS} {Device(2.0, 0.5).spice()}")
     lines.append(f"XMsu3 GP SU GN VSS {NMOS} {Device(0.5, 0.5).spice()}")

@@ -119,21 +119,21 @@ def report(folder=budget.OUT, out=TABLES):
         rows = []
         for corner in CORNERS:
             for suffix, gain in gains.items():
-                f = found[(f"{family}_{suffix}", corner)]
-                rows.append([corner, gain, f["output"], f"{f['ocm_v']:.3f}", f"{f['vdsat_v']:.3f}",
-                             f"{f['trough_v']:.3f}", f"{f['margin_mv']:+.0f}", f"{f['others_mv']:+.0f}",
-                             f"{f['im3_dbc']:.1f}"])
+                row = found[(f"{family}_{suffix}", corner)]
+                rows.append([corner, gain, row["output"], f"{row['ocm_v']:.3f}", f"{row['vdsat_v']:.3f}",
+                             f"{row['trough_v']:.3f}", f"{row['margin_mv']:+.0f}", f"{row['others_mv']:+.0f}",
+                             f"{row['im3_dbc']:.1f}"])
         parts.append(table(f"{title} ({family})", header, rows))
 
     hot = [c for c in CORNERS if cascade.CORNERS[c].temp >= 85]
     rows = []
-    for (name, corner), f in found.items():
-        filt = budget.build_filter(data, budget.design(data, name))
-        if corner not in hot or not any(o.load_bulk == "well" for o in filt.opamps):
+    for (name, corner), row in found.items():
+        lowpass = budget.build_filter(data, budget.design(data, name))
+        if corner not in hot or not any(amplifier.load_bulk == "well" for amplifier in lowpass.opamps):
             continue
-        if f["well_ua"] is None:
+        if row["well_ua"] is None:
             raise StackError(f"{result_file(folder, name, corner)}: no well current")
-        rows.append([name, corner, f"{f['well_ua'] * 1e3:.1f}"])
+        rows.append([name, corner, f"{row['well_ua'] * 1e3:.1f}"])
     if rows:
         parts.append(table("Current of the Vwell source at 85 C, six op-amps", ["design", "corner", "current (nA)"],
                            rows))
