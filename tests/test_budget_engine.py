@@ -84,7 +84,7 @@ def test_changes_under_an_unknown_op_amp_fail():
 
 
 def test_changes_under_an_op_amp_the_design_does_not_use_fail():
-    assert "design spared: changes name op-amp spare, which opamps does not use" in refusal(
+    assert "design spared: changes name op-amp spare, which no section uses" in refusal(
         "changes_unused_opamp.toml")
 
 

@@ -145,7 +145,7 @@ def check_settings(data, settings, where):
         if key != "all" and key not in data["opamp"]:
             raise BudgetError(f"{where}: changes name no op-amp {key}")
         if key != "all" and key not in settings["opamps"]:
-            raise BudgetError(f"{where}: changes name op-amp {key}, which opamps does not use")
+            raise BudgetError(f"{where}: changes name op-amp {key}, which no section uses")
         unknown = sorted(set(changed) - OPAMP_FIELDS)
         if unknown:
             raise BudgetError(f"{where}: changes under {key}: unknown field {', '.join(unknown)}")
@@ -261,6 +261,7 @@ def predistorted(data, name):
 def predistort(data, name):
     """Fit the design's passives at typical, from the ideal sections or from those of its predistort_from design."""
     settings = design(data, name)
+    fingerprint = passives_fingerprint(data, name)
     lowpass = build_filter(data, settings)
     if "predistort_from" in settings:
         load_passives(data, lowpass, settings["predistort_from"])
@@ -271,7 +272,7 @@ def predistort(data, name):
         lowpass.vcm = output_common_mode(lowpass, folder / "vcm", typical)
     log = []
     cascade.predistort(lowpass, folder, typical, log=log)
-    record = {"design": name, "fingerprint": passives_fingerprint(data, name), "commit": commit(), "vcm": lowpass.vcm,
+    record = {"design": name, "fingerprint": fingerprint, "commit": commit(), "vcm": lowpass.vcm,
               "fit": log, "sections": [asdict(section) for section in lowpass.sections]}
     passives_file(name).write_text(json.dumps(record, indent=1))
     return record
@@ -315,13 +316,14 @@ def run(data, name, corner_name, analyses):
     if unknown:
         raise BudgetError(f"design {name}: --analyses names no analysis {', '.join(unknown)}; the analyses are "
                           f"{', '.join(ANALYSES)}")
+    fingerprint = result_fingerprint(data, name)
     lowpass = predistorted(data, name)
     folder = OUT / name / corner_name
     r_factor, c_factor = cascade.passive_factors(corner, folder / "passives")
     for _ in range(2):
         lowpass.vcm = output_common_mode(lowpass, folder / "vcm", corner, r_factor, c_factor)
     code, response = cascade.retune(lowpass, folder / "retune", corner, r_factor, c_factor)
-    result = {"design": name, "corner": corner_name, "fingerprint": result_fingerprint(data, name), "commit": commit(),
+    result = {"design": name, "corner": corner_name, "fingerprint": fingerprint, "commit": commit(),
               "vcm": lowpass.vcm, "r_factor": r_factor, "c_factor": c_factor, "code": code, "ac": response,
               "op": operating_point(lowpass, folder / "op", corner, r_factor, c_factor, code)}
     if "noise" in analyses:
