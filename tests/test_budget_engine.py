@@ -11,10 +11,12 @@ CASES = Path(__file__).parent / "cases/budget"
 
 # DESIGN FILES
 
-def test_design_file_of_the_project_reads():
-    data = budget.read_designs()
-    assert {"b1", "rest"} <= set(data["opamp"])
-    assert budget.design(data, "budget")["gains"] == [2.0, 1.0, 1.0]
+def test_design_files_of_the_project_read_together():
+    # Every design resolves and builds its filter; no figure of the files is compared with itself
+    data = budget.read_designs(("cells/budget.toml", "cells/budget_inputs.toml", "cells/budget_stack.toml"))
+    for name in data["design"]:
+        lowpass = budget.build_filter(data, budget.design(data, name))
+        assert len(lowpass.sections) == len(lowpass.opamps) == budget.SECTIONS
 
 
 def test_op_amps_and_designs_from_two_files():
@@ -53,6 +55,86 @@ def test_single_path_names_itself_whole():
         budget.read_designs(str(CASES / "opamps.toml"))
 
 
+# GARBLED DESIGNS
+
+def refusal(name):
+    """The error that opamps.toml with the case's designs fails with, checked to be one line naming the case."""
+    path = CASES / name
+    with pytest.raises(BudgetError) as caught:
+        budget.read_designs([CASES / "opamps.toml", path])
+    message = str(caught.value)
+    assert "\n" not in message and message.startswith(f"{path}: design ")
+    return message
+
+
+def test_gains_of_two_entries_fail():
+    assert "design short: gains has 2 entries, not 3" in refusal("gains_of_two.toml")
+
+
+def test_order_of_two_entries_fails():
+    assert "design short: order has 2 entries, not 3" in refusal("order_of_two.toml")
+
+
+def test_order_naming_a_section_twice_fails():
+    assert "design twice: order must name each of sections 0 to 2 once" in refusal("order_repeats.toml")
+
+
+def test_changes_under_an_unknown_op_amp_fail():
+    assert "design renamed: changes name no op-amp b2" in refusal("changes_unknown_opamp.toml")
+
+
+def test_changes_under_an_op_amp_the_design_does_not_use_fail():
+    assert "design spared: changes name op-amp spare, which no section uses" in refusal(
+        "changes_unused_opamp.toml")
+
+
+def test_changes_with_an_unknown_field_fail():
+    assert "design changed: changes under b1: unknown field outs_ua" in refusal("changes_unknown_field.toml")
+
+
+def test_a_field_under_all_and_under_an_op_amp_fails():
+    assert "design both: changes give side_ua under all and under b1" in refusal("all_and_opamp.toml")
+
+
+def test_a_field_under_all_and_under_an_op_amp_of_the_base_fails():
+    message = refusal("all_over_base_opamp.toml")
+    assert "design lowered: changes give side_ua under all and under b1" in message
+
+
+def test_misspelt_design_key_fails():
+    assert "design ideal: unknown key ideal_bais" in refusal("misspelt_key.toml")
+
+
+def test_passives_of_an_unknown_design_fail():
+    assert "design borrowed: passives names no design nokit" in refusal("passives_unknown.toml")
+
+
+def test_misspelt_choice_of_an_op_amp_fails():
+    data = budget.read_designs([CASES / "opamps.toml", CASES / "designs.toml"])
+    with pytest.raises(BudgetError, match="op-amp b1: tail must be one of split, common, not 'comon'"):
+        budget.opamp(data, "b1", {"tail": "comon"})
+
+
+def test_misspelt_analysis_fails_before_any_run(monkeypatch, capsys):
+    monkeypatch.setattr(budget, "predistorted", lambda *args: pytest.fail("a run started"))
+    assert budget.main(["run", "budget", "typical", "--analyses", "noise,nosie"]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1
+    assert "design budget: --analyses names no analysis nosie" in error
+
+
+def test_unknown_corner_fails_before_any_run(monkeypatch, capsys):
+    monkeypatch.setattr(budget, "predistorted", lambda *args: pytest.fail("a run started"))
+    assert budget.main(["run", "budget", "typical", "nokit_corner"]) == 1
+    assert "unknown corner nokit_corner" in capsys.readouterr().err
+
+
+def test_designs_option_says_it_replaces_the_default(capsys):
+    with pytest.raises(SystemExit):
+        budget.main(["--help"])
+    assert f"replace the default {budget.DESIGNS}" in " ".join(capsys.readouterr().out.split())
+
+
 @pytest.mark.parametrize("current_ua, fingers", [(10.0, 1), (250.0, 25), (390.0, 39)])
 def test_fingers_of_whole_numbers(current_ua, fingers):
     device = schematic.fingers_of(schematic.Device(5.0, 0.5, 1), current_ua, 10.0)
@@ -72,6 +154,7 @@ V1 a 0 1
 R1 a b {value}
 R2 b 0 1k
 .control
+set num_threads=1
 op
 let vb = v(b)
 print vb
@@ -89,17 +172,18 @@ def test_zero_ohm_resistor_fails(tmp_path):
         ngspice.run(RESET_DECK.format(value="0"), tmp_path)
 
 
-# HAND CALCULATION: LEVEL-SHIFT FOLLOWER NOISE
+# REFERRAL: LEVEL-SHIFT FOLLOWER NOISE
 
 SHIFT_DEVICES = ("xmshiftp", "xmshiftn", "xmshsrcp", "xmshsrcn")
 
 
-def test_level_shift_noise_from_its_gm(tmp_path):
-    # The shifter's and its source's drain noise both enter at the shifter's source, where the input drives gm, so
-    # each refers to the input as i / gm of the shifter. sid is the thermal drain noise (with the induced gate part)
-    # and sfl the flicker noise at 1 Hz, which at 50 MHz still adds about 40 % to the short shifter's sid. The 10 %
-    # covers what the hand value leaves out: the pair's gate capacitance on the follower and a flicker slope that
-    # is not exactly 1/f.
+def test_level_shift_noise_is_referred_through_the_shifter_gm(tmp_path):
+    # This checks the referral, not the model's noise: sid (thermal, with the induced gate part) and sfl (flicker at
+    # 1 Hz) are the model's own densities at the operating point of the same run. The shifter's and its source's
+    # drain noise both enter at the shifter's source, where the input drives gm, so each refers to the input as
+    # i / gm of the shifter, and the two sides add. At 50 MHz the flicker part still adds about 40 % to the short
+    # shifter's sid. The 10 % covers what the referral leaves out: the pair's gate capacitance on the follower and a
+    # flicker slope that is not exactly 1/f.
     opamp = budget.opamp(budget.read_designs(), "b1")
     body = schematic.subckt("opamp", opamp)
     body += f"Vdd vdd 0 {{vdd}}\nVwell well 0 {{vdd - 0.3}}\nVd vd 0 dc 0 ac 1\nIib vdd ib {opamp.bias_ua}u\n"

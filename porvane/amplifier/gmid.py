@@ -1,8 +1,6 @@
 import argparse
 import bisect
 import csv
-import hashlib
-import json
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -50,15 +48,8 @@ class GmidError(Exception):
 
 def fingerprint(kit=None):
     """Hash of this generator, the deck runner, the grid and the model files that the sweeps read."""
-    kit = kit or load_kit()
-    digest = hashlib.sha256()
-    for source in (Path(__file__), Path(ngspice.__file__)):
-        digest.update(source.read_bytes())
     grid = [DEVICES, CORNERS, LENGTHS_UM, VDS_V, VGS_STOP_V, VGS_STEP_V, W_UM, FINGERS, ID_W_FLOOR]
-    digest.update(json.dumps(grid).encode())
-    for name in MODEL_FILES:
-        digest.update((kit.root / "libs.tech" / name).read_bytes())
-    return digest.hexdigest()[:16]
+    return ngspice.fingerprint([Path(__file__)], grid, MODEL_FILES, kit)
 
 
 # SWEEP
@@ -72,7 +63,7 @@ def deck(device):
         lines.append(f"XM{i} d{i} gate 0 0 {device} w={W_UM}u l={l_um}u ng={FINGERS}")
         lines.append(f"Vd{i} d{i} 0 {sign * vds}")
         names += [f"@n.xm{i}.n{device}[{quantity}]" for quantity in QUANTITIES]
-    lines += [".control", "save " + " ".join(names), f"dc Vg 0 {VGS_STOP_V} {VGS_STEP_V}",
+    lines += [".control", ngspice.ONE_THREAD, "save " + " ".join(names), f"dc Vg 0 {VGS_STOP_V} {VGS_STEP_V}",
               "set wr_singlescale", "wrdata sweep.dat " + " ".join(names), ".endc", ".end"]
     return "\n".join(lines)
 
