@@ -60,7 +60,7 @@ gm/ID tables
 
 ``tests/test_gmid.py`` holds the table to physics and to a second simulation. gm/ID stays below q/kT at the temperature of every row (38.7 /V at 27 C), gm, ID and gds read from the table at one bias agree with an ngspice operating point of one device at that bias within 2 %, and a missing file, a garbled row, a missing column or a stale fingerprint each fail with an error that names the file.
 
-The sink's unit was chosen from these tables. Read at a VDS magnitude of 0.2 V (``gmid.load`` and ``Table.curve`` on the table that ``make tables`` built at 728cc7d, whose generator is unchanged since):
+The sink's unit was chosen from these tables, read at a VDS magnitude of 0.2 V with ``gmid.load`` and ``Table.curve`` on the table that ``make tables`` built at 728cc7d. The generator's deck later gained ``set num_threads=1``, and a table built with it at 955a025 matched one built at 1acdb22 in every row, so the figures below stand:
 
 .. list-table:: NMOS sink unit at 10 uA, from the gm/ID table
    :header-rows: 1
@@ -184,7 +184,7 @@ Joint budget
 
 The budget's design is the one that the stack study and the runs below chose: the highest-Q section first, biquad-1 gain 2, every resistor at 3 kohm, op-amp b1 in biquad 1 and op-amp rest in biquads 2 and 3, both with the raised stack (load wells 0.3 V below VDD, follower bulk on its source, sink unit 10/0.5 um) and biquad 1's followers at 160/0.13 um, DC-coupled through the PMOS level-shift followers, with split tails and 10 ohm of degeneration, and the constant-gm bias generator. The other designs of doc/budget_tables.rst each change one thing.
 
-``python -m porvane.amplifier.budget run DESIGN typical slow_hot`` ran each design at commit 48fa265 (the plain design at 728cc7d, whose netlist did not change), and ``python -m porvane.amplifier.budget report doc/budget_tables.rst --design budget --design plain --design narrow_follower --design gain_1p4 --design gain_1p7 --design level_1k5 --design low_q_first --design six_b1 --design ideal_bias --opamp b1 --opamp rest`` wrote the tables at 1d9824a (the op-amp groups table ran again there, with the same figures). The noise split is the contribution of every device in the noise run, summed by part. A second noise run with the filter's resistors made noiseless checks that split: its total agrees with the non-resistor shares to within 0.01 nV/sqrt(Hz) in every design.
+``python -m porvane.amplifier.budget run DESIGN typical slow_hot`` ran each design at commit 48fa265 (the plain design at 728cc7d, whose netlist did not change), and ``python -m porvane.amplifier.budget report doc/budget_tables.rst --design budget --design plain --design narrow_follower --design gain_1p4 --design gain_1p7 --design level_1k5 --design low_q_first --design six_b1 --design ideal_bias --opamp b1 --opamp rest`` wrote the tables at 1d9824a (the op-amp groups table ran again there, with the same figures). The noise split is the contribution of every device in the noise run, summed by part. A second noise run with the filter's resistors made noiseless checks that split: its total agrees with the non-resistor shares to within 0.01 nV/sqrt(Hz) in every design. Since 955a025 a run whose two figures differ by more than 2 % fails and writes no result.
 
 .. include:: budget_tables.rst
 
@@ -236,7 +236,7 @@ Sources of noise
 
 At slow_hot the filter's resistors give 43.9 % of the noise power (14.70 nV/sqrt(Hz) of 22.18), the level-shift followers and their current sources 28.3 %, the diode and cross loads 16.9 %, the input pairs 9.8 % and the degeneration 0.6 %. The output followers, the sinks, the tails and the bias generator each stay below 0.3 %. The resistors' part rose from 12.88 nV/sqrt(Hz) at typical to 14.70 at slow_hot, 1.14 times, as the plan's 1.15 for sqrt(kTR) with wcs resistors at 85 C predicts. Of each op-amp's own noise the level shift is the largest part, so the sizing should spend current there first: biquad 3's followers give as much as biquad 1's (8.2 and 7.5 % at slow_hot).
 
-Two of the budget's figures are held by hand calculations in tests, because no second simulation repeats them. ``test_resistor_pairs_referred_to_the_input`` (``tests/test_cascade.py``) compares the noise of biquad 1's R1 and R2 pairs with 4kTR referred to the input through R1/R2, within 3 %. ``test_level_shift_noise_from_its_gm`` (``tests/test_budget_engine.py``) compares the level-shift follower's input-referred noise with its drain noise over gm squared from the operating point, within 10 %. The supply current was compared by hand here: the op-amp benches give 2 x 1.89 + 4 x 1.19 = 8.54 mA at slow_hot, against 8.52 mA for the whole filter with ideal bias.
+The engine's figures are held by tests against values that it does not compute itself. ``test_resistor_pairs_referred_to_the_input`` (``tests/test_cascade.py``) compares the noise of biquad 1's R1 and R2 pairs with 4kTR referred to the input through R1/R2, within 3 %. ``test_level_shift_noise_is_referred_through_the_shifter_gm`` (``tests/test_budget_engine.py``) compares the level-shift follower's input-referred noise with its drain noise over gm squared at the operating point, within 10 %. It takes the drain noise densities from the model at that point, so it holds the referral and not the model's noise. The IM3 figure of ``cascade.two_tone_dbc`` is compared with 3/4 a3 A^2 / a1 for two tones through a known cubic, within 0.5 dB, and reads 6 dB higher when the product is doubled (``tests/test_cascade.py``). The supply current was compared by hand here: the op-amp benches give 2 x 1.89 + 4 x 1.19 = 8.54 mA at slow_hot, against 8.52 mA for the whole filter with ideal bias.
 
 The op-amp groups
 ~~~~~~~~~~~~~~~~~

@@ -69,7 +69,11 @@ Run the tests, the layout checks, and sign-off of the primitives, opamp and lpf 
 
 `make unit` first runs `make tables`, which sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice at five corners and writes the gm/ID table `build/gmid/gmid.csv` (`python -m porvane.amplifier.gmid build build/gmid/gmid.csv`). The table's first line carries a fingerprint of its generator, the sweep grid and the kit's model files, and it is rebuilt only when it is missing or its fingerprint differs. The reader refuses a table with another fingerprint, and the table is never committed.
 
-The op-amp budget (doc/budget.rst) is not part of the test run. Its whole-filter runs take two to four minutes each and write JSON under `build/budget`. With the designs of `cells/budget.toml` (and of `cells/budget_stack.toml` or `cells/budget_inputs.toml`, given with `--designs`):
+The op-amp budget (the note Op-amp budget, in doc/) is not part of the test run. Its designs are in `cells/budget.toml`, with the output-stack designs in `cells/budget_stack.toml` and the input designs in `cells/budget_inputs.toml`. `--designs FILE` may be given more than once, and replaces the default `cells/budget.toml`, so a file that holds only designs needs the default named too:
+
+    .venv/bin/python -m porvane.amplifier.budget --designs cells/budget.toml --designs cells/budget_inputs.toml predistort budget_ac
+
+A design is first pre-distorted at typical, which takes about 6 minutes, and only then run at its corners, two to four minutes each:
 
     .venv/bin/python -m porvane.amplifier.budget predistort DESIGN
     .venv/bin/python -m porvane.amplifier.budget run DESIGN CORNER... [--analyses noise,im3]
@@ -81,7 +85,21 @@ The op-amp budget (doc/budget.rst) is not part of the test run. Its whole-filter
     .venv/bin/python -m porvane.amplifier.inputs drift DESIGN VG...
     .venv/bin/python -m porvane.amplifier.inputs report DESIGN... [--drift DESIGN]
 
-`stack report` writes doc/stack_tables.rst and `inputs report` doc/input_tables.rst.
+`stack report` writes doc/stack_tables.rst and `inputs report` doc/input_tables.rst. The runs write their results under `build/budget/DESIGN/`, and each step's deck and log in a folder of its own below `build/budget/DESIGN/CORNER/`. Every result carries a fingerprint of the design's settings, its op-amps, the passives it was fitted from, the engine's sources and the kit's model files, and the commit that made it. `report`, `targets`, `stack` and `inputs` refuse a result whose fingerprint differs from what the design and the engine give now, so a changed design or engine is run again before its tables are written.
+
+| file | field | what it holds |
+|---|---|---|
+| sections.json (`predistort`) | `vcm` | the input common mode the fit used (V) |
+| | `fit` | the fit's log: `status`, `runs`, `cost`, `x` and `rms_db` of each round |
+| | `sections` | `f0`, `q`, `gain`, `level`, `r1` to `r4` and `c` of each section |
+| CORNER.json (`run`) | `vcm`, `r_factor`, `c_factor`, `code` | the input common mode, the rppd and MIM factors against typical, and the retuned code |
+| | `ac` | `edge_mhz`, `ripple_db`, `att528_db`, `att290_db`, `gain_db` (the 10 MHz gain) and `idd_ma` at that code |
+| | `op` | `idd_ma`, each op-amp's `ocm_v`, `xp_v` and `sink_vdsat_v`, and `well_ua` where the loads sit on a well |
+| | `noise` | `vn_in_nv` (10 to 200 MHz), `parts_v2` and `devices_v2` (noise power by part and by device), and `vn_quiet_resistors_nv` and `vn_quiet_resistors_from_shares_nv`, which must agree within 2 % |
+| | `im3` | `im3_dbc`, `tones`, `im3_by_output`, and the lists `nodes`, `troughs`, `vdsat`, `ocm` and `margins` with one entry for each op-amp output; `margin_v` is the least margin over biquad 1 and `least_margin_v` over every op-amp |
+| CORNER.inputs.json, drift.json (`inputs`) | | the input probes and the gate drift, with the same fingerprint |
+
+Both files also hold `design`, `fingerprint` and `commit`, and a corner's file its `corner`.
 
 Both need `PDK_ROOT` pointing at the process kits (with `ihp-sg13g2` in it), and KLayout, ngspice, Magic and netgen on the PATH. `make setup` makes a virtual environment in `.venv` and installs the package with `pip install -e .`.
 
