@@ -13,6 +13,7 @@ class KitError(Exception):
 KIT_FILES = {
     "ihp-sg13g2": {
         "rules": "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json",
+        "drc_rules": "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
         "layers": "libs.tech/klayout/tech/sg13g2.lyp",
         "klayout_path": "libs.tech/klayout",
         "technology": "sg13g2",
@@ -29,6 +30,7 @@ class Kit:
     root: Path
     rules: dict = field(repr=False)
     layers: dict = field(repr=False)
+    drc_rules: dict = field(repr=False)  # the numbers that the kit's DRC deck reads
 
     @property
     def files(self):
@@ -44,21 +46,33 @@ class Kit:
 
     def rule(self, key):
         """A rule as a number: a length in um (the kit writes some as text with a SPICE scale, 0.15u), or a count."""
+        return self._number(self.rules, "rules", key)
+
+    def drc_rule(self, key):
+        """A rule as the kit's DRC deck reads it: a length in um, an area in um2, or a count."""
+        return self._number(self.drc_rules, "drc_rules", key)
+
+    def _number(self, rules, file_key, key):
         try:
-            raw = self.rules[key]
+            raw = rules[key]
         except KeyError:
-            raise KitError(f"kit {self.name} has no rule {key} in {self.files['rules']}") from None
+            raise KitError(f"kit {self.name} has no rule {key} in {self.files[file_key]}") from None
+        if isinstance(raw, bool) or not isinstance(raw, (str, int, float)):
+            raise KitError(f"kit {self.name} rule {key} = {raw!r} in {self.files[file_key]} is not a number")
         if isinstance(raw, str):
             scale = {"u": 1.0, "n": 1e-3, "m": 1e3}.get(raw[-1:], 1.0)
             text = raw[:-1] if raw[-1:] in "unm" else raw
             try:
                 return float(text) * scale
             except ValueError:
-                raise KitError(f"kit {self.name} rule {key} = {raw!r} is not a number") from None
+                raise KitError(f"kit {self.name} rule {key} = {raw!r} in {self.files[file_key]} is not a number") from None
         return float(raw)
 
     def rule_nm(self, key):
         return nm(self.rule(key))
+
+    def drc_rule_nm(self, key):
+        return nm(self.drc_rule(key))
 
     def layer(self, name, purpose="drawing"):
         key = f"{name}.{purpose}"
@@ -92,6 +106,19 @@ def _read_rules(path):
     return rules
 
 
+def _read_drc_rules(path):
+    try:
+        data = json.loads(path.read_text())
+    except OSError as error:
+        raise KitError(f"cannot read the kit's DRC rules file {path}: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise KitError(f"the kit's DRC rules file {path} is not valid JSON: {error}") from None
+    rules = data.get("drc_rules") if isinstance(data, dict) else None
+    if not isinstance(rules, dict) or not rules:
+        raise KitError(f"the kit's DRC rules file {path} has no drc_rules")
+    return rules
+
+
 def _read_layers(path):
     try:
         tree = ElementTree.parse(path)
@@ -121,4 +148,5 @@ def load(name=DEFAULT_KIT, root=None):
     files = KIT_FILES[name]
     rules = _read_rules(kit_dir / files["rules"])
     layers = _read_layers(kit_dir / files["layers"])
-    return Kit(name=name, root=kit_dir, rules=rules, layers=layers)
+    drc_rules = _read_drc_rules(kit_dir / files["drc_rules"])
+    return Kit(name=name, root=kit_dir, rules=rules, layers=layers, drc_rules=drc_rules)

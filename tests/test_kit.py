@@ -5,9 +5,9 @@ import pytest
 from porvane import kit as kits
 
 
-def fake_root(tmp_path, kit, rules=None, layers=None):
-    """A PDK_ROOT holding only the two kit files that the loader reads, optionally replaced."""
-    for key, text in (("rules", rules), ("layers", layers)):
+def fake_root(tmp_path, kit, rules=None, layers=None, drc_rules=None):
+    """A PDK_ROOT holding only the three kit files that the loader reads, optionally replaced."""
+    for key, text in (("rules", rules), ("layers", layers), ("drc_rules", drc_rules)):
         target = tmp_path / kit.name / kit.files[key]
         target.parent.mkdir(parents=True, exist_ok=True)
         if text is None:
@@ -34,6 +34,25 @@ def test_unknown_kit_is_refused():
         kits.load("nokit")
 
 
+def test_slit_and_mim_rules_come_from_the_drc_deck(kit):
+    assert kit.drc_rule_nm("Slt_c") == 30000
+    assert kit.drc_rule("Mim_gR") == 174800
+
+
+def test_drc_rule_missing_names_its_file(kit):
+    with pytest.raises(kits.KitError, match="no rule Mim_gR in libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"):
+        kits.Kit(kit.name, kit.root, kit.rules, kit.layers, {"Slt_c": 30.0}).drc_rule("Mim_gR")
+    with pytest.raises(kits.KitError, match="no rule Mim_gR in libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"):
+        kit.rule("Mim_gR")
+
+
+@pytest.mark.parametrize("value", ['"wide"', "true", "[30.0]"])
+def test_drc_rule_that_is_no_number(tmp_path, kit, value):
+    loaded = kits.load(kit.name, fake_root(tmp_path, kit, drc_rules=f'{{"drc_rules": {{"Slt_c": {value}}}}}'))
+    with pytest.raises(kits.KitError, match="Slt_c .* is not a number"):
+        loaded.drc_rule("Slt_c")
+
+
 def test_unknown_rule_and_layer_are_refused(kit):
     with pytest.raises(kits.KitError, match="no rule Nonesuch_a"):
         kit.rule("Nonesuch_a")
@@ -53,6 +72,10 @@ def test_copied_files_load(tmp_path, kit):
     (dict(layers=False), "cannot read the kit's layer file"),
     (dict(layers="<layer-properties><properties>"), "not valid XML"),
     (dict(layers="<layer-properties></layer-properties>"), "names no layers"),
+    (dict(drc_rules=False), "cannot read the kit's DRC rules file"),
+    (dict(drc_rules='{"drc_rules": {"Slt_c": 30.0'), "not valid JSON"),
+    (dict(drc_rules='{"drc_rules": {}}'), "has no drc_rules"),
+    (dict(drc_rules='[30.0]'), "has no drc_rules"),
 ])
 def test_missing_or_garbled_kit_file(tmp_path, kit, files, message):
     with pytest.raises(kits.KitError, match=message):
