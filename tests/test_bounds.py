@@ -2,6 +2,7 @@ import gdstk
 import pytest
 
 from porvane import build
+from porvane.draw import Drawing
 from porvane.primitives import MAX_SIDE, ParameterError, check_side, diff_route, guard_ring, mirror, pair, resistor_array
 from porvane.spice import Subckt
 
@@ -237,3 +238,73 @@ def test_ring_around_a_cell_without_an_estimate_is_refused(kit):
     with pytest.raises(ParameterError) as caught:
         guard_ring.validate(Ring("ring_t", "ptap", 0.5, around="cell_t"), kit, {"cell_t": Subckt("cell_t", ("X",))})
     assert caught.value.parameter == "around"
+
+
+# METAL WITHOUT SLITS
+
+# 4 x 0.42 + 3 x 9.44 um is exactly the 30 um of the kit's Slt_c; the width and spacing step by 10 nm, so the plane by 30
+@pytest.mark.parametrize("changes", [
+    dict(),
+    dict(path=[[0, 0], [60, 0], [60, 60]]),
+    dict(metal="Metal3", shield_metal="Metal1"),
+    dict(metal="Metal5", shield_metal="Metal4"),
+])
+def test_route_with_a_plane_as_wide_as_metal_without_slits_is_built(tmp_path, kit, changes):
+    p = Route(**{"name": "route_t", "path": [[0, 0], [40, 0]], "width": 0.42, "spacing": 9.44, **changes})
+    assert 4 * 420 + 3 * 9440 == kit.drc_rule_nm("Slt_c")
+    (gds, spice), = build.build([("diff_route", p)], tmp_path, kit)
+    assert gds.is_file() and spice.is_file()
+
+
+@pytest.mark.parametrize("p, parameter, wide", [
+    (Route("route_t", [[0, 0], [30.01, 0]], width=0.4, spacing=9.47), "spacing", "30.01 um wide"),
+    (Route("route_t", [[0, 0], [40, 0]], width=0.42, spacing=9.45), "spacing", "30.03 um wide"),
+    (Route("route_t", [[0, 0], [60, 0], [60, 60]], width=0.42, spacing=9.45), "spacing", "30.03 um wide"),
+    (Route("route_t", [[0, 0], [40, 0]], "Metal3", "Metal1", width=0.42, spacing=9.45), "spacing", "Metal1 shield plane"),
+    (Route("route_t", [[0, 0], [40, 0]], "Metal5", "Metal4", width=0.42, spacing=9.45), "spacing", "Metal4 shield plane"),
+    # at the least spacing of 0.24 um beside wide lines, 7.4 um lines alone make the plane 30.32 um
+    (Route("route_t", [[0, 0], [40, 0]], width=7.4, spacing=0.24), "width", "30.32 um wide"),
+])
+def test_route_with_a_plane_wider_than_metal_without_slits_is_refused(tmp_path, kit, p, parameter, wide):
+    error = refused(tmp_path, kit, ("diff_route", p))
+    assert wide in error.message and "over the 30 um that metal may be without slits" in error.message
+
+
+@pytest.mark.parametrize("kind", ["ptap", "ntap"])
+def test_ring_as_wide_as_metal_without_slits_is_built(tmp_path, kit, kind):
+    (gds, _), = build.build([("guard_ring", Ring("ring_t", kind, 30.0, inner=(0.0, 0.0, 1.0, 1.0)))], tmp_path, kit)
+    assert gds.is_file()
+
+
+@pytest.mark.parametrize("kind, width", [("ptap", 30.01), ("ptap", 30.005), ("ntap", 30.005)])
+def test_ring_wider_than_metal_without_slits_is_refused(tmp_path, kit, kind, width):
+    error = refused(tmp_path, kit, ("guard_ring", Ring("ring_t", kind, width, inner=(0.0, 0.0, 1.0, 1.0))))
+    assert error.parameter == "width"
+    assert "over the 30 um that metal may be without slits" in error.message
+
+
+def test_ring_around_a_cell_wider_than_metal_without_slits_is_refused(tmp_path, kit):
+    small = Pair("pair_t", "sg13_lv_nmos", 0.5, 0.13, 4)
+    error = refused(tmp_path, kit, ("pair", small), ("guard_ring", Ring("ring_t", "ptap", 30.005, around="pair_t")))
+    assert error.parameter == "width"
+
+
+# A tuned array's leg ports sit on heads as wide as its bars, 31 um here, and the ring's clearance makes their routes
+# out longer than 30 um
+WIDE_BARS = Array("res_t", 31.0, 0.5, 2, legs=2, step=2.0, switch_w=2.0, switch_l=0.13, switch_fingers=4)
+
+
+def test_ring_around_bars_wider_than_metal_without_slits_is_built(tmp_path, kit):
+    written = build.build([("resistor_array", WIDE_BARS), ("guard_ring", Ring("ring_t", "ptap", 1.0, around="res_t", clearance=30.0))],
+                          tmp_path, kit)
+    assert all(gds.is_file() for gds, _ in written)
+
+
+@pytest.mark.parametrize("pin, landing", [
+    ((0, 0, 31_000, 300), (500, 0, 30_500, 300)),          # cut down about its centre
+    ((0, 0, 30_000, 300), (0, 0, 30_000, 300)),            # as wide as the bound, kept
+    ((0, 0, 300, 30_005), (0, 0, 300, 30_000)),            # one step over, kept on the grid
+])
+def test_route_out_of_a_ring_starts_no_wider_than_metal_without_slits(kit, pin, landing):
+    assert guard_ring._landing(Drawing(kit, "ring_t"), pin) == landing
+

@@ -28,6 +28,15 @@ def check_side(cell, parameter, side_nm, what="the cell"):
     return side_nm
 
 
+def check_slit(cell, parameter, kit, width_nm, what):
+    """Refuse metal that would be wider than the kit lets metal be without slits (Slt_c of its DRC deck), naming the
+    parameter that drives it; width_nm is the metal's narrower side, or a safe upper estimate of it."""
+    most = kit.drc_rule_nm("Slt_c")
+    if width_nm > most:
+        raise ParameterError(cell, parameter, f"{what} would be {microns(width_nm)} um wide, over the {microns(most)} um that metal may be without slits")
+    return width_nm
+
+
 def microns(length_nm):
     """A length in nm written in um, to the nanometre."""
     return f"{length_nm / 1000:.3f}".rstrip("0").rstrip(".")

@@ -1,7 +1,7 @@
 from dataclasses import dataclass, replace
 
 from porvane.draw import Drawing, via_rules
-from porvane.primitives import ParameterError, check_side, microns, on_grid
+from porvane.primitives import ParameterError, check_side, check_slit, microns, on_grid
 from porvane.spice import Subckt
 
 SHIELD = "VSS"
@@ -128,6 +128,11 @@ def validate(params, kit, known=None):
     space = metal_space(kit, params.metal, width, max(runs))
     if spacing < space:
         raise ParameterError(name, "spacing", f"{microns(spacing)} um is under the {microns(space)} um that {params.metal} needs beside lines {microns(width)} um wide")
+
+    # The shield plane spans the whole bundle, four lines and three spaces, and the lines and walls are narrower
+    plane = 4 * width + 3 * spacing
+    check_slit(name, "spacing" if 4 * width + 3 * space <= kit.drc_rule_nm("Slt_c") else "width", kit, plane,
+               f"the {params.shield_metal} shield plane under lines {microns(width)} um wide and {microns(spacing)} um apart")
     tie_pitch = on_grid(name, "tie_pitch", params.tie_pitch, grid)
     if not TIE_PITCH_LEAST <= tie_pitch <= TIE_PITCH_MOST:
         raise ParameterError(name, "tie_pitch", f"{microns(tie_pitch)} um is outside {microns(TIE_PITCH_LEAST)} to {microns(TIE_PITCH_MOST)} um")

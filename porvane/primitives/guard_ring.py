@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from porvane.draw import DrawError, Drawing, grow, implant_margin, ring
 from porvane.kit import nm
-from porvane.primitives import MAX_SIDE, ParameterError, check_side, microns, on_grid
+from porvane.primitives import MAX_SIDE, ParameterError, check_side, check_slit, microns, on_grid
 from porvane.spice import Subckt
 
 KINDS = ("ptap", "ntap")
@@ -101,6 +101,7 @@ def validate(params, kit, known=None):
     width = on_grid(name, "width", params.width, grid)
     if width < minimum_width(kit):
         raise ParameterError(name, "width", f"{params.width} um is under the {minimum_width(kit) / 1000} um of one contacted tap")
+    check_slit(name, "width", kit, width, "the ring's Metal1")
     clearance = on_grid(name, "clearance", params.clearance, grid)
     floor = minimum_clearance(kit, params.kind, width)
     if clearance < floor:
@@ -220,6 +221,18 @@ def _route(pin, level, box, reach, obstacles):
     return None
 
 
+def _landing(drawing, pin):
+    """The part of a pin that its route starts from, no wider on either side than metal may be without slits, so the
+    strap that carries the pin's width out past the ring needs none."""
+    most = drawing.kit.drc_rule_nm("Slt_c")
+    box = list(pin)
+    for axis in (0, 1):
+        if pin[axis + 2] - pin[axis] > most:
+            start = drawing.snap((pin[axis] + pin[axis + 2]) // 2) - drawing.snap(most // 2)
+            box[axis], box[axis + 2] = start, start + drawing.snap(most)
+    return tuple(box)
+
+
 def _route_ports(drawing, guarded, ports, box, reach):
     kit = drawing.kit
     pins = _pins(guarded, kit)
@@ -232,6 +245,7 @@ def _route_ports(drawing, guarded, ports, box, reach):
     # Pins nearest an edge go first, so a long route does not block a short one
     for port in sorted(ports, key=lambda port: (min(_distances(pins[port][1], box).values()), port)):
         level, pin = pins[port]
+        pin = _landing(drawing, pin)
         found = _route(pin, level, box, reach, obstacles)
         if found is None:
             raise DrawError(f"{drawing.cell.name}: no straight route on Metal2 to Metal5 takes {port} out of {guarded.name}")
