@@ -3,10 +3,11 @@ import pytest
 
 from porvane import build
 from porvane.draw import Drawing
-from porvane.primitives import MAX_SIDE, ParameterError, check_side, diff_route, guard_ring, mirror, pair, resistor_array
+from porvane.primitives import MAX_SIDE, ParameterError, cap_array, check_side, diff_route, guard_ring, mirror, pair, resistor_array
 from porvane.spice import Subckt
 
 Array = resistor_array.ResistorArrayParams
+Caps = cap_array.CapArrayParams
 Pair = pair.PairParams
 Ring = guard_ring.GuardRingParams
 Route = diff_route.DiffRouteParams
@@ -308,3 +309,26 @@ def test_ring_around_bars_wider_than_metal_without_slits_is_built(tmp_path, kit)
 def test_route_out_of_a_ring_starts_no_wider_than_metal_without_slits(kit, pin, landing):
     assert guard_ring._landing(Drawing(kit, "ring_t"), pin) == landing
 
+
+# MIM IN ALL
+
+# 5 x 8 places of 60.8 um by 71.875 um hold exactly the kit's 174800 um2
+MIM_BOUND = dict(w=60.8, l=71.875, groups=[8, 10], columns=3)
+
+
+def test_array_with_as_much_mim_as_the_kit_allows_is_built(tmp_path, kit):
+    p = Caps("cap_t", **MIM_BOUND)
+    assert 40 * 60.8 * 71.875 == kit.drc_rule("Mim_gR")
+    (gds, spice), = build.build([("cap_array", p)], tmp_path, kit)
+    assert spice.read_text().count(" cap_cmim ") == 40
+
+
+@pytest.mark.parametrize("p, parameter, words", [
+    (Caps("cap_t", 75.0, 75.0, [1, 2], 1, dummies=2), "dummies", "35 units of 5625 um2, dummies included, hold 196875 um2"),
+    (Caps("cap_t", **{**MIM_BOUND, "l": 71.88}), "l", "40 units of 4370.304 um2, dummies included, hold 174812.16 um2 of MIM, over the 174800 um2"),
+    (Caps("cap_t", 75.0, 2.4, [394, 396], 10), "w", "972 units of 180 um2, dummies included, hold 174960 um2"),  # l at its least
+])
+def test_array_with_more_mim_than_the_kit_allows_is_refused(tmp_path, kit, p, parameter, words):
+    error = refused(tmp_path, kit, ("cap_array", p))
+    assert error.parameter == parameter
+    assert words in error.message

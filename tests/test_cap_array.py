@@ -4,6 +4,7 @@ import pytest
 from parameter_sets import parameter_sets
 from pin_labels import labels_on_pins
 from porvane import build
+from porvane.draw import Drawing
 from porvane.primitives import ParameterError, cap_array
 
 GOOD = dict(name="cap_t", w=5.0, l=5.0, groups=[4, 4], columns=4)
@@ -34,7 +35,7 @@ def sets():
     (dict(groups=[1, 3, 4], columns=4), "groups", "odd"),  # two groups would need the one centre
     (dict(groups=[4, 4], columns=3), "columns", "whole rows"),
     (dict(columns=0), "columns", "at least 1"),
-    (dict(dummies=0), "dummies", "at least 1"),
+    (dict(dummies=0), "dummies", "must be a whole number of at least 1, not 0"),
 ])
 def test_refused_with_the_parameter_named_and_nothing_written(tmp_path, kit, changes, parameter, words):
     with pytest.raises(ParameterError) as caught:
@@ -111,6 +112,37 @@ def test_netlist_has_every_unit_and_every_dummy(kit):
     assert " m=" not in text
 
 
+# 32 groups of two units and one of one: groups 27 to 32 once took the letters after Z ([ to `), and group 33 took a,
+# so its ports Ta and Ba clashed with TA and BA when case does not count
+MANY_GROUPS = dict(w=2.4, l=2.4, groups=[2] * 32 + [1], columns=1)
+
+
+def test_group_names_run_on_as_spreadsheet_columns():
+    assert [cap_array.group_name(group) for group in (0, 1, 25, 26, 27, 51, 52, 701, 702)] == \
+        ["A", "B", "Z", "AA", "AB", "AZ", "BA", "ZZ", "AAA"]
+
+
+def test_ports_of_many_groups_are_names_distinct_when_case_does_not_count(tmp_path, kit):
+    p = params(**MANY_GROUPS)
+    ports = cap_array.ports(p)
+    assert len(ports) == 2 * 33 + 1
+    assert all(port.isidentifier() and port.isalnum() for port in ports)
+    assert len({port.casefold() for port in ports}) == len(ports)
+    assert ports[-3:] == ("TAG", "BAG", "VSS")
+    (_, spice), = build.build([("cap_array", p)], tmp_path, kit)
+    assert spice.read_text().splitlines()[0] == f".subckt cap_t {' '.join(ports)}"
+
+
+def test_ports_of_the_built_sets_keep_their_names(kit, sets):
+    assert cap_array.ports(sets["cap_pn_8"]) == ("TA", "BA", "TB", "BB", "VSS")
+    assert cap_array.ports(sets["cap_4x4x8"]) == ("TA", "BA", "TB", "BB", "TC", "BC", "VSS")
+
+
+def test_odd_groups_are_named_by_their_letters(kit):
+    with pytest.raises(ParameterError, match="groups AA, AB have odd unit counts"):
+        cap_array.validate(params(groups=[2] * 26 + [1, 1], columns=1), kit)
+
+
 # LAYOUT
 
 def test_every_port_is_labelled_on_a_pin(tmp_path, kit):
@@ -174,3 +206,22 @@ def test_estimated_extent_holds_the_drawn_cell(tmp_path, kit, changes):
     library = gdstk.read_gds(str(tmp_path / "gds" / "cap_t.gds"))
     (x0, y0), (x1, y1) = next(cell for cell in library.cells if cell.name == "cap_t").bounding_box()
     assert (width, height) == (round((x1 - x0) * 1000), round((y1 - y0) * 1000))
+
+
+# BRIDGES BETWEEN DUMMIES
+
+@pytest.mark.parametrize("low, high, band", [
+    (-600, 29_400, (-600, 29_400)),       # a plate as tall as metal may be without slits is bridged whole
+    (-600, 29_405, (-600, 29_400)),       # one grid step taller, and the bridge stops 5 nm short of its top
+    (-600, 75_600, (22_500, 52_500)),     # the largest plate, bridged 30 um about its MIM's centre
+])
+def test_bridge_is_no_taller_than_metal_without_slits(kit, low, high, band):
+    assert cap_array.band(Drawing(kit, "cap_t"), low, high, (low + high) // 2 // 5 * 5) == band
+
+
+# 13 groups make channels 30.12 um wide between the columns, so the bridges of dummies 30.005 um tall needed slits
+@pytest.mark.parametrize("l", [28.8, 28.805, 75.0])
+def test_dummies_with_wide_channels_and_tall_plates_are_bridged(tmp_path, kit, l):
+    p = params(w=2.4, l=l, groups=[2] * 12 + [1], columns=5)
+    (gds, spice), = build.build([("cap_array", p)], tmp_path, kit)
+    assert gds.is_file() and spice.read_text().count(" VSS VSS cap_cmim ") == 7 * 7 - 25

@@ -45,7 +45,7 @@ def microns(length_nm):
 def whole(cell, parameter, number, least):
     """Refuse a count that is not a whole number of at least least."""
     if not isinstance(number, int) or isinstance(number, bool) or number < least:
-        raise ParameterError(cell, parameter, f"{number!r} is not a whole number of at least {least}")
+        raise ParameterError(cell, parameter, f"must be a whole number of at least {least}, not {number!r}")
 
 
 def on_grid(cell, parameter, value_um, grid_nm):

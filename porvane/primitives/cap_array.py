@@ -44,7 +44,14 @@ class Sizes:
 
 
 def group_name(group):
-    return chr(ord("A") + group)
+    """Letters of a group as a spreadsheet names its columns: A to Z, then AA, AB and on, so that every port stays a
+    plain name, distinct from the others when case does not count."""
+    name = ""
+    number = group + 1
+    while number:
+        number, letter = divmod(number - 1, 26)
+        name = chr(ord("A") + letter) + name
+    return name
 
 
 def top(group):
@@ -111,6 +118,7 @@ def validate(params, kit, known=None):
     rows = total // params.columns
     check_units(params, rows)
     extent = check_extent(params, kit, w, l, rows)
+    check_mim(params, kit, w, l, rows)
     return Sizes(w, l, params.columns, rows, placement(tuple(groups), params.columns, rows), extent)
 
 
@@ -121,6 +129,24 @@ def check_units(params, rows):
     if units > MAX_UNITS:
         parameter = "dummies" if (params.columns + 2) * (rows + 2) <= MAX_UNITS else "groups"
         raise ParameterError(params.name, parameter, f"{params.columns} x {rows} units in {params.dummies} rings of dummies make {units} units, over the {MAX_UNITS} that an array may hold")
+
+
+def check_mim(params, kit, w, l, rows):
+    """Refuse an array whose units, dummies included, hold more MIM than the kit allows in all (Mim_gR of its DRC deck),
+    naming the first of the dummies, l and w whose least value would bring the array within it, else the groups."""
+    most = kit.drc_rule("Mim_gR")
+    least = max(kit.rule_nm("cmim_minLW"), UNIT_LEAST)
+
+    def area(dummies, w, l):
+        return (params.columns + 2 * dummies) * (rows + 2 * dummies) * w * l / 1e6
+
+    found = area(params.dummies, w, l)
+    if found > most:
+        trials = (("dummies", area(1, w, l)), ("l", area(params.dummies, w, least)), ("w", area(params.dummies, least, l)))
+        parameter = next((parameter for parameter, trial in trials if trial <= most), "groups")
+        units = (params.columns + 2 * params.dummies) * (rows + 2 * params.dummies)
+        raise ParameterError(params.name, parameter, f"{units} units of {w * l / 1e6:.9g} um2, dummies included, hold {found:.9g} um2 of MIM, "
+                                                     f"over the {most:g} um2 that the kit allows in all")
 
 
 def channel_lines(groups):
@@ -314,6 +340,12 @@ def draw_dummy_ring(drawing, frame):
     def dummy(column, row):
         return 0 <= column < frame.columns and 0 <= row < frame.rows and not frame.active(column, row)
 
+    # A bridge between two columns is as tall as the plates it joins, but no taller than metal may be without slits,
+    # because the channel under it can be wider than that too
+    centre = drawing.snap((mim[1] + mim[3]) // 2)
+    low, high = band(drawing, plate[1], plate[3], centre)
+    top_low, top_high = band(drawing, plate_top[1], plate_top[3], centre)
+
     for column in range(frame.columns):
         for row in range(frame.rows):
             if not dummy(column, row):
@@ -321,8 +353,8 @@ def draw_dummy_ring(drawing, frame):
             x, y = frame.origin(column, row)
             if dummy(column + 1, row):
                 right_x = x + frame.pitch_x
-                drawing.rect("Metal5", (x + plate[2] - kit.grid_nm, y + plate[1], right_x + plate[0] + kit.grid_nm, y + plate[3]))
-                bridge = (x + plate_top[2] - kit.grid_nm, y + plate_top[1], right_x + plate_top[0] + kit.grid_nm, y + plate_top[3])
+                drawing.rect("Metal5", (x + plate[2] - kit.grid_nm, y + low, right_x + plate[0] + kit.grid_nm, y + high))
+                bridge = (x + plate_top[2] - kit.grid_nm, y + top_low, right_x + plate_top[0] + kit.grid_nm, y + top_high)
                 drawing.rect("TopMetal1", bridge)
                 top_vias(drawing, bridge, (x + mim[2] + keep_clear, y + mim[1], right_x + mim[0] - keep_clear, y + mim[3]))
             if dummy(column, row + 1):
@@ -331,6 +363,15 @@ def draw_dummy_ring(drawing, frame):
                 bridge = (x + plate_top[0], y + plate_top[3] - kit.grid_nm, x + plate_top[2], above_y + plate_top[1] + kit.grid_nm)
                 drawing.rect("TopMetal1", bridge)
                 top_vias(drawing, bridge, (x + mim[0], y + mim[3] + keep_clear, x + mim[2], above_y + mim[1] - keep_clear))
+
+
+def band(drawing, low, high, centre):
+    """The span from low to high, cut down about centre to the most that metal may be wide without slits."""
+    most = drawing.snap(drawing.kit.drc_rule_nm("Slt_c"))
+    if high - low <= most:
+        return low, high
+    start = max(low, min(centre - drawing.snap(most // 2), high - most))
+    return start, start + most
 
 
 def top_vias(drawing, bridge, gap):
