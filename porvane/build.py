@@ -2,6 +2,7 @@ import argparse
 import re
 import sys
 import tomllib
+from contextlib import contextmanager
 from pathlib import Path
 
 import gdstk
@@ -66,33 +67,48 @@ def each_spec(spec):
     return spec if isinstance(spec, tuple) else (spec,)
 
 
-def build(cells, out="build", kit=None):
+@contextmanager
+def named(generator, source):
+    """A cell's refusal or drawing error, naming the generator and, when known, the file that the cell came from."""
+    where = f"{source}: {generator}" if source is not None else generator
+    try:
+        yield
+    except ParameterError as error:
+        raise ParameterError(f"{where} {error.cell}", error.parameter, error.message) from None
+    except DrawError as error:
+        raise DrawError(f"{where} {error}") from None
+
+
+def build(cells, out="build", kit=None, sources=None):
     """Validate every cell, make the missing cores in one call, then write GDS and SPICE.
 
-    A cell may place cells listed before it, by name."""
+    A cell may place cells listed before it, by name. sources names the file of each cell, for the errors."""
     kit = kit or kits.load()
+    sources = sources or [None] * len(cells)
     plans = []
     known = {}
-    for generator, params in cells:
-        if not NAME.fullmatch(params.name) or params.name in known:
-            raise ParameterError(params.name, "name", "must be a new identifier of letters, digits and underscores")
-        module = GENERATORS[generator]
-        sizes = module.validate(params, kit, known)
-        known[params.name] = module.netlist(params, sizes)
-        known[params.name].extent = sizes.extent
-        plans.append((module, params, sizes, module.core_spec(params, sizes)))
+    for (generator, params), source in zip(cells, sources):
+        with named(generator, source):
+            if not NAME.fullmatch(params.name) or params.name in known:
+                raise ParameterError(params.name, "name", "must be a new identifier of letters, digits and underscores")
+            module = GENERATORS[generator]
+            sizes = module.validate(params, kit, known)
+            known[params.name] = module.netlist(params, sizes)
+            known[params.name].extent = sizes.extent
+            plans.append((module, params, sizes, module.core_spec(params, sizes), generator, source))
     paths = cores.ensure(kit, {spec for plan in plans for spec in each_spec(plan[3])}, Path(out) / "cores")
     drawn = {}
-    for module, params, sizes, spec in plans:
+    for module, params, sizes, spec, generator, source in plans:
         if isinstance(spec, tuple):
             core = tuple(cores.load(paths[one], one.key) for one in spec)
         else:
             core = cores.load(paths[spec], spec.key) if spec is not None else None
-        drawn[params.name] = module.draw(params, sizes, kit, core, drawn)
+        with named(generator, source):
+            drawn[params.name] = module.draw(params, sizes, kit, core, drawn)
 
     # Files only once every cell is drawn, so a refused cell leaves none
     written = []
-    for module, params, sizes, spec in plans:
+    for module, params, sizes, *_ in plans:
         cell = drawn[params.name]
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(cell, *cell.dependencies(True))
@@ -111,9 +127,14 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+", help="parameter files (TOML)")
     parser.add_argument("--out", default="build")
     args = parser.parse_args(argv)
-    cells = [cell for path in args.cells for cell in read_cells(path)]
+    cells = []
+    sources = []
+    for path in args.cells:
+        read = read_cells(path)
+        cells += read
+        sources += [path] * len(read)
     try:
-        written = build(cells, args.out)
+        written = build(cells, args.out, sources=sources)
     except (ParameterError, kits.KitError, cores.CoreError, DrawError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

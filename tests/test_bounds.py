@@ -268,6 +268,7 @@ def test_route_with_a_plane_as_wide_as_metal_without_slits_is_built(tmp_path, ki
 ])
 def test_route_with_a_plane_wider_than_metal_without_slits_is_refused(tmp_path, kit, p, parameter, wide):
     error = refused(tmp_path, kit, ("diff_route", p))
+    assert str(error).startswith(f"diff_route route_t: parameter {parameter}: ")
     assert wide in error.message and "over the 30 um that metal may be without slits" in error.message
 
 

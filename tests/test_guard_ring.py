@@ -81,7 +81,7 @@ def test_draw_failure_leaves_no_file(tmp_path, kit, monkeypatch):
     def refuse(*args):
         raise DrawError("refused")
     monkeypatch.setattr(guard_ring, "draw", refuse)
-    with pytest.raises(DrawError):
+    with pytest.raises(DrawError, match="^guard_ring refused$"):
         build.build([("pair", PAIR), ("guard_ring", around())], tmp_path, kit)
     assert not (tmp_path / "gds").exists()
 

@@ -75,3 +75,40 @@ def test_whole_number_is_taken_where_a_number_is_expected(tmp_path):
     (_, pair), (_, mirror) = build.read_cells(path)
     assert pair.w == 2 and pair.fingers == 4
     assert mirror.ratio == [1, 2]
+
+
+# REFUSED VALUES, AMONG SEVERAL FILES
+
+GOOD_PAIR = '[[pair]]\nname = "pair_good"\ndevice = "sg13_lv_nmos"\nw = 2.0\nl = 0.5\nfingers = 4\n'
+
+
+def refused_among(paths, out):
+    """The one line that the build printed on refusing a cell of one of several files, after checking that it wrote nothing."""
+    result = subprocess.run([sys.executable, "-m", "porvane.build", *map(str, paths), "--out", str(out)], capture_output=True, text=True)
+    assert result.returncode == 1 and result.stdout == ""
+    assert not (out / "gds").exists() and not (out / "spice").exists()
+    line, = result.stderr.splitlines()
+    return line
+
+
+@pytest.mark.parametrize("cell, message", [
+    ('[[pair]]\nname = "pair_bad"\ndevice = "sg13_lv_nmos"\nw = 2.002\nl = 0.5\nfingers = 4\n',
+     "pair pair_bad: parameter w: 2.002 um is off the 5 nm grid"),
+    ('[[guard_ring]]\nname = "ring_bad"\nkind = "ptap"\nwidth = 30.005\ninner = [0, 0, 1, 1]\n',
+     "guard_ring ring_bad: parameter width: the ring's Metal1 would be 30.005 um wide"),
+])
+@pytest.mark.parametrize("bad_first", [False, True])
+def test_refused_value_names_its_file_and_generator(tmp_path, cell, message, bad_first):
+    good, bad = tmp_path / "good.toml", tmp_path / "bad.toml"
+    good.write_text(GOOD_PAIR)
+    bad.write_text(cell)
+    line = refused_among([bad, good] if bad_first else [good, bad], tmp_path / "out")
+    assert line.startswith(f"error: {bad}: {message}")
+
+
+def test_repeated_name_is_refused_in_the_file_that_repeats_it(tmp_path):
+    first, second = tmp_path / "first.toml", tmp_path / "second.toml"
+    first.write_text(GOOD_PAIR)
+    second.write_text(GOOD_PAIR)
+    line = refused_among([first, second], tmp_path / "out")
+    assert line.startswith(f"error: {second}: pair pair_good: parameter name: must be a new identifier")

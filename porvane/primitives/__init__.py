@@ -9,6 +9,7 @@ class ParameterError(ValueError):
 
     def __init__(self, cell, parameter, message):
         super().__init__(f"{cell}: parameter {parameter}: {message}")
+        self.cell = cell
         self.parameter = parameter
         self.message = message
 
