@@ -26,7 +26,7 @@ Layout
 * Each matched unit joins its bottom plate to its group's bottom line by a Metal5 tab along the plate's lower edge, with Via4, a Metal4 pad and Via3 down to the line. Its top plate joins its group's top line by a TopMetal1 tab (1.64 um wide) along the plate's upper edge, with TopVia1, a Metal5 pad, Via4, a Metal4 pad and Via3. Every unit of every group has the same two tabs.
 * The column pitch keeps TopMetal1's 1.64 um space between the last top tab and the next column's top plate.
 * Below the array, one horizontal Metal2 trunk for each net joins that net's lines from every channel through Via2, tops above the VSS trunk and bottoms below it. Each trunk runs left past the array to its pin.
-* The dummy units form ``dummies`` rings around the grid. Every dummy's Metal5 and TopMetal1 plates are joined to its dummy neighbours' plates by bridges of both metals, and TopVia1 cuts in the bridges, at least 0.6 um from any MIM, tie the two plates together. The VSS shield lines meet the dummy rows' Metal5 above and below the grid through a via stack, so both plates of every dummy are on VSS.
+* The dummy units form ``dummies`` rings around the grid. Every dummy's Metal5 and TopMetal1 plates are joined to its dummy neighbours' plates by bridges of both metals, and TopVia1 cuts in the bridges, at least 0.6 um from any MIM, tie the two plates together. A bridge between two columns spans the channel, which is 4.12 um plus 2 um for each group wide, so a bridge as tall as a plate over 30 um would be metal wider than the kit allows without slits (Slt.c). Such a bridge is cut to 30 um, centred on the MIM. One bridge of 30 um ties the plates as well as a taller one, and plates up to 28.8 um are bridged over their whole height, as before. The VSS shield lines meet the dummy rows' Metal5 above and below the grid through a via stack, so both plates of every dummy are on VSS.
 * The array has no substrate tie of its own. VSS is a metal net, which the filter ties to its ground.
 
 The VSS shield line between the bottom lines and the top lines takes the coupling that would otherwise join one group's top plate to another group's bottom plate. Such a coupling works against the sense of the capacitors: in a fully differential integrator it subtracts from the integrating capacitance. Without the shield, the line of one group's bottom plate ran beside the line of another group's top plate in every channel (design review, CA1).
@@ -42,15 +42,15 @@ Ports
      - function
    * - TA, TB, ...
      - Metal2
-     - top plate of group A, B, ... (the virtual-ground side)
+     - top plate of group A, B, ..., Z, AA, AB, ... (the virtual-ground side)
    * - BA, BB, ...
      - Metal2
-     - bottom plate of group A, B, ... (the op-amp-output side)
+     - bottom plate of group A, B, ..., Z, AA, AB, ... (the op-amp-output side)
    * - VSS
      - Metal2
      - every plate of the dummy units and the shield lines
 
-The subcircuit's ports come in the order TA BA TB BB ... VSS.
+The subcircuit's ports come in the order TA BA TB BB ... VSS. Groups past the 26th are lettered as spreadsheet columns are, so every port is a plain name and stays distinct from the others when case does not count, as LVS reads them. Before this, group 27 and on were lettered with the characters that follow Z and then in lower case, and an array of 33 groups named a port twice.
 
 Parameters
 ----------
@@ -72,14 +72,14 @@ Parameters
      - under one, or not dividing the total of units
    * - dummies
      - rings of dummy units around the grid
-     - under one
+     - under one, or a total MIM area, dummies included, over the kit's 174,800 um2 (MIM.gR, read from the kit's DRC rule file)
 
 Under 2.4 um the kit's core has one Vmim cut across that side, and its TopMetal1 plate is then 1.26 um wide, under TopMetal1's minimum width of 1.64 um. Two cuts need 2 x 0.36 + 2 x 0.42 + 0.84 um, which is 2.4 um. A set at 2.4 um square and a set at 75 um square (the kit's largest MIM area) passed signoff's drc and lvs in a scratch configuration while the generator was written.
 
 Bounds
 ~~~~~~
 
-An array holds at most 1024 units, dummies included, and no side of the cell may exceed 1 mm, the bound that every primitive shares. The filter's integrating capacitors of 150 to 400 fF a half take 8 to 24 units of 4 to 5 um in two groups, 64 places or fewer with one ring of dummies. An array of exactly 1024 units of 2.4 um (two groups of 450 in 30 columns and one ring) made a GDS of 0.74 MB and passed drc, lvs and pex in a scratch signoff run in 8 s of check time. Both bounds are checked from the parameters before any core is made or file written. The column and row pitches follow from the parameters alone, the column pitch taking the core's top plate at the most it reaches past its MIM (60 nm), so the extent computed before drawing is the drawn cell's (``tests/test_cap_array.py``). A count past the bound names dummies where one ring would bring it within, and groups otherwise. A side past the bound names w or l where one column or one row is already too long, and columns otherwise.
+An array holds at most 1024 units, dummies included, and no side of the cell may exceed 1 mm, the bound that every primitive shares. The filter's integrating capacitors of 150 to 400 fF a half take 8 to 24 units of 4 to 5 um in two groups, 64 places or fewer with one ring of dummies. An array of exactly 1024 units of 2.4 um (two groups of 450 in 30 columns and one ring) made a GDS of 0.74 MB and passed drc, lvs and pex in a scratch signoff run in 8 s of check time. Both bounds are checked from the parameters before any core is made or file written. The column and row pitches follow from the parameters alone, the column pitch taking the core's top plate at the most it reaches past its MIM (60 nm), so the extent computed before drawing is the drawn cell's (``tests/test_cap_array.py``). A count past the bound names dummies where one ring would bring it within, and groups otherwise. The MIM of every unit, dummies included, may not exceed the kit's total of 174,800 um2. A refusal names dummies, l or w, the first whose least value would bring the array within it, and groups otherwise. An array of exactly 174,800 um2 (w 60.8, l 71.875, groups [8, 10], 3 columns) passed drc, lvs and pex alone in a scratch signoff run made for the repair. signoff's drc adds up the MIM of every cell that one run judges, so arrays that each pass can still fail MIM.gR together. The three shipped arrays hold about 2,600 um2 in all. A side past the bound names w or l where one column or one row is already too long, and columns otherwise.
 
 Cells and figures
 -----------------

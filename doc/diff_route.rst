@@ -57,7 +57,7 @@ Parameters
      - 5.0
      - um, 1 to 10, the most between two neighbouring ties along a shield line, across its corners too. On a bent path it must be at least twice the corner clearance (the width plus 0.22 um) plus a tie (0.29 um) plus 1 um and a grid step: 2.135 um for 0.2 um lines, 2.535 um for 0.4 um lines and 5.735 um for 2 um lines (design review, DF6)
 
-The width and the spacing take a 10 nm step because the lines' edges fall at half a width and at half a pitch from the centreline. A set outside any bound is refused with the parameter named, before any file is written.
+The width and the spacing take a 10 nm step because the lines' edges fall at half a width and at half a pitch from the centreline. The plane spans four widths and three spacings, and metal wider than 30 um needs slits (Slt.c, read from the kit's DRC rule file), so a bundle wider than 30 um is refused. The refusal names spacing, or width where the least spacing would still leave the bundle too wide. A bundle of exactly 30 um (0.42 um lines 9.44 um apart) passed drc and pex on a straight path, a bent path and planes on Metal1 and Metal4 in a scratch signoff run made for the repair. A set outside any bound is refused with the parameter named, before any file is written.
 
 Turns and length
 ~~~~~~~~~~~~~~~~

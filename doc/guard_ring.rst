@@ -15,7 +15,7 @@ The ring is four overlapping side boxes, with the corners owned by the bottom an
 The guarded box is given in one of two ways:
 
 * ``inner``: a box in the cell's coordinates, left empty for whatever the caller places in it. A composite cell such as the op-amp draws its own ring this way through ``guard_ring.draw_ring``.
-* ``around``: a cell listed earlier in the same parameter file. It is placed at the origin, and its extent, widened to the 5 nm grid, is the guarded box. Every port of that cell is then brought out across the ring: a straight strap from its pin to 0.5 um past the ring's outermost layer, on the pin's own metal or the lowest free metal above it (Metal2 at least, with a via stack on the pin), towards the nearest edge whose path keeps 0.3 um from other metal of the guarded cell and from the straps already drawn. Pins nearest an edge are routed first. The new pin sits at the outer end of the strap. A port that no straight route on Metal2 to Metal5 can take out is refused with its name.
+* ``around``: a cell listed earlier in the same parameter file. It is placed at the origin, and its extent, widened to the 5 nm grid, is the guarded box. Every port of that cell is then brought out across the ring: a straight strap from its pin to 0.5 um past the ring's outermost layer, on the pin's own metal or the lowest free metal above it (Metal2 at least, with a via stack on the pin), towards the nearest edge whose path keeps 0.3 um from other metal of the guarded cell and from the straps already drawn. A strap is as wide as its pin, but no wider than 30 um, the widest metal that needs no slit (Slt.c, read from the kit's DRC rule file): from a wider pin it starts on the middle 30 um. A ring around a tuned resistor array with 31 um bars drew straps 30.96 by 33 um before this bound, and failed Slt.c.M2. Pins nearest an edge are routed first. The new pin sits at the outer end of the strap. A port that no straight route on Metal2 to Metal5 can take out is refused with its name.
 
 The netlist places the guarded cell as one instance and adds the ring's net as a port. When the ring's net is a port of the guarded cell (a substrate ring around an NMOS pair is the pair's own body), the ring adds no port and that port is not routed out, because the ring's pin already carries it.
 
@@ -58,7 +58,7 @@ Parameters
      - any other word
    * - width
      - width of the diffusion, contacts and Metal1, um
-     - off the 5 nm grid, under 0.30 um (one contact with its Activ enclosure, Cnt.a plus twice Cnt.c), or a tap area over 5000 um2
+     - off the 5 nm grid, under 0.30 um (one contact with its Activ enclosure, Cnt.a plus twice Cnt.c), over 30 um, the widest Metal1 that needs no slit (Slt.c, read from the kit's DRC rule file), or a tap area over 5000 um2
    * - clearance
      - space from the guarded box to the ring's diffusion, um (default 1.0)
      - off the grid, or under what keeps the ring clean against any layer but pSD drawn up to the box's edge: 0.24 um for ptap (NW.f), 0.86 um for ntap (NW.e plus NW.b), and at least the Metal1 space that the ring's width calls for (M1.e, M1.f). A ptap ring around a cell is also refused under the least clearance from the cell's own pSD (0.35 um around an NMOS pair, see above). Around an inner box the generator cannot see the caller's pSD, so the caller must keep that pSD the same space from the ring.

@@ -15,7 +15,7 @@ Geometry is drawn with gdstk. Device cores (MOS, rppd and cap_cmim) come from th
 | diff_route | route_straight, route_bends, route_long, route_narrow | a P and an N line on one metal along a path of straight runs and right-angle corners, a VSS shield line on each side of them on the same metal, a VSS shield plane under the whole bundle on a lower metal, and under each shield line a wall on every metal between; each shield line tied to the plane by cuts on every run, at most a given pitch apart along the line (1 to 10 um, and on a bent path at least what its corners allow); P and N labelled at both ends, VSS once at the start. The cell holds no device (datasheet: Shielded differential route) |
 | guard_ring | ring_ptap_pair_p8, ring_ntap_pair_n4, ring_ptap_pair_n8_2row, ring_ptap_pair_n4 | one continuous ptap or NWell ntap ring of diffusion, contacts and Metal1 around a box or a cell, the cell's ports brought out across it on Metal2 or higher (datasheet: Guard ring) |
 
-Each generator checks its parameter set before anything is drawn. A set that it cannot draw clean (off the 5 nm grid, past a kit limit, a cell over 1 mm on a side or over its generator's count of units, fingers or bars, a pair pattern without a common centroid, a substrate ring on a net other than the substrate's, a route whose runs are too short for a tie or come too close to each other) is refused with the parameter named, and no file is written. A parameter file that is not valid TOML, or a value of the wrong type, is refused in one line that names the file, the cell and the parameter.
+Each generator checks its parameter set before anything is drawn. A set that it cannot draw clean (off the 5 nm grid, past a kit limit, a cell over 1 mm on a side or over its generator's count of units, fingers or bars, a pair pattern without a common centroid, a substrate ring on a net other than the substrate's, a route whose runs are too short for a tie or come too close to each other, metal that would be wider than the kit allows without slits, a capacitor array holding more MIM than the kit allows in all) is refused with the parameter named, and no file is written. The slit width and the MIM total are read from the kit's DRC rule file, as the other rules are read from its PCell rule file. Every refusal, and a parameter file that is not valid TOML or a value of the wrong type, is one line that names the file, the generator, the cell and the parameter.
 
 Our own layout checks read the GDS with klayout.db, and `make checks` runs them after the build:
 
