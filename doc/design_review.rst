@@ -394,3 +394,78 @@ The work of *gm/ID tables, the output-stack study and the joint budget* (doc/bud
      - low
      - The case was run again alone (39 s). A limit in seconds fails a sound run whenever the cores are shared, so ``ngspice.run`` and the cascade's runs no longer set one, and ngspice's own iteration limits end a run that does not converge.
      - ``stack run`` of both_2 at ss_cold, run again; the whole test suite after the change.
+
+Repairs from the fourth review
+------------------------------
+
+A fourth review built random and probing parameter sets of every release-1 generator with the project's own build and judged them with ``signoff run --only drc,lvs,pex`` and the project's checks, then used the library as a new user would and read the budget engine. Every case below held at 1acdb22 and was repaired on the repair branch merged at 01329bb. Each generator case was first reproduced in a scratch signoff configuration (the five sets of the review and the ring around wide bars), and after the repair the sets at each new bound passed drc and pex in a scratch signoff run of 14 cells, with lvs passing on every cell that holds a device. The routes and the rings around a plain box hold none, and signoff's lvs refuses them, as it does the shipped routes. The slit width (Slt_c, 30 um) and the MIM total (Mim_gR, 174,800 um2) are read from the DRC deck's own rule file under the kit, which signoff's drc reads too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - FR1
+     - A route's shield plane spans four line widths and three spacings, and neither had an upper bound. At 0.4 um lines 9.47 um apart the plane was 30.01 um wide and failed Slt.c.M2, and planes on Metal1 and Metal4 and bent paths failed the same way.
+     - medium
+     - A bundle wider than Slt_c is refused, naming spacing, or width where the least spacing would not bring it within.
+     - ``test_route_with_a_plane_wider_than_metal_without_slits_is_refused`` and ``test_route_with_a_plane_as_wide_as_metal_without_slits_is_built`` (``tests/test_bounds.py``); 0.42 um lines 9.44 um apart on straight and bent paths and on Metal1 and Metal4 planes in the scratch run.
+   * - FR2
+     - A guard ring 30.01 um wide failed Slt.c.M1, ptap and ntap, around a box and around a pair. The tap-area bound let the width pass 30 um around a small box.
+     - medium
+     - A width over Slt_c is refused, naming width.
+     - ``test_ring_wider_than_metal_without_slits_is_refused``, ``test_ring_around_a_cell_wider_than_metal_without_slits_is_refused`` and ``test_ring_as_wide_as_metal_without_slits_is_built`` (``tests/test_bounds.py``); rings 30 um wide in the scratch run.
+   * - FR3
+     - Found while bounding every metal. A ring around a tuned resistor array with 31 um bars carried each pin's full width out past the ring, in Metal2 straps of 30.96 by 33.02 um and 30.96 by 42.7 um, and failed Slt.c.M2.
+     - medium
+     - A strap starts on at most Slt_c of its pin, centred on it. The other metals of the pair, the mirror, the resistor array and the capacitor array were read against the bound, and outside a MIM none is wider than 1.64 um in its narrower direction whatever the parameters (the capacitor array's TopMetal1 tabs), so they carry no bound of their own.
+     - ``test_route_out_of_a_ring_starts_no_wider_than_metal_without_slits`` and ``test_ring_around_bars_wider_than_metal_without_slits_is_built`` (``tests/test_bounds.py``); that ring in the scratch runs before and after the repair.
+   * - FR4
+     - A capacitor array of 33 groups lettered group 27 to 32 with the characters after Z and group 33 with a lower-case a, so its ports Ta and Ba clashed with TA and BA once case is ignored, and signoff's lvs and pex stopped.
+     - medium
+     - Groups are lettered as spreadsheet columns (A to Z, then AA, AB and on), so every port is a plain name, distinct when case does not count. The shipped arrays keep their port names.
+     - ``test_group_names_run_on_as_spreadsheet_columns``, ``test_ports_of_many_groups_are_names_distinct_when_case_does_not_count`` and ``test_ports_of_the_built_sets_keep_their_names`` (``tests/test_cap_array.py``); the 33-group array in the scratch run.
+   * - FR5
+     - 35 units of 75 by 75 um (groups [1, 2] with two rings of dummies) held 196,875 um2 of MIM and failed MIM.gR.
+     - medium
+     - The MIM of every unit, dummies included, is held to Mim_gR. The refusal names dummies, l or w, the first whose least value would bring the array within it, and groups otherwise. signoff's drc adds up the MIM of every cell of one run, so arrays that pass alone can fail together. The filter's capacitors take about 0.01 mm2.
+     - ``test_array_with_more_mim_than_the_kit_allows_is_refused`` and ``test_array_with_as_much_mim_as_the_kit_allows_is_built`` (``tests/test_bounds.py``); the array of exactly 174,800 um2, alone in a scratch run.
+   * - FR6
+     - The Metal5 and TopMetal1 bridges between two dummy units span the channel (4.12 um plus 2 um a group) and were as tall as the plates. With 13 groups and 28.805 um units they were wider than 30 um both ways outside any MIM, and failed Slt.c.M5 at 12 places.
+     - medium
+     - Drawn clean rather than refused. A bridge is cut to Slt_c about the MIM's centre, which still ties the dummies' plates. Units up to 28.8 um are bridged as before.
+     - ``test_bridge_is_no_taller_than_metal_without_slits`` and ``test_dummies_with_wide_channels_and_tall_plates_are_bridged`` (``tests/test_cap_array.py``); the review's set, 28.8 um and 75 um units in the scratch run, with ``checks dummies`` finding every dummy tied.
+   * - FR7
+     - A value off the grid or past a bound printed ``error: CELL: parameter ...`` without its file, so with two parameter files the user could not tell which was wrong. The refusal of dummies = 0 said only that 0 is not a whole number of at least 1.
+     - low
+     - Every refusal names the file, the generator, the cell and the parameter, and a repeated cell name is blamed on the file that repeats it. A count says what it must be ("must be a whole number of at least 1, not 0").
+     - ``test_refused_value_names_its_file_and_generator`` and ``test_repeated_name_is_refused_in_the_file_that_repeats_it`` (``tests/test_read_cells.py``).
+   * - FR8
+     - ``ngspice.run`` set OMP_NUM_THREADS=1, but this ngspice starts a second thread for the PSP models unless the deck says ``set num_threads=1``. The review's copy of the budget's im3 deck took 51.6 s of CPU in 26.8 s without the line and 35.9 s in 36.2 s with it, so two such runs per core overloaded a shared machine.
+     - medium
+     - Every deck that the library writes and every bench opens its control block with ``set num_threads=1``, every signoff configuration sets it in its ``[spice] init``, and ``ngspice.run`` refuses a deck whose control block does not open with it. A shortened im3 run of the repair took 19.1 s of CPU in 9.9 s without it and 14.5 s in 14.5 s with it.
+     - ``tests/test_one_thread.py``: every library deck, every bench and every configuration, and a deck without the line refused.
+   * - FR9
+     - The budget's design files passed garbled input silently: ``gains`` or ``order`` of two entries built a fourth-order filter, changes under an op-amp that did not exist were dropped, a field under ``all`` overrode the same field under one op-amp (b1's side_ua of 400 became 250), a misspelt design key or analysis was ignored.
+     - medium
+     - Each fails before any run, in one line that names the file, the design and the key. A field given under ``all`` and under one op-amp is refused rather than ranked, because no design needs both. ``--designs`` replaces the default file, and its help and the README say so.
+     - ``tests/test_budget_engine.py``: one test for each case (gains and order of two, an order that repeats a section, changes under an unknown or unused op-amp or with an unknown field, a field under both, a misspelt key, choice, analysis and corner, passives of an unknown design).
+   * - FR10
+     - A sections.json holding two of three sections was loaded with the third left ideal, and no result recorded the design or the commit that made it.
+     - medium
+     - sections.json and every corner result carry a fingerprint of the design's settings, its op-amps, the passives it takes, the engine's sources and the kit's model files, and the commit for the record. A result that is missing it, differs from it, or holds another count of sections is refused. The budget note's figures were made before this and stand with their commits, but results of those runs no longer load, so its tables are run again before they are written again.
+     - ``tests/test_fingerprint.py``.
+   * - FR11
+     - The budget's targets wrote 25 nV/sqrt(Hz), 12 mA and -40 dBc into its margins as numbers in code.
+     - low
+     - They are read by row name from signoff/lpf.limits.toml, and a missing file or row fails.
+     - ``test_margins_are_read_against_the_limits_file``, ``test_missing_limits_file_fails`` and ``test_garbled_limits_fail`` (``tests/test_budget_report.py``).
+   * - FR12
+     - Figures without an independent check: the IM3 figure had no test, the least sink margin was computed twice with only one copy tested, the decoder leakage's pick was tested only as 0 < leak < 1, and the noise run with quiet resistors was said to check the split by source but was never compared with it. Two gm/ID tests and two budget tests compared a value with itself.
+     - medium
+     - The IM3 figure is compared with 3/4 a3 A^2 / a1 for a known cubic, within 0.5 dB, and reads 6 dB higher with the product doubled. One least-margin function remains, tested with unequal values in both orders, and so is the leakage pick. A run whose quiet total and non-resistor shares differ by more than 2 % fails. The gm/ID floor and its inversion are held to a second simulation, and the two budget tests say what they check.
+     - ``test_im3_of_a_known_cubic``, ``test_doubled_im3_product_reads_6_db_higher``, ``test_least_margin_of_unequal_outputs`` (``tests/test_cascade.py``); ``test_quiet_run_past_2_percent_of_the_shares_fails`` and ``test_decoder_leakage_is_the_largest_code`` (``tests/test_budget_report.py``); ``test_gm_id_inversion_agrees_with_operating_point`` (``tests/test_gmid.py``).

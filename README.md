@@ -107,7 +107,10 @@ Both need `PDK_ROOT` pointing at the process kits (with `ihp-sg13g2` in it), and
 
 Sign-off is the `signoff` command, a tool the project needs: `signoff run signoff/NAME.toml` runs DRC with the kit's KLayout deck, LVS, extraction and the benches at every corner of the locked specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. signoff's lvs refuses a cell that holds no device, which a route never does, so the routes' lvs stands in `signoff/pending` as a row whose reason starts with 'tool:', and the net trace of `python -m porvane.checks shields` stands in for it.
 
-The specification is the set of `signoff/*.limits.toml` files, which are copies of the locked limits and are never edited. They are copied from the shared lock folder with `rsync -rl --exclude pending`, and `signoff lock` compares them.
+The specification is the set of `signoff/*.limits.toml` files, which are copies of the locked limits and are never edited. They are copied from the shared lock folder, and `signoff lock` compares them:
+
+    rsync -rl --exclude pending ../shared/lock/signoff/ signoff/
+    signoff lock
 
 ## Layout of the repository
 
