@@ -93,29 +93,17 @@ def pdk_root():
     return Path(root)
 
 
-def _read_rules(path):
+def _read_rules(path, what="rules file", key="techParams", needed="grid"):
+    """The table key of one of the kit's JSON rule files, which must hold the rule needed."""
     try:
         data = json.loads(path.read_text())
     except OSError as error:
-        raise KitError(f"cannot read the kit's rules file {path}: {error.strerror}") from None
+        raise KitError(f"cannot read the kit's {what} {path}: {error.strerror}") from None
     except json.JSONDecodeError as error:
-        raise KitError(f"the kit's rules file {path} is not valid JSON: {error}") from None
-    rules = data.get("techParams") if isinstance(data, dict) else None
-    if not isinstance(rules, dict) or "grid" not in rules:
-        raise KitError(f"the kit's rules file {path} has no techParams with a grid")
-    return rules
-
-
-def _read_drc_rules(path):
-    try:
-        data = json.loads(path.read_text())
-    except OSError as error:
-        raise KitError(f"cannot read the kit's DRC rules file {path}: {error.strerror}") from None
-    except json.JSONDecodeError as error:
-        raise KitError(f"the kit's DRC rules file {path} is not valid JSON: {error}") from None
-    rules = data.get("drc_rules") if isinstance(data, dict) else None
-    if not isinstance(rules, dict) or not rules:
-        raise KitError(f"the kit's DRC rules file {path} has no drc_rules")
+        raise KitError(f"the kit's {what} {path} is not valid JSON: {error}") from None
+    rules = data.get(key) if isinstance(data, dict) else None
+    if not isinstance(rules, dict) or needed not in rules:
+        raise KitError(f"the kit's {what} {path} has no {key} with a {needed}")
     return rules
 
 
@@ -148,5 +136,5 @@ def load(name=DEFAULT_KIT, root=None):
     files = KIT_FILES[name]
     rules = _read_rules(kit_dir / files["rules"])
     layers = _read_layers(kit_dir / files["layers"])
-    drc_rules = _read_drc_rules(kit_dir / files["drc_rules"])
+    drc_rules = _read_rules(kit_dir / files["drc_rules"], "DRC rules file", "drc_rules", "Slt_c")
     return Kit(name=name, root=kit_dir, rules=rules, layers=layers, drc_rules=drc_rules)

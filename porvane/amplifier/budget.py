@@ -234,13 +234,8 @@ def load_passives(data, lowpass, name):
     of another count of sections, fails."""
     path = passives_file(name)
     again = f"run predistort for {name} again"
-    try:
-        saved = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise BudgetError(f"{path}: no such file; run predistort for {name} first") from None
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise BudgetError(f"{path}: not JSON ({error})") from None
-    if not isinstance(saved, dict) or not all(key in saved for key in ("vcm", "sections")):
+    saved = read_record(path, f"no such file; run predistort for {name} first")
+    if not all(key in saved for key in ("vcm", "sections")):
         raise BudgetError(f"{path}: no vcm or no sections; {again}")
     check_fingerprint(path, saved, passives_fingerprint(data, name), again)
     if len(saved["sections"]) != len(lowpass.sections):
@@ -405,16 +400,22 @@ def result_file(name, corner):
     return OUT / name / f"{corner}.json"
 
 
+def read_record(path, missing, error=BudgetError):
+    """The JSON object in path; a missing file fails with the words missing, and a garbled one as garbled."""
+    try:
+        record = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise error(f"{path}: {missing}") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as failure:
+        raise error(f"{path}: not JSON ({failure})") from None
+    if not isinstance(record, dict):
+        raise error(f"{path}: not a JSON object")
+    return record
+
+
 def load_result(data, name, corner):
     path = result_file(name, corner)
-    try:
-        result = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise BudgetError(f"{path}: no such result; run the design at that corner first") from None
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise BudgetError(f"{path}: {error}") from None
-    if not isinstance(result, dict):
-        raise BudgetError(f"{path}: not a JSON object")
+    result = read_record(path, "no such result; run the design at that corner first")
     for key in ("ac", "op", "noise", "im3"):
         if key not in result:
             raise BudgetError(f"{path}: no {key} section")

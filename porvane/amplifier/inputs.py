@@ -151,14 +151,7 @@ def gate_drift(data, name, biases, corners=DRIFT_CORNERS, root=budget.OUT):
 def load(root, name, corner, keys, fingerprint, suffix=""):
     """One corner's JSON, refused when it is missing, garbled, lacks one of keys or holds another fingerprint."""
     path = Path(root) / name / f"{corner}{suffix}.json"
-    try:
-        record = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise InputsError(f"{path}: no such file") from None
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise InputsError(f"{path}: not JSON ({error})") from None
-    if not isinstance(record, dict):
-        raise InputsError(f"{path}: not a JSON object")
+    record = budget.read_record(path, "no such file", InputsError)
     missing = [key for key in keys if key not in record]
     if missing:
         raise InputsError(f"{path}: no {', '.join(missing)}")
