@@ -445,7 +445,7 @@ A fourth review built random and probing parameter sets of every release-1 gener
      - Every refusal names the file, the generator, the cell and the parameter, and a repeated cell name is blamed on the file that repeats it. A count says what it must be ("must be a whole number of at least 1, not 0").
      - ``test_refused_value_names_its_file_and_generator`` and ``test_repeated_name_is_refused_in_the_file_that_repeats_it`` (``tests/test_read_cells.py``).
    * - FR8
-     - ``ngspice.run`` set OMP_NUM_THREADS=1, but this ngspice starts a second thread for the PSP models unless the deck says ``set num_threads=1``. The review's copy of the budget's im3 deck took 51.6 s of CPU in 26.8 s without the line and 35.9 s in 36.2 s with it, so two such runs per core overloaded a shared machine.
+     - ``ngspice.run`` set OMP_NUM_THREADS=1, but this ngspice starts a second thread for the PSP models unless the deck says ``set num_threads=1``. The review's copy of the budget's im3 deck took 51.6 s of CPU in 26.8 s without the line and 35.9 s in 36.2 s with it, so every run held close to two cores where the studies count one.
      - medium
      - Every deck that the library writes and every bench opens its control block with ``set num_threads=1``, every signoff configuration sets it in its ``[spice] init``, and ``ngspice.run`` refuses a deck whose control block does not open with it. A shortened im3 run of the repair took 19.1 s of CPU in 9.9 s without it and 14.5 s in 14.5 s with it.
      - ``tests/test_one_thread.py``: every library deck, every bench and every configuration, and a deck without the line refused.
