@@ -1,5 +1,4 @@
 import argparse
-import json
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -44,7 +43,7 @@ def figures(path, fingerprint):
     """The study's figures of one run's JSON, at biquad 1's output with the least margin, and the least margin of
     the other op-amps' outputs. A run of another design or engine than fingerprint names fails."""
     try:
-        result = json.loads(Path(path).read_text())
+        result = budget.read_record(path, "no such file")
         budget.check_fingerprint(path, result, fingerprint, "run it again")
         im3 = result["im3"]
         k, margin = cascade.least_margin(im3["troughs"][:len(OUTPUTS)], im3["vdsat"][:len(OUTPUTS)])
@@ -52,11 +51,9 @@ def figures(path, fingerprint):
         row = {"output": OUTPUTS[k], "ocm_v": result["op"]["ocm_v"][k // 2], "vdsat_v": im3["vdsat"][k],
                "trough_v": im3["troughs"][k], "margin_mv": margin * 1e3, "others_mv": others * 1e3,
                "im3_dbc": im3["im3_dbc"], "well_ua": result["op"].get("well_ua")}
-    except FileNotFoundError:
-        raise StackError(f"{path}: no such file") from None
     except budget.BudgetError as error:
         raise StackError(str(error)) from None
-    except (json.JSONDecodeError, KeyError, IndexError, TypeError, AttributeError, ngspice.SimulationError) as error:
+    except (KeyError, IndexError, TypeError, AttributeError, ngspice.SimulationError) as error:
         raise StackError(f"{path}: garbled ({type(error).__name__} {error})") from None
     if not all(isinstance(v, (int, float)) for key, v in row.items() if key not in ("output", "well_ua")):
         raise StackError(f"{path}: a figure is not a number")
