@@ -390,7 +390,7 @@ def source_class(device):
              (r"^rload", lambda match: "rated load"),
              (r"\.x(\d)([ab])\.xm(pair|diode|cross|shift|shsrc|tail|follow|sink|ref|pref_n|pref|pseudo)",
               lambda match: f"biquad {match[1]} {match[3]}"),
-             (r"\.x(\d)([ab])\.rdeg", lambda match: f"biquad {match[1]} degeneration"),
+             (r"\.x(\d)([ab])\.x?rdeg", lambda match: f"biquad {match[1]} degeneration"),
              (r"\.x(\d)([ab])\.rpseudo", lambda match: f"biquad {match[1]} pseudo"),
              (r"\.xbias\.", lambda match: "bias generator")]
     for pattern, label in rules:

@@ -32,6 +32,7 @@ class Opamp:
     shift_ua: float         # level-shift follower current per side
     bias_ua: float = 10.0   # current into the IB port, and the current of one sink finger
     degeneration: float = 40.0   # ohm, between split sources or in each source over a common tail
+    degeneration_um: tuple = ()  # rppd width and length of each degeneration resistor; empty, a plain resistor
     tail: str = "split"     # split or common
     load_bulk: str = "vdd"  # vdd, or well: the loads' wells on the WELL port
     follower_bulk: str = "vss"   # vss, or source (an isolated p-well)
@@ -99,12 +100,12 @@ def subckt(name, opamp):
     lines.append(f"XMpairp XN Gp SP VSS {NMOS} {opamp.pair.spice()}")
     lines.append(f"XMpairn XP Gn SN VSS {NMOS} {opamp.pair.spice()}")
     if opamp.tail == "split":
-        lines.append(f"Rdeg SP SN {2 * opamp.degeneration:.6g}")
+        lines.append(degeneration("Rdeg", "SP", "SN", 2 * opamp.degeneration, opamp.degeneration_um))
         lines.append(f"XMtailp SP IB VSS VSS {NMOS} {tail.spice()}")
         lines.append(f"XMtailn SN IB VSS VSS {NMOS} {tail.spice()}")
     else:
-        lines.append(f"Rdegp SP ST {opamp.degeneration:.6g}")
-        lines.append(f"Rdegn SN ST {opamp.degeneration:.6g}")
+        lines.append(degeneration("Rdegp", "SP", "ST", opamp.degeneration, opamp.degeneration_um))
+        lines.append(degeneration("Rdegn", "SN", "ST", opamp.degeneration, opamp.degeneration_um))
         common = fingers_of(opamp.sink, 2 * opamp.side_ua, unit)
         lines.append(f"XMtail ST IB VSS VSS {NMOS} {common.spice()}")
 
@@ -122,6 +123,14 @@ def subckt(name, opamp):
         lines.append(f"XMsink{side} {out} IB VSS VSS {NMOS} {sink.spice()}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
+
+
+def degeneration(name, a, b, ohm, rppd_um):
+    """A degeneration resistor: the kit's rppd bar where its size is given, else a plain resistor of ohm."""
+    if not rppd_um:
+        return f"{name} {a} {b} {ohm:.6g}"
+    w, l = rppd_um
+    return f"X{name} {a} {b} VSS rppd w={w:.4g}u l={l:.4g}u b=0"
 
 
 def ideal_subckt(name, opamp, gain=1e6, ocm=0.6):
