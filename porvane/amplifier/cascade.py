@@ -31,6 +31,7 @@ CORNERS = {c.name: c for c in (
     Corner("ss_cold_low", "ss", -40, 1.14, "wcs", "wcs"),
     Corner("ff_hot_low", "ff", 85, 1.14, "bcs", "bcs"),
     Corner("ff_cold_high", "ff", -40, 1.26, "bcs", "bcs"),
+    Corner("ff_hot_high", "ff", 85, 1.26, "bcs", "bcs"),
     Corner("ss_bcs", "ss", 27, 1.2, "bcs", "bcs"),
     Corner("ff_wcs", "ff", 27, 1.2, "wcs", "wcs"),
 )}
