@@ -89,6 +89,27 @@ def test_fit_reads_q_f0_and_k_of_a_known_response(q):
     assert found["residual"] < 1e-6
 
 
+def test_fit_reads_the_pair_under_a_far_pole_and_a_zero():
+    freq = np.linspace(*BAND, biquad.BAND_POINTS)
+    s = 2j * np.pi * freq
+    h = lowpass(freq, 290e6, 1.5, 0.86) * (1 - s * 0.12e-9) / (1 + s / (2 * np.pi * 3e9))
+    found = biquad.fit(freq, h, BAND)
+    assert (found["f0_hz"], found["q"]) == pytest.approx((290e6, 1.5), rel=1e-5)
+    assert (found["tz_s"], found["tp_s"]) == pytest.approx((-0.12e-9, 1 / (2 * np.pi * 3e9)), rel=1e-3)
+
+
+@pytest.mark.parametrize("pole_hz, fails", [(3e9, False), (0.2e9, True)])
+def test_a_response_that_the_model_cannot_follow_fails(pole_hz, fails):
+    # Two equal extra poles: far off, the far-pole term takes them up; at 200 MHz no single pole can
+    freq = np.linspace(*BAND, biquad.BAND_POINTS)
+    h = lowpass(freq, 265e6, 1.6) / (1 + 2j * np.pi * freq / (2 * np.pi * pole_hz)) ** 2
+    if fails:
+        with pytest.raises(biquad.BiquadError, match="of error over the band"):
+            biquad.fit(freq, h, BAND)
+    else:
+        assert biquad.fit(freq, h, BAND)["residual"] < biquad.RESIDUAL_LIMIT
+
+
 def test_fit_uses_only_the_band():
     freq = np.linspace(50e6, 600e6, 200)
     h = np.where(freq < BAND[0], 5.0, 1.0) * lowpass(freq, 265e6, 1.6)

@@ -20,6 +20,7 @@ GATE_BIAS = 0.75            # VG of AC-coupled inputs
 BAND = (0.5, 1.5)           # fit band, in units of the target f0
 BAND_POINTS = 41
 FIT_POINTS = 10             # fewest points a fit takes
+RESIDUAL_LIMIT = 0.02       # most rms relative error that a fit may leave
 RPPD_WIDTH_UM = 2.0
 CALIBRATION_LENGTHS_UM = (10.0, 50.0)
 CALIBRATION_SIDES_UM = (8.0, 24.0)
@@ -203,8 +204,10 @@ def settled(ocm, limit=SETTLED_V):
 
 
 def fit(freq, h, band):
-    """f0_hz, q, k and residual (rms of the relative complex error) of the low-pass K w0^2 / (s^2 + s w0/Q + w0^2)
-    that best fits h over band, a (low, high) pair in Hz."""
+    """f0_hz, q, k, the far pole's and the zero's time constants and residual (rms of the relative complex error) of the
+    low-pass K w0^2 (1 + s tz) / ((s^2 + s w0/Q + w0^2)(1 + s tp)) that best fits h over band, a (low, high) pair in
+    Hz. The op-amps add a far pole and a zero to the section, and a bare second-order fit leaves 12 to 20 % of error
+    and moves with its band, so f0 and Q are those of the complex pair of this fuller model."""
     freq, h = np.asarray(freq, dtype=float), np.asarray(h, dtype=complex)
     keep = (freq >= band[0]) & (freq <= band[1])
     if keep.sum() < FIT_POINTS:
@@ -221,18 +224,22 @@ def fit(freq, h, band):
         raise BiquadError("the response over the band is no second-order low-pass")
     w0 = math.sqrt(a0)
 
-    # REFINE: on the relative error, with 1/Q free to pass zero
+    # REFINE: on the relative error, with 1/Q free to pass zero; time constants in units of 1/w0
     def error(p):
-        w, damping, k = math.exp(p[0]), p[1], p[2]
-        return (k * w ** 2 / (s ** 2 + s * w * damping + w ** 2) - hb) / np.abs(hb)
+        w, damping, k, tp, tz = math.exp(p[0]), p[1], p[2], p[3] / w0, p[4] / w0
+        return (k * w ** 2 * (1 + s * tz) / ((s ** 2 + s * w * damping + w ** 2) * (1 + s * tp)) - hb) / np.abs(hb)
 
     def stacked(p):
         e = error(p)
         return np.concatenate([e.real, e.imag])
 
-    p = optimize.least_squares(stacked, [math.log(w0), a1 / w0, b0 / a0], xtol=1e-12, ftol=1e-12).x
+    p = optimize.least_squares(stacked, [math.log(w0), a1 / w0, b0 / a0, 0.0, 0.0], xtol=1e-12, ftol=1e-12).x
+    residual = float(np.sqrt(np.mean(np.abs(error(p)) ** 2)))
+    if not residual <= RESIDUAL_LIMIT:
+        raise BiquadError(f"the section's model leaves {residual:.1%} of error over the band, more than "
+                          f"{RESIDUAL_LIMIT:.0%}")
     return {"f0_hz": math.exp(p[0]) / (2 * math.pi), "q": 1 / p[1] if p[1] else math.inf, "inverse_q": p[1],
-            "k": p[2], "residual": float(np.sqrt(np.mean(np.abs(error(p)) ** 2)))}
+            "k": p[2], "tp_s": p[3] / w0, "tz_s": p[4] / w0, "residual": residual}
 
 
 def measure(biquad, name, amplifier, folder, corner, calibration=None, ideal_opamp=False, f0=TARGET_HZ, spice=SPICE):
@@ -576,21 +583,24 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     command = commands.add_parser("run", help=f"run the whole table into {OUT}")
     command.add_argument("--parameters", type=Path, default=opamps.PARAMETERS)
+    command.add_argument("--out", type=Path, default=OUT)
+    command.add_argument("--spice", type=Path, default=SPICE, help="the folder of the sets' netlists")
     command = commands.add_parser("report", help="write the tables from the records")
     command.add_argument("output", type=Path)
     command.add_argument("--parameters", type=Path, default=opamps.PARAMETERS)
+    command.add_argument("--out", type=Path, default=OUT, help="the folder of the records")
     args = parser.parse_args(argv)
     try:
         if args.command == "run":
-            OUT.mkdir(parents=True, exist_ok=True)
-            for path in run_table(args.parameters):
+            args.out.mkdir(parents=True, exist_ok=True)
+            for path in run_table(args.parameters, args.out, args.spice):
                 record = json.loads(path.read_text())
                 failures = [corner for corner, entry in record["corners"].items() if "error" in entry]
                 state = record["design"].get("error") or (
                     f"failed at {', '.join(failures)}" if failures else "done")
                 print(f"{path}: {state}", flush=True)
         else:
-            args.output.write_text(report(opamps.read(args.parameters), out=args.output))
+            args.output.write_text(report(opamps.read(args.parameters), args.out, out=args.output))
     except (BiquadError, opamps.OpampError, ngspice.SimulationError) as error:
         print(f"biquad: {error}", file=sys.stderr)
         return 1

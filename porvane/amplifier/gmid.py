@@ -22,19 +22,21 @@ CORNERS = {  # name: (MOS process, temperature in C)
     "ff_hot": ("ff", 85),
 }
 LENGTHS_UM = (0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 2.0)
-VDS_V = (0.1, 0.2, 0.4, 0.6, 0.9)
+VDS_V = (0.1, 0.2, 0.4, 0.6, 0.9, 1.1)
+VSB_V = (-0.3, 0.0, 0.3)  # source over bulk, mirrored for the PMOS; below zero the junction is forward-biased
 VGS_STOP_V = 1.2
 VGS_STEP_V = 0.025
-W_UM = 10.0
+W_UM = 20.0
 FINGERS = 10
 ID_W_FLOOR = 1e-3  # A/m, rows below are too deep in subthreshold
 
-COLUMNS = ("device", "corner", "temp_c", "l_um", "vds_v", "vgs_v", "id_w", "gm_id", "gm_gds",
-           "ft_hz", "vdsat_v", "vth_v", "cgg_w", "gamma")
+COLUMNS = ("device", "corner", "temp_c", "l_um", "vds_v", "vsb_v", "vgs_v", "id_w", "gm_id", "gm_gds",
+           "ft_hz", "vdsat_v", "vth_v", "cgg_w", "cgd_w", "cjd_w", "gamma")
 TEXT_COLUMNS = ("device", "corner")
 
 # Quantities saved from each device, in the order of the sweep file's columns
-QUANTITIES = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "vdss", "vth", "sid")
+CHUNK = 11 * 8  # vectors a save or wrdata line
+QUANTITIES = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "cgd", "cjd", "vdss", "vth", "sid")
 
 MODEL_FILES = ("ngspice/models/cornerMOSlv.lib", "ngspice/models/sg13g2_moslv_mod.lib",
                "ngspice/models/sg13g2_moslv_parm.lib", "ngspice/osdi/psp103.osdi")
@@ -48,53 +50,63 @@ class GmidError(Exception):
 
 def fingerprint(kit=None):
     """Hash of this generator, the deck runner, the grid and the model files that the sweeps read."""
-    grid = [DEVICES, CORNERS, LENGTHS_UM, VDS_V, VGS_STOP_V, VGS_STEP_V, W_UM, FINGERS, ID_W_FLOOR]
+    grid = [DEVICES, CORNERS, LENGTHS_UM, VDS_V, VSB_V, VGS_STOP_V, VGS_STEP_V, W_UM, FINGERS, ID_W_FLOOR]
     return ngspice.fingerprint([Path(__file__)], grid, MODEL_FILES, kit)
 
 
 # SWEEP
 
 def deck(device):
-    """One device per (length, |VDS|) on a common gate source; the PMOS sees every voltage mirrored."""
+    """One device per (length, |VDS|, VSB) on a common gate source; the PMOS sees every voltage mirrored."""
     sign = -1 if device == "sg13_lv_pmos" else 1
     lines = [f"gm/ID sweep of {device}", "Vg g 0 0", f"Eg gate 0 g 0 {sign}"]
     names = []
-    for i, (l_um, vds) in enumerate(grid_points(), 1):
-        lines.append(f"XM{i} d{i} gate 0 0 {device} w={W_UM}u l={l_um}u ng={FINGERS}")
+    for i, (l_um, vds, vsb) in enumerate(grid_points(), 1):
+        lines.append(f"XM{i} d{i} gate 0 b{i} {device} w={W_UM}u l={l_um}u ng={FINGERS}")
         lines.append(f"Vd{i} d{i} 0 {sign * vds}")
+        lines.append(f"Vb{i} b{i} 0 {-sign * vsb}")
         names += [f"@n.xm{i}.n{device}[{quantity}]" for quantity in QUANTITIES]
-    lines += [".control", ngspice.ONE_THREAD, "save " + " ".join(names), f"dc Vg 0 {VGS_STOP_V} {VGS_STEP_V}",
-              "set wr_singlescale", "wrdata sweep.dat " + " ".join(names), ".endc", ".end"]
+    # ngspice drops the end of a very long command line, and a vector that was not saved reads as its final value
+    # in every row, so save and write a few devices a line
+    chunks = [names[k:k + CHUNK] for k in range(0, len(names), CHUNK)]
+    lines += [".control", ngspice.ONE_THREAD] + ["save " + " ".join(chunk) for chunk in chunks]
+    lines += [f"dc Vg 0 {VGS_STOP_V} {VGS_STEP_V}", "set wr_singlescale"]
+    lines += [f"wrdata sweep{k}.dat " + " ".join(chunk) for k, chunk in enumerate(chunks)] + [".endc", ".end"]
     return "\n".join(lines)
 
 
 def grid_points():
-    return [(l_um, vds) for l_um in LENGTHS_UM for vds in VDS_V]
+    return [(l_um, vds, vsb) for l_um in LENGTHS_UM for vds in VDS_V for vsb in VSB_V]
 
 
 def sweep(device, corner, folder, kit):
     """The table rows of one device at one corner."""
     process, temp = CORNERS[corner]
     ngspice.run(deck(device), folder, process=process, temp=temp, kit=kit)
-    data = [[float(value) for value in line.split()] for line in (Path(folder) / "sweep.dat").read_text().splitlines()]
+    files = sorted(Path(folder).glob("sweep*.dat"), key=lambda path: int(path.stem[5:] or 0))
+    parts = [[[float(value) for value in line.split()] for line in path.read_text().splitlines()] for path in files]
+    if len({len(part) for part in parts}) != 1:
+        raise GmidError(f"{folder}: the sweep files hold different numbers of steps")
+    data = [[row[0][0]] + [value for part in row for value in part[1:]] for row in zip(*parts)]
     steps = round(VGS_STOP_V / VGS_STEP_V) + 1
     if len(data) != steps or any(len(line) != 1 + len(grid_points()) * len(QUANTITIES) for line in data):
-        raise GmidError(f"{folder}/sweep.dat does not hold {steps} steps of every device's quantities")
+        raise GmidError(f"{folder}: the sweep files do not hold {steps} steps of every device's quantities")
     width = W_UM * 1e-6
     kt = BOLTZMANN * (temp + 273.15)
     rows = []
-    for i, (l_um, vds) in enumerate(grid_points()):
+    for i, (l_um, vds, vsb) in enumerate(grid_points()):
         for line in data:
             vgs = line[0]
-            ids, gm, gds, cgg, cgsol, cgdol, vdss, vth, sid = line[1 + i * len(QUANTITIES):1 + (i + 1) * len(QUANTITIES)]
+            ids, gm, gds, cgg, cgsol, cgdol, cgd, cjd, vdss, vth, sid = line[1 + i * len(QUANTITIES):1 + (i + 1) * len(QUANTITIES)]
             if abs(ids) / width < ID_W_FLOOR:
                 continue
             cgate = cgg + cgsol + cgdol  # the model's fug counts both overlaps too
             rows.append({
-                "device": device, "corner": corner, "temp_c": temp, "l_um": l_um, "vds_v": vds,
+                "device": device, "corner": corner, "temp_c": temp, "l_um": l_um, "vds_v": vds, "vsb_v": vsb,
                 "vgs_v": round(vgs, 6), "id_w": abs(ids) / width, "gm_id": gm / abs(ids),
                 "gm_gds": gm / gds, "ft_hz": gm / (2 * math.pi * cgate), "vdsat_v": vdss, "vth_v": vth,
-                "cgg_w": cgate / width, "gamma": sid / (4 * kt * gm),
+                "cgg_w": cgate / width, "cgd_w": (cgd + cgdol) / width, "cjd_w": cjd / width,
+                "gamma": sid / (4 * kt * gm),
             })
     return rows
 
@@ -132,30 +144,58 @@ def is_current(path, kit=None):
 
 class Table:
     def __init__(self, curves):
-        self.curves = curves  # (device, corner, l_um, vds_v): rows sorted by vgs_v
+        self.curves = curves  # (device, corner, l_um, vds_v, vsb_v): rows sorted by vgs_v
+        self.grids = {}       # (device, corner): the sorted l_um, vds_v and vsb_v of its curves
+        for key in curves:
+            for index, values in enumerate(self.grids.setdefault(key[:2], (set(), set(), set()))):
+                values.add(key[2 + index])
+        self.grids = {key: tuple(sorted(values) for values in grids) for key, grids in self.grids.items()}
 
-    def at(self, device, corner, l_um, vds_v, vgs_v=None, gm_id=None):
+    def at(self, device, corner, l_um, vds_v, vgs_v=None, gm_id=None, vsb_v=0.0):
         """The columns at one bias, by VGS or by gm/ID on the branch where gm/ID falls with VGS."""
         if (vgs_v is None) == (gm_id is None):
             raise GmidError("give exactly one of vgs_v and gm_id")
-        rows = self.curve(device, corner, l_um, vds_v)
+        rows = self.curve(device, corner, l_um, vds_v, vsb_v)
         if vgs_v is None:
             vgs_v = self.vgs_at(rows, gm_id)
         return interpolate(rows, vgs_v)
 
-    def curve(self, device, corner, l_um, vds_v):
-        if device not in {key[0] for key in self.curves}:
-            raise GmidError(f"unknown device {device}")
-        if corner not in {key[1] for key in self.curves if key[0] == device}:
-            raise GmidError(f"unknown corner {corner} for {device}")
-        keys = [key for key in self.curves if key[:2] == (device, corner)]
-        lengths = sorted({key[2] for key in keys})
-        drains = sorted({key[3] for key in keys})
+    def curve(self, device, corner, l_um, vds_v, vsb_v=0.0):
+        lengths, drains, bulks = self.grids_of(device, corner)
         length = on_grid(l_um, lengths, "l_um")
         drain = on_grid(vds_v, drains, "vds_v")
-        if (device, corner, length, drain) not in self.curves:
-            raise GmidError(f"no curve for {device} {corner} l_um={l_um} vds_v={vds_v}")
-        return self.curves[device, corner, length, drain]
+        bulk = on_grid(vsb_v, bulks, "vsb_v")
+        if (device, corner, length, drain, bulk) not in self.curves:
+            raise GmidError(f"no curve for {device} {corner} l_um={l_um} vds_v={vds_v} vsb_v={vsb_v}")
+        return self.curves[device, corner, length, drain, bulk]
+
+    def grids_of(self, device, corner):
+        if device not in {key[0] for key in self.grids}:
+            raise GmidError(f"unknown device {device}")
+        if (device, corner) not in self.grids:
+            raise GmidError(f"unknown corner {corner} for {device}")
+        return self.grids[device, corner]
+
+    def grid(self, device, corner, column):
+        """The grid values of vds_v or vsb_v for one device and corner."""
+        return self.grids_of(device, corner)[{"vds_v": 1, "vsb_v": 2}[column]]
+
+    def by_current(self, device, corner, l_um, vds_v, vsb_v, id_w):
+        """The columns where the drain current per width is id_w (A/m), with VDS and VSB between grid points
+        interpolated linearly; a bias outside the grid fails naming the figure."""
+        if not id_w > 0:
+            raise GmidError(f"id_w={id_w} A/m is not a current")
+        point = {}
+        weights = []
+        for drain, a in bracket(vds_v, self.grid(device, corner, "vds_v"), "vds_v"):
+            for bulk, b in bracket(vsb_v, self.grid(device, corner, "vsb_v"), "vsb_v"):
+                rows = self.curve(device, corner, l_um, drain, bulk)
+                weights.append((a * b, interpolate(rows, vgs_for_current(rows, id_w))))
+        for name in COLUMNS:
+            if name not in TEXT_COLUMNS:
+                point[name] = sum(weight * row[name] for weight, row in weights)
+        point["vds_v"], point["vsb_v"], point["id_w"] = vds_v, vsb_v, id_w
+        return {"device": device, "corner": corner, **point}
 
     @staticmethod
     def vgs_at(rows, gm_id):
@@ -168,6 +208,30 @@ class Table:
         if falling[0]["gm_id"] == gm_id:
             return falling[0]["vgs_v"]
         raise GmidError(f"gm_id {gm_id} is outside {falling[-1]['gm_id']:.4g} to {falling[0]['gm_id']:.4g} 1/V on the falling branch")
+
+
+def vgs_for_current(rows, id_w):
+    """VGS at which the current per width is id_w, in the logarithm of the current; the current rises with VGS."""
+    currents = [row["id_w"] for row in rows]
+    if not currents[0] <= id_w <= currents[-1]:
+        raise GmidError(f"id_w={id_w:.4g} A/m is outside the table's {currents[0]:.4g} to {currents[-1]:.4g} A/m")
+    i = bisect.bisect_left(currents, id_w)
+    if currents[i] == id_w:
+        return rows[i]["vgs_v"]
+    low, high = rows[i - 1], rows[i]
+    t = (math.log(id_w) - math.log(low["id_w"])) / (math.log(high["id_w"]) - math.log(low["id_w"]))
+    return low["vgs_v"] + t * (high["vgs_v"] - low["vgs_v"])
+
+
+def bracket(value, grid, name):
+    """The grid points around value with their linear weights; a value outside the grid fails."""
+    if not grid[0] - 1e-9 <= value <= grid[-1] + 1e-9:
+        raise GmidError(f"{name}={value:.4g} is outside the table's {grid[0]} to {grid[-1]}")
+    for low, high in zip(grid, grid[1:]):
+        if low - 1e-9 <= value <= high + 1e-9:
+            t = min(max((value - low) / (high - low), 0.0), 1.0)
+            return [(low, 1 - t), (high, t)] if 0 < t < 1 else [(low if t == 0 else high, 1.0)]
+    return [(grid[0], 1.0)]
 
 
 def on_grid(value, grid, name):
@@ -215,7 +279,7 @@ def load(path, kit=None):
                 raise GmidError(f"{path} line {reader.line_num + 1}: a value is not a number: {row}") from None
             if not all(math.isfinite(values[name]) for name in COLUMNS if name not in TEXT_COLUMNS):
                 raise GmidError(f"{path} line {reader.line_num + 1}: a value is not finite: {row}")
-            key = (values["device"], values["corner"], values["l_um"], values["vds_v"])
+            key = (values["device"], values["corner"], values["l_um"], values["vds_v"], values["vsb_v"])
             curves.setdefault(key, []).append(values)
     if not curves:
         raise GmidError(f"{path}: no rows")

@@ -1,0 +1,459 @@
+import argparse
+import cmath
+import itertools
+import math
+import sys
+import tomllib
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+from porvane.amplifier import gmid, opamp, schematic
+
+CHOICES = Path("cells/opamp_sizing.toml")
+TARGETS = Path("cells/opamp_targets.toml")
+TABLE = Path("build/gmid/gmid.csv")
+LOCKED = ("typical", "slow_hot", "fast_cold")
+NMOS, PMOS = schematic.NMOS, schematic.PMOS
+VDD = 1.2
+LOAD_OHM = 1500.0            # rated load between the outputs
+LOAD_PF = 0.6                # each output to VSS: 0.2 pF wiring and the 0.4 pF integrating capacitor
+FEEDBACK_OHM = 1e6           # the open-loop bench's DC feedback
+BOLTZMANN = gmid.BOLTZMANN
+FINGER_STEP = 4              # fingers per device in whole ABBA groups, as the pair cell draws them
+SIGNAL = ("pair", "loads", "follower", "shifter")
+SET_KEYS = {"targets", "design_corner", "pair", "loads", "follower", "shifter", "cross_ratio", "ratio_margin",
+            "headroom_v", "vocm_v", "phase_margin_deg", "gbw_tolerance", "sink", "shifter_source", "degeneration_ohm",
+            "degeneration_um", "search"}
+DEVICE_KEYS = {"gm_id", "l", "finger_w"}
+SEARCH_KEYS = {"pair_gm_id", "loads_gm_id", "loads_l", "follower_gm_id", "shifter_gm_id"}
+
+
+class SizingError(Exception):
+    pass
+
+
+# CHOICES
+
+@dataclass(frozen=True)
+class Choice:
+    gm_id: float            # 1/V at the design corner
+    l: float                # um, on the table's grid
+    finger_w: float         # um per finger
+
+
+@dataclass(frozen=True)
+class SetChoices:
+    name: str
+    targets: dict           # the budget's targets of this set's group
+    design_corner: str
+    pair: Choice
+    loads: Choice           # diode and cross devices share length and current density
+    follower: Choice
+    shifter: Choice
+    cross_ratio: float      # cross width over diode width
+    ratio_margin: float     # gm_cross/gm_diode stays at most 1 - ratio_margin at every locked corner
+    headroom_v: float       # least VDS - VDSAT of every device at every locked corner
+    vocm_v: float           # least output common mode at the design corner
+    phase_margin_deg: float  # least phase margin at the locked corners
+    gbw_tolerance: float    # candidates this close to the best least GBW are ranked by their least gain
+    sink: tuple             # um, one NMOS finger that carries the bias unit
+    shifter_source: tuple   # um, one PMOS finger that carries the bias unit
+    degeneration_ohm: float
+    degeneration_um: tuple  # rppd width, length
+    search: dict
+
+
+def read_choices(path=CHOICES, targets_path=TARGETS):
+    """The sizing choices of each op-amp set, with the budget's targets of its group."""
+    data = read_toml(path)
+    targets = read_toml(targets_path)
+    missing = [name for name in opamp.SETS if name not in data]
+    if missing or set(data) - set(opamp.SETS):
+        raise SizingError(f"{path}: the sets must be {', '.join(opamp.SETS)}")
+    sets = {}
+    for name in opamp.SETS:
+        entry = data[name]
+        where = f"{path}: {name}"
+        unknown = sorted(set(entry) - SET_KEYS)
+        absent = sorted(SET_KEYS - set(entry))
+        if unknown or absent:
+            raise SizingError(f"{where}: " + "; ".join(
+                part for part in (unknown and f"unknown key {', '.join(unknown)}",
+                                  absent and f"no {', '.join(absent)}") if part))
+        group = targets.get("group", {}).get(entry["targets"])
+        if group is None:
+            raise SizingError(f"{where}: {targets_path} has no group {entry['targets']}")
+        devices = {}
+        for device in SIGNAL:
+            given = entry[device]
+            if not isinstance(given, dict) or set(given) != DEVICE_KEYS:
+                raise SizingError(f"{where}: {device} must give exactly {', '.join(sorted(DEVICE_KEYS))}")
+            devices[device] = Choice(**{key: float(value) for key, value in given.items()})
+        search = entry["search"]
+        if not isinstance(search, dict) or set(search) - SEARCH_KEYS:
+            raise SizingError(f"{where}: search keys are {', '.join(sorted(SEARCH_KEYS))}")
+        sets[name] = SetChoices(name=name, targets=group, design_corner=entry["design_corner"],
+                                cross_ratio=float(entry["cross_ratio"]), ratio_margin=float(entry["ratio_margin"]),
+                                headroom_v=float(entry["headroom_v"]), vocm_v=float(entry["vocm_v"]),
+                                phase_margin_deg=float(entry["phase_margin_deg"]),
+                                gbw_tolerance=float(entry["gbw_tolerance"]),
+                                sink=tuple(entry["sink"]), shifter_source=tuple(entry["shifter_source"]),
+                                degeneration_ohm=float(entry["degeneration_ohm"]),
+                                degeneration_um=tuple(entry["degeneration_um"]), search=search, **devices)
+    return sets
+
+
+def read_toml(path):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except OSError:
+        raise SizingError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: {error}") from None
+
+
+# SIZES FROM THE TABLE
+
+def width_for(table, name, device, choice, current_ua, corner, vds_v, vsb_v=0.0):
+    """Total width and fingers for current_ua at the choice's gm/ID; a gm/ID that the table cannot give fails naming
+    the device and the figure."""
+    try:
+        point = table.at(device, corner, choice.l, nearest(table, device, corner, "vds_v", vds_v), gm_id=choice.gm_id,
+                         vsb_v=nearest(table, device, corner, "vsb_v", vsb_v))
+    except gmid.GmidError as error:
+        raise SizingError(f"{name}: gm/ID of {choice.gm_id:g} 1/V at l = {choice.l:g} um: {error}") from None
+    fingers = max(FINGER_STEP, FINGER_STEP * round(current_ua * 1e-6 / point["id_w"] * 1e6 / choice.finger_w / FINGER_STEP))
+    return schematic.Device(round(fingers * choice.finger_w, 3), choice.l, fingers)
+
+
+def nearest(table, device, corner, column, value):
+    return min(table.grid(device, corner, column), key=lambda point: abs(point - value))
+
+
+def size(table, choices):
+    """The op-amp of one set's choices, sized at its design corner."""
+    targets = choices.targets
+    side, out, shift = targets["side_ua"], targets["out_ua"], targets["shift_ua"]
+    corner = choices.design_corner
+    well = targets["load_bulk"] == "well"
+    if targets.get("follower_bulk", "source") != "source":
+        raise SizingError(f"{choices.name}: the sizing models a follower with its bulk on its source only")
+    pair = width_for(table, f"{choices.name} pair", NMOS, choices.pair, side, corner, 0.4, 0.3)
+    loads = width_for(table, f"{choices.name} loads", PMOS, choices.loads, side, corner, 0.6, -0.3 if well else 0.0)
+    diode_fingers = max(FINGER_STEP, FINGER_STEP * round(loads.fingers / (1 + choices.cross_ratio) / FINGER_STEP))
+    cross_w = round(loads.w / loads.fingers * diode_fingers * choices.cross_ratio, 3)
+    finger = choices.loads.finger_w
+    diode = schematic.Device(round(diode_fingers * finger, 3), choices.loads.l, diode_fingers)
+    cross = schematic.Device(cross_w, choices.loads.l, diode_fingers)
+    follower = width_for(table, f"{choices.name} follower", NMOS, choices.follower, out, corner, 0.9)
+    shifter = width_for(table, f"{choices.name} shifter", PMOS, choices.shifter, shift, corner, 0.9)
+    return schematic.Opamp(
+        pair=pair, diode=diode, cross=cross, follower=follower,
+        sink=schematic.Device(*choices.sink, 1), shifter=shifter,
+        shifter_source=schematic.Device(*choices.shifter_source, 1),
+        side_ua=side, out_ua=out, shift_ua=shift, degeneration=choices.degeneration_ohm,
+        degeneration_um=choices.degeneration_um, tail=targets["tail"], load_bulk=targets["load_bulk"],
+        follower_bulk="source", input="shift")
+
+
+# PREDICTION
+
+def device_point(table, name, device, dimensions, current_ua, corner, vds_v, vsb_v=0.0, unit_ua=None):
+    """Table columns of one device at its current, with its width and gm, gds and capacitances in SI units."""
+    width = dimensions.w * 1e-6
+    try:
+        point = table.by_current(device, corner, dimensions.l, vds_v, vsb_v, current_ua * 1e-6 / width)
+    except gmid.GmidError as error:
+        raise SizingError(f"{name} at {corner}: {error}") from None
+    gm = point["gm_id"] * current_ua * 1e-6
+    return point | {"name": name, "gm": gm, "gds": gm / point["gm_gds"], "cgg": point["cgg_w"] * width,
+                    "cgd": point["cgd_w"] * width, "cjd": point["cjd_w"] * width, "id": current_ua * 1e-6}
+
+
+def settle(function, start, rounds=8):
+    """A fixed point of a voltage, by repeated substitution."""
+    value = start
+    for _ in range(rounds):
+        value = function(value)
+    return value
+
+
+def predict(table, amplifier, corner, well_drop=0.3, vdd=VDD):
+    """Operating point and small-signal figures of the op-amp in the open-loop bench, from the table: every device's
+    gm, V_ocm, the loaded DC gain, GBW, phase margin, en, the gm ratio and loop gain of the load, and the least
+    saturation margin."""
+    op = amplifier
+    side, out, shift = op.side_ua, op.out_ua, op.shift_ua
+    load_w = op.diode.w + op.cross.w
+    well = -well_drop if op.load_bulk == "well" else 0.0
+    temp = table.curve(NMOS, corner, 0.13, 0.4)[0]["temp_c"]
+    kt = BOLTZMANN * (temp + 273.15)
+
+    # DC: load diode, follower, shifter, pair
+    both = schematic.Device(load_w, op.diode.l, op.diode.fingers + op.cross.fingers)
+    vsg = settle(lambda v: device_point(table, "loads", PMOS, both, side, corner, v, well)["vgs_v"], 0.6)
+    x = vdd - vsg
+    vocm = settle(lambda v: x - device_point(table, "follower", NMOS, op.follower, out, corner, vdd - v)["vgs_v"], 0.25)
+    gate = settle(lambda g: vocm + device_point(table, "shifter", PMOS, op.shifter, shift, corner, g)["vgs_v"], 0.8)
+    tail = settle(lambda s: gate - device_point(table, "pair", NMOS, op.pair, side, corner, x - s, min(s, 0.3))["vgs_v"],
+                  0.3)
+
+    # DEVICES at the operating point
+    share = op.diode.w / load_w
+    sink_unit = op.sink
+    points = {
+        "diode": device_point(table, "diode", PMOS, op.diode, side * share, corner, vsg, well),
+        "cross": device_point(table, "cross", PMOS, op.cross, side * (1 - share), corner, vsg, well),
+        "pair": device_point(table, "pair", NMOS, op.pair, side, corner, x - tail, min(tail, 0.3)),
+        "follower": device_point(table, "follower", NMOS, op.follower, out, corner, vdd - vocm),
+        "shifter": device_point(table, "shifter", PMOS, op.shifter, shift, corner, gate),
+        "tail": device_point(table, "tail", NMOS, schematic.fingers_of(sink_unit, side, op.bias_ua), side, corner, tail),
+        "sink": device_point(table, "sink", NMOS, schematic.fingers_of(sink_unit, out, op.bias_ua), out, corner, vocm),
+        "shifter_source": device_point(table, "shifter_source", PMOS,
+                                       schematic.fingers_of(op.shifter_source, shift, op.bias_ua), shift, corner,
+                                       vdd - gate),
+    }
+    drains = {"diode": vsg, "cross": vsg, "pair": x - tail, "follower": vdd - vocm, "shifter": gate, "tail": tail,
+              "sink": vocm, "shifter_source": vdd - gate}
+    margins = {name: drains[name] - points[name]["vdsat_v"] for name in drains}
+    d, c, p, f, s = (points[name] for name in ("diode", "cross", "pair", "follower", "shifter"))
+    sink, source = points["sink"], points["shifter_source"]
+
+    # SMALL SIGNAL: shifter, first stage, follower
+    a_shift = s["gm"] / (s["gm"] + s["gds"] + source["gds"])
+    degeneration = op.degeneration
+    gm_pair = p["gm"] / (1 + p["gm"] * degeneration)
+    gds_pair = p["gds"] / (1 + p["gm"] * degeneration)
+    g_x = d["gm"] - c["gm"] + d["gds"] + c["gds"] + gds_pair
+    a1 = gm_pair / g_x
+    g_out = f["gm"] + f["gds"] + sink["gds"] + 2 / LOAD_OHM + 1 / FEEDBACK_OHM
+    a_follow = f["gm"] / g_out
+
+    # AC: nodal equations of the half circuit (pair gate G, first-stage node X, output O) driven at the input
+    c_gate = (p["cgg"] - p["cgd"]) + source["cjd"]
+    c_x = ((d["cgg"] - d["cgd"]) + d["cjd"] + c["cjd"] + (c["cgg"] - c["cgd"]) + 4 * c["cgd"] + p["cjd"] + f["cgd"])
+    c_out = LOAD_PF * 1e-12 + sink["cjd"]
+    g_gate = s["gm"] + s["gds"] + source["gds"]
+    c_shift, c_miller, c_follow = s["cgg"] - s["cgd"], p["cgd"], f["cgg"] - f["cgd"]
+
+    def response(w):
+        j = 1j * w
+        y = np.array([
+            [g_gate + j * (c_shift + c_gate + c_miller), -j * c_miller, 0],
+            [gm_pair - j * c_miller, g_x + j * (c_x + c_miller + c_follow), -j * c_follow],
+            [0, -(f["gm"] + j * c_follow), g_out + j * (c_out + c_follow)],
+        ])
+        drive = np.array([s["gm"] + j * c_shift, 0, 0])
+        return -np.linalg.solve(y, drive)[2]
+
+    if abs(response(1.0)) <= 1:
+        raise SizingError(f"loaded DC gain {abs(response(1.0)):.3g} at {corner} never reaches one")
+    ugf = optimize.brentq(lambda w: abs(response(w)) - 1, 1.0, 1e13, xtol=1.0)
+    phase = 180 + math.degrees(cmath.phase(response(ugf) / response(1.0)))
+    dc_gain = abs(response(1.0))
+
+    # NOISE: each side's thermal sources referred to its input, both sides summed
+    side_noise = (s["gamma"] / s["gm"] + source["gamma"] * source["gm"] / s["gm"] ** 2
+                  + (p["gamma"] / p["gm"] + (d["gamma"] * d["gm"] + c["gamma"] * c["gm"]) / p["gm"] ** 2
+                     + degeneration) / a_shift ** 2)
+    en = math.sqrt(2 * 4 * kt * side_noise)
+
+    return {
+        "corner": corner, "vocm_v": vocm, "x_v": x, "gate_v": gate, "tail_v": tail,
+        "gm_ms": {name: point["gm"] * 1e3 for name, point in points.items()},
+        "gds_us": {name: point["gds"] * 1e6 for name, point in points.items()},
+        "margins_mv": {name: value * 1e3 for name, value in margins.items()},
+        "least_margin_mv": min(margins.values()) * 1e3,
+        "gm_ratio": c["gm"] / d["gm"],
+        "loop_gain": c["gm"] / (d["gm"] + d["gds"] + c["gds"] + gds_pair),
+        "dc_gain_db": 20 * math.log10(dc_gain), "gbw_ghz": ugf / (2 * math.pi) / 1e9, "phase_margin_deg": phase,
+        "c_x_ff": c_x * 1e15, "c_gate_ff": c_gate * 1e15,
+        "en_nv": en * 1e9, "current_ma": (2 * (side + out + shift) + 2 * op.bias_ua) * 1e-3,
+    }
+
+
+# RULES
+
+def gm_rule(ratios, margin):
+    """Each (where, gm_cross/gm_diode) that breaks the rule gm_cross < gm_diode by the stated margin."""
+    return [(where, ratio) for where, ratio in ratios if not ratio <= 1 - margin + 1e-9]
+
+
+def failures(choices, figures):
+    """What a sizing misses at the locked corners, as readable lines; an empty list passes."""
+    targets = choices.targets
+    found = []
+    for where, ratio in gm_rule([(f["corner"], f["gm_ratio"]) for f in figures], choices.ratio_margin):
+        found.append(f"gm_cross/gm_diode {ratio:.3f} at {where}, above 1 - {choices.ratio_margin:g}")
+    for f in figures:
+        sources = {name: f["margins_mv"][name] for name in ("tail", "sink", "shifter_source")}
+        low = {name: value for name, value in f["margins_mv"].items() if value < 1e3 * choices.headroom_v}
+        if low:
+            found.append(f"saturation margin under {1e3 * choices.headroom_v:g} mV at {f['corner']}: " +
+                         ", ".join(f"{name} {value:.0f} mV" for name, value in sorted(low.items())))
+        if min(sources.values()) < 0:
+            found.append(f"a current source in triode at {f['corner']}")
+    worst = by_corner(figures, choices.design_corner)
+    if worst["vocm_v"] < choices.vocm_v:
+        found.append(f"V_ocm {worst['vocm_v']:.3f} V at {choices.design_corner}, under {choices.vocm_v:g} V")
+    least_phase = min(f["phase_margin_deg"] for f in figures)
+    if least_phase < choices.phase_margin_deg:
+        found.append(f"phase margin {least_phase:.1f} deg, under {choices.phase_margin_deg:g}")
+    if worst["en_nv"] > targets["en_nv"]:
+        found.append(f"en {worst['en_nv']:.2f} nV/sqrt(Hz) at {choices.design_corner}, over {targets['en_nv']}")
+    least_gain = min(f["dc_gain_db"] for f in figures)
+    if least_gain < targets["dc_gain_db"]:
+        found.append(f"loaded DC gain {least_gain:.2f} dB, under the budget's {targets['dc_gain_db']}")
+    return found
+
+
+def by_corner(figures, corner):
+    for figure in figures:
+        if figure["corner"] == corner:
+            return figure
+    raise SizingError(f"no figures at {corner}")
+
+
+# SEARCH
+
+def candidates(choices):
+    """Every combination of the set's search lists, as SetChoices; a list left out keeps the set's own choice."""
+    search = choices.search
+    lists = {key: search.get(key) for key in SEARCH_KEYS}
+    pick = lambda key, own: lists[key] if lists[key] else [own]
+    for pair_gm_id, loads_gm_id, loads_l, follower_gm_id, shifter_gm_id in itertools.product(
+            pick("pair_gm_id", choices.pair.gm_id), pick("loads_gm_id", choices.loads.gm_id),
+            pick("loads_l", choices.loads.l), pick("follower_gm_id", choices.follower.gm_id),
+            pick("shifter_gm_id", choices.shifter.gm_id)):
+        yield replace(choices, pair=replace(choices.pair, gm_id=pair_gm_id),
+                      loads=replace(choices.loads, gm_id=loads_gm_id, l=loads_l),
+                      follower=replace(choices.follower, gm_id=follower_gm_id),
+                      shifter=replace(choices.shifter, gm_id=shifter_gm_id))
+
+
+def evaluate(table, choices, corners=LOCKED):
+    """The sized op-amp of one candidate and its figures at each corner, or None where the table cannot size it."""
+    try:
+        amplifier = size(table, choices)
+        return amplifier, [predict(table, amplifier, corner) for corner in corners]
+    except SizingError:
+        return None
+
+
+def search(table, choices):
+    """Every candidate that meets the rules as (least GBW, least gain, choices, op-amp, figures), best first, and the
+    count of candidates tried. Among those whose least GBW over the locked corners is within the set's tolerance of
+    the best, the one with the most least gain comes first."""
+    found, tried = [], 0
+    for candidate in candidates(choices):
+        tried += 1
+        result = evaluate(table, candidate)
+        if result is None:
+            continue
+        amplifier, figures = result
+        if failures(candidate, figures):
+            continue
+        found.append((min(f["gbw_ghz"] for f in figures), min(f["dc_gain_db"] for f in figures), candidate,
+                      amplifier, figures))
+    return rank(found, choices.gbw_tolerance), tried
+
+
+def rank(found, tolerance):
+    """Entries (least GBW, least gain, ...) with those within tolerance of the best GBW first, by gain, then the rest
+    by GBW."""
+    if not found:
+        return []
+    best = max(entry[0] for entry in found)
+    near = sorted((entry for entry in found if entry[0] >= best * (1 - tolerance)), key=lambda entry: -entry[1])
+    rest = sorted((entry for entry in found if entry[0] < best * (1 - tolerance)), key=lambda entry: -entry[0])
+    return near + rest
+
+
+def frontier(table, choices):
+    """For each candidate that keeps the gm rule, its least gain and least GBW over the locked corners, with no other
+    target applied: the sizing frontier of the topology at this set's currents."""
+    points = []
+    for candidate in candidates(choices):
+        result = evaluate(table, candidate)
+        if result is None:
+            continue
+        _, figures = result
+        if gm_rule([(f["corner"], f["gm_ratio"]) for f in figures], candidate.ratio_margin):
+            continue
+        points.append((min(f["dc_gain_db"] for f in figures), min(f["gbw_ghz"] for f in figures)))
+    return [point for point in points if not any(o[0] >= point[0] and o[1] > point[1] or o[0] > point[0] and
+                                                 o[1] >= point[1] for o in points)]
+
+
+# OUTPUT
+
+NOTE = ("# generated by python -m porvane.amplifier.sizing write, from cells/opamp_sizing.toml, "
+        "cells/opamp_targets.toml and the gm/ID table")
+
+
+def device_text(device):
+    return f"[{device.w:g}, {device.l:g}, {device.fingers}]"
+
+
+def opamp_text(name, amplifier):
+    lines = [f"[{name}]"]
+    for key in ("pair", "diode", "cross", "follower", "sink", "shifter", "shifter_source"):
+        lines.append(f"{key} = {device_text(getattr(amplifier, key))}")
+    for key in ("side_ua", "out_ua", "shift_ua", "bias_ua", "degeneration"):
+        lines.append(f"{key} = {getattr(amplifier, key):g}")
+    lines.append(f"degeneration_um = [{amplifier.degeneration_um[0]:g}, {amplifier.degeneration_um[1]:g}]")
+    for key in ("tail", "load_bulk", "follower_bulk", "input"):
+        lines.append(f'{key} = "{getattr(amplifier, key)}"')
+    return "\n".join(lines) + "\n"
+
+
+def write(path, chosen):
+    Path(path).write_text(NOTE + "\n" + "\n".join(opamp_text(name, chosen[name][1]) for name in opamp.SETS))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m porvane.amplifier.sizing",
+                                     description="Size the op-amp sets from the gm/ID table and the budget's targets.")
+    sub = parser.add_subparsers(dest="command", required=True)
+    make = sub.add_parser("write", help="search each set's choices and write the parameter file")
+    make.add_argument("out", type=Path, nargs="?", default=opamp.PARAMETERS)
+    show = sub.add_parser("predict", help="the table's figures of the written sets at every corner of the table")
+    show.add_argument("parameters", type=Path, nargs="?", default=opamp.PARAMETERS)
+    for command in (make, show):
+        command.add_argument("--choices", type=Path, default=CHOICES)
+        command.add_argument("--targets", type=Path, default=TARGETS)
+        command.add_argument("--table", type=Path, default=TABLE)
+    args = parser.parse_args(argv)
+    try:
+        table = gmid.load(args.table)
+        sets = read_choices(args.choices, args.targets)
+        if args.command == "write":
+            chosen = {}
+            for name, choices in sets.items():
+                found, tried = search(table, choices)
+                if not found:
+                    raise SizingError(f"{name}: none of {tried} candidates meets the rules")
+                chosen[name] = found[0][2:4]
+                print(f"{name}: {len(found)} of {tried} candidates meet the rules; the chosen one's least GBW "
+                      f"{found[0][0]:.3f} GHz and least gain {found[0][1]:.2f} dB")
+            write(args.out, chosen)
+            print(f"{args.out} written")
+        else:
+            for name, amplifier in opamp.read(args.parameters).items():
+                for corner in gmid.CORNERS:
+                    f = predict(table, amplifier, corner)
+                    print(f"{name} {corner}: gain {f['dc_gain_db']:.2f} dB, GBW {f['gbw_ghz']:.3f} GHz, "
+                          f"PM {f['phase_margin_deg']:.1f} deg, V_ocm {f['vocm_v']:.3f} V, en {f['en_nv']:.2f}, "
+                          f"gm ratio {f['gm_ratio']:.3f}, loop gain {f['loop_gain']:.3f}, "
+                          f"least margin {f['least_margin_mv']:.0f} mV")
+    except (SizingError, gmid.GmidError, opamp.OpampError) as error:
+        print(error, file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
