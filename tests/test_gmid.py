@@ -53,8 +53,8 @@ def test_short_devices_in_weak_inversion_pass_20_per_volt(table):
 def test_table_covers_grid(table):
     for device in gmid.DEVICES:
         for corner, (_, temp) in gmid.CORNERS.items():
-            for l_um, vds in gmid.grid_points():
-                rows = table.curve(device, corner, l_um, vds)
+            for l_um, vds, vsb in gmid.grid_points():
+                rows = table.curve(device, corner, l_um, vds, vsb)
                 assert rows[-1]["vgs_v"] == pytest.approx(gmid.VGS_STOP_V)
                 assert rows[0]["temp_c"] == temp
 
@@ -156,8 +156,8 @@ def test_grid_point_returns_its_row(table_path, table):
         file.readline()
         row = next(row for row in csv.DictReader(file)
                    if row["device"] == PMOS and row["corner"] == "ff_hot" and row["l_um"] == "0.35"
-                   and row["vds_v"] == "0.6" and row["vgs_v"] == "0.7")
-    point = table.at(PMOS, "ff_hot", 0.35, 0.6, vgs_v=0.7)
+                   and row["vds_v"] == "0.6" and row["vsb_v"] == "-0.3" and row["vgs_v"] == "0.7")
+    point = table.at(PMOS, "ff_hot", 0.35, 0.6, vgs_v=0.7, vsb_v=-0.3)
     assert point == {name: value if name in gmid.TEXT_COLUMNS else float(value) for name, value in row.items()}
 
 
@@ -204,3 +204,70 @@ def test_gm_id_past_either_end_fails(tmp_path, kit, target):
     table = gmid.load(case("gmid_two_branches.csv", tmp_path, kit), kit)
     with pytest.raises(GmidError, match="outside 18 to 25 1/V"):
         table.at(NMOS, "typical", 0.13, 0.4, gm_id=target)
+
+
+# BULK BIAS, DRAIN CAPACITANCES AND LOOKUP BY CURRENT
+
+def biased_points(device, corner, points, folder, kit):
+    """ids, gm, cgd with its overlap and cjd of one device of the table's width at each (l_um, vds, vsb, vgs)."""
+    sign = -1 if device == PMOS else 1
+    lines = [f"biased points of {device}"]
+    control = []
+    for k, (l_um, vds, vsb, vgs) in enumerate(points, 1):
+        lines += [f"XM{k} d{k} g{k} 0 b{k} {device} w={gmid.W_UM}u l={l_um}u ng={gmid.FINGERS}",
+                  f"Vg{k} g{k} 0 {sign * vgs}", f"Vd{k} d{k} 0 {sign * vds}", f"Vb{k} b{k} 0 {-sign * vsb}"]
+        name = f"@n.xm{k}.n{device}"
+        control += [f"let ids{k} = abs({name}[ids])", f"let gm{k} = {name}[gm]",
+                    f"let cgd{k} = {name}[cgd] + {name}[cgdol]", f"let cjd{k} = {name}[cjd]",
+                    f"print ids{k} gm{k} cgd{k} cjd{k}"]
+    deck = "\n".join(lines + [".control", ngspice.ONE_THREAD, "op"] + control + [".endc", ".end"]) + "\n"
+    process, temp = gmid.CORNERS[corner]
+    found = ngspice.run(deck, folder, process=process, temp=temp, kit=kit)
+    return [{quantity: found[f"{quantity}{k}"][0] for quantity in ("ids", "gm", "cgd", "cjd")}
+            for k in range(1, len(points) + 1)]
+
+
+@pytest.mark.parametrize("device, vsb", [(NMOS, 0.3), (PMOS, -0.3)])
+def test_bulk_bias_rows_agree_with_operating_point(table, tmp_path, kit, device, vsb):
+    point = table.at(device, "slow_hot", 0.13, 0.6, vgs_v=0.55, vsb_v=vsb)
+    run = biased_points(device, "slow_hot", [(0.13, 0.6, vsb, 0.55)], tmp_path, kit)[0]
+    width = gmid.W_UM * 1e-6
+    assert point["id_w"] * width == pytest.approx(run["ids"], rel=0.02)
+    assert point["cgd_w"] * width == pytest.approx(run["cgd"], rel=0.02)
+    assert point["cjd_w"] * width == pytest.approx(run["cjd"], rel=0.02)
+
+
+def test_forward_bulk_bias_lowers_the_threshold(table):
+    # A forward-biased well is what lifts the output common mode, so the table must show it in the right sense
+    for device in gmid.DEVICES:
+        forward, plain, reverse = (table.at(device, "typical", 0.13, 0.6, vgs_v=0.6, vsb_v=v)["vth_v"]
+                                   for v in (-0.3, 0.0, 0.3))
+        assert forward < plain < reverse
+
+
+@pytest.mark.parametrize("device", gmid.DEVICES)
+def test_lookup_by_current_between_grid_points_agrees_with_operating_point(table, tmp_path, kit, device):
+    # Off the drain and bulk grids: VDS 0.5 V and VSB 0.15 V, at the VGS that the table gives for 5 A/m
+    point = table.by_current(device, "typical", 0.13, 0.5, 0.15, 5.0)
+    run = biased_points(device, "typical", [(0.13, 0.5, 0.15, point["vgs_v"])], tmp_path, kit)[0]
+    width = gmid.W_UM * 1e-6
+    assert run["ids"] == pytest.approx(5.0 * width, rel=0.03)
+    assert point["gm_id"] * 5.0 * width == pytest.approx(run["gm"], rel=0.03)
+
+
+@pytest.mark.parametrize("vds, vsb, fails", [(1.1, 0.3, False), (1.1 + 1e-3, 0.0, True), (0.4, -0.301, True)])
+def test_lookup_outside_the_drain_or_bulk_grid_fails(table, vds, vsb, fails):
+    if fails:
+        with pytest.raises(GmidError, match="outside the table"):
+            table.by_current(NMOS, "typical", 0.13, vds, vsb, 5.0)
+    else:
+        assert table.by_current(NMOS, "typical", 0.13, vds, vsb, 5.0)["vds_v"] == vds
+
+
+@pytest.mark.parametrize("id_w, fails", [(0.0, True), (-1.0, True), (1e4, True), (5.0, False)])
+def test_lookup_of_a_current_the_curve_cannot_carry_fails(table, id_w, fails):
+    if fails:
+        with pytest.raises(GmidError):
+            table.by_current(NMOS, "typical", 0.13, 0.4, 0.0, id_w)
+    else:
+        assert table.by_current(NMOS, "typical", 0.13, 0.4, 0.0, id_w)["id_w"] == id_w

@@ -3,7 +3,7 @@ from dataclasses import dataclass, replace
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 CHOICES = {"tail": ("split", "common"), "load_bulk": ("vdd", "well"), "follower_bulk": ("vss", "source"),
-           "input": ("shift", "ac")}
+           "input": ("shift", "ac"), "shifter_bulk": ("source", "vdd")}
 
 
 @dataclass(frozen=True)
@@ -37,6 +37,7 @@ class Opamp:
     load_bulk: str = "vdd"  # vdd, or well: the loads' wells on the WELL port
     follower_bulk: str = "vss"   # vss, or source (an isolated p-well)
     input: str = "shift"    # shift (PMOS followers) or ac (coupling capacitors)
+    shifter_bulk: str = "source"  # source (each follower in its own well), or vdd
     coupling_pf: float = 2.0
     pseudo: Device = Device(0.5, 2.0)
     pseudo_ohm: float = 0.0      # above zero, a plain resistor from each gate to VG stands in for the pseudo-resistor
@@ -85,7 +86,8 @@ def subckt(name, opamp):
     for side, inp in (("p", "INP"), ("n", "INN")):
         gate = f"G{side}"
         if opamp.input == "shift":
-            lines.append(f"XMshift{side} VSS {inp} {gate} {gate} {PMOS} {opamp.shifter.spice()}")
+            bulk = gate if opamp.shifter_bulk == "source" else "VDD"
+            lines.append(f"XMshift{side} VSS {inp} {gate} {bulk} {PMOS} {opamp.shifter.spice()}")
             lines.append(f"XMshsrc{side} {gate} PB VDD VDD {PMOS} {source.spice()}")
         else:
             lines.append(f"Ccouple{side} {inp} {gate} {opamp.coupling_pf}p")

@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from porvane.amplifier import gmid, opamp, schematic
+from porvane import ngspice
+from porvane.amplifier import cascade, gmid, opamp, schematic
 
 CHOICES = Path("cells/opamp_sizing.toml")
 TARGETS = Path("cells/opamp_targets.toml")
@@ -405,7 +406,7 @@ def opamp_text(name, amplifier):
     for key in ("side_ua", "out_ua", "shift_ua", "bias_ua", "degeneration"):
         lines.append(f"{key} = {getattr(amplifier, key):g}")
     lines.append(f"degeneration_um = [{amplifier.degeneration_um[0]:g}, {amplifier.degeneration_um[1]:g}]")
-    for key in ("tail", "load_bulk", "follower_bulk", "input"):
+    for key in ("tail", "load_bulk", "follower_bulk", "shifter_bulk", "input"):
         lines.append(f'{key} = "{getattr(amplifier, key)}"')
     return "\n".join(lines) + "\n"
 
@@ -457,3 +458,39 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# PREDICTION AGAINST THE SCHEMATIC
+
+SIMULATED = {"diode": ("xmdiodep", PMOS), "cross": ("xmcrossp", PMOS), "pair": ("xmpairp", NMOS),
+             "follower": ("xmfollowp", NMOS), "shifter": ("xmshiftp", PMOS), "tail": ("xmtailp", NMOS),
+             "sink": ("xmsinkp", NMOS), "shifter_source": ("xmshsrcp", PMOS)}
+
+
+def simulate(amplifier, corner_name, folder):
+    """gm of every device of the P side, V_ocm and the open-loop figures of the schematic in the open-loop bench, with
+    its IB from an ideal source of the design current, so that the table and the schematic see the same currents."""
+    corner = cascade.CORNERS[corner_name]
+    folder = Path(folder)
+    body = cascade.opamp_bench(amplifier)
+    control = "op\n" + "".join(f"let gm_{name} = @n.xa.{instance}.n{device}[gm]\nprint gm_{name}\n"
+                               for name, (instance, device) in SIMULATED.items())
+    control += "let ocm = (v(outp) + v(outn)) / 2\nprint ocm\n"
+    deck = f"* sizing check\n{body}.control\n{ngspice.ONE_THREAD}\n{control}.endc\n.end\n"
+    found = ngspice.run(deck, folder / "op", process=corner.process, temp=corner.temp, vdd=corner.vdd,
+                        res=corner.res, cap=corner.cap)
+    figures = cascade.opamp_ac(amplifier, folder / "ac", corner)
+    return {"gm_ms": {name: found[f"gm_{name}"][0] * 1e3 for name in SIMULATED}, "vocm_v": found["ocm"][0],
+            "gbw_ghz": figures["gbw_ghz"], "dc_gain_db": figures["dc_gain_db"],
+            "phase_margin_deg": figures["phase_margin_deg"]}
+
+
+def compare(predicted, simulated, gm_tolerance=0.10, vocm_mv=20.0, gbw_tolerance=0.15):
+    """Each figure of the prediction against the schematic's, with whether it is within its bound."""
+    rows = [(f"gm of {name}", predicted["gm_ms"][name], simulated["gm_ms"][name],
+             abs(predicted["gm_ms"][name] / simulated["gm_ms"][name] - 1) <= gm_tolerance) for name in SIMULATED]
+    rows.append(("V_ocm", predicted["vocm_v"], simulated["vocm_v"],
+                 abs(predicted["vocm_v"] - simulated["vocm_v"]) <= vocm_mv * 1e-3))
+    rows.append(("GBW", predicted["gbw_ghz"], simulated["gbw_ghz"],
+                 abs(predicted["gbw_ghz"] / simulated["gbw_ghz"] - 1) <= gbw_tolerance))
+    return rows
