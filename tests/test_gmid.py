@@ -255,7 +255,7 @@ def test_lookup_by_current_between_grid_points_agrees_with_operating_point(table
     assert point["gm_id"] * 5.0 * width == pytest.approx(run["gm"], rel=0.03)
 
 
-@pytest.mark.parametrize("vds, vsb, fails", [(1.1, 0.3, False), (1.1 + 1e-3, 0.0, True), (0.4, -0.301, True)])
+@pytest.mark.parametrize("vds, vsb, fails", [(1.2, 0.3, False), (1.2 + 1e-3, 0.0, True), (0.4, -0.301, True)])
 def test_lookup_outside_the_drain_or_bulk_grid_fails(table, vds, vsb, fails):
     if fails:
         with pytest.raises(GmidError, match="outside the table"):

@@ -112,3 +112,34 @@ def test_written_sets_read_back(tmp_path, table, choices):
     sizing.write(path, chosen)
     assert path.read_text().splitlines()[0] == sizing.NOTE
     assert opamp.read(path) == {name: amplifier for name, (_, amplifier) in chosen.items()}
+
+
+# PREDICTION AGAINST THE SCHEMATIC
+
+@pytest.mark.parametrize("name", opamp.SETS)
+def test_prediction_holds_at_the_worst_corner(table, tmp_path, name):
+    # slow_hot has the least GBW and V_ocm of the locked corners
+    amplifier = opamp.read(ROOT / opamp.PARAMETERS)[name]
+    rows = sizing.compare(sizing.predict(table, amplifier, "slow_hot"),
+                          sizing.simulate(amplifier, "slow_hot", tmp_path))
+    assert [row[0] for row in rows if not row[3]] == []
+
+
+@pytest.mark.parametrize("field, predicted, simulated, holds", [
+    ("GBW", 1.15, 1.0, True), ("GBW", 1.151, 1.0, False), ("GBW", 0.85, 1.0, True), ("GBW", 0.849, 1.0, False),
+    ("V_ocm", 0.250, 0.230, True), ("V_ocm", 0.2301, 0.2502, False),
+])
+def test_compare_bounds(field, predicted, simulated, holds):
+    gm = {name: 1.0 for name in sizing.SIMULATED}
+    key = {"GBW": "gbw_ghz", "V_ocm": "vocm_v"}[field]
+    base = {"gm_ms": gm, "gbw_ghz": 1.0, "vocm_v": 0.25}
+    rows = sizing.compare(base | {key: predicted}, base | {key: simulated})
+    assert next(row[3] for row in rows if row[0] == field) == holds
+
+
+@pytest.mark.parametrize("ratio, holds", [(1.10, True), (1.1001, False), (0.90, True), (0.8999, False)])
+def test_compare_holds_gm_within_ten_percent(ratio, holds):
+    gm = {name: 1.0 for name in sizing.SIMULATED}
+    predicted = {"gm_ms": gm | {"pair": ratio}, "gbw_ghz": 1.0, "vocm_v": 0.25}
+    simulated = {"gm_ms": gm, "gbw_ghz": 1.0, "vocm_v": 0.25}
+    assert next(row[3] for row in sizing.compare(predicted, simulated) if row[0] == "gm of pair") == holds

@@ -22,7 +22,7 @@ CORNERS = {  # name: (MOS process, temperature in C)
     "ff_hot": ("ff", 85),
 }
 LENGTHS_UM = (0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 2.0)
-VDS_V = (0.1, 0.2, 0.4, 0.6, 0.9, 1.1)
+VDS_V = (0.05, 0.1, 0.2, 0.4, 0.6, 0.9, 1.2)
 VSB_V = (-0.3, 0.0, 0.3)  # source over bulk, mirrored for the PMOS; below zero the junction is forward-biased
 VGS_STOP_V = 1.2
 VGS_STEP_V = 0.025

@@ -443,13 +443,21 @@ def main(argv=None):
             write(args.out, chosen)
             print(f"{args.out} written")
         else:
+            failed = []
             for name, amplifier in opamp.read(args.parameters).items():
                 for corner in gmid.CORNERS:
-                    f = predict(table, amplifier, corner)
+                    try:
+                        f = predict(table, amplifier, corner)
+                    except SizingError as error:
+                        print(f"{name} {corner}: no prediction, {error}")
+                        failed += [corner] if corner in LOCKED else []
+                        continue
                     print(f"{name} {corner}: gain {f['dc_gain_db']:.2f} dB, GBW {f['gbw_ghz']:.3f} GHz, "
                           f"PM {f['phase_margin_deg']:.1f} deg, V_ocm {f['vocm_v']:.3f} V, en {f['en_nv']:.2f}, "
                           f"gm ratio {f['gm_ratio']:.3f}, loop gain {f['loop_gain']:.3f}, "
                           f"least margin {f['least_margin_mv']:.0f} mV")
+            if failed:
+                return 1
     except (SizingError, gmid.GmidError, opamp.OpampError) as error:
         print(error, file=sys.stderr)
         return 1
@@ -488,9 +496,9 @@ def simulate(amplifier, corner_name, folder):
 def compare(predicted, simulated, gm_tolerance=0.10, vocm_mv=20.0, gbw_tolerance=0.15):
     """Each figure of the prediction against the schematic's, with whether it is within its bound."""
     rows = [(f"gm of {name}", predicted["gm_ms"][name], simulated["gm_ms"][name],
-             abs(predicted["gm_ms"][name] / simulated["gm_ms"][name] - 1) <= gm_tolerance) for name in SIMULATED]
+             abs(predicted["gm_ms"][name] / simulated["gm_ms"][name] - 1) <= gm_tolerance + 1e-9) for name in SIMULATED]
     rows.append(("V_ocm", predicted["vocm_v"], simulated["vocm_v"],
-                 abs(predicted["vocm_v"] - simulated["vocm_v"]) <= vocm_mv * 1e-3))
+                 abs(predicted["vocm_v"] - simulated["vocm_v"]) <= vocm_mv * 1e-3 + 1e-9))
     rows.append(("GBW", predicted["gbw_ghz"], simulated["gbw_ghz"],
-                 abs(predicted["gbw_ghz"] / simulated["gbw_ghz"] - 1) <= gbw_tolerance))
+                 abs(predicted["gbw_ghz"] / simulated["gbw_ghz"] - 1) <= gbw_tolerance + 1e-9))
     return rows
