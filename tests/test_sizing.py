@@ -68,7 +68,8 @@ def test_a_cross_pair_stronger_than_the_diode_fails_and_a_weaker_passes(table, c
     for ratio, fails in ((1.05, True), (0.91, False)):
         amplifier = sizing.size(table, replace(base, cross_ratio=ratio))
         figures = [sizing.predict(table, amplifier, corner) for corner in sizing.LOCKED]
-        broken = [line for line in sizing.failures(replace(base, cross_ratio=ratio), figures) if "gm_cross" in line]
+        broken = [line for line in sizing.failures(replace(base, cross_ratio=ratio), figures, amplifier)
+                  if "gm_cross" in line]
         assert bool(broken) == fails
         assert all(f["gm_ratio"] == pytest.approx(amplifier.cross.w / amplifier.diode.w, rel=1e-6) for f in figures)
 
@@ -143,3 +144,62 @@ def test_compare_holds_gm_within_ten_percent(ratio, holds):
     predicted = {"gm_ms": gm | {"pair": ratio}, "gbw_ghz": 1.0, "vocm_v": 0.25}
     simulated = {"gm_ms": gm, "gbw_ghz": 1.0, "vocm_v": 0.25}
     assert next(row[3] for row in sizing.compare(predicted, simulated) if row[0] == "gm of pair") == holds
+
+
+# THE GM RULE OVER THE SAMPLES
+
+def write_runs(folder, ratios):
+    """A gm bench log for each run, printing its four ratios."""
+    for run, values in ratios.items():
+        (folder / run).mkdir(parents=True)
+        (folder / run / "run.log").write_text("".join(f"gm_ratio = {value}\n" for value in values))
+
+
+def test_gm_runs_read_in_the_bench_order(tmp_path):
+    write_runs(tmp_path, {"typical": [0.91, 0.92, 0.93, 0.94]})
+    found = sizing.read_gm_runs(tmp_path, ["typical"])
+    assert found["typical"] == {("opamp_b1", "p"): 0.91, ("opamp_b1", "n"): 0.92, ("opamp_rest", "p"): 0.93,
+                                ("opamp_rest", "n"): 0.94}
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no log of the gm bench"),
+    ("gm_ratio = 0.9\ngm_ratio = 0.9\ngm_ratio = 0.9\n", "3 gm ratios, not 4"),
+    ("gm_ratio = 0.9\ngm_ratio = 0.9\ngm_ratio = 0.9\ngm_ratio = nan?\n", "not a number"),
+])
+def test_a_missing_or_garbled_gm_log_fails(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "typical_sample_1").mkdir()
+        (tmp_path / "typical_sample_1" / "run.log").write_text(text)
+    with pytest.raises(SizingError, match=message):
+        sizing.read_gm_runs(tmp_path, ["typical_sample_1"])
+
+
+@pytest.mark.parametrize("first, second, largest, where", [
+    (0.95, 0.99, 0.99, "typical_sample_2, side p"),
+    (0.99, 0.95, 0.99, "typical_sample_1, side p"),
+])
+def test_gm_summary_finds_the_largest_in_both_orders(first, second, largest, where):
+    found = {"typical_sample_1": {side: 0.9 for side in sizing.GM_SIDES},
+             "typical_sample_2": {side: 0.9 for side in sizing.GM_SIDES}}
+    found["typical_sample_1"][("opamp_b1", "p")] = first
+    found["typical_sample_2"][("opamp_b1", "p")] = second
+    summary = sizing.gm_summary(found)["opamp_b1"]
+    assert (summary["largest"], summary["where"], summary["broken"]) == (largest, where, [])
+
+
+@pytest.mark.parametrize("ratio, broken", [(0.9999, False), (1.0, True), (1.02, True)])
+def test_a_sample_at_or_above_one_breaks_the_rule(ratio, broken):
+    found = {"typical_sample_1": {side: 0.9 for side in sizing.GM_SIDES}}
+    found["typical_sample_1"][("opamp_rest", "n")] = ratio
+    assert bool(sizing.gm_summary(found)["opamp_rest"]["broken"]) == broken
+
+
+@pytest.mark.parametrize("area, margin, fails", [(4.0, 0.08, False), (4.0, 0.0799, True)])
+def test_ratio_margin_against_mismatch(choices, table, area, margin, fails):
+    # 0.04 um over 2 um is a sigma of 0.02, so four sigmas need a margin of 0.08
+    base = replace(choices["opamp_b1"], ratio_margin=margin, ratio_pelgrom_um=0.04, ratio_sigmas=4.0)
+    amplifier = sizing.size(table, base)
+    amplifier = replace(amplifier, diode=replace(amplifier.diode, w=area / amplifier.diode.l))
+    figures = [sizing.predict(table, amplifier, corner) for corner in sizing.LOCKED]
+    assert any("sigmas" in line for line in sizing.failures(base, figures, amplifier)) == fails

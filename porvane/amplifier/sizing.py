@@ -2,6 +2,7 @@ import argparse
 import cmath
 import itertools
 import math
+import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass, replace
@@ -26,7 +27,7 @@ BOLTZMANN = gmid.BOLTZMANN
 FINGER_STEP = 4              # fingers per device in whole ABBA groups, as the pair cell draws them
 SIGNAL = ("pair", "loads", "follower", "shifter")
 SET_KEYS = {"targets", "design_corner", "pair", "loads", "follower", "shifter", "cross_ratio", "ratio_margin",
-            "headroom_v", "vocm_v", "phase_margin_deg", "gbw_tolerance", "sink", "shifter_source", "degeneration_ohm",
+            "headroom_v", "vocm_v", "phase_margin_deg", "gbw_tolerance", "ratio_pelgrom_um", "ratio_sigmas", "sink", "shifter_source", "degeneration_ohm",
             "degeneration_um", "search"}
 DEVICE_KEYS = {"gm_id", "l", "finger_w"}
 SEARCH_KEYS = {"pair_gm_id", "loads_gm_id", "loads_l", "follower_gm_id", "shifter_gm_id"}
@@ -60,6 +61,8 @@ class SetChoices:
     vocm_v: float           # least output common mode at the design corner
     phase_margin_deg: float  # least phase margin at the locked corners
     gbw_tolerance: float    # candidates this close to the best least GBW are ranked by their least gain
+    ratio_pelgrom_um: float  # sigma of gm_cross/gm_diode times the square root of the diode's W L in um2
+    ratio_sigmas: float     # the ratio margin holds at least this many of those sigmas
     sink: tuple             # um, one NMOS finger that carries the bias unit
     shifter_source: tuple   # um, one PMOS finger that carries the bias unit
     degeneration_ohm: float
@@ -101,6 +104,8 @@ def read_choices(path=CHOICES, targets_path=TARGETS):
                                 headroom_v=float(entry["headroom_v"]), vocm_v=float(entry["vocm_v"]),
                                 phase_margin_deg=float(entry["phase_margin_deg"]),
                                 gbw_tolerance=float(entry["gbw_tolerance"]),
+                                ratio_pelgrom_um=float(entry["ratio_pelgrom_um"]),
+                                ratio_sigmas=float(entry["ratio_sigmas"]),
                                 sink=tuple(entry["sink"]), shifter_source=tuple(entry["shifter_source"]),
                                 degeneration_ohm=float(entry["degeneration_ohm"]),
                                 degeneration_um=tuple(entry["degeneration_um"]), search=search, **devices)
@@ -283,10 +288,19 @@ def gm_rule(ratios, margin):
     return [(where, ratio) for where, ratio in ratios if not ratio <= 1 - margin + 1e-9]
 
 
-def failures(choices, figures):
+def ratio_sigma(choices, amplifier):
+    """Sigma of gm_cross/gm_diode under mismatch, from the diode's gate area."""
+    return choices.ratio_pelgrom_um / math.sqrt(amplifier.diode.w * amplifier.diode.l)
+
+
+def failures(choices, figures, amplifier):
     """What a sizing misses at the locked corners, as readable lines; an empty list passes."""
     targets = choices.targets
     found = []
+    sigma = ratio_sigma(choices, amplifier)
+    if choices.ratio_margin < choices.ratio_sigmas * sigma:
+        found.append(f"gm ratio margin {choices.ratio_margin:g} under {choices.ratio_sigmas:g} sigmas of "
+                     f"{sigma:.4f} (diode {amplifier.diode.w:g}/{amplifier.diode.l:g} um)")
     for where, ratio in gm_rule([(f["corner"], f["gm_ratio"]) for f in figures], choices.ratio_margin):
         found.append(f"gm_cross/gm_diode {ratio:.3f} at {where}, above 1 - {choices.ratio_margin:g}")
     for f in figures:
@@ -355,7 +369,7 @@ def search(table, choices):
         if result is None:
             continue
         amplifier, figures = result
-        if failures(candidate, figures):
+        if failures(candidate, figures, amplifier):
             continue
         found.append((min(f["gbw_ghz"] for f in figures), min(f["dc_gain_db"] for f in figures), candidate,
                       amplifier, figures))
@@ -421,6 +435,9 @@ def main(argv=None):
     sub = parser.add_subparsers(dest="command", required=True)
     make = sub.add_parser("write", help="search each set's choices and write the parameter file")
     make.add_argument("out", type=Path, nargs="?", default=opamp.PARAMETERS)
+    check = sub.add_parser("samples", help="the gm rule on the schematic at the locked corners and over "
+                                            f"{SAMPLES} mismatch samples, through signoff sim")
+    check.add_argument("--configuration", type=Path, default=Path("signoff/opamp.toml"))
     show = sub.add_parser("predict", help="the table's figures of the written sets at every corner of the table")
     show.add_argument("parameters", type=Path, nargs="?", default=opamp.PARAMETERS)
     for command in (make, show):
@@ -428,6 +445,17 @@ def main(argv=None):
         command.add_argument("--targets", type=Path, default=TARGETS)
         command.add_argument("--table", type=Path, default=TABLE)
     args = parser.parse_args(argv)
+    if args.command == "samples":
+        try:
+            summary = gm_summary(run_gm_bench(args.configuration))
+        except SizingError as error:
+            print(error, file=sys.stderr)
+            return 1
+        for name, figures in summary.items():
+            print(f"{name}: largest gm_cross/gm_diode {figures['largest']:.4f} ({figures['where']}); over the "
+                  f"{SAMPLES} samples mean {figures['mean']:.4f}, sigma {figures['sigma']:.4f}" +
+                  (f"; at or above one in {', '.join(figures['broken'])}" if figures["broken"] else ""))
+        return 1 if any(figures["broken"] for figures in summary.values()) else 0
     try:
         table = gmid.load(args.table)
         sets = read_choices(args.choices, args.targets)
@@ -438,8 +466,11 @@ def main(argv=None):
                 if not found:
                     raise SizingError(f"{name}: none of {tried} candidates meets the rules")
                 chosen[name] = found[0][2:4]
+                best = found[0][2]
                 print(f"{name}: {len(found)} of {tried} candidates meet the rules; the chosen one's least GBW "
-                      f"{found[0][0]:.3f} GHz and least gain {found[0][1]:.2f} dB")
+                      f"{found[0][0]:.3f} GHz and least gain {found[0][1]:.2f} dB, with gm/ID of {best.pair.gm_id:g} "
+                      f"(pair), {best.loads.gm_id:g} (loads, {best.loads.l:g} um), {best.follower.gm_id:g} (follower) "
+                      f"and {best.shifter.gm_id:g} (shifter) at {best.design_corner}")
             write(args.out, chosen)
             print(f"{args.out} written")
         else:
@@ -463,9 +494,6 @@ def main(argv=None):
         return 1
     return 0
 
-
-if __name__ == "__main__":
-    sys.exit(main())
 
 
 # PREDICTION AGAINST THE SCHEMATIC
@@ -502,3 +530,66 @@ def compare(predicted, simulated, gm_tolerance=0.10, vocm_mv=20.0, gbw_tolerance
     rows.append(("GBW", predicted["gbw_ghz"], simulated["gbw_ghz"],
                  abs(predicted["gbw_ghz"] / simulated["gbw_ghz"] - 1) <= gbw_tolerance + 1e-9))
     return rows
+
+
+# THE GM RULE ON THE SCHEMATIC, AT THE CORNERS AND OVER MISMATCH
+
+SAMPLES = 40
+GM_RUNS = Path("build/signoff/opamp.sim.gm/spec/gm")
+GM_SIDES = [(name, side) for name in opamp.SETS for side in "pn"]   # the order in which benches/gm.sp prints
+
+
+def run_gm_bench(configuration="signoff/opamp.toml", samples=SAMPLES):
+    """gm_cross/gm_diode of every side of every set by run, from signoff sim of the gm bench on the schematic: once at
+    the locked corners, then over the mismatch samples. Each sim empties its folder, so each is read before the next."""
+    found = {}
+    for extra, runs in (([], LOCKED), (["--samples", str(samples)], sample_runs(samples))):
+        result = subprocess.run(["signoff", "sim", str(configuration), "gm", "--schematic", *extra],
+                                capture_output=True, text=True)
+        if result.returncode != 0:
+            raise SizingError(f"signoff sim of the gm bench failed (exit {result.returncode}): "
+                              f"{(result.stdout + result.stderr).strip().splitlines()[-1:]}")
+        found |= read_gm_runs(GM_RUNS, runs)
+    return found
+
+
+def sample_runs(samples=SAMPLES):
+    return [f"typical_sample_{k}" for k in range(1, samples + 1)]
+
+
+def read_gm_runs(folder, runs):
+    """The gm bench's ratios of each named run, from its log. A run that is missing or prints other than one ratio a
+    side fails."""
+    found = {}
+    for run in runs:
+        log = Path(folder) / run / "run.log"
+        if not log.is_file():
+            raise SizingError(f"no log of the gm bench at {log}")
+        try:
+            values = ngspice.figures(log.read_text()).get("gm_ratio", [])
+        except ngspice.SimulationError as error:
+            raise SizingError(f"{log}: {error}") from None
+        if len(values) != len(GM_SIDES):
+            raise SizingError(f"{log}: {len(values)} gm ratios, not {len(GM_SIDES)}")
+        found[run] = dict(zip(GM_SIDES, values))
+    return found
+
+
+def gm_summary(found):
+    """For each set, the largest ratio over the runs with where it fell, and the mean and sigma over the samples."""
+    summary = {}
+    for name in opamp.SETS:
+        ratios = [(ratio, run, side) for run, sides in found.items() for (owner, side), ratio in sides.items()
+                  if owner == name]
+        largest = max(ratios)
+        sampled = [ratio for ratio, run, _ in ratios if "_sample_" in run]
+        mean = sum(sampled) / len(sampled) if sampled else math.nan
+        sigma = math.sqrt(sum((r - mean) ** 2 for r in sampled) / (len(sampled) - 1)) if len(sampled) > 1 else math.nan
+        summary[name] = {"largest": largest[0], "where": f"{largest[1]}, side {largest[2]}", "mean": mean,
+                         "sigma": sigma, "broken": [f"{run}, side {side}" for ratio, run, side in ratios
+                                                    if not ratio < 1]}
+    return summary
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -16,6 +16,8 @@ headroom_v = 0.05
 vocm_v = 0.2387
 phase_margin_deg = 45.0
 gbw_tolerance = 0.03
+ratio_pelgrom_um = 0.04
+ratio_sigmas = 4.0
 sink = [10.0, 0.5]
 shifter_source = [2.0, 1.0]
 degeneration_ohm = 10.0
@@ -35,6 +37,8 @@ headroom_v = 0.05
 vocm_v = 0.21
 phase_margin_deg = 45.0
 gbw_tolerance = 0.03
+ratio_pelgrom_um = 0.04
+ratio_sigmas = 4.0
 sink = [10.0, 0.5]
 shifter_source = [2.0, 1.0]
 degeneration_ohm = 10.0
