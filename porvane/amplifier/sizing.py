@@ -452,7 +452,8 @@ def main(argv=None):
             print(error, file=sys.stderr)
             return 1
         for name, figures in summary.items():
-            print(f"{name}: largest gm_cross/gm_diode {figures['largest']:.4f} ({figures['where']}); over the "
+            print(f"{name}: gm_cross/gm_diode {figures['corners'][0]:.4f} to {figures['corners'][1]:.4f} at the "
+                  f"locked corners; largest {figures['largest']:.4f} ({figures['where']}); over the "
                   f"{SAMPLES} samples mean {figures['mean']:.4f}, sigma {figures['sigma']:.4f}" +
                   (f"; at or above one in {', '.join(figures['broken'])}" if figures["broken"] else ""))
         return 1 if any(figures["broken"] for figures in summary.values()) else 0
@@ -583,9 +584,11 @@ def gm_summary(found):
                   if owner == name]
         largest = max(ratios)
         sampled = [ratio for ratio, run, _ in ratios if "_sample_" in run]
+        cornered = [ratio for ratio, run, _ in ratios if "_sample_" not in run]
         mean = sum(sampled) / len(sampled) if sampled else math.nan
         sigma = math.sqrt(sum((r - mean) ** 2 for r in sampled) / (len(sampled) - 1)) if len(sampled) > 1 else math.nan
         summary[name] = {"largest": largest[0], "where": f"{largest[1]}, side {largest[2]}", "mean": mean,
+                         "corners": (min(cornered), max(cornered)) if cornered else (math.nan, math.nan),
                          "sigma": sigma, "broken": [f"{run}, side {side}" for ratio, run, side in ratios
                                                     if not ratio < 1]}
     return summary
