@@ -58,7 +58,7 @@ gm/ID tables
 
 ``make tables`` runs ``python -m porvane.amplifier.gmid build build/gmid/gmid.csv``, which sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice (VGS from 0 to 1.2 V in 25 mV steps, lengths 0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1 and 2 um, VDS magnitudes of 0.05, 0.1, 0.2, 0.4, 0.6, 0.9 and 1.2 V, source-to-bulk voltages of -0.3, 0 and +0.3 V mirrored for the PMOS, a device of ten 2 um fingers) at typical, slow_hot, fast_cold, ss at -40 C and ff at 85 C. Each row holds gm/ID, ID/W, gm/gds, fT, VDSAT, VTH, Cgg/W, the gate-to-drain capacitance per width with its overlap, the drain junction capacitance per width and the noise factor. The table runs to about 72 000 rows, so it is built, not committed. Its first line names the generator with a fingerprint of the grid and the kit's model files, and the reader refuses a table whose fingerprint differs.
 
-The op-amp's sizing (doc/opamp.rst) added the bulk bias, the drain capacitances, the two upper and the lowest VDS and the 2 um fingers. Until then the device had ten 1 um fingers, and at a finger width of 1 um an NMOS follower of 160/0.13 um at 300 uA sits about 13 mV lower in VGS at slow_hot than one of 2 um fingers, which the op-amp uses. That sweep also wrote its vectors on one command line, and ngspice drops the end of a very long line. At 40 devices a deck it kept every vector (the old generator, run again for the PMOS at typical and the NMOS at slow_hot, gave no curve whose current stays flat over VGS), and the figures below were read from it. At 120 devices a deck (with the bulk bias) it lost vectors, and a vector that was not saved reads as its final value in every row, so the sweep now saves and writes 88 vectors a line.
+The op-amp's sizing (Op-amp sizing and schematic, section Sizing) added the bulk bias, the drain capacitances, the two upper and the lowest VDS and the 2 um fingers. Until then the device had ten 1 um fingers, and at a finger width of 1 um an NMOS follower of 160/0.13 um at 300 uA sits about 13 mV lower in VGS at slow_hot than one of 2 um fingers, which the op-amp uses. That sweep also wrote its vectors on one command line, and ngspice drops the end of a very long line. At 40 devices a deck it kept every vector (the old generator, run again for the PMOS at typical and the NMOS at slow_hot, gave no curve whose current stays flat over VGS), and the figures below were read from it. At 120 devices a deck (with the bulk bias) it lost vectors, and a vector that was not saved reads as its final value in every row, so the sweep now saves and writes 88 vectors a line.
 
 ``tests/test_gmid.py`` holds the table to physics and to a second simulation. gm/ID stays below q/kT at the temperature of every row (38.7 /V at 27 C), gm, ID and gds read from the table at one bias agree with an ngspice operating point of one device at that bias within 2 %, and a missing file, a garbled row, a missing column or a stale fingerprint each fail with an error that names the file.
 

@@ -469,3 +469,93 @@ A fourth review built random and probing parameter sets of every release-1 gener
      - medium
      - The IM3 figure is compared with 3/4 a3 A^2 / a1 for a known cubic, within 0.5 dB, and reads 6 dB higher with the product doubled. One least-margin function remains, tested with unequal values in both orders, and so is the leakage pick. A run whose quiet total and non-resistor shares differ by more than 2 % fails. The gm/ID floor and its inversion are held to a second simulation, and the two budget tests say what they check.
      - ``test_im3_of_a_known_cubic``, ``test_doubled_im3_product_reads_6_db_higher``, ``test_least_margin_of_unequal_outputs`` (``tests/test_cascade.py``); ``test_quiet_run_past_2_percent_of_the_shares_fails`` and ``test_decoder_leakage_is_the_largest_code`` (``tests/test_budget_report.py``); ``test_gm_id_inversion_agrees_with_operating_point`` (``tests/test_gmid.py``).
+
+Sizing of the op-amp and the test biquad
+----------------------------------------
+
+The work of *the op-amp's sizing script and schematic, and the Q spread of a test biquad over the corners* (the note Op-amp sizing and schematic) did not change the architecture. It sized the two sets of the budget's op-amp from the gm/ID table, drew the degeneration in rppd, fed every op-amp from the budget's constant-gm reference as a cell, and wrote the op-amp's benches for signoff. The gm/ID table gained a bulk bias, the drain capacitances and 2 um fingers. The rows below give, for each finding of the plan that this step covers, what the runs showed, and then the findings that the step made itself (OS1 to OS9). The signoff figures are from ``signoff run signoff/opamp.toml`` at 1f81ff9, on the schematic. The test biquad's are from ``python -m porvane.amplifier.biquad run`` at 72f5a82 and the two study runs at 1f81ff9 named in Op-amp sizing and schematic, section The test biquad. None of them was made on extracted views.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - DR6
+     - A latch judged by a first-stage imbalance trips on offset times gain.
+     - high
+     - ``benches/load.sp`` balances the first stage with a servo that exists only in the bench and reads the loop gain as (Yc - Yd)/(Yc + Yd) at 1 kHz, so a latch reads by the sign of Yd alone. On the schematic the loop gain is 0.663 to 0.717 at the locked corners and 0.653 to 0.707 over 40 samples. The rows stay open in ``signoff/pending`` until the layout is extracted.
+     - ``tests/test_opamp_benches.py`` (a stand-in of known G and gx reads gx/G within 1 % at 0.6 and 1.5, the second a latch); the signoff run, rows load_loop_gain and load_loop_gain_mismatch on the schematic.
+   * - DR17
+     - Finite gain, not lag, sets Q, and the paper's Q of 10 is out of reach.
+     - high
+     - The test biquad is pre-distorted at typical with the sets' own op-amps. At Q of 1.0, 1.6 and 2.2 R4 ends at 1.16, 1.25 and 1.33 times its ideal value with opamp_b1, and 1.21, 1.36 and 1.53 with opamp_rest. The sizing raised the loaded gain to 15.2 and 14.3 dB (from 14.0 and 13.0 dB for the budget's sizes), and the first sets needed 1.40 to 2.69 times. The Q that the pole fit may ask for is the fit's to bound.
+     - The test biquad's table (Op-amp sizing and schematic, section The test biquad); the pole fit.
+   * - DR18
+     - A zero-ohm resistor in the test biquad changed its Q, and the corner shift of 1/Q needed restating at the tuned code.
+     - high
+     - No bench carries a zero-ohm resistor, and ``ngspice.run`` fails a run whose log says a value was reset. At Q 1.6 and the nearest code (r and s of 1.07) opamp_b1's shift of 1/Q is -0.016 at slow_hot and -0.009 at fast_cold, and at the crossings -0.170 (ss, -40 C), -0.196 (ss, -40 C, 1.14 V), +0.127 (ff, 85 C, 1.14 V), +0.152 (ff, 85 C, 1.26 V), +0.008 (ff, -40 C, 1.26 V), -0.039 (ss with bcs R and C) and +0.018 (ff with wcs R and C). The crossings are several times the earlier +0.066 / -0.044, which had ideal bias (OS6).
+     - The test biquad's table and its ideal-bias study (Op-amp sizing and schematic, section The test biquad).
+   * - DR20
+     - With finite gain, stepping R4 by r per code no longer holds Q.
+     - high
+     - In the test biquad s = r holds Q best. With r of 1.07, an R4 step of 1.12 moves 1/Q by +0.058 at slow_hot and -0.072 at fast_cold at Q 1.6 (opamp_b1), against -0.016 and -0.009 with 1.07, because the lone section's R4 is only 1.25 times ideal. The whole-filter run that preferred 1.12 had a section of Q 4.6 whose R4 sat at its bound. The R4 step stays a parameter of the fit, which pre-distorts the cascade.
+     - The test biquad's table, both s at r of 1.07, and s of 1.12 and 1.18 at r of 1.12 (1.12 chosen by the least spread).
+   * - DR22
+     - Within gm_cross < gm_diode the frontier was 16.7 dB at 1 GHz to 2.2 GHz at 13.7 dB, and the shift followed GBW.
+     - medium
+     - The sizing keeps gm_cross/gm_diode at 0.91 at every locked corner and four mismatch sigmas under one, checks it on the schematic over 40 samples, and ranks candidates by their least GBW, with gain deciding only within 3 % of the best GBW. The model's frontier for b1's currents ran from 14.1 dB at 1.76 GHz to 16.7 dB at 1.41 GHz, but every point above 1.45 GHz left V_ocm under the 0.239 V that biquad 1's swing needs, so the stack, not the gm rule, bounds the GBW here. The sized sets (1.38 and 1.19 GHz at typical on the schematic) and the budget's first sets (1.48 and 1.31 GHz) moved opamp_b1's shift of 1/Q after re-tuning by at most 0.007 at the locked corners and 0.014 at the crossings.
+     - ``tests/test_sizing.py`` (the rule in both orders, a cross pair stronger and weaker than the diode, ranking in both orders); ``sizing samples``; the test biquad's table for both sizings.
+   * - DR27
+     - A fault with gm_cross just above gm_diode can read a loop gain below one, and the 40 mismatch samples measure loop gain, not the gm rule.
+     - medium
+     - The sizing checks the gm rule on the schematic at the locked corners and over 40 samples through ``signoff sim --schematic`` (``python -m porvane.amplifier.sizing samples``). The largest ratio is 0.940 (b1) and 0.947 (rest), against 1.0166 for the first sets, whose ratio of 0.95 broke the rule in 7 of 40 samples. By hand from the slow_hot admittances of b1 (loop gain 0.663 at a gm ratio of 0.912, the side's current held), the loop gain passes one near a cross pair 1.5 times as wide as the diode, which the wide_cross_pair fault of the op-amp's signoff step must exceed by a clear step.
+     - ``sizing samples``; ``tests/test_sizing.py`` (a sample at and above one breaks the rule, the largest found in both orders, a missing or garbled log fails).
+   * - OS1
+     - With the bulk bias the gm/ID sweep held 120 devices a deck, and ngspice dropped the end of its save line of about 51,000 characters. A vector that was not saved reads as its final value in every row, so whole curves came out flat in VGS with no error.
+     - high
+     - The sweep saves and writes 88 vectors a line. The old generator, run again for two device and corner pairs, gave no flat curve, so the budget's figures from the old table stand.
+     - ``test_bulk_bias_rows_agree_with_operating_point``, ``test_lookup_by_current_between_grid_points_agrees_with_operating_point`` and ``test_table_agrees_with_operating_point`` (``tests/test_gmid.py``).
+   * - OS2
+     - The table was swept with 1 um fingers and the op-amp uses 2 um fingers. A 160/0.13 um follower at 300 uA sits 13 mV lower in VGS at slow_hot with 1 um fingers, and the first prediction of V_ocm was 27 mV low.
+     - medium
+     - The table is swept with ten 2 um fingers, and gained the bulk bias (the loads' forward-biased wells, the pair's source above the substrate), VDS from 50 mV to 1.2 V and the gate-drain and drain-junction capacitances. The prediction is within 10 mV of the schematic's V_ocm at slow_hot.
+     - ``test_prediction_holds_at_the_worst_corner`` (``tests/test_sizing.py``).
+   * - OS3
+     - The first sets kept the budget's cross ratio of 0.95. The gm rule held at every corner but broke in 7 of 40 mismatch samples (largest 1.0166, sigma 0.0265), although their loop gain stayed under 0.77.
+     - high
+     - The cross device is 0.91 of the diode's width, and the sizing keeps that margin at four sigmas of the ratio's mismatch, with the sigma taken as 0.04 um over the square root of the diode's gate area. Rest's loads grew to 24/0.18 um, which cost about 6 % of its GBW in the model.
+     - ``sizing samples`` (largest 0.940 and 0.947); ``test_ratio_margin_against_mismatch`` (``tests/test_sizing.py``).
+   * - OS4
+     - A bare second-order fit of the test biquad's response left 12 to 20 % rms error, and its Q moved with the fit band (1.46 to 1.60 for one design, in a side run that is not kept), so the shift of 1/Q depended on a choice of band.
+     - medium
+     - f0 and Q are those of the pole pair of a model with a far pole and a zero, which leaves at most 0.8 % over every run of the three tables. A fit that leaves more than 2 % fails.
+     - ``test_fit_reads_the_pair_under_a_far_pole_and_a_zero`` and ``test_a_response_that_the_model_cannot_follow_fails`` (``tests/test_biquad.py``).
+   * - OS5
+     - Over a swing of 150 mV a side the cross-coupled device leaves saturation, because its gate follows the other first-stage node. opamp_rest reads -34, -28 and -39 mV at the three locked corners, and opamp_b1 +4 to +17 mV. The bench holds VDSAT at its operating point while the swing moves the current.
+     - medium
+     - None in this step. The headroom row takes its stated minimum in the op-amp's signoff step, and the filter's im3 row judges the distortion that this costs.
+     - Stretch row headroom_trough of ``signoff/opamp.toml``.
+   * - OS6
+     - At the crossings the test biquad's 1/Q moves by -0.16 to -0.20 (ss, -40 C) and +0.12 to +0.15 (ff, 85 C) after re-tuning, over both sets and every Q, and the code makes it worse than the typical code. With ideal bias the same sections move about half as far (opamp_b1 at Q 1.6: -0.077 and -0.089 at 1.2 and 1.14 V, +0.051 and +0.106 at 1.14 and 1.26 V).
+     - high
+     - None in this step. The constant-gm reference's current falls cold and rises hot, and the op-amp's gain and GBW follow it, so the cause is the bias generator's, and its step takes it. The rest follows temperature and the MOS corner in the op-amp.
+     - The test biquad's table and its ideal-bias study (Op-amp sizing and schematic, section The test biquad); plan:filter:bias and the crossings rows of ``signoff/pending``.
+   * - OS7
+     - With r of 1.07 and the typical code at 3, slow_hot takes code 0 and the continuous code at ss, -40 C falls to -0.18 (1.2 V) and -0.61 (1.14 V), so the section runs out of codes. With r and s of 1.12 every corner and crossing takes codes 1 to 5.
+     - medium
+     - None in this step. The fit chooses r, the typical code and the target together (DR21 and DR26).
+     - The test biquad's table, both r.
+   * - OS8
+     - The earlier feasibility run's uncorrected section of Q 1.6 read 0.61. Our decks read 0.88 with hand sizes at the same currents and level, and the cause was not found.
+     - low
+     - Nothing is built on the earlier 0.61. Q comes from our own test biquad, whose fit is held to an ideal op-amp within 1 %.
+     - ``python -m porvane.amplifier.feasibility report`` (Op-amp sizing and schematic, section The earlier feasibility run).
+   * - OS9
+     - Each mirror output sits at another VDS than its diode, so at slow_hot the tails carry 361 uA for 390 uA, the level shifts 282 uA for 250 uA and the sinks 290 uA for 300 uA (b1). The pair's gm is 6 % and the level shift's 9 % off the prediction, which takes the design currents.
+     - low
+     - None in this step. Every gm is within the 10 % bound, and a mirror held at equal VDS would cost the headroom that the tail and sink lack. The bias generator's step sizes its outputs and may trim the units.
+     - ``test_prediction_holds_at_the_worst_corner`` (``tests/test_sizing.py``).

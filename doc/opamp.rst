@@ -81,7 +81,7 @@ A candidate is kept only if, at the three locked corners:
 * the phase margin is at least 45 degrees,
 * at slow_hot, en is at most the budget's (6.53 and 8.29 nV/sqrt(Hz)), and V_ocm at least 0.2387 V (b1, the level at which the budget's sink margin was met) or 0.21 V (rest).
 
-Every combination of pair gm/ID 10 to 18, load gm/ID 7 to 13 at 0.13 and 0.18 um, follower gm/ID 14 to 22 and level-shift gm/ID 10 to 18 is tried (3150 a set). Of the candidates whose least GBW over the locked corners is within 3 % of the best, the one with the most least gain is written. At 2d5e1b9 the script kept 188 of b1's candidates and 228 of rest's, and chose:
+Every combination of pair gm/ID 10 to 18, load gm/ID 7 to 13 at 0.13 and 0.18 um, follower gm/ID 14 to 22 and level-shift gm/ID 10 to 18 is tried (3150 a set). Of the candidates whose least GBW over the locked corners is within 3 % of the best, the one with the most least gain is written. At 1f81ff9 the script kept 188 of b1's candidates and 228 of rest's, and wrote the committed file again unchanged:
 
 .. list-table:: The chosen gm/ID at slow_hot and the table's prediction (least over the locked corners)
    :header-rows: 1
@@ -108,7 +108,7 @@ Every combination of pair gm/ID 10 to 18, load gm/ID 7 to 13 at 0.13 and 0.18 um
      - 14.33 dB
      - 1.170 GHz
 
-Two limits set the result. The output stack's V_ocm is the first: a load at lower gm/ID or a follower at lower gm/ID raises the GBW but drops V_ocm, and the candidates above 1.45 GHz all left V_ocm at 0.12 to 0.17 V at slow_hot, where the sink and the tail fall out of saturation. The gm ratio's mismatch is the second. The first sets of this issue (the budget's b1 and rest, with a cross ratio of 0.95) kept the rule at every corner but broke it in 7 of 40 mismatch samples (largest 1.0166), so the ratio went to 0.91 with the four-sigma rule, which cost rest's set about 6 % of GBW against the same search without it, because its loads had to grow to 24/0.18 um.
+Two limits set the result. The output stack's V_ocm is the first: a load at lower gm/ID or a follower at lower gm/ID raises the GBW but drops V_ocm. Of b1's 1105 candidates whose least GBW passed 1.42 GHz, 1046 left V_ocm under 0.2387 V at slow_hot, and the 59 that kept it fell short of the budget's gain or left the tail under 50 mV of margin (a scratch count at 1f81ff9, not kept). The gm ratio's mismatch is the second. The first sets of this issue (the budget's b1 and rest, with a cross ratio of 0.95) kept the rule at every corner but broke it in 7 of 40 mismatch samples (largest 1.0166), so the ratio went to 0.91 with the four-sigma rule, which cost rest's set about 6 % of GBW against the same search without it, because its loads had to grow to 24/0.18 um.
 
 Prediction against the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -140,17 +140,17 @@ The prediction was held against the schematic at slow_hot, the locked corner wit
      - 55.2 against 48.8 degrees
      - 55.9 against 51.0 degrees
 
-The gm differences come from the mirrors, not from the table. In the same bench at slow_hot the schematic's tails carry 361 uA for a design of 390 uA, the level shifts 282 uA for 250 uA and the sinks 290 uA for 300 uA (b1), because each mirror output sits at another VDS than its diode. The prediction takes the design currents. The GBW and phase margin are optimistic because the half-circuit model leaves out the output follower's own gate-drain path to the load and the pair's gate resistance, and the model's third pole is placed from the level shift's small-signal conductance alone. en was compared with ``cascade.opamp_noise`` at slow_hot: 5.02 against 5.31 nV/sqrt(Hz) (b1) and 6.58 against 6.91 (rest), so the model leaves out about 5 % of the noise, mostly the sinks' and the mirrors'.
+The gm differences come from the mirrors, not from the table. In the same bench at slow_hot the schematic's tails carry 361 uA for a design of 390 uA, the level shifts 282 uA for 250 uA and the sinks 290 uA for 300 uA (b1), because each mirror output sits at another VDS than its diode. The prediction takes the design currents. The model reads GBW 8 to 9 % high and phase margin 5 to 6 degrees high. It leaves out those current errors, the gates' resistance, the tails' and sinks' capacitance and the mirrors, and we did not split the difference between them. en was compared with ``cascade.opamp_noise`` at slow_hot: 5.02 against 5.31 nV/sqrt(Hz) (b1) and 6.58 against 6.91 (rest). The model counts neither the sinks, the tails nor the mirrors' references, and reads about 5 % low.
 
 Against the earlier frontier
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A wider search of the same model for b1's currents (1.9 mA), with only the rule that gm_cross stays below gm_diode at 0.95 and at least 0.15 V across each current source, as in the earlier search, gave a frontier from 14.1 dB at 1.76 GHz to 16.7 dB at 1.41 GHz and 17.5 dB at 1.16 GHz (a scratch script over 1887 candidates, at 2d5e1b9, not kept). The earlier search found 13.7 dB at 2.2 GHz and 16.7 dB at about 1 GHz. The model reads GBW about 8 % high against the schematic, so its high-gain end sits above the earlier frontier and its fast end below it. Every point of that frontier above 1.45 GHz left V_ocm at 0.16 to 0.21 V at slow_hot, under the 0.239 V that biquad 1's swing needs. The chosen b1 (15.2 dB and 1.32 GHz on the schematic at slow_hot) sits about 0.3 GHz inside the model's frontier at its gain, which is the price of the stack's V_ocm and the four-sigma ratio margin.
+A wider search of the same model for b1's currents (1.9 mA), with only the rule that gm_cross stays below gm_diode at 0.95 and at least 0.15 V across each current source, as in the earlier search, gave a frontier from 14.1 dB at 1.76 GHz to 16.7 dB at 1.41 GHz and 17.5 dB at 1.16 GHz (a scratch script over 1887 candidates at 72f5a82, not kept). The earlier search found 13.7 dB at 2.2 GHz and 16.7 dB at about 1 GHz. The model reads GBW about 8 % high against the schematic, so its high-gain end sits above the earlier frontier and its fast end below it. Every point of that frontier above 1.45 GHz left V_ocm at 0.16 to 0.21 V at slow_hot, under the 0.239 V that biquad 1's swing needs. The chosen b1 (15.2 dB and 1.32 GHz on the schematic at slow_hot) sits about 0.3 GHz inside the model's frontier at its gain, which is the price of the stack's V_ocm and the four-sigma ratio margin.
 
 The op-amp at the locked corners
 --------------------------------
 
-``signoff run signoff/opamp.toml`` runs the op-amp's benches on the schematic (the opamp configuration lists the two sets and ``bias_ref`` with no layout yet). ``benches/opamp_ac.sp`` is the open-loop bench at the rated load (1.5 kohm between the outputs and 0.6 pF from each to VSS), ``benches/load.sp`` the load's loop gain by the admittance method (a bench-only DC servo balances the first stage through the inputs, an AC current is injected into XP and XN in phase and in antiphase, and the loop gain is (Yc - Yd)/(Yc + Yd) at 1 kHz), and ``benches/headroom.sp`` the least saturation margin (VDS - VDSAT) of every transistor at the operating point and over a 35 MHz swing of 150 mV a side, with VDSAT from the operating point. 150 mV a side is biquad 1's gain of 2 on the filter's 75 mV a side of two-tone input, which every later output carries too. From the run at 2d5e1b9:
+``signoff run signoff/opamp.toml`` runs the op-amp's benches on the schematic (the opamp configuration lists the two sets and ``bias_ref`` with no layout yet). ``benches/opamp_ac.sp`` is the open-loop bench at the rated load (1.5 kohm between the outputs and 0.6 pF from each to VSS), ``benches/load.sp`` the load's loop gain by the admittance method (a bench-only DC servo balances the first stage through the inputs, an AC current is injected into XP and XN in phase and in antiphase, and the loop gain is (Yc - Yd)/(Yc + Yd) at 1 kHz), and ``benches/headroom.sp`` the least saturation margin (VDS - VDSAT) of every transistor at the operating point and over a 35 MHz swing of 150 mV a side, with VDSAT from the operating point. 150 mV a side is biquad 1's gain of 2 on the filter's 75 mV a side of two-tone input, which every later output carries too. From the run at 1f81ff9:
 
 .. list-table:: opamp_b1 / opamp_rest on the schematic
    :header-rows: 1
@@ -199,7 +199,7 @@ The least margin at the operating point is the tail at every corner. Over the sw
 The gm rule over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``python -m porvane.amplifier.sizing samples`` runs ``benches/gm.sp`` on the schematic with ``signoff sim signoff/opamp.toml gm --schematic``, once at the locked corners and once over 40 mismatch samples, and reads gm_cross/gm_diode on both sides of both sets from each run's log. At 2d5e1b9:
+``python -m porvane.amplifier.sizing samples`` runs ``benches/gm.sp`` on the schematic with ``signoff sim signoff/opamp.toml gm --schematic``, once at the locked corners and once over 40 mismatch samples, and reads gm_cross/gm_diode on both sides of both sets from each run's log. At 1f81ff9:
 
 .. list-table::
    :header-rows: 1
@@ -209,36 +209,120 @@ The gm rule over mismatch
      - largest over 40 samples
      - mean, sigma over the samples
    * - opamp_b1
-     - 0.909 to 0.912
+     - 0.912
      - 0.940
      - 0.911, 0.015
    * - opamp_rest
-     - 0.909 to 0.912
+     - 0.912
      - 0.947
      - 0.911, 0.014
 
-The rule holds in every run. The ratio reads up to 0.002 above the sized 0.91 at the corners because the cross device's fingers are 1.82 um wide against the diode's 2 um. The first sets gave 0.8826 to 1.0166 with a sigma of 0.0265 over the same samples (the 7 samples above one were 2, 15, 18, 27, 34, 38 and 39), and the 0.04 um coefficient of the sizing came from that run and the b1 sigma of 0.015 at 5.76 um2.
+The rule holds in every run. The ratio reads 0.002 above the sized 0.91 at the corners because the cross device's fingers are 1.82 um wide against the diode's 2 um. The first sets gave 0.8826 to 1.0166 with a sigma of 0.0265 over the same samples (the 7 samples above one were 2, 15, 18, 27, 34, 38 and 39), and the 0.04 um coefficient of the sizing came from that run and the b1 sigma of 0.015 at 5.76 um2.
 
 The earlier feasibility run
 ---------------------------
 
-``python -m porvane.amplifier.feasibility run`` rebuilds the earlier run with our own decks and hand sizes (``porvane/amplifier/feasibility.py``): level-shift followers with their bulk at VDD, load wells on VDD, the output followers' bulk at VSS, 40 ohm of degeneration in each half, ideal bias, the rated load. ``feasibility report`` compares each figure:
+``python -m porvane.amplifier.feasibility run`` (at 1f81ff9) rebuilds the earlier run with our own decks and hand sizes (``porvane/amplifier/feasibility.py``): level-shift followers with their bulk at VDD, load wells on VDD, the output followers' bulk at VSS, 40 ohm of degeneration in each half, ideal bias, the rated load. ``feasibility report`` compares each figure:
 
 .. include:: feasibility_tables.rst
 
-Currents, GBW, the small gain in GBW from 1.0 to 1.9 mA and the loss of two thirds of the GBW with 0.5 um loads agree. Our loaded gains are 1.6 to 2.7 dB lower. The 40 ohm of degeneration accounts for 0.5 to 1.2 dB of that (a run at 1 ohm gave 5.2, 11.0 and 5.8 dB), and the output follower with its bulk at VSS loses more into the 750 ohm half load. The uncorrected section of Q 1.6 reads 0.88 against the earlier 0.61, and a bare second-order fit of the same response reads higher still, so the fit does not explain it. The earlier test-biquad decks carried a zero-ohm resistor (design review of the plan, DR18), which may be the cause, but no run here shows it. The shifts of 1/Q before re-tuning have the earlier signs at about half their size. After re-tuning by 1.07 a code they change sign, because R4 at 2.8 times its ideal value over-corrects Q by three codes, the effect of DR20. We build on the agreeing figures (gain and GBW trends, the reach of current and length), and take Q from our own test biquad.
+Currents, GBW, the small gain in GBW from 1.0 to 1.9 mA and the loss of two thirds of the GBW with 0.5 um loads agree. Our loaded gains are 1.6 to 2.7 dB lower. The 40 ohm of degeneration accounts for 0.5 to 1.2 dB of that (a side run at 1 ohm, not kept, gave 5.2, 11.0 and 5.8 dB). We take the rest to be the output follower, whose bulk at VSS costs it gain into the 750 ohm half load, but did not run that apart. The uncorrected section of Q 1.6 reads 0.88 against the earlier 0.61, and a bare second-order fit of the same response reads higher still, so the fit does not explain it. The earlier test-biquad decks carried a zero-ohm resistor (design review of the plan, DR18), which may be the cause, but no run here shows it. The shifts of 1/Q before re-tuning have the earlier signs at about half their size. After re-tuning by 1.07 a code they change sign, because R4 at 2.8 times its ideal value over-corrects Q by three codes, the effect of DR20. We build on the agreeing figures (gain and GBW trends, the reach of current and length), and take Q from our own test biquad.
 
 The test biquad
 ---------------
 
 ``porvane/amplifier/biquad.py`` builds one fully differential Tow-Thomas from two copies of a set's schematic op-amp, fed by ``bias_ref``, with the kit's rppd resistors (2 um wide, the length calibrated at typical: 129.2 ohm/um plus 35.0 ohm for the heads) and cap_cmim capacitors (square, 1.5 fF/um2 plus 0.04 fF/um of perimeter), at a level of 3 kohm and a gain of 1, loaded by the rated load of the budget's filter (3 kohm between the outputs and 0.2 pF from each to VSS). The input source sits at the section's own output common mode, found by two operating points before the AC run.
 
-f0 and Q are those of the complex pole pair of the model K w0^2 (1 + s tz) / ((s^2 + s w0/Q + w0^2)(1 + s tp)), fitted to the complex differential response from 0.5 to 1.5 times 265 MHz. A bare second-order model left 12 to 20 % of rms error there and its Q moved with the band (1.46 to 1.60 for one design). The op-amps add a far pole and a zero, and with them the fit leaves under 0.3 % at every run, and a run that leaves more than 2 % fails. With an ideal op-amp and ideal R and C the fit returns the designed Q and f0 within 1 % (``tests/test_biquad.py``).
+f0 and Q are those of the complex pole pair of the model K w0^2 (1 + s tz) / ((s^2 + s w0/Q + w0^2)(1 + s tp)), fitted to the complex differential response from 0.5 to 1.5 times 265 MHz. A bare second-order model left 12 to 20 % of rms error there and its Q moved with the band (1.46 to 1.60 for one design, in a side run that is not kept). The op-amps add a far pole and a zero, and with them the fit leaves at most 0.8 % over every run of the three tables below, and a run that leaves more than 2 % fails. With an ideal op-amp and ideal R and C the fit returns the designed Q and f0 within 1 % (``tests/test_biquad.py``).
 
 Each section is pre-distorted at typical: C1 = C2 and R4 are moved until the fitted f0 is 265 MHz and Q its target. At every other corner the code steps R3 by r^2 and R4 by s per code from the typical code 3, and the section takes the integer code whose f0 is nearest the typical f0, as the picker will, and also the real code that puts f0 back exactly. The shift of 1/Q is 1/Q at the corner less 1/Q at typical.
 
-SHIFT_TABLES
+The table below is from the run at 72f5a82 for the sized sets, and from two runs at 1f81ff9 of the same command with ``--parameters``, ``--out`` and ``--spice``: the first sets of this issue (the budget's b1 and rest with the degeneration in rppd, ``cells/opamp.toml`` at 34c7dc4), and the sized sets with ``bias_ref`` replaced by two ideal 10 uA sources, written for that run only.
 
-The full tables (every set, Q, step pair and corner, with the codes, f0 and Q) are in doc/biquad_tables.rst, written by ``python -m porvane.amplifier.biquad report doc/biquad_tables.rst`` from the run at 2d5e1b9:
+.. list-table:: Shift of 1/Q at Q 1.6, r and s of 1.07, nearest code (code in brackets); before re-tuning at code 3
+   :header-rows: 1
+
+   * - corner
+     - opamp_b1, before
+     - opamp_b1
+     - opamp_rest
+     - opamp_b1, r and s of 1.12
+     - first b1 set
+     - opamp_b1, ideal bias
+   * - slow_hot
+     - +0.050
+     - -0.016 (0)
+     - -0.017 (0)
+     - -0.023 (1)
+     - -0.021 (0)
+     - -0.021 (0)
+   * - fast_cold
+     - -0.094
+     - -0.009 (6)
+     - -0.007 (6)
+     - +0.002 (5)
+     - -0.002 (6)
+     - +0.002 (6)
+   * - ss, -40 C, 1.2 V
+     - -0.100
+     - -0.170 (0)
+     - -0.165 (0)
+     - -0.178 (1)
+     - -0.162 (0)
+     - -0.077 (1)
+   * - ss, -40 C, 1.14 V
+     - -0.124
+     - -0.196 (0)
+     - -0.188 (0)
+     - -0.204 (1)
+     - -0.182 (0)
+     - -0.089 (1)
+   * - ff, 85 C, 1.14 V
+     - +0.041
+     - +0.127 (6)
+     - +0.123 (6)
+     - +0.138 (5)
+     - +0.133 (6)
+     - +0.051 (5)
+   * - ff, 85 C, 1.26 V
+     - +0.068
+     - +0.152 (6)
+     - +0.144 (6)
+     - +0.163 (5)
+     - +0.150 (6)
+     - +0.106 (6)
+   * - ff, -40 C, 1.26 V
+     - -0.076
+     - +0.008 (6)
+     - +0.007 (6)
+     - +0.018 (5)
+     - +0.009 (6)
+     - +0.014 (6)
+   * - ss, 27 C, bcs R and C
+     - -0.123
+     - -0.039 (6)
+     - -0.038 (6)
+     - -0.028 (5)
+     - -0.031 (6)
+     - -0.055 (6)
+   * - ff, 27 C, wcs R and C
+     - +0.083
+     - +0.018 (0)
+     - +0.017 (0)
+     - +0.011 (1)
+     - +0.012 (0)
+     - +0.050 (1)
+
+At the locked corners the shift after re-tuning is small: -0.016 at slow_hot and -0.009 at fast_cold for opamp_b1 at Q 1.6, against +0.050 and -0.094 before, and within 0.003 of that at Q of 1.0 and 2.2 and for opamp_rest. The crossings are not held by the code. At ss, -40 C 1/Q falls by 0.16 to 0.20 and at ff, 85 C it rises by 0.12 to 0.15, over both sets and every Q, and re-tuning makes both worse than the typical code, because f0 moves with the op-amp there while the code moves R3 and R4 together.
+
+Three choices were compared:
+
+* **The bias.** With ideal bias the crossings' shifts fall to about half: -0.077 and -0.089 at ss, -40 C (1.2 and 1.14 V) and +0.051 and +0.106 at ff, 85 C (1.14 and 1.26 V), against -0.170, -0.196, +0.127 and +0.152 with ``bias_ref``. The constant-gm reference takes its current down cold and up hot (Op-amp budget, section The budget's design at every corner), and the op-amps' gain and GBW follow. This is the largest lever on the shift, and it belongs to the bias generator.
+* **The sizing.** The budget's first sets have 1.2 and 1.3 dB less gain and 8 and 10 % more GBW at typical on the schematic (14.0 and 13.0 dB, 1.48 and 1.31 GHz, from the same benches on those sets). They moved opamp_b1's shift after re-tuning by at most 0.007 at the locked corners and 0.014 at the crossings (at ss, -40 C, 1.14 V), but needed R4 at 1.80 times its ideal value at Q 1.6 against 1.25. The sized sets' gain bought Q reach, and the GBW they gave up cost no shift that shows.
+* **The code's steps.** With r and s of 1.12 the section keeps a spare code at every corner and crossing (codes 1 to 5), with shifts within 0.011 of those at 1.07. With r of 1.07 and the typical code 3, slow_hot takes code 0 and the continuous code of ss, -40 C falls below 0 (-0.18 at 1.2 V, -0.61 at 1.14 V for opamp_b1), so the section runs out of codes there, as DR21 found for the filter. The fit chooses r and the typical code. An R4 step of 1.12 at r of 1.07 moves 1/Q by +0.058 at slow_hot and -0.072 at fast_cold (Q 1.6, opamp_b1), so for a lone section s = r holds Q best.
+
+What remains follows temperature and the MOS corner through the op-amp, which the code does not see. The pole fit takes this table, and the bias generator's step takes the crossings.
+
+The full tables below (every set, Q, step pair and corner, with the codes, f0 and Q) were written by ``python -m porvane.amplifier.biquad report doc/biquad_tables.rst`` from the run at 72f5a82:
 
 .. include:: biquad_tables.rst
