@@ -453,15 +453,7 @@ def run_table(parameters=opamps.PARAMETERS, out=OUT, spice=SPICE, qs=QS, steps=S
 # REPORT
 
 def number(path, record, *keys):
-    """record[keys[0]][keys[1]]... as a number; a missing or non-numeric value fails naming path and the keys."""
-    value = record
-    for key in keys:
-        if not isinstance(value, dict) or key not in value:
-            raise BiquadError(f"{path}: no {'.'.join(keys)}")
-        value = value[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise BiquadError(f"{path}: {'.'.join(keys)} is not a number")
-    return value
+    return budget.record_number(path, record, keys, BiquadError)
 
 
 def load(path, amplifier, corners):

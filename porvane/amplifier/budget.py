@@ -1,6 +1,7 @@
 import argparse
 import collections
 import json
+import math
 import re
 import subprocess
 import sys
@@ -411,6 +412,18 @@ def read_record(path, missing, error=BudgetError):
     if not isinstance(record, dict):
         raise error(f"{path}: not a JSON object")
     return record
+
+
+def record_number(path, record, keys, error=BudgetError):
+    """record[keys[0]][keys[1]]... as a finite number; a missing or other value fails naming path and the keys."""
+    value = record
+    for key in keys:
+        if not isinstance(value, dict) or key not in value:
+            raise error(f"{path}: no {'.'.join(keys)}")
+        value = value[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise error(f"{path}: {'.'.join(keys)} is not a number")
+    return value
 
 
 def load_result(data, name, corner):

@@ -183,14 +183,7 @@ def run(out=OUT):
 # REPORT
 
 def number(path, record, *keys):
-    value = record
-    for key in keys:
-        if not isinstance(value, dict) or key not in value:
-            raise FeasibilityError(f"{path}: no {'.'.join(keys)}")
-        value = value[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise FeasibilityError(f"{path}: {'.'.join(keys)} is not a number")
-    return value
+    return budget.record_number(path, record, keys, FeasibilityError)
 
 
 def figures(path):
