@@ -1,7 +1,6 @@
 import argparse
 import itertools
 import json
-import math
 import sys
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
