@@ -192,7 +192,7 @@ The op-amp at the locked corners
      - +17 / -28
      - +4 / -39
 
-The supply current includes each set's share of ``bias_ref``. Over the 40 mismatch samples at typical the loop gain reads 0.653 to 0.707. The loop gain sits well under the gm ratio of 0.91 because it counts the output conductance of the loads and of the pair, as the plan expects. The load's loop gain formula was held to a hand calculation: on a stand-in with a known conductance and a known cross-coupled transconductance the bench reads gx/G within 1 % for 0.6 and 1.5, the second through a negative differential admittance (``tests/test_opamp_benches.py``).
+The supply current is the op-amp's own VDD source, without the 10 uA that ``bias_ref`` sends into IB or the reference's own branches. Over the 40 mismatch samples at typical the loop gain reads 0.653 to 0.707. The loop gain sits well under the gm ratio of 0.91 because it counts the output conductance of the loads and of the pair, as the plan expects. The load's loop gain formula was held to a hand calculation: on a stand-in with a known conductance and a known cross-coupled transconductance the bench reads gx/G within 1 % for 0.6 and 1.5, the second through a negative differential admittance (``tests/test_opamp_benches.py``).
 
 The least margin at the operating point is the tail at every corner. Over the swing it is the cross-coupled device at typical and fast_cold, whose gate swings with the other first-stage node, and the diode at slow_hot, whose current and VDSAT fall on the swing's low side while the bench holds VDSAT at its operating point. Rest's cross devices leave saturation by up to 39 mV at the trough. The plan's headroom row takes a stated minimum in the op-amp's signoff step, and this figure is its starting point.
 
