@@ -234,9 +234,7 @@ def predict(table, amplifier, corner, well_drop=0.3, vdd=VDD):
     gm_pair = p["gm"] / (1 + p["gm"] * degeneration)
     gds_pair = p["gds"] / (1 + p["gm"] * degeneration)
     g_x = d["gm"] - c["gm"] + d["gds"] + c["gds"] + gds_pair
-    a1 = gm_pair / g_x
     g_out = f["gm"] + f["gds"] + sink["gds"] + 2 / LOAD_OHM + 1 / FEEDBACK_OHM
-    a_follow = f["gm"] / g_out
 
     # AC: nodal equations of the half circuit (pair gate G, first-stage node X, output O) driven at the input
     c_gate = (p["cgg"] - p["cgd"]) + source["cjd"]
@@ -385,22 +383,6 @@ def rank(found, tolerance):
     near = sorted((entry for entry in found if entry[0] >= best * (1 - tolerance)), key=lambda entry: -entry[1])
     rest = sorted((entry for entry in found if entry[0] < best * (1 - tolerance)), key=lambda entry: -entry[0])
     return near + rest
-
-
-def frontier(table, choices):
-    """For each candidate that keeps the gm rule, its least gain and least GBW over the locked corners, with no other
-    target applied: the sizing frontier of the topology at this set's currents."""
-    points = []
-    for candidate in candidates(choices):
-        result = evaluate(table, candidate)
-        if result is None:
-            continue
-        _, figures = result
-        if gm_rule([(f["corner"], f["gm_ratio"]) for f in figures], candidate.ratio_margin):
-            continue
-        points.append((min(f["dc_gain_db"] for f in figures), min(f["gbw_ghz"] for f in figures)))
-    return [point for point in points if not any(o[0] >= point[0] and o[1] > point[1] or o[0] > point[0] and
-                                                 o[1] >= point[1] for o in points)]
 
 
 # OUTPUT
