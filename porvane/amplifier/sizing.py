@@ -275,7 +275,7 @@ def predict(table, amplifier, corner, well_drop=0.3, vdd=VDD):
         "loop_gain": c["gm"] / (d["gm"] + d["gds"] + c["gds"] + gds_pair),
         "dc_gain_db": 20 * math.log10(dc_gain), "gbw_ghz": ugf / (2 * math.pi) / 1e9, "phase_margin_deg": phase,
         "c_x_ff": c_x * 1e15, "c_gate_ff": c_gate * 1e15,
-        "en_nv": en * 1e9, "current_ma": (2 * (side + out + shift) + 2 * op.bias_ua) * 1e-3,
+        "en_nv": en * 1e9,
     }
 
 
