@@ -113,7 +113,7 @@ Two limits set the result. The output stack's V_ocm is the first: a load at lowe
 Prediction against the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The prediction was held against the schematic at slow_hot, the locked corner with the least GBW and V_ocm, in the open-loop bench with an ideal IB of the design current, so that the table and the schematic see the same bias (``sizing.compare`` of ``sizing.predict`` and ``sizing.simulate``, and ``test_prediction_holds_at_the_worst_corner`` in ``tests/test_sizing.py``). Every figure is within its bound (gm within 10 %, V_ocm within 20 mV, GBW within 15 %):
+The prediction was held against the schematic at slow_hot, the locked corner with the least GBW and V_ocm, in the open-loop bench with an ideal IB of the design current, so that the table and the schematic see the same bias (``sizing.compare`` of ``sizing.predict`` and ``sizing.simulate`` at 4c1d323, and ``test_prediction_holds_at_the_worst_corner`` in ``tests/test_sizing.py``). Every figure is within its bound (gm within 10 %, V_ocm within 20 mV, GBW within 15 %):
 
 .. list-table:: Prediction over schematic at slow_hot, less one
    :header-rows: 1
@@ -140,7 +140,7 @@ The prediction was held against the schematic at slow_hot, the locked corner wit
      - 55.2 against 48.8 degrees
      - 55.9 against 51.0 degrees
 
-The gm differences come from the mirrors, not from the table. In the same bench at slow_hot the schematic's tails carry 361 uA for a design of 390 uA, the level shifts 282 uA for 250 uA and the sinks 290 uA for 300 uA (b1), because each mirror output sits at another VDS than its diode. The prediction takes the design currents. The model reads GBW 8 to 9 % high and phase margin 5 to 6 degrees high. It leaves out those current errors, the gates' resistance, the tails' and sinks' capacitance and the mirrors, and we did not split the difference between them. en was compared with ``cascade.opamp_noise`` at slow_hot: 5.02 against 5.31 nV/sqrt(Hz) (b1) and 6.58 against 6.91 (rest). The model counts neither the sinks, the tails nor the mirrors' references, and reads about 5 % low.
+The gm differences come from the mirrors, not from the table. In the same bench at slow_hot and the same commit the schematic's tails carry 361 uA for a design of 390 uA, the level shifts 282 uA for 250 uA and the sinks 290 uA for 300 uA (b1), because each mirror output sits at another VDS than its diode. The prediction takes the design currents. The model reads GBW 8 to 9 % high and phase margin 5 to 6 degrees high. It leaves out those current errors, the gates' resistance, the tails' and sinks' capacitance and the mirrors, and we did not split the difference between them. en was compared with ``cascade.opamp_noise`` at slow_hot, at 4c1d323: 5.02 against 5.31 nV/sqrt(Hz) (b1) and 6.58 against 6.91 (rest). The model counts neither the sinks, the tails nor the mirrors' references, and reads about 5 % low.
 
 Against the earlier frontier
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -318,7 +318,7 @@ At the locked corners the shift after re-tuning is small: -0.016 at slow_hot and
 Three choices were compared:
 
 * **The bias.** With ideal bias the crossings' shifts fall to about half: -0.077 and -0.089 at ss, -40 C (1.2 and 1.14 V) and +0.051 and +0.106 at ff, 85 C (1.14 and 1.26 V), against -0.170, -0.196, +0.127 and +0.152 with ``bias_ref``. The constant-gm reference takes its current down cold and up hot (Op-amp budget, section The budget's design at every corner), and the op-amps' gain and GBW follow. This is the largest lever on the shift, and it belongs to the bias generator.
-* **The sizing.** The budget's first sets have 1.2 and 1.3 dB less gain and 8 and 10 % more GBW at typical on the schematic (14.0 and 13.0 dB, 1.48 and 1.31 GHz, from the same benches on those sets). They moved opamp_b1's shift after re-tuning by at most 0.007 at the locked corners and 0.014 at the crossings (at ss, -40 C, 1.14 V), but needed R4 at 1.80 times its ideal value at Q 1.6 against 1.25. The sized sets' gain bought Q reach, and the GBW they gave up cost no shift that shows.
+* **The sizing.** The budget's first sets have 1.2 and 1.3 dB less gain and 8 and 10 % more GBW at typical on the schematic (14.0 and 13.0 dB, 1.48 and 1.31 GHz, from ``signoff sim`` of the same benches on those sets at 34c7dc4). They moved opamp_b1's shift after re-tuning by at most 0.007 at the locked corners and 0.014 at the crossings (at ss, -40 C, 1.14 V), but needed R4 at 1.80 times its ideal value at Q 1.6 against 1.25. The sized sets' gain bought Q reach, and the GBW they gave up cost no shift that shows.
 * **The code's steps.** With r and s of 1.12 the section keeps a spare code at every corner and crossing (codes 1 to 5), with shifts within 0.011 of those at 1.07. With r of 1.07 and the typical code 3, slow_hot takes code 0 and the continuous code of ss, -40 C falls below 0 (-0.18 at 1.2 V, -0.61 at 1.14 V for opamp_b1), so the section runs out of codes there, as DR21 found for the filter. The fit chooses r and the typical code. An R4 step of 1.12 at r of 1.07 moves 1/Q by +0.058 at slow_hot and -0.072 at fast_cold (Q 1.6, opamp_b1), so for a lone section s = r holds Q best.
 
 What remains follows temperature and the MOS corner through the op-amp, which the code does not see. The pole fit takes this table, and the bias generator's step takes the crossings.
