@@ -520,9 +520,9 @@ The work of *the op-amp's sizing script and schematic, and the Q spread of a tes
      - The sweep saves and writes 88 vectors a line. The old generator, run again for two device and corner pairs, gave no flat curve, so the budget's figures from the old table stand.
      - ``test_bulk_bias_rows_agree_with_operating_point``, ``test_lookup_by_current_between_grid_points_agrees_with_operating_point`` and ``test_table_agrees_with_operating_point`` (``tests/test_gmid.py``).
    * - OS2
-     - The table was swept with 1 um fingers and the op-amp uses 2 um fingers. A 160/0.13 um follower at 300 uA sits 13 mV lower in VGS at slow_hot with 1 um fingers, and the first prediction of V_ocm was 27 mV low.
+     - The table was swept with 1 um fingers and the op-amp uses 2 um fingers. A 160/0.13 um follower at 300 uA sits 13 mV lower in VGS at slow_hot with 1 um fingers, and the first prediction of V_ocm was 27 mV low (scratch comparisons with the old table, not kept).
      - medium
-     - The table is swept with ten 2 um fingers, and gained the bulk bias (the loads' forward-biased wells, the pair's source above the substrate), VDS from 50 mV to 1.2 V and the gate-drain and drain-junction capacitances. The prediction is within 10 mV of the schematic's V_ocm at slow_hot.
+     - The table is swept with ten 2 um fingers, and gained the bulk bias (the loads' forward-biased wells, the pair's source above the substrate), VDS from 50 mV to 1.2 V and the gate-drain and drain-junction capacitances. The prediction is within 10 mV of the schematic's V_ocm at slow_hot (at 4c1d323).
      - ``test_prediction_holds_at_the_worst_corner`` (``tests/test_sizing.py``).
    * - OS3
      - The first sets kept the budget's cross ratio of 0.95. The gm rule held at every corner but broke in 7 of 40 mismatch samples (largest 1.0166, sigma 0.0265), although their loop gain stayed under 0.77.
@@ -555,7 +555,7 @@ The work of *the op-amp's sizing script and schematic, and the Q spread of a tes
      - Nothing is built on the earlier 0.61. Q comes from our own test biquad, whose fit is held to an ideal op-amp within 1 %.
      - ``python -m porvane.amplifier.feasibility report`` (Op-amp sizing and schematic, section The earlier feasibility run).
    * - OS9
-     - Each mirror output sits at another VDS than its diode, so at slow_hot the tails carry 361 uA for 390 uA, the level shifts 282 uA for 250 uA and the sinks 290 uA for 300 uA (b1). The pair's gm is 6 % and the level shift's 9 % off the prediction, which takes the design currents.
+     - Each mirror output sits at another VDS than its diode, so at slow_hot (``sizing.simulate``'s bench at 4c1d323) the tails carry 361 uA for 390 uA, the level shifts 282 uA for 250 uA and the sinks 290 uA for 300 uA (b1). The pair's gm is 6 % and the level shift's 9 % off the prediction, which takes the design currents.
      - low
      - None in this step. Every gm is within the 10 % bound, and a mirror held at equal VDS would cost the headroom that the tail and sink lack. The bias generator's step sizes its outputs and may trim the units.
      - ``test_prediction_holds_at_the_worst_corner`` (``tests/test_sizing.py``).
