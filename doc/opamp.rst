@@ -199,7 +199,7 @@ The least margin at the operating point is the tail at every corner. Over the sw
 The gm rule over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``python -m porvane.amplifier.sizing samples`` runs ``benches/gm.sp`` on the schematic with ``signoff sim signoff/opamp.toml gm --schematic``, once at the locked corners and once over 40 mismatch samples, and reads gm_cross/gm_diode on both sides of both sets from each run's log. At 1f81ff9:
+``python -m porvane.amplifier.sizing samples`` runs ``benches/gm.sp`` on the schematic with ``signoff sim signoff/opamp.toml gm --schematic``, once at the locked corners and once over 40 mismatch samples, and reads gm_cross/gm_diode on both sides of both sets from each run's log. At 331f73a:
 
 .. list-table::
    :header-rows: 1
