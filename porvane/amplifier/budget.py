@@ -10,7 +10,7 @@ from dataclasses import asdict, fields
 from pathlib import Path
 
 from porvane import ngspice
-from porvane.amplifier import cascade, gmid, schematic
+from porvane.amplifier import bias, cascade, gmid, schematic
 
 DESIGNS = "cells/budget.toml"
 RESISTOR_PART = re.compile(r"^biquad \d R\d$")
@@ -19,7 +19,7 @@ DEVICE_FIELDS = {field.name for field in fields(schematic.Opamp) if field.type i
 OPAMP_FIELDS = {field.name for field in fields(schematic.Opamp)}
 TABLES = ("opamp", "design")
 DESIGN_KEYS = ("base", "opamps", "order", "gains", "levels", "changes", "ripple_db", "ideal_bias", "well_drop", "vcm",
-               "gate_bias", "passives", "predistort_from")
+               "gate_bias", "passives", "predistort_from", "bias")
 SECTION_KEYS = ("opamps", "order", "gains", "levels")   # one entry per section
 SECTIONS = len(cascade.chebyshev_sections())
 ANALYSES = ("noise", "im3")
@@ -153,6 +153,8 @@ def check_settings(data, settings, where):
         both = sorted(set(changed) & set(changes.get("all", {}))) if key != "all" else []
         if both:
             raise BudgetError(f"{where}: changes give {', '.join(both)} under all and under {key}")
+    if "bias" in settings and not isinstance(settings["bias"], str):
+        raise BudgetError(f"{where}: bias must name an option of {bias.PARAMETERS}")
     try:
         changed_opamps(data, settings)
     except BudgetError as error:
@@ -165,14 +167,30 @@ def changed_opamps(data, settings):
     return [opamp(data, name, changes.get("all", {}) | changes.get(name, {})) for name in settings["opamps"]]
 
 
+def bias_generator(settings):
+    """The bias block of the design: the named option of the bias parameters, or the budget's constant-gm
+    reference."""
+    if "bias" not in settings:
+        return schematic.Bias()
+    try:
+        return bias.read(bias.PARAMETERS, settings["bias"])
+    except bias.BiasError as error:
+        raise BudgetError(str(error)) from None
+
+
 def build_filter(data, settings):
     sections = cascade.chebyshev_sections(settings.get("ripple_db", 0.1))
     picked = [sections[k] for k in settings["order"]]
     built = [cascade.Section(f0, q, gain, level).ideal()
              for (f0, q), gain, level in zip(picked, settings["gains"], settings["levels"], strict=True)]
-    return cascade.Filter(built, changed_opamps(data, settings), ideal_bias=settings.get("ideal_bias", False),
-                          well_drop=settings.get("well_drop", 0.3), vcm=settings.get("vcm", 0.25),
-                          gate_bias=settings.get("gate_bias", 0.75))
+    return cascade.Filter(built, changed_opamps(data, settings), bias=bias_generator(settings),
+                          ideal_bias=settings.get("ideal_bias", False), well_drop=settings.get("well_drop", 0.3),
+                          vcm=settings.get("vcm", 0.25), gate_bias=settings.get("gate_bias", 0.75))
+
+
+def bias_text(settings):
+    """The bias block's netlist where a design names one, so that its records follow the parameters."""
+    return bias_generator(settings).subckt("bias", 2 * SECTIONS) if "bias" in settings else None
 
 
 # FINGERPRINTS
@@ -186,6 +204,8 @@ def passives_fingerprint(data, name, below=()):
     start = settings.get("predistort_from")
     values = {"settings": settings, "opamps": [asdict(amplifier) for amplifier in changed_opamps(data, settings)],
               "start": passives_fingerprint(data, start, below + (name,)) if start else None}
+    if "bias" in settings:
+        values["bias"] = bias_text(settings)
     return ngspice.fingerprint(ENGINE, values, MODEL_FILES)
 
 
@@ -195,6 +215,8 @@ def result_fingerprint(data, name):
     settings = design(data, name)
     values = {"settings": settings, "opamps": [asdict(amplifier) for amplifier in changed_opamps(data, settings)],
               "passives": passives_fingerprint(data, settings.get("passives", name))}
+    if "bias" in settings:
+        values["bias"] = bias_text(settings)
     return ngspice.fingerprint(ENGINE, values, MODEL_FILES)
 
 
@@ -288,7 +310,7 @@ def operating_point(lowpass, folder, corner, r_factor, c_factor, code):
     well = any(amplifier.load_bulk == "well" for amplifier in lowpass.opamps)
     control = "op\nlet idd = -i(vdd)\nprint idd\n"
     if well:
-        control += "let iwell = i(vwell)\nprint iwell\n"
+        control += "let iwell = i(vwell)\nprint iwell\nlet vwell = v(vdd) - v(well)\nprint vwell\n"
     for k, name in enumerate(names):
         b, half = name[1], name[2]
         control += f"let ocm{k} = (v(o{b}{half}p) + v(o{b}{half}n)) / 2\nprint ocm{k}\n"
@@ -301,6 +323,7 @@ def operating_point(lowpass, folder, corner, r_factor, c_factor, code):
               "sink_vdsat_v": [figures[f"sat{k}"][0] for k in range(len(names))]}
     if well:
         result["well_ua"] = figures["iwell"][0] * 1e6
+        result["well_drop_v"] = figures["vwell"][0]
     return result
 
 

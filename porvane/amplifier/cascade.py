@@ -76,7 +76,7 @@ class Filter:
     """Three fully differential Tow-Thomas sections with study op-amps, one constant-gm bias, the rated load."""
     sections: list
     opamps: list            # one schematic.Opamp per section, used by both of its op-amps
-    bias: schematic.Bias = field(default_factory=schematic.Bias)
+    bias: object = field(default_factory=schematic.Bias)   # schematic.Bias, or a bias.Generator
     vcm: float = 0.25       # input common mode; set to the filter's own output common mode
     well_drop: float = 0.3  # WELL below VDD, where the loads' wells are forward-biased
     gate_bias: float = 0.75  # VG of AC-coupled inputs
@@ -100,7 +100,7 @@ def netlist(lowpass, r_factor=1.0, c_factor=1.0, code=1.0, source="ac"):
     for opamp, name in kinds.items():
         lines.append(schematic.subckt(name, opamp))
     count = 2 * len(lowpass.sections)
-    lines.append(schematic.bias_subckt("bias", count, lowpass.bias))
+    lines.append(lowpass.bias.subckt("bias", count))
     lines.append("Vdd vdd 0 {vdd}")
     lines.append(f"Vcm cm 0 {lowpass.vcm}")
     if source == "ac":
@@ -112,10 +112,16 @@ def netlist(lowpass, r_factor=1.0, c_factor=1.0, code=1.0, source="ac"):
     lines.append("Einn in0n cm vd 0 -0.5")
     if lowpass.ideal_bias:
         lines += [f"Iib{k} vdd ib{k} {lowpass.opamps[k // 2].bias_ua}u" for k in range(count)]
+    elif lowpass.bias.makes_well:
+        lines.append(f"Xbias {' '.join(f'ib{k}' for k in range(count))} wellb vdd 0 bias")
     else:
         lines.append(f"Xbias {' '.join(f'ib{k}' for k in range(count))} vdd 0 bias")
     if any(amplifier.load_bulk == "well" for amplifier in lowpass.opamps):
-        lines.append(f"Vwell well 0 {{vdd - {lowpass.well_drop}}}")
+        # The wells' current reads as i(vwell) with the ideal source and with the bias block's own well bias
+        if lowpass.bias.makes_well and not lowpass.ideal_bias:
+            lines.append("Vwell well wellb 0")
+        else:
+            lines.append(f"Vwell well 0 {{vdd - {lowpass.well_drop}}}")
     if any(amplifier.input == "ac" for amplifier in lowpass.opamps):
         lines.append(f"Vvg vg 0 {lowpass.gate_bias}")
 

@@ -158,6 +158,10 @@ class Bias:
     pmos: Device = Device(8.0, 1.0, 4)          # PMOS mirror device per output
     resistor_um: tuple = (1.0, 32.0)             # rppd width and length
     startup: Device = Device(0.15, 10.0)
+    makes_well = False
+
+    def subckt(self, name, outputs):
+        return bias_subckt(name, outputs, self)
 
 
 def bias_subckt(name, outputs, bias=Bias()):
