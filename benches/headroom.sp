@@ -6,8 +6,7 @@
 Vdd vdd 0 {vdd}
 Vddb1 vddb1 0 {vdd}
 Vddrest vddrest 0 {vdd}
-Vwell well 0 {vdd - 0.3}
-Xbias ibb1 ibrest vdd 0 bias_ref
+Xbias ibb1 ibrest well vdd 0 bias_ref
 
 * BIQUAD 1 SET
 * Inverting at a gain of one through 5 kohm into the rated load, the input common mode held at the output's as in load

@@ -7,8 +7,7 @@
 Vdd vdd 0 {vdd}
 Vddb1 vddb1 0 {vdd}
 Vddrest vddrest 0 {vdd}
-Vwell well 0 {vdd - 0.3}
-Xbias ibb1 ibrest vdd 0 bias_ref
+Xbias ibb1 ibrest well vdd 0 bias_ref
 
 * BIQUAD 1 SET
 Xb1 inpb1 innb1 outpb1 outnb1 xpb1 xnb1 ibb1 vddb1 0 well opamp_b1

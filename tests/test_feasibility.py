@@ -46,7 +46,7 @@ def test_long_loads_keep_about_the_loads_w_over_l():
 
 
 def test_ideal_bias_reference_keeps_the_cells_ports():
-    assert feasibility.ideal_bias_ref(10).splitlines()[0] == ".subckt bias_ref IB0 IB1 VDD VSS"
+    assert feasibility.ideal_bias_ref(10).splitlines()[0] == ".subckt bias_ref IB0 IB1 WELL VDD VSS"
 
 
 # REPORT

@@ -7,14 +7,15 @@ import pytest
 from scipy import optimize
 
 from porvane import ngspice
-from porvane.amplifier import benches, headroom, opamp, schematic
+from porvane.amplifier import benches, bias, headroom, opamp, schematic
 
 ROOT = Path(__file__).parents[1]
 DECKS = ROOT / "benches"
 SETS = ("opamp_b1", "opamp_rest")
-IDEAL_BIAS = """.subckt bias_ref IB0 IB1 VDD VSS
+IDEAL_BIAS = """.subckt bias_ref IB0 IB1 WELL VDD VSS
 Iout0 VDD IB0 10u
 Iout1 VDD IB1 10u
+Vwell VDD WELL 0.3
 .ends bias_ref
 """
 
@@ -148,7 +149,7 @@ def test_gm_ratio_follows_the_cross_device_width(tmp_path):
     equal = replace(sets["opamp_rest"], cross=sets["opamp_rest"].diode)
     texts = {"opamp_b1.spice": schematic.subckt("opamp_b1", wider),
              "opamp_rest.spice": schematic.subckt("opamp_rest", equal),
-             "bias_ref.spice": schematic.bias_subckt("bias_ref", 2)}
+             "bias_ref.spice": bias.read(ROOT / "cells/bias.toml").subckt("bias_ref", 2)}
     figures = benches.run(DECKS / "gm.sp", "typical", tmp_path / "run", cells=write_cells(tmp_path / "cells", texts))
     assert figures["gm_ratio"][:2] == pytest.approx([1.1, 1.1], rel=0.01)
     assert figures["gm_ratio"][2:] == pytest.approx([1.0, 1.0], abs=1e-3)

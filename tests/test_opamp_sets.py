@@ -51,4 +51,4 @@ def test_missing_file_fails(tmp_path):
 def test_netlists_hold_every_set_and_the_bias_reference(committed, tmp_path):
     texts = opamp.netlists(opamp.read(written(tmp_path, committed)))
     assert sorted(texts) == sorted([f"{name}.spice" for name in opamp.SETS] + [f"{opamp.BIAS}.spice"])
-    assert texts[f"{opamp.BIAS}.spice"].startswith(f".subckt {opamp.BIAS} IB0 IB1 VDD VSS")
+    assert texts[f"{opamp.BIAS}.spice"].startswith(f".subckt {opamp.BIAS} IB0 IB1 WELL VDD VSS")

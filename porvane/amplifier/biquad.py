@@ -15,7 +15,6 @@ from porvane.amplifier import budget, cascade, opamp as opamps, schematic
 TARGET_HZ = 265e6
 LEVEL_OHM = 3000.0          # R2 = R3 at the typical code
 LOAD_OHM = 3000.0           # rated load between the outputs, twice biquad 1's R1
-WELL_DROP = 0.3
 GATE_BIAS = 0.75            # VG of AC-coupled inputs
 BAND = (0.5, 1.5)           # fit band, in units of the target f0
 BAND_POINTS = 41
@@ -132,11 +131,11 @@ def netlist(biquad, name, amplifier, calibration=None, ideal_opamp=False):
         return f"XC{label} {top} {bottom} cap_cmim w={side:.6g}u l={side:.6g}u"
 
     lines = [schematic.ideal_subckt(name, amplifier).rstrip()] if ideal_opamp else []
-    lines += ["Vdd vdd 0 {vdd}", f"Xbias ib0 ib1 vdd 0 {opamps.BIAS}", "Vcm cm 0 dc 0", "Vd vd 0 dc 0 ac 1",
+    lines += ["Vdd vdd 0 {vdd}", f"Xbias ib0 ib1 wellb vdd 0 {opamps.BIAS}", "Vcm cm 0 dc 0", "Vd vd 0 dc 0 ac 1",
               "Einp inp cm vd 0 0.5", "Einn inn cm vd 0 -0.5"]
     extra = ""
     if amplifier.load_bulk == "well":
-        lines.append(f"Vwell well 0 {{vdd - {WELL_DROP}}}")
+        lines.append("Vwell well wellb 0")
         extra += " well"
     if amplifier.input == "ac":
         lines.append(f"Vvg vg 0 {GATE_BIAS}")

@@ -75,8 +75,10 @@ def total_ma(amplifier):
 
 
 def ideal_bias_ref(ua):
-    """bias_ref's ports around two ideal sources, because the test biquad feeds its op-amps from that cell."""
-    return (f".subckt {opamps.BIAS} IB0 IB1 VDD VSS\nIref0 VDD IB0 {ua:g}u\nIref1 VDD IB1 {ua:g}u\n"
+    """bias_ref's ports around two ideal sources and the budget's ideal well source 0.3 V below VDD, because the test
+    biquad feeds its op-amps from that cell."""
+    return (f".subckt {opamps.BIAS} IB0 IB1 WELL VDD VSS\nIref0 VDD IB0 {ua:g}u\nIref1 VDD IB1 {ua:g}u\n"
+            f"Vwell VDD WELL 0.3\n"
             f".ends {opamps.BIAS}\n")
 
 

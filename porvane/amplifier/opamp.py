@@ -4,7 +4,7 @@ import tomllib
 from dataclasses import fields
 from pathlib import Path
 
-from porvane.amplifier import schematic
+from porvane.amplifier import bias, schematic
 
 PARAMETERS = Path("cells/opamp.toml")
 SETS = ("opamp_b1", "opamp_rest")
@@ -64,10 +64,12 @@ def opamp(path, name, values):
         raise OpampError(f"{where}: {error}") from None
 
 
-def netlists(opamps):
-    """The text of every cell netlist, by file name: one per op-amp set and the bias reference that feeds them."""
+def netlists(opamps, generator=None):
+    """The text of every cell netlist, by file name: one per op-amp set and the bias block that feeds them, the
+    chosen option of the bias parameters unless another generator is given."""
     texts = {f"{name}.spice": schematic.subckt(name, amplifier) for name, amplifier in opamps.items()}
-    texts[f"{BIAS}.spice"] = schematic.bias_subckt(BIAS, len(opamps))
+    generator = generator or bias.read()
+    texts[f"{BIAS}.spice"] = generator.subckt(BIAS, len(opamps))
     return texts
 
 
@@ -87,7 +89,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         folder = write(args.parameters, args.folder)
-    except OpampError as error:
+    except (OpampError, bias.BiasError) as error:
         print(error, file=sys.stderr)
         return 1
     print(f"{', '.join(SETS)} and {BIAS} written to {folder}")
