@@ -15,8 +15,9 @@ OUT = Path("build/bias")
 KINDS = ("constant_gm", "threshold")
 RESISTORS = ("rppd", "rsil", "rhigh")
 NMOS, PMOS = schematic.NMOS, schematic.PMOS
-OPTION_KEYS = {"constant_gm": ("kind", "about", "nmos", "ratio", "pmos", "resistor"),
-               "threshold": ("kind", "about", "nmos", "follower", "pmos", "resistor")}
+OPTION_KEYS = {"constant_gm": ("kind", "about", "nmos", "ratio", "pmos", "resistor", "well"),
+               "threshold": ("kind", "about", "nmos", "follower", "pmos", "resistor", "well")}
+OPTIONAL_KEYS = ("about", "well")
 STARTUP_KEYS = ("pullup", "detect", "kick", "sense")
 WELL_KEYS = ("diode", "mirror", "sink")
 TOP_KEYS = ("chosen", "option", "startup", "well")
@@ -49,6 +50,7 @@ class Option:
     ratio: int = 1
     follower: schematic.Device = None
     about: str = ""
+    well: object = None     # a Well of its own in place of the file's
 
 
 @dataclass(frozen=True)
@@ -106,9 +108,20 @@ def read(path=PARAMETERS, option=None):
                               if isinstance(table["sense"], list) else table["sense"]))
     if startup.sense.kind != "rppd":
         raise BiasError(f"{path}: startup.sense must be rppd")
-    table = table_of(path, data, "well", WELL_KEYS)
-    well = Well(*(device(path, f"well.{key}", table[key]) for key in WELL_KEYS))
+    well = options[name].well or well_of(path, "well", data["well"])
     return Generator(options[name], startup, well)
+
+
+def well_of(path, where, table):
+    if not isinstance(table, dict):
+        raise BiasError(f"{path}: {where} must be a table")
+    unknown = sorted(set(table) - set(WELL_KEYS))
+    if unknown:
+        raise BiasError(f"{path}: {where}: unknown key {', '.join(unknown)}")
+    missing = [name for name in WELL_KEYS if name not in table]
+    if missing:
+        raise BiasError(f"{path}: {where}: no {', '.join(missing)}")
+    return Well(*(device(path, f"{where}.{key}", table[key]) for key in WELL_KEYS))
 
 
 def options_of(path, data):
@@ -128,7 +141,7 @@ def option_of(path, name, values):
     unknown = sorted(set(values) - set(keys))
     if unknown:
         raise BiasError(f"{path}: {where}: unknown key {', '.join(unknown)}")
-    missing = [key for key in keys if key not in values and key != "about"]
+    missing = [key for key in keys if key not in values and key not in OPTIONAL_KEYS]
     if missing:
         raise BiasError(f"{path}: {where}: no {', '.join(missing)}")
     resistor = values["resistor"]
@@ -141,6 +154,8 @@ def option_of(path, name, values):
     fields = {"name": name, "kind": kind, "about": about, "resistor": segments,
               "nmos": device(path, f"{where}.nmos", values["nmos"]),
               "pmos": device(path, f"{where}.pmos", values["pmos"])}
+    if "well" in values:
+        fields["well"] = well_of(path, f"{where}.well", values["well"])
     if kind == "constant_gm":
         ratio = values["ratio"]
         if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 2:
@@ -280,3 +295,43 @@ def operating(generator, corner, folder):
     return {"iref_ua": figures["iref"][0] * 1e6, "vrref_v": figures["vrref"][0], "vwell_v": figures["vwell"][0],
             "rsense_ohm": figures["rsense"][0], "branch_ua": figures["ibranch"][0] * 1e6,
             "idd_ua": figures["idd"][0] * 1e6}
+
+
+# OPTIONS STUDY
+
+def option_names(path=PARAMETERS):
+    try:
+        return list(tomllib.loads(Path(path).read_text())["option"])
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise BiasError(f"{path}: no options ({error})") from None
+
+
+def study_case(option, corner_name, out=OUT, path=PARAMETERS):
+    """The reference and both op-amp sets at a corner, fed by one option: the block's operating point and the
+    open-loop bench's figures. Written as a record and returned."""
+    from porvane.amplifier import benches, budget, cascade, opamp as opamps
+    corner = cascade.CORNERS[corner_name]
+    generator = read(path, option)
+    folder = Path(out) / "options" / option / corner_name
+    cells = folder / "cells"
+    cells.mkdir(parents=True, exist_ok=True)
+    for name, text in opamps.netlists(opamps.read(), generator).items():
+        (cells / name).write_text(text)
+    paths = [cells / f"{name}.spice" for name in opamps.SETS + (opamps.BIAS,)]
+    reference = operating(generator, corner, folder / "op")
+    figures = benches.run(benches.ROOT / "benches/opamp_ac.sp", corner, folder / "opamp_ac", cells=paths)
+    record = {"option": option, "corner": corner_name, "commit": budget.commit(), "netlist": generator.subckt("bias", 2),
+              "reference": reference,
+              "opamps": {name: {key: figures[key][k] for key in ("dc_gain_db", "gbw_ghz", "phase_margin_deg",
+                                                                  "idd_ma", "ocm_v")}
+                         for k, name in enumerate(opamps.SETS)}}
+    (Path(out) / "options" / option / f"{corner_name}.json").write_text(json.dumps(record, indent=1))
+    return record
+
+
+def run_study(options, corners, workers=4, out=OUT):
+    from concurrent.futures import ProcessPoolExecutor
+    with ProcessPoolExecutor(workers) as pool:
+        jobs = {(option, corner): pool.submit(study_case, option, corner, out) for option in options
+                for corner in corners}
+        return {key: job.result() for key, job in jobs.items()}
