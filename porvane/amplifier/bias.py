@@ -335,3 +335,210 @@ def run_study(options, corners, workers=4, out=OUT):
         jobs = {(option, corner): pool.submit(study_case, option, corner, out) for option in options
                 for corner in corners}
         return {key: job.result() for key, job in jobs.items()}
+
+
+# WHOLE-FILTER RUNS
+
+DESIGNS = ("cells/budget.toml", "cells/budget_bias.toml")
+BASELINE = "budget"         # the budget's constant-gm generator and ideal well source
+NOISE_CORNERS = ("slow_hot", "fast_cold")
+DEEP_WELL_CORNERS = ("typical", "slow_hot", "ss_cold_low", "ff_hot_high")
+TABLES = Path("doc/bias_tables.rst")
+
+
+def filter_cases(data, chosen):
+    """(design, corner, analyses) of every whole-filter run: each design of the bias options at every corner, the
+    deeper well at the corners that weigh it, and noise with IM3 at slow_hot and fast_cold for the chosen option and
+    the budget's bias."""
+    from porvane.amplifier import cascade
+    names = [name for name in data["design"] if name.startswith("bias_")]
+    cases = []
+    for name in [BASELINE] + names:
+        corners = DEEP_WELL_CORNERS if name.endswith("_deep_well") else tuple(cascade.CORNERS)
+        for corner in corners:
+            noisy = corner in NOISE_CORNERS and name in (BASELINE, f"bias_{chosen}")
+            cases.append((name, corner, ["noise", "im3"] if noisy else ["im3"]))
+    return cases
+
+
+def run_filters(chosen, workers=6):
+    """Every whole-filter case whose record is not current; the passives of the budget's design first."""
+    from concurrent.futures import ThreadPoolExecutor
+    from porvane.amplifier import budget
+    data = budget.read_designs(DESIGNS)
+    if not budget.is_current(budget.passives_file(BASELINE), budget.passives_fingerprint(data, BASELINE)):
+        (budget.OUT / BASELINE).mkdir(parents=True, exist_ok=True)
+        budget.predistort(data, BASELINE)
+    failed = []
+
+    def one(case):
+        name, corner, analyses = case
+        path = budget.result_file(name, corner)
+        if budget.is_current(path, budget.result_fingerprint(data, name)):
+            record = json.loads(path.read_text())
+            if all(analysis in record for analysis in analyses):
+                return
+        try:
+            print(budget.summary(budget.run(data, name, corner, analyses)), flush=True)
+        except (budget.BudgetError, ngspice.SimulationError) as error:
+            failed.append(f"{name} {corner}: {error}")
+
+    # Each job runs one ngspice at a time, so the pool's size bounds the processes
+    with ThreadPoolExecutor(workers) as pool:
+        list(pool.map(one, filter_cases(data, chosen)))
+    return failed
+
+
+# REPORT
+
+def _number(path, record, *keys):
+    from porvane.amplifier import budget
+    return budget.record_number(path, record, keys, BiasError)
+
+
+def _first(path, record, *keys):
+    """The first of a list of numbers in a record, which is biquad 1's first op-amp for a list over op-amps."""
+    values = record
+    for key in keys:
+        values = values.get(key) if isinstance(values, dict) else None
+    if not isinstance(values, list) or not values or not number(values[0]):
+        raise BiasError(f"{path}: {'.'.join(keys)} is not a list of numbers")
+    return values[0]
+
+
+def option_record(option, corner, out=OUT):
+    from porvane.amplifier import budget
+    path = Path(out) / "options" / option / f"{corner}.json"
+    record = budget.read_record(path, "no such record; run python -m porvane.amplifier.bias study", BiasError)
+    if record.get("netlist") != read(PARAMETERS, option).subckt("bias", 2):
+        raise BiasError(f"{path}: made from another netlist of {option}; run the study again")
+    return record
+
+
+def filter_record(data, name, corner, analyses=("im3",)):
+    from porvane.amplifier import budget
+    path = budget.result_file(name, corner)
+    record = budget.read_record(path, "no such result; run python -m porvane.amplifier.bias filters", BiasError)
+    if record.get("fingerprint") != budget.result_fingerprint(data, name):
+        raise BiasError(f"{path}: not of the design as it stands; run python -m porvane.amplifier.bias filters")
+    missing = [analysis for analysis in analyses if analysis not in record]
+    if missing:
+        raise BiasError(f"{path}: no {', '.join(missing)} section")
+    return path, record
+
+
+def filter_row(data, name, corner):
+    """supply, ripple, attenuation at 528 MHz, IM3 and biquad 1's least sink margin of a design at a corner."""
+    path, record = filter_record(data, name, corner)
+    return [f"{_number(path, record, 'op', 'idd_ma'):.2f}", f"{_number(path, record, 'ac', 'ripple_db'):.2f}",
+            f"{_number(path, record, 'ac', 'att528_db'):.1f}", f"{_number(path, record, 'im3', 'im3_dbc'):.1f}",
+            f"{_number(path, record, 'im3', 'margin_v') * 1e3:+.0f}"]
+
+
+def rst_table(title, header, rows):
+    lines = [title, "~" * len(title), "", ".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append("   * - " + str(row[0]))
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines) + "\n\n"
+
+
+def report(chosen, out=OUT):
+    """The options table, the chosen bias beside the budget's and the well's weighing, in reStructuredText."""
+    from porvane.amplifier import budget, cascade, opamp as opamps
+    data = budget.read_designs(DESIGNS)
+    corners = list(cascade.CORNERS)
+    commits = set()
+    rows = []
+    for option in option_names():
+        if option.endswith("_deep_well"):
+            continue
+        for corner in corners:
+            record = option_record(option, corner, out)
+            path = Path(out) / "options" / option / f"{corner}.json"
+            commits.add(record.get("commit"))
+            figures = [f"{_number(path, record, 'reference', 'iref_ua'):.2f}"]
+            for name in opamps.SETS:
+                figures += [f"{_number(path, record, 'opamps', name, 'dc_gain_db'):.2f}",
+                            f"{_number(path, record, 'opamps', name, 'gbw_ghz'):.3f}"]
+            rows.append([option, corner] + figures + filter_row(data, f"bias_{option}", corner))
+            commits.add(filter_record(data, f"bias_{option}", corner)[1].get("commit"))
+    text = (f".. generated by python -m porvane.amplifier.bias report from {out} and {budget.OUT}; do not edit\n\n"
+            f"Records of commits {', '.join(sorted(str(c) for c in commits))}.\n\n")
+    text += rst_table("Options of the reference", ["option", "corner", "IB (uA)", "opamp_b1 gain (dB)",
+                                                   "opamp_b1 GBW (GHz)", "opamp_rest gain (dB)", "opamp_rest GBW (GHz)",
+                                                   "filter supply (mA)", "ripple (dB)", "att. 528 MHz (dB)",
+                                                   "IM3 (dBc)", "biquad-1 sink margin (mV)"], rows)
+
+    # CHOSEN BESIDE THE BUDGET'S
+    rows = []
+    for corner in corners:
+        for name in (BASELINE, f"bias_{chosen}"):
+            path, record = filter_record(data, name, corner)
+            noise = (f"{_number(path, record, 'noise', 'vn_in_nv'):.2f}" if "noise" in record else "not run")
+            well = record["op"].get("well_drop_v")
+            rows.append([corner, "constant gm, ideal well" if name == BASELINE else chosen] +
+                        filter_row(data, name, corner) +
+                        [f"{_number(path, record, 'ac', 'edge_mhz'):.1f}", f"{_number(path, record, 'code'):.3f}",
+                         f"{_first(path, record, 'op', 'ocm_v'):.3f}",
+                         f"{well:.3f}" if well is not None else "0.300 (ideal)",
+                         f"{_number(path, record, 'op', 'well_ua') * 1e3:.1f}", noise])
+    text += rst_table(f"The budget's filter with {chosen} and with the budget's constant-gm bias",
+                      ["corner", "bias", "supply (mA)", "ripple (dB)", "att. 528 MHz (dB)", "IM3 (dBc)",
+                       "biquad-1 sink margin (mV)", "edge (MHz)", "code", "biquad-1 V_ocm (V)", "well below VDD (V)",
+                       "well current (nA)", "noise (nV/sqrt(Hz))"], rows)
+
+    # WELL
+    rows = []
+    for corner in DEEP_WELL_CORNERS:
+        for name in (f"bias_{chosen}", f"bias_{chosen}_deep_well"):
+            path, record = filter_record(data, name, corner)
+            rows.append([corner, name.removeprefix("bias_"), f"{_number(path, record, 'op', 'well_drop_v'):.3f}",
+                         f"{_number(path, record, 'op', 'well_ua') * 1e3:.1f}", f"{_first(path, record, 'op', 'ocm_v'):.3f}"] +
+                        filter_row(data, name, corner))
+    text += rst_table("The loads' well bias", ["corner", "option", "well below VDD (V)", "well current (nA)",
+                                               "biquad-1 V_ocm (V)", "supply (mA)", "ripple (dB)",
+                                               "att. 528 MHz (dB)", "IM3 (dBc)", "biquad-1 sink margin (mV)"], rows)
+    return text
+
+
+def chosen_name(path=PARAMETERS):
+    try:
+        return tomllib.loads(Path(path).read_text())["chosen"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise BiasError(f"{path}: no chosen option ({error})") from None
+
+
+def main(argv=None):
+    from porvane.amplifier import budget, cascade
+    parser = argparse.ArgumentParser(prog="python -m porvane.amplifier.bias",
+                                     description="The bias options at every corner and crossing, alone and in the "
+                                                 "budget's filter.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("study", help=f"each option's reference and op-amp figures, into {OUT}/options")
+    command = commands.add_parser("filters", help=f"the budget's filter with each option, into {budget.OUT}")
+    command.add_argument("--workers", type=int, default=6)
+    command = commands.add_parser("report", help="write the tables")
+    command.add_argument("output", type=Path, nargs="?", default=TABLES)
+    args = parser.parse_args(argv)
+    try:
+        chosen = chosen_name()
+        if args.command == "study":
+            options = [name for name in option_names() if not name.endswith("_deep_well")]
+            for (option, corner), record in run_study(options, list(cascade.CORNERS)).items():
+                print(f"{option} {corner}: IB {record['reference']['iref_ua']:.2f} uA", flush=True)
+        elif args.command == "filters":
+            failed = run_filters(chosen, args.workers)
+            for line in failed:
+                print(f"bias: {line}", file=sys.stderr)
+            return 1 if failed else 0
+        else:
+            args.output.write_text(report(chosen))
+    except (BiasError, budget.BudgetError, ngspice.SimulationError) as error:
+        print(f"bias: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
