@@ -84,10 +84,10 @@ def read(path=PARAMETERS, option=None):
     garbled, of the wrong type or below the kit's smallest size fails with one line naming the file and the key."""
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
+        data = tomllib.loads(path.read_text(encoding="utf-8"))
     except OSError:
         raise BiasError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
+    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise BiasError(f"{path}: {error}") from None
     unknown = sorted(set(data) - set(TOP_KEYS))
     if unknown:
@@ -253,6 +253,7 @@ def subckt(name, outputs, generator):
 
 LIVE = {"constant_gm": {"GN": 0.45, "GP": 0.7}, "threshold": {"GA": 0.7, "RREF": 0.36, "GP": 0.7}}
 LOAD = schematic.Device(10.0, 0.5, 1)     # each IB output into the op-amp's IB diode
+FIGURES = ("iref", "vrref", "vwell", "rsense", "ibranch", "idd")
 
 
 def operating_deck(generator, outputs=2):
@@ -269,7 +270,7 @@ def operating_deck(generator, outputs=2):
     lines.append(f".nodeset {live}")
     control = ["op", "let iref = i(vi0)", "let vrref = v(xb.rref)", "let vwell = v(vdd) - v(well)",
                "let rsense = 0.1 / (-i(vr))", "let ibranch = (v(vdd) - v(xb.sus)) / rsense", "let idd = -i(vdd)",
-               "print iref vrref vwell rsense ibranch idd"]
+               "print " + " ".join(FIGURES)]
     return "\n".join(lines) + f"\n.control\n{ngspice.ONE_THREAD}\n" + "\n".join(control) + "\n.endc\n.end\n"
 
 
@@ -277,6 +278,10 @@ def operating(generator, corner, folder):
     """iref_ua (one IB output), vrref_v, vwell_v (VDD less WELL), rsense_ohm, branch_ua and idd_ua of the block."""
     figures = ngspice.run(operating_deck(generator), folder, process=corner.process, temp=corner.temp, vdd=corner.vdd,
                           res=corner.res, cap=corner.cap)
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise ngspice.SimulationError(f"the bias block's run printed no {', '.join(missing)}, "
+                                      f"see {Path(folder) / 'bench.out'}")
     return {"iref_ua": figures["iref"][0] * 1e6, "vrref_v": figures["vrref"][0], "vwell_v": figures["vwell"][0],
             "rsense_ohm": figures["rsense"][0], "branch_ua": figures["ibranch"][0] * 1e6,
             "idd_ua": figures["idd"][0] * 1e6}
