@@ -135,6 +135,13 @@ def test_missing_table_fails(tmp_path, header, pattern):
     ("option.cgm_rsil", '["rsil", 0.5, 536.0]', '["rsil", 0.45, 536.0]',
      r"option\.cgm_rsil\.resistor: the kit draws no rsil of 0\.45/536 um"),
     ("startup", "sense = [0.5, 40.0]", "sense = [0.45, 40.0]", r"startup\.sense: the kit draws no rppd of 0\.45/40"),
+    ("startup", "sense = [0.5, 40.0]", 'sense = ["rppd", 0.5, 40.0]', r"startup\.sense must be the rppd bar's \[width"),
+    # Just past the kit's largest sizes
+    ("startup", "pullup = [0.3, 10.0, 1]", "pullup = [0.3, 10.01, 1]", r"startup\.pullup: the kit draws no MOS"),
+    ("well", "diode = [40.0, 1.0, 8]", "diode = [80.2, 1.0, 8]", r"well\.diode: the kit draws no MOS"),
+    ("option.vt_rppd", "nmos = [4.0, 1.0, 2]", "nmos = [202.0, 1.0, 101]", r"option\.vt_rppd\.nmos: the kit draws no MOS"),
+    ("option.vt_rppd", '["rppd", 1.0, 140.0]', '["rppd", 1.0, 1000.5]',
+     r"option\.vt_rppd\.resistor: the kit draws no rppd of 1/1000\.5 um \(at most 1000 um\)"),
 ])
 def test_faulty_entry_fails_naming_it(tmp_path, section, old, new, pattern):
     refused(edited(tmp_path, (section, old, new)), pattern)
@@ -149,6 +156,21 @@ def test_smallest_sizes_read(tmp_path):
     assert option.nmos == schematic.Device(0.3, 0.13, 2)
     assert [(part.kind, part.w, part.l) for part in option.resistor] == [
         ("rppd", 0.5, 0.5), ("rsil", 0.5, 0.5), ("rhigh", 0.5, 0.96)]
+
+
+def test_largest_sizes_read(tmp_path):
+    path = edited(tmp_path, ("option.vt_rppd", "nmos = [4.0, 1.0, 2]", "nmos = [1000.0, 10.0, 100]"),
+                  ("option.vt_rppd", '["rppd", 1.0, 140.0]', '["rppd", 1000.0, 1000.0]'))
+    option = bias.read(path).option
+    assert option.nmos == schematic.Device(1000.0, 10.0, 100)
+
+
+def test_largest_sizes_are_the_kits(kit):
+    for device in ("nmos", "pmos"):
+        assert (bias.MOS_W_MAX, bias.MOS_L_MAX) == (kit.rule(f"{device}_maxW"), kit.rule(f"{device}_maxL"))
+        assert bias.MOS_FINGERS_MAX == kit.rule(f"{device}_maxNG")
+    for kind in bias.RESISTORS:
+        assert bias.RESISTOR_MAX == kit.rule(f"{kind}_maxL") == kit.rule(f"{kind}_maxW")
 
 
 def test_smallest_sizes_are_the_kits(kit):

@@ -24,6 +24,8 @@ TOP_KEYS = ("chosen", "option", "startup", "well")
 
 # Smallest drawn sizes of the kit's devices, um
 MOS_W_MIN, MOS_L_MIN = 0.15, 0.13
+MOS_W_MAX, MOS_L_MAX, MOS_FINGERS_MAX = 10.0, 10.0, 100     # per finger
+RESISTOR_MAX = 1000.0                                         # width and length
 RESISTOR_MIN = {"rppd": (0.5, 0.5), "rsil": (0.5, 0.5), "rhigh": (0.5, 0.96)}
 
 
@@ -103,11 +105,11 @@ def read(path=PARAMETERS, option=None):
         raise BiasError(f"{path}: chosen names no option {name!r}" if option is None else
                         f"{path}: no option {name!r}")
     table = table_of(path, data, "startup", STARTUP_KEYS)
+    sense = table["sense"]
+    if not (isinstance(sense, list) and len(sense) == 2):
+        raise BiasError(f"{path}: startup.sense must be the rppd bar's [width um, length um]")
     startup = Startup(*(device(path, f"startup.{key}", table[key]) for key in STARTUP_KEYS[:3]),
-                      segment(path, "startup.sense", ["rppd"] + list(table["sense"])
-                              if isinstance(table["sense"], list) else table["sense"]))
-    if startup.sense.kind != "rppd":
-        raise BiasError(f"{path}: startup.sense must be rppd")
+                      segment(path, "startup.sense", ["rppd"] + sense))
     well = options[name].well or well_of(path, "well", data["well"])
     return Generator(options[name], startup, well)
 
@@ -189,6 +191,9 @@ def device(path, where, value):
             isinstance(value[2], int) and not isinstance(value[2], bool)):
         raise BiasError(f"{path}: {where} must be [total width um, length um, fingers]")
     w, l, fingers = value
+    if fingers > MOS_FINGERS_MAX or (fingers >= 1 and (w / fingers > MOS_W_MAX + 1e-9 or l > MOS_L_MAX + 1e-9)):
+        raise BiasError(f"{path}: {where}: the kit draws no MOS of {fingers} fingers of {w / fingers:g}/{l:g} um "
+                        f"(at most {MOS_FINGERS_MAX} of {MOS_W_MAX}/{MOS_L_MAX} um)")
     if fingers < 1 or w / fingers < MOS_W_MIN - 1e-9 or l < MOS_L_MIN - 1e-9:
         raise BiasError(f"{path}: {where}: the kit draws no MOS finger of {w / max(fingers, 1):g}/{l:g} um "
                         f"(at least {MOS_W_MIN}/{MOS_L_MIN} um)")
@@ -204,6 +209,8 @@ def segment(path, where, value):
     if kind not in RESISTORS:
         raise BiasError(f"{path}: {where}: {kind!r} is none of {', '.join(RESISTORS)}")
     w_min, l_min = RESISTOR_MIN[kind]
+    if w > RESISTOR_MAX + 1e-9 or l > RESISTOR_MAX + 1e-9:
+        raise BiasError(f"{path}: {where}: the kit draws no {kind} of {w:g}/{l:g} um (at most {RESISTOR_MAX:g} um)")
     if w < w_min - 1e-9 or l < l_min - 1e-9:
         raise BiasError(f"{path}: {where}: the kit draws no {kind} of {w:g}/{l:g} um (at least {w_min}/{l_min} um)")
     return Segment(kind, float(w), float(l))
@@ -212,7 +219,7 @@ def segment(path, where, value):
 # NETLIST
 
 def resistor_line(name, a, b, part):
-    return f"X{name} {a} {b} VSS {part.kind} w={part.w:.4g}u l={part.l:.4g}u b=0"
+    return f"X{name} {a} {b} VSS {part.kind} w={part.w:.6g}u l={part.l:.6g}u b=0"
 
 
 def ports(outputs):
