@@ -226,30 +226,37 @@ def test_netlist(name, outputs):
     bars = {key: part for key, part in parts.items() if part[1] in bias.RESISTORS}
     assert len(mos) + len(bars) == len(parts)
 
-    # one PMOS copy per output, on the reference's PMOS diode
+    # one PMOS copy per output from each core, on the core's PMOS diode
+    cores = 2 if option.kind == "sum" else 1
     mirror = {nodes[1] for nodes, model, parameters in mos.values()
               if model == PMOS and nodes[0] == nodes[1] and nodes[2:] == ["VDD", "VDD"] and sized(parameters, option.pmos)}
+    assert len(mirror) == cores
     for k in range(outputs):
         users = [part for part in parts.values() if f"IB{k}" in part[0]]
-        assert len(users) == 1
-        nodes, model, parameters = users[0]
-        assert model == PMOS and nodes[0] == f"IB{k}" and nodes[2:] == ["VDD", "VDD"] and sized(parameters, option.pmos)
-        assert nodes[1] in mirror
+        assert len(users) == cores and {part[0][1] for part in users} == mirror
+        for nodes, model, parameters in users:
+            assert model == PMOS and nodes[0] == f"IB{k}" and nodes[2:] == ["VDD", "VDD"]
+            assert sized(parameters, option.pmos)
 
-    # reference resistor: its segments in order from RREF to VSS, each inner node on two bars only
+    # each reference resistor: its segments in order from its top to VSS, each inner node on two bars only
     chain = {key: part for key, part in bars.items() if "SUS" not in part[0]}
-    node = "RREF"
-    for segment in option.resistor:
-        [(nodes, model, parameters)] = [part for part in chain.values() if part[0][0] == node]
-        assert (model, bar_size(parameters), nodes[2]) == (segment.kind, (segment.w, segment.l), "VSS")
-        node = nodes[1]
-        if node != "VSS":
-            users = [key for key, part in parts.items() if node in part[0]]
-            assert len(users) == 2 and set(users) <= set(chain)
-    assert node == "VSS" and len(chain) == len(option.resistor)
+    tops = [("RREF", option.resistor)] + ([("RREFC", option.ctat_resistor)] if option.kind == "sum" else [])
+    for node, segments in tops:
+        for segment in segments:
+            [(nodes, model, parameters)] = [part for part in chain.values() if part[0][0] == node]
+            assert (model, bar_size(parameters), nodes[2]) == (segment.kind, (segment.w, segment.l), "VSS")
+            node = nodes[1]
+            if node != "VSS":
+                users = [key for key, part in parts.items() if node in part[0]]
+                assert len(users) == 2 and set(users) <= set(chain)
+        assert node == "VSS"
+    assert len(chain) == sum(len(segments) for _, segments in tops)
 
-    # reference core on RREF
-    if option.kind == "constant_gm":
+    # reference core on RREF, and the threshold core of a sum on RREFC
+    if option.kind == "sum":
+        [(nodes, _, parameters)] = [part for part in mos.values() if part[1] == NMOS and part[0][1:3] == ["RREFC", "VSS"]]
+        assert sized(parameters, option.ctat_nmos)
+    if option.kind in ("constant_gm", "sum"):
         [(nodes, _, parameters)] = [part for part in mos.values() if part[1] == NMOS and part[0][2] == "RREF"]
         wide = schematic.Device(option.nmos.w * option.ratio, option.nmos.l, option.nmos.fingers * option.ratio)
         assert sized(parameters, wide)
@@ -286,17 +293,19 @@ def references(tmp_path_factory):
     generators = {kind: bias.read(PARAMETERS, name) for kind, name in REFERENCES.items()}
     lines = ["* reference resistors alone"]
     control = [".control", ngspice.ONE_THREAD, "op"]
-    for k, generator in enumerate(generators.values()):
-        segments = generator.option.resistor
+    chains = [(kind, chain) for kind, generator in generators.items()
+              for chain in (generator.option.resistor, generator.option.ctat_resistor) if chain]
+    for k, (_, segments) in enumerate(chains):
         nodes = [f"t{k}"] + [f"m{k}_{j}" for j in range(1, len(segments))] + ["0"]
         lines.append(f"Vr{k} t{k} 0 0.2")
         lines += [f"XR{k}_{j} {nodes[j]} {nodes[j + 1]} 0 {part.kind} w={part.w}u l={part.l}u b=0"
                   for j, part in enumerate(segments)]
         control += [f"let r{k} = 0.2 / (-i(vr{k}))", f"print r{k}"]
     figures = ngspice.run("\n".join(lines + control + [".endc", ".end"]) + "\n", folder / "bars")
-    return {kind: (generator.option, figures[f"r{k}"][0],
+    ohms = {kind: [figures[f"r{k}"][0] for k, (own, _) in enumerate(chains) if own == kind] for kind in generators}
+    return {kind: (generator.option, ohms[kind][0] if len(ohms[kind]) == 1 else tuple(ohms[kind]),
                    bias.operating(generator, TYPICAL, folder / kind)["iref_ua"] * 1e-6)
-            for k, (kind, generator) in enumerate(generators.items())}
+            for kind, generator in generators.items()}
 
 
 def vgs(table, device, size, current, vds, vsb=0.0):
@@ -341,8 +350,15 @@ def constant_gm_current(table, option, ohms):
     return (low * high) ** 0.5
 
 
+def sum_current(table, option, ohms):
+    """The constant-gm core's current over its resistor plus the threshold core's over its own."""
+    ptat, ctat = ohms
+    return constant_gm_current(table, option, ptat) + threshold_current(table, replace(option, nmos=option.ctat_nmos), ctat)
+
+
 def hand_current(table, option, ohms):
-    return {"threshold": threshold_current, "constant_gm": constant_gm_current}[option.kind](table, option, ohms)
+    return {"threshold": threshold_current, "constant_gm": constant_gm_current, "sum": sum_current}[option.kind](
+        table, option, ohms)
 
 
 def test_both_kinds_are_checked():
@@ -360,8 +376,8 @@ def test_hand_calculation_agrees_with_the_simulated_reference(table, references,
 def test_hand_calculation_tells_a_fault(table, references, kind, fault):
     option, ohms, simulated = references[kind]
     if fault == "doubled resistor":
-        ohms *= 2
-    elif kind == "constant_gm":
+        ohms = tuple(2 * value for value in ohms) if kind == "sum" else 2 * ohms
+    elif kind in ("constant_gm", "sum"):
         option = replace(option, ratio=1 / option.ratio)
     else:
         option = replace(option, nmos=option.follower, follower=option.nmos)

@@ -12,11 +12,13 @@ from porvane.amplifier import schematic
 PARAMETERS = Path("cells/bias.toml")
 TARGETS = Path("cells/bias_targets.toml")
 OUT = Path("build/bias")
-KINDS = ("constant_gm", "threshold")
+KINDS = ("constant_gm", "threshold", "sum")
 RESISTORS = ("rppd", "rsil", "rhigh")
 NMOS, PMOS = schematic.NMOS, schematic.PMOS
 OPTION_KEYS = {"constant_gm": ("kind", "about", "nmos", "ratio", "pmos", "resistor", "well"),
-               "threshold": ("kind", "about", "nmos", "follower", "pmos", "resistor", "well")}
+               "threshold": ("kind", "about", "nmos", "follower", "pmos", "resistor", "well"),
+               "sum": ("kind", "about", "nmos", "ratio", "pmos", "resistor", "ctat_nmos", "follower",
+                       "ctat_resistor", "well")}
 OPTIONAL_KEYS = ("about", "well")
 STARTUP_KEYS = ("pullup", "detect", "kick", "sense")
 WELL_KEYS = ("diode", "mirror", "sink")
@@ -43,7 +45,8 @@ class Segment:
 @dataclass(frozen=True)
 class Option:
     """A self-biased reference. constant_gm: NMOS diode and a ratio-times wider NMOS over the resistor, PMOS mirror on
-    top. threshold: the resistor carries the VGS of nmos, which follower holds across it, PMOS mirror on top."""
+    top. threshold: the resistor carries the VGS of nmos, which follower holds across it, PMOS mirror on top. sum: a
+    constant_gm core and a threshold core (ctat_nmos, follower, ctat_resistor), one copy of each into every output."""
     name: str
     kind: str
     nmos: schematic.Device
@@ -51,6 +54,8 @@ class Option:
     resistor: tuple         # Segments in series, from RREF to VSS
     ratio: int = 1
     follower: schematic.Device = None
+    ctat_nmos: schematic.Device = None
+    ctat_resistor: tuple = ()
     about: str = ""
     well: object = None     # a Well of its own in place of the file's
 
@@ -147,9 +152,7 @@ def option_of(path, name, values):
     if missing:
         raise BiasError(f"{path}: {where}: no {', '.join(missing)}")
     resistor = values["resistor"]
-    if not isinstance(resistor, list) or not resistor:
-        raise BiasError(f"{path}: {where}.resistor must be a list of [kind, width um, length um]")
-    segments = tuple(segment(path, f"{where}.resistor", entry) for entry in resistor)
+    segments = resistor_of(path, f"{where}.resistor", resistor)
     about = values.get("about", "")
     if not isinstance(about, str):
         raise BiasError(f"{path}: {where}.about must be a string")
@@ -158,14 +161,23 @@ def option_of(path, name, values):
               "pmos": device(path, f"{where}.pmos", values["pmos"])}
     if "well" in values:
         fields["well"] = well_of(path, f"{where}.well", values["well"])
-    if kind == "constant_gm":
+    if kind == "sum":
+        fields["ctat_nmos"] = device(path, f"{where}.ctat_nmos", values["ctat_nmos"])
+        fields["ctat_resistor"] = resistor_of(path, f"{where}.ctat_resistor", values["ctat_resistor"])
+    if kind in ("constant_gm", "sum"):
         ratio = values["ratio"]
         if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 2:
             raise BiasError(f"{path}: {where}.ratio must be a whole number of at least 2")
         fields["ratio"] = ratio
-    else:
+    if kind in ("threshold", "sum"):
         fields["follower"] = device(path, f"{where}.follower", values["follower"])
     return Option(**fields)
+
+
+def resistor_of(path, where, value):
+    if not isinstance(value, list) or not value:
+        raise BiasError(f"{path}: {where} must be a list of [kind, width um, length um]")
+    return tuple(segment(path, where, entry) for entry in value)
 
 
 def table_of(path, data, key, keys):
@@ -222,6 +234,12 @@ def resistor_line(name, a, b, part):
     return f"X{name} {a} {b} VSS {part.kind} w={part.w:.6g}u l={part.l:.6g}u b=0"
 
 
+def resistor_lines(name, top, parts):
+    middle = "RM" if top == "RREF" else "RCM"
+    nodes = [top] + [f"{middle}{k}" for k in range(1, len(parts))] + ["VSS"]
+    return [resistor_line(f"{name}{k}", nodes[k], nodes[k + 1], part) for k, part in enumerate(parts)]
+
+
 def ports(outputs):
     return [f"IB{k}" for k in range(outputs)] + ["WELL", "VDD", "VSS"]
 
@@ -233,47 +251,55 @@ def subckt(name, outputs, generator):
     option, startup, well = generator.option, generator.startup, generator.well
     lines = [f".subckt {name} {' '.join(ports(outputs))}"]
 
-    # REFERENCE
-    if option.kind == "constant_gm":
+    # REFERENCE: each core's PMOS gate line, its resistor's top and the node that rises once it is up
+    cores = []
+    if option.kind in ("constant_gm", "sum"):
         wide = schematic.Device(option.nmos.w * option.ratio, option.nmos.l, option.nmos.fingers * option.ratio)
         lines.append(f"XMn1 GN GN VSS VSS {NMOS} {option.nmos.spice()}")
         lines.append(f"XMn2 GP GN RREF VSS {NMOS} {wide.spice()}")
         lines.append(f"XMp1 GN GP VDD VDD {PMOS} {option.pmos.spice()}")
         lines.append(f"XMp2 GP GP VDD VDD {PMOS} {option.pmos.spice()}")
-        detect, kick_source = "GN", "GN"
-    else:
-        lines.append(f"XMn1 GA RREF VSS VSS {NMOS} {option.nmos.spice()}")
-        lines.append(f"XMn2 GP GA RREF VSS {NMOS} {option.follower.spice()}")
-        lines.append(f"XMp1 GA GP VDD VDD {PMOS} {option.pmos.spice()}")
-        lines.append(f"XMp2 GP GP VDD VDD {PMOS} {option.pmos.spice()}")
-        detect, kick_source = "GA", "VSS"
-    nodes = ["RREF"] + [f"RM{k}" for k in range(1, len(option.resistor))] + ["VSS"]
-    for k, part in enumerate(option.resistor):
-        lines.append(resistor_line(f"Rref{k}", nodes[k], nodes[k + 1], part))
+        lines += resistor_lines("Rref", "RREF", option.resistor)
+        cores.append(("GP", "GN", "GN"))
+    if option.kind in ("threshold", "sum"):
+        gate, top, nmos, resistor = (("GP", "RREF", option.nmos, option.resistor) if option.kind == "threshold" else
+                                     ("GPC", "RREFC", option.ctat_nmos, option.ctat_resistor))
+        lines.append(f"XMn1{gate[2:].lower()} GA {top} VSS VSS {NMOS} {nmos.spice()}")
+        lines.append(f"XMn2{gate[2:].lower()} {gate} GA {top} VSS {NMOS} {option.follower.spice()}")
+        lines.append(f"XMp1{gate[2:].lower()} GA {gate} VDD VDD {PMOS} {option.pmos.spice()}")
+        lines.append(f"XMp2{gate[2:].lower()} {gate} {gate} VDD VDD {PMOS} {option.pmos.spice()}")
+        lines += resistor_lines(f"Rref{gate[2:].lower()}", top, resistor)
+        cores.append((gate, "GA", "VSS"))
 
-    # OUTPUTS
-    for k in range(outputs):
-        lines.append(f"XMo{k} IB{k} GP VDD VDD {PMOS} {option.pmos.spice()}")
+    # OUTPUTS: one copy of each core into every IB
+    for gate, _, _ in cores:
+        for k in range(outputs):
+            lines.append(f"XMo{gate[2:].lower()}{k} IB{k} {gate} VDD VDD {PMOS} {option.pmos.spice()}")
 
     # WELL BIAS: a PMOS diode below VDD, its current sunk by a mirror of one reference copy
-    lines.append(f"XMwc GW GP VDD VDD {PMOS} {option.pmos.spice()}")
+    for gate, _, _ in cores:
+        lines.append(f"XMwc{gate[2:].lower()} GW {gate} VDD VDD {PMOS} {option.pmos.spice()}")
     lines.append(f"XMwm GW GW VSS VSS {NMOS} {well.mirror.spice()}")
     lines.append(f"XMws WELL GW VSS VSS {NMOS} {well.sink.spice()}")
     lines.append(f"XMwd WELL WELL VDD VDD {PMOS} {well.diode.spice()}")
 
-    # START-UP: while the detect node is low, SU rises and the kick device pulls the PMOS gate line down; once the
-    # reference is up, the detect device holds SU at VSS and the long pull-up is nearly off
+    # START-UP: while a core's detect node is low, SU rises and each kick device pulls its core's PMOS gate line
+    # down; once every core is up, the detect devices in series hold SU at VSS and the long pull-up is nearly off
     lines.append(resistor_line("Rsense", "VDD", "SUS", startup.sense))
-    lines.append(f"XMsu1 SU {detect} SUS VDD {PMOS} {startup.pullup.spice()}")
-    lines.append(f"XMsu2 SU {detect} VSS VSS {NMOS} {startup.detect.spice()}")
-    lines.append(f"XMsu3 GP SU {kick_source} VSS {NMOS} {startup.kick.spice()}")
+    lines.append(f"XMsu1 SU {cores[-1][1]} SUS VDD {PMOS} {startup.pullup.spice()}")
+    chain = ["SU"] + [f"SD{k}" for k in range(1, len(cores))] + ["VSS"]
+    for k, (_, detect, _) in enumerate(cores):
+        lines.append(f"XMsu2{'' if k == 0 else k} {chain[k]} {detect} {chain[k + 1]} VSS {NMOS} {startup.detect.spice()}")
+    for k, (gate, _, source) in enumerate(cores):
+        lines.append(f"XMsu3{'' if k == 0 else k} {gate} SU {source} VSS {NMOS} {startup.kick.spice()}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
 
 # CHARACTERISATION
 
-LIVE = {"constant_gm": {"GN": 0.45, "GP": 0.7}, "threshold": {"GA": 0.7, "RREF": 0.36, "GP": 0.7}}
+LIVE = {"constant_gm": {"GN": 0.45, "GP": 0.7}, "threshold": {"GA": 0.7, "RREF": 0.36, "GP": 0.7},
+        "sum": {"GN": 0.45, "GP": 0.7, "GA": 0.7, "RREFC": 0.36, "GPC": 0.7}}
 LOAD = schematic.Device(10.0, 0.5, 1)     # each IB output into the op-amp's IB diode
 FIGURES = ("iref", "vrref", "vwell", "rsense", "ibranch", "idd")
 
