@@ -113,6 +113,14 @@ The op-amp has two parameter sets in `cells/opamp.toml`: `opamp_b1` for biquad 1
 
 `sizing samples` runs `signoff sim signoff/opamp.toml gm --schematic` at the locked corners and then over 40 samples, reads each run's log, and exits non-zero when a cross-coupled device's gm reaches its diode's in any run. The test biquad's run takes about four minutes with three ngspice at a time, and writes one JSON a case under `build/biquad/`. The op-amp's benches (`benches/opamp_ac.sp`, `load.sp`, `gm.sp` and `headroom.sp`) are signoff's, and `porvane.amplifier.benches.run` runs the same decks for studies.
 
+The bias block that feeds every op-amp (the note Bias generator, in doc/) is written from `cells/bias.toml`: its `chosen` option is the cell `bias_ref` that `make cells` writes, with its `WELL` output for the loads' wells. The file's other options, the study of all of them and the budget's filter fed by each (designs in `cells/budget_bias.toml`) are not part of the test run:
+
+    .venv/bin/python -m porvane.amplifier.bias study           # each option's reference and op-amp figures, about 10 s
+    .venv/bin/python -m porvane.amplifier.bias filters         # the budget's filter with each option, about 15 minutes
+    .venv/bin/python -m porvane.amplifier.bias report          # doc/bias_tables.rst
+
+`bias filters` pre-distorts the budget's design first if its passives are missing or stale, and skips every run whose record is current. The bias block's start-up bench (`benches/startup.sp`) is signoff's, and its designed values are the generated file `cells/bias_targets.toml`.
+
 Both need `PDK_ROOT` pointing at the process kits (with `ihp-sg13g2` in it), and KLayout, ngspice, Magic and netgen on the PATH. `make setup` makes a virtual environment in `.venv` and installs the package with `pip install -e .`.
 
 ## Sign-off
