@@ -16,6 +16,7 @@ FIGURES = {
     "load": {"loop_gain": 2, "yc_ms": 2, "yd_ms": 2},
     "gm": {"gm_ratio": 4},
     "headroom": {"margin_op_mv": 2, "margin_trough_mv": 2, "peak_mv": 2},
+    "startup": {"ready_us": 2, "branch_ua": 2},
 }
 
 
