@@ -116,7 +116,8 @@ def target(generator, corner, temp, vdd, path=TARGETS):
     name = key(corner, temp, vdd)
     case = data.get("case", {}).get(name)
     if case is None:
-        raise StartupError(f"{path}: no case {name}; {AGAIN}")
+        raise StartupError(f"{path}: no case {name}; it holds the cases of the startup rows of {CONFIGURATION}, so "
+                           f"give the case a row and {AGAIN}")
     for field in ("vrref_v", "iref_ua", "rsense_ohm"):
         if not bias.number(case.get(field)) or case[field] <= 0:
             raise StartupError(f"{path}: case {name}: {field} must be a positive number")
