@@ -170,9 +170,9 @@ def test_bias_block_starts_from_either_ramp(tmp_path):
     assert all(abs(branch) < 1 for branch in figures["branch_ua"])
 
 
-# Without its start-up the chosen reference still starts at typical, from either ramp, so this fault leaves the bench
-# nothing to see. The follower's leakage, mirrored onto the NMOS's drain, outruns that NMOS's own, so the block has
-# no dead state to stay in.
+# Fails, listed as miss:no_startup_dead_state. Without its start-up the chosen reference still starts at typical from
+# either ramp, and an operating point started from its dead state converges to the live one, so the fault leaves the
+# bench nothing to see.
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason="vt_rppd starts without its start-up")
 def test_without_startup_the_reference_stays_dead(tmp_path):
     figures, data, lengths = bench_figures(tmp_path, patched_generator(tmp_path / "copy").subckt("bias_ref", 2))

@@ -289,9 +289,11 @@ def subckt(name, outputs, generator):
     lines.append(f"XMsu1 SU {cores[-1][1]} SUS VDD {PMOS} {startup.pullup.spice()}")
     chain = ["SU"] + [f"SD{k}" for k in range(1, len(cores))] + ["VSS"]
     for k, (_, detect, _) in enumerate(cores):
-        lines.append(f"XMsu2{'' if k == 0 else k} {chain[k]} {detect} {chain[k + 1]} VSS {NMOS} {startup.detect.spice()}")
+        suffix = "" if k == 0 else k
+        lines.append(f"XMsu2{suffix} {chain[k]} {detect} {chain[k + 1]} VSS {NMOS} {startup.detect.spice()}")
     for k, (gate, _, source) in enumerate(cores):
-        lines.append(f"XMsu3{'' if k == 0 else k} {gate} SU {source} VSS {NMOS} {startup.kick.spice()}")
+        suffix = "" if k == 0 else k
+        lines.append(f"XMsu3{suffix} {gate} SU {source} VSS {NMOS} {startup.kick.spice()}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
