@@ -1,4 +1,5 @@
 import argparse
+import json
 import hashlib
 import itertools
 import math
@@ -194,6 +195,38 @@ def report(result, name, case, data):
     return lines
 
 
+# CROSSINGS
+
+DECK = Path("benches/startup.sp")
+
+
+def crossing(generator, corner, folder):
+    """ready_us and branch_ua of the bench at a corner of cascade.CORNERS, against the block's operating point at that
+    corner started in its live state, which stands for the designed value where no row runs."""
+    folder = Path(folder)
+    case = bias.operating(generator, corner, folder / "op")
+    cell = folder / "bias_ref.spice"
+    cell.write_text(generator.subckt("bias_ref", 2))
+    ngspice.run(DECK.read_text(), folder / "run", includes=[cell], process=corner.process, temp=corner.temp,
+                vdd=corner.vdd, res=corner.res, cap=corner.cap)
+    result = figures(read_waveforms(folder / "run" / DATA), corner.vdd, case)
+    return {**result, "iref_ua": case["iref_ua"], "vrref_v": case["vrref_v"], "op_branch_ua": case["branch_ua"]}
+
+
+def run_crossings(workers=4):
+    from concurrent.futures import ProcessPoolExecutor
+    from porvane.amplifier import budget, cascade
+    generator = bias.read(PARAMETERS)
+    with ProcessPoolExecutor(workers) as pool:
+        jobs = {name: pool.submit(crossing, generator, corner, OUT / "crossings" / name)
+                for name, corner in cascade.CORNERS.items()}
+        results = {name: job.result() for name, job in jobs.items()}
+    record = {"option": generator.option.name, "commit": budget.commit(), "corners": results}
+    (OUT / "crossings.json").write_text(json.dumps(record, indent=1))
+    return [f"{name}: ready {', '.join(f'{v:.4g}' for v in r['ready_us'])} us, branch "
+            f"{', '.join(f'{v:.4g}' for v in r['branch_ua'])} uA, IB {r['iref_ua']:.2f} uA" for name, r in results.items()]
+
+
 # COMMANDS
 
 def environment(name, convert=str):
@@ -228,11 +261,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m porvane.amplifier.startup",
                                      description="Read the startup bench's waveforms in a run folder (the bench's "
                                                  "post script), or write the bias block's designed values.")
-    parser.add_argument("folder", nargs="?", help="run folder, or 'targets' (default: $SIGNOFF_DIR)")
+    parser.add_argument("folder", nargs="?", help="run folder, 'targets', or 'crossings' for the bench at every corner "
+                                                           "and crossing (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     try:
         if args.folder == "targets":
             lines = write_targets()
+        elif args.folder == "crossings":
+            lines = run_crossings()
         else:
             lines = post(args.folder or os.environ.get("SIGNOFF_DIR", "."))
     except (OSError, tomllib.TOMLDecodeError, StartupError, bias.BiasError, ngspice.SimulationError) as error:
