@@ -510,6 +510,34 @@ def report(chosen, out=OUT):
                                                    "filter supply (mA)", "ripple (dB)", "att. 528 MHz (dB)",
                                                    "IM3 (dBc)", "biquad-1 sink margin (mV)"], rows)
 
+    # SUMMARY: the worst of each figure over the locked corners and over the crossings
+    locked = ("typical", "slow_hot", "fast_cold")
+    rows = []
+    for option in [None] + [name for name in option_names() if not name.endswith("_deep_well")]:
+        name = f"bias_{option}" if option else BASELINE
+        found = {}
+        for corner in corners:
+            path, record = filter_record(data, name, corner)
+            found[corner] = [_number(path, record, *keys) for keys in
+                             (("ac", "ripple_db"), ("op", "idd_ma"), ("im3", "im3_dbc"), ("im3", "margin_v"),
+                              ("ac", "att528_db"))]
+        crossings = [corner for corner in corners if corner not in locked]
+        worst = lambda group, k, pick: pick(found[corner][k] for corner in group)
+        if option:
+            gbw = [_number(Path(out) / "options" / option / f"{corner}.json", option_record(option, corner, out),
+                           "opamps", opamps.SETS[0], "gbw_ghz") for corner in corners]
+            spread = f"{min(gbw):.2f} to {max(gbw):.2f}"
+        else:
+            spread = "not run"
+        rows.append([option or "budget's constant gm, ideal well", f"{worst(locked, 0, max):.2f}",
+                     f"{worst(crossings, 0, max):.2f}", f"{worst(corners, 1, max):.2f}",
+                     f"{worst(corners, 2, max):.1f}", f"{worst(corners, 3, min) * 1e3:+.0f}",
+                     f"{worst(corners, 4, min):.1f}", spread])
+    text += rst_table("Worst figures of each option", ["option", "ripple, locked corners (dB)",
+                                                       "ripple, crossings (dB)", "largest supply (mA)",
+                                                       "largest IM3 (dBc)", "least biquad-1 sink margin (mV)",
+                                                       "least att. 528 MHz (dB)", "opamp_b1 GBW (GHz)"], rows)
+
     # CHOSEN BESIDE THE BUDGET'S
     rows = []
     for corner in corners:
