@@ -16,7 +16,6 @@ $(VENV)/.installed: pyproject.toml
 cells: setup
 	$(PY) -m porvane.build cells/primitives.toml
 	$(PY) -m porvane.amplifier.opamp cells/opamp.toml build/spice
-	$(PY) -m porvane.amplifier.startup targets
 
 # Rebuilt only when missing or when its fingerprint differs from the generator's and the kit's
 tables: setup
