@@ -128,6 +128,7 @@ What the runs show:
 
 * **The filter wants the op-amps' current held, more than their gm.** With the constant-gm reference the IB current spans 6.5 to 15.2 uA over the corners and crossings, opamp_b1's GBW 0.97 to 1.81 GHz, and the ripple at ss, -40 C reaches 7.30 dB (8.48 dB at 1.14 V). A test-biquad run with ideal bias currents whose temperature coefficient was swept from -3000 to +1500 ppm/K (a scratch run of ``biquad.run_table`` at d211c9b, Q 1.6, r and s of 1.07, continuous code, not kept) showed the crossings' shift of 1/Q falling as the coefficient went negative (at ss, -40 C from -0.102 at +1500 ppm/K to -0.048 at -3000 ppm/K, at ff, 85 C, 1.26 V from +0.107 to +0.051), while slow_hot and fast_cold moved the other way (-0.002 to -0.057 and -0.016 to +0.039). Those two locked corners pair a slow MOS corner with heat and a fast one with cold.
 * **The threshold-referenced reference holds the crossings best and draws the least.** Its IB spans 7.6 to 13.0 uA, opamp_b1's GBW 1.20 to 1.61 GHz, the crossings' ripple stays within 4.17 dB (from 8.48 dB), attenuation at 528 MHz within 39.9 dB (from 34.0 dB), and the whole filter draws at most 10.56 mA (at ff, -40 C, 1.26 V), 9.05 mA at ff, 85 C, 1.14 V and 9.87 mA at ff, 85 C, 1.26 V.
+* **The test biquad agrees.** opamp_b1's test biquad (Q 1.6, r and s of 1.07, nearest code) fed by each option (a scratch run of ``biquad.run_table`` on the option study's cells at 43deb47, not kept) moves its 1/Q at the crossings by at most -0.073 and +0.050 with ``vt_rppd``, against -0.194 and +0.150 with ``cgm_rppd`` and -0.127 and +0.118 with ``sum_ctat``. At slow_hot and fast_cold it moves by -0.032 and +0.014, against -0.016 and -0.009 with ``cgm_rppd``.
 * **It costs slow_hot and the hot IM3.** At slow_hot its current is 6 % under typical (the wcs resistor and the ss corner's VT pull opposite ways), and the ripple there grows from 2.63 to 3.19 dB. IM3 at ff, 85 C falls to -34.2 dBc at 1.14 V and -35.9 dBc at 1.26 V. Over the options the hot IM3 follows biquad 1's output common mode: at ff, 85 C, 1.14 V it is -38.6 dBc at a V_ocm of 0.363 V (cgm_rppd), -37.0 dBc at 0.387 V (sum), -36.3 dBc at 0.395 V (sum_ctat) and -34.2 dBc at 0.420 V (vt_rppd), and the deeper well below adds -32.3 dBc at 0.554 V at 1.26 V. A lower current lowers each VGS in the stack and lifts V_ocm. This names the mechanism behind the row plan:review:im3_ff_hot_low, but not the device.
 * **The sums sit between.** ``sum_ctat`` keeps the locked corners at 2.98 dB and the crossings at 5.40 dB, but draws 12.15 mA at ff, 85 C, 1.26 V, over the 12 mA of the supply row. The filter's supply rises faster than IB there (1.34 times its typical value for 1.11 times the IB), because the output stacks draw more at 1.26 V.
 * **rsil buys little.** Its spread (6.02 to 7.98 ohm/sq against rppd's 234 to 286) takes 12 to 14 % off the current at slow_hot, where the filter needs more, and its temperature coefficient alone does not flatten the constant-gm core.

@@ -559,3 +559,68 @@ The work of *the op-amp's sizing script and schematic, and the Q spread of a tes
      - low
      - None in this step. Every gm is within the 10 % bound, and a mirror held at equal VDS would cost the headroom that the tail and sink lack. The bias generator's step sizes its outputs and may trim the units.
      - ``test_prediction_holds_at_the_worst_corner`` (``tests/test_sizing.py``).
+
+Bias generator at schematic level
+---------------------------------
+
+The work of *bias generator at schematic level: the reference, the load-well bias and the start-up, held over the corners and crossings* (the note Bias generator) changed the bias that the plan describes. The plan's constant-gm reference gave way to a threshold-referenced one, whose current goes as VT/R, after six options were run in the budget's filter at every locked corner and crossing. The loads' wells take their bias from a weak-inversion PMOS diode of the bias block, and every op-amp bench takes WELL from ``bias_ref``. The rows below give, for each finding of the plan that this step covers, what the runs showed, and then the findings that the step made itself (BG1 to BG5). The filter's figures are from ``python -m porvane.amplifier.bias filters`` (the chosen option at ca2fbe1, the budget's own design at 0b1c7a8), the start-up's from ``signoff run signoff/opamp.toml`` at 5e6d770 and ``python -m porvane.amplifier.startup crossings`` at 72809be. None of them was made on extracted views.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - DR8
+     - Nothing gated start-up, and a fast ramp can start a reference that stays dead on a slow one.
+     - high
+     - The bias block's startup_ready and startup_branch are gating own rows of ``signoff/opamp.toml``, at the three corners, at -40 C and at -40 C, 1.14 V, each over ramps of 10 ns and 1 ms. On the schematic the reference is ready at most 18.2 ns after the fast ramp and within its band before the slow ramp ends, and the branch draws at most 0.140 uA (0.399 uA at ff, 85 C, 1.26 V). The rows stay open until the bias block has a layout. The filter's own rows and cm_settle wait for the filter.
+     - Rows startup_ready, startup_ready_cold, startup_ready_cold_low, startup_branch, startup_branch_cold and startup_branch_cold_low; ``tests/test_startup.py``.
+   * - DR15
+     - Start-up rows judged device currents, which extraction renumbers, against the bench's own operating point.
+     - medium
+     - The bench reads V(RREF) at the top of the reference resistor and the drop from VDD to SUS on the start-up branch's rppd sense resistor, both labelled nets, against ``cells/bias_targets.toml``, which the generator writes from the block's live operating point at each case with a fingerprint of the netlist. A stale or missing case fails.
+     - ``tests/test_startup.py`` (a stale fingerprint, a missing case, values just past the band on either side, a run that never settles).
+   * - DR29
+     - A fit whose objective covers the crossings would let a case that fails for its bias set the pole set.
+     - high
+     - The bias was designed first. With it the crossings' ripple on the budget's pole set falls from at most 8.48 dB to at most 4.17 dB and their attenuation at 528 MHz stays at 39.9 dB or more, so the crossings that the fit reports start from the real bias.
+     - The options' tables (Bias generator, section The options); the pole fit's report of every crossing, from *pole fit and biquad transfer functions*.
+   * - DR30
+     - Biquad 1's gain band came from runs with the constant-gm bias, which drew 13.80 mA at ff, 85 C, 1.14 V.
+     - high
+     - With the chosen bias the budget's filter draws 9.05 mA there and 9.87 mA at 1.26 V, and 8.10 to 10.02 mA at the locked corners. Its noise is 22.43 nV/sqrt(Hz) at slow_hot (22.18 with the constant-gm bias), and its IM3 -50.3 dBc at slow_hot and -43.6 dBc at fast_cold. The band's edges are the fit's to measure at this bias.
+     - The budget's filter with the chosen bias at every corner (Bias generator, section The chosen bias in the budget's filter); the fit's noise and IM3 runs.
+   * - DR32
+     - ff, 85 C, 1.26 V was never run, and the slow, cold start-up ramp went to 1.2 V only.
+     - medium
+     - ``cascade.CORNERS`` and every run of this step include ff, 85 C, 1.26 V. The budget's constant-gm bias drew 15.49 mA there and the chosen one 9.87 mA, with the start-up branch at 0.399 uA, its largest. The startup rows run at -40 C and 1.14 V as well.
+     - ``bias filters`` and ``startup crossings``; row startup_ready_cold_low.
+   * - BG1
+     - Removing the start-up does not leave the reference dead. At typical it starts from both ramps, and an operating point started from the dead state reaches the live one, at ss, -40 C as well, so the issue's known-answer case fails.
+     - medium
+     - None found. The start-up stays, because leakage that starts the loop in these models is not a design margin. The case stays in as an expected failure and as miss:no_startup_dead_state, and a stand-in reference held at 0 V gives the bench its known answer.
+     - ``test_without_startup_the_reference_stays_dead`` (expected to fail) and ``test_dead_reference_reads_the_run_length`` (``tests/test_startup.py``).
+   * - BG2
+     - IM3 at ff, 85 C gets worse as the bias current falls: -38.6 dBc at a biquad-1 V_ocm of 0.363 V with the constant-gm reference, -34.2 dBc at 0.420 V with the chosen one (1.14 V), and -32.3 dBc at 0.554 V with a deeper well bias (1.26 V).
+     - high
+     - None in this step. The hot IM3 follows V_ocm over every option, which points at the top of the stack (the level-shift followers' sources) as the budget expected, but no run names the device. It stands as plan:review:im3_ff_hot_low with the new figures.
+     - The options' tables; plan:review:im3_ff_hot_low.
+   * - BG3
+     - Every resistor corner of the kit pairs wcs with the slow MOS corner, so a current of V/R or V/R^2 falls at slow_hot, where the op-amps need more. The chosen reference gives 6 % less there and the ripple grows from 2.63 to 3.19 dB.
+     - medium
+     - Taken as the cost of holding the crossings and the hot supply. The pole fit pre-distorts with this bias and scores the locked corners. The two sums of the options table keep slow_hot within 2.86 to 2.98 dB, but draw 12.15 to 13.01 mA at ff, 85 C, 1.26 V.
+     - The options' tables; the pole fit.
+   * - BG4
+     - A forward well bias deep enough to help V_ocm at ss, -40 C, 1.14 V (0.50 V there) is 0.45 V at slow_hot, where the wells draw 389 nA, only 9.5 times less than the 3.70 uA sink, and it costs 7 dB of IM3 at typical.
+     - medium
+     - The weak-inversion diode is kept (0.23 to 0.41 V, 41 times the wells' worst current). The crossing stays out of reach after a fourth attempt.
+     - Option vt_rppd_deep_well at four corners (Bias generator, section The load wells); plan:review:ss_cold_low_swing.
+   * - BG5
+     - The filter's supply rises faster than the bias current at ff, 85 C, 1.26 V (1.34 times its typical value for 1.11 times the IB with sum_ctat), because the output stacks draw more at 1.26 V, so a reference held within 11 % there still broke the 12 mA row.
+     - low
+     - The chosen reference falls to 0.87 of its typical current there, and the filter draws 9.87 mA.
+     - The options' tables.

@@ -8,11 +8,11 @@ Every figure below names the command that made it. The runs were made on this ma
 The schematic
 -------------
 
-Each input reaches its NMOS pair gate through a PMOS level-shift follower whose bulk is on its own source. The pair has split tails with one rppd degeneration resistor between the two sources, and drives a diode-connected PMOS load in parallel with a cross-coupled PMOS load on each first-stage node (XP and XN). The loads' wells sit on the WELL port, 0.3 V below VDD. Each first-stage node drives an NMOS source follower with its bulk on its source (an isolated p-well) and an NMOS current sink. OUTP rises when INP rises.
+Each input reaches its NMOS pair gate through a PMOS level-shift follower whose bulk is on its own source. The pair has split tails with one rppd degeneration resistor between the two sources, and drives a diode-connected PMOS load in parallel with a cross-coupled PMOS load on each first-stage node (XP and XN). The loads' wells sit on the WELL port, below VDD (0.3 V in this note's runs). Each first-stage node drives an NMOS source follower with its bulk on its source (an isolated p-well) and an NMOS current sink. OUTP rises when INP rises.
 
 Every current is mirrored from the IB port. IB enters an NMOS diode of the sink's unit geometry, the tails and sinks are whole numbers of that unit, and a PMOS diode fed by one more unit sources the level-shift currents. The netlist is written from ``cells/opamp.toml`` by ``porvane/amplifier/schematic.py`` (``python -m porvane.amplifier.opamp``), and holds only the kit's sg13_lv_nmos, sg13_lv_pmos and rppd. The degeneration is an rppd bar of 10 by 0.5 um, 20 ohm at typical between the two sources, which is 10 ohm in each half circuit.
 
-The op-amps are fed by ``bias_ref``, the budget's constant-gm generator (``schematic.bias_subckt``) written as a cell with one output for each set. It is built of kit devices with an rppd resistor, so the R corners act on the op-amps as they will in the filter. The bias issue replaces it. The WELL port is held by an ideal bench source in every bench until the bias block makes it.
+The op-amps are fed by ``bias_ref``, a cell with one output for each set. For the runs of this note it was the budget's constant-gm generator (``schematic.bias_subckt``), built of kit devices with an rppd resistor, and the WELL port was held by an ideal bench source 0.3 V below VDD. Since the bias step, ``bias_ref`` is the threshold-referenced bias block of the note Bias generator, and it makes WELL itself. The figures below keep the runs that made them.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -28,7 +28,7 @@ The op-amps are fed by ``bias_ref``, the budget's constant-gm generator (``schem
    * - IB
      - bias current input, 10 uA into an NMOS diode
    * - WELL
-     - the PMOS loads' wells, 0.3 V below VDD
+     - the PMOS loads' wells, forward-biased from the bias block's WELL output
    * - VDD, VSS
      - supply
 

@@ -119,7 +119,10 @@ The bias block that feeds every op-amp (the note Bias generator, in doc/) is wri
     .venv/bin/python -m porvane.amplifier.bias filters         # the budget's filter with each option, about 15 minutes
     .venv/bin/python -m porvane.amplifier.bias report          # doc/bias_tables.rst
 
-`bias filters` pre-distorts the budget's design first if its passives are missing or stale, and skips every run whose record is current. The bias block's start-up bench (`benches/startup.sp`) is signoff's, and its designed values are the generated file `cells/bias_targets.toml`.
+`bias filters` pre-distorts the budget's design first if its passives are missing or stale, and skips every run whose record is current. The bias block's start-up bench (`benches/startup.sp`) is signoff's, and its designed values are the generated file `cells/bias_targets.toml`, which is written again after any change to the chosen option and fails the bench while it is stale:
+
+    .venv/bin/python -m porvane.amplifier.startup targets         # cells/bias_targets.toml, about 5 s
+    .venv/bin/python -m porvane.amplifier.startup crossings       # the bench at every corner and crossing, about 80 s
 
 Both need `PDK_ROOT` pointing at the process kits (with `ihp-sg13g2` in it), and KLayout, ngspice, Magic and netgen on the PATH. `make setup` makes a virtual environment in `.venv` and installs the package with `pip install -e .`.
 
@@ -141,4 +144,4 @@ The specification is the set of `signoff/*.limits.toml` files, which are copies 
 | benches/ | ngspice decks |
 | signoff/ | sign-off configurations, locked limits, pending list |
 | tests/ | pytest files, with cases/, fixtures/ and faults/ |
-| doc/ | the design review, the datasheets, the op-amp budget note and the op-amp sizing note, in reStructuredText |
+| doc/ | the design review, the datasheets, the op-amp budget note, the op-amp sizing note and the bias generator note, in reStructuredText |
