@@ -1,12 +1,30 @@
+from pathlib import Path
+
 import pytest
 
 from porvane import build, kit as kits
+from porvane.amplifier import gmid
 from porvane.checks.__main__ import ARRAYS, MATCHED, finger_rails
 
 
 @pytest.fixture(scope="session")
 def kit():
     return kits.load()
+
+
+@pytest.fixture(scope="session")
+def table_path(kit):
+    """The gm/ID table, built once when it is missing or stale."""
+    path = Path(__file__).parents[1] / "build/gmid/gmid.csv"
+    if not gmid.is_current(path, kit):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        gmid.build(path, kit)
+    return path
+
+
+@pytest.fixture(scope="session")
+def table(table_path, kit):
+    return gmid.load(table_path, kit)
 
 
 @pytest.fixture(scope="session")

@@ -11,7 +11,6 @@ from porvane.amplifier.bias import BiasError
 
 ROOT = Path(__file__).parents[1]
 PARAMETERS = ROOT / bias.PARAMETERS
-TABLE = ROOT / "build/gmid/gmid.csv"
 TYPICAL = cascade.CORNERS["typical"]
 NMOS, PMOS = gmid.DEVICES
 OPTIONS = tomllib.loads(PARAMETERS.read_text())["option"]
@@ -276,14 +275,6 @@ def test_netlist(name, outputs):
 
 
 # HAND CALCULATION OF THE REFERENCE CURRENT
-
-@pytest.fixture(scope="module")
-def table(kit):
-    if not gmid.is_current(TABLE, kit):
-        TABLE.parent.mkdir(parents=True, exist_ok=True)
-        gmid.build(TABLE, kit)
-    return gmid.load(TABLE, kit)
-
 
 @pytest.fixture(scope="module")
 def references(tmp_path_factory):

@@ -7,22 +7,8 @@ from porvane import ngspice
 from porvane.amplifier import gmid
 from porvane.amplifier.gmid import GmidError
 
-TABLE = Path(__file__).parents[1] / "build/gmid/gmid.csv"
 CASES = Path(__file__).parent / "cases"
 NMOS, PMOS = gmid.DEVICES
-
-
-@pytest.fixture(scope="session")
-def table_path(kit):
-    if not gmid.is_current(TABLE, kit):
-        TABLE.parent.mkdir(parents=True, exist_ok=True)
-        gmid.build(TABLE, kit)
-    return TABLE
-
-
-@pytest.fixture(scope="session")
-def table(table_path, kit):
-    return gmid.load(table_path, kit)
 
 
 def case(name, tmp_path, kit):

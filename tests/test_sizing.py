@@ -3,20 +3,11 @@ from pathlib import Path
 
 import pytest
 
-from porvane.amplifier import gmid, opamp, sizing
+from porvane.amplifier import opamp, sizing
 from porvane.amplifier.sizing import SizingError
 
 ROOT = Path(__file__).parents[1]
-TABLE = ROOT / "build/gmid/gmid.csv"
 CASES = Path(__file__).parent / "cases/sizing"
-
-
-@pytest.fixture(scope="module")
-def table(kit):
-    if not gmid.is_current(TABLE, kit):
-        TABLE.parent.mkdir(parents=True, exist_ok=True)
-        gmid.build(TABLE, kit)
-    return gmid.load(TABLE, kit)
 
 
 @pytest.fixture(scope="module")
