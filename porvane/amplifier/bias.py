@@ -3,7 +3,7 @@ import json
 import math
 import sys
 import tomllib
-from dataclasses import asdict, dataclass
+from dataclasses import dataclass
 from pathlib import Path
 
 from porvane import ngspice
@@ -24,7 +24,7 @@ STARTUP_KEYS = ("pullup", "detect", "kick", "sense")
 WELL_KEYS = ("diode", "mirror", "sink")
 TOP_KEYS = ("chosen", "option", "startup", "well")
 
-# Smallest drawn sizes of the kit's devices, um
+# Sizes of the kit's devices that its PCells draw, um
 MOS_W_MIN, MOS_L_MIN = 0.15, 0.13
 MOS_W_MAX, MOS_L_MAX, MOS_FINGERS_MAX = 10.0, 10.0, 100     # per finger
 RESISTOR_MAX = 1000.0                                         # width and length

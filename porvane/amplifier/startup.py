@@ -215,7 +215,7 @@ def crossing(generator, corner, folder):
 
 def run_crossings(workers=4):
     from concurrent.futures import ProcessPoolExecutor
-    from porvane.amplifier import budget, cascade
+    from porvane.amplifier import budget
     generator = bias.read(PARAMETERS)
     with ProcessPoolExecutor(workers) as pool:
         jobs = {name: pool.submit(crossing, generator, corner, OUT / "crossings" / name)
