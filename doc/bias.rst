@@ -8,7 +8,7 @@ The runs named below were made on this machine at the commits that each table gi
 The circuit
 -----------
 
-The chosen reference is threshold-referenced (option ``vt_rppd`` of ``cells/bias.toml``). A long NMOS (4/1 um, two fingers) has its gate on the top of an rppd resistor (1 by 140 um, about 36 kohm) and its source on VSS. An NMOS follower (20/0.5 um) with its gate on the first device's drain holds that device's VGS across the resistor, so the resistor carries VGS/R. A PMOS mirror (8/1 um, four fingers, one device per branch) closes the loop and gives one copy of the current into each IB output. At typical that is 9.95 uA into each op-amp's IB diode (``python -m porvane.amplifier.bias study`` at 72809be).
+The chosen reference is threshold-referenced (option ``vt_rppd`` of ``cells/bias.toml``). A long NMOS (4/1 um, two fingers) has its gate on the top of an rppd resistor (1 by 140 um, about 36 kohm) and its source on VSS. An NMOS follower (20/0.5 um) with its gate on the first device's drain holds that device's VGS across the resistor, so the resistor carries VGS/R. A PMOS mirror (8/1 um, four fingers, one device per branch) closes the loop and gives one copy of the current into each IB output. At typical that is 9.95 uA into each op-amp's IB diode (``python -m porvane.amplifier.bias study`` at 5e6d770).
 
 The current goes as VT/R. It rises when the MOS corner is slow or the die is cold, and falls when it is fast or hot. A constant-gm reference goes as 1/(mu Cox R^2) and moves the other way with temperature, which took the budget's filter from 5.09 mA at ss, -40 C to 13.80 mA at ff, 85 C, 1.14 V (Op-amp budget, section The budget's design at every corner).
 
@@ -30,7 +30,7 @@ The block holds only the kit's sg13_lv_nmos, sg13_lv_pmos and rppd. ``porvane/am
    * - VDD, VSS
      - supply
    * - RREF
-     - top of the reference resistor, whose other end is VSS; V(RREF) is the reference current times R
+     - top of the reference resistor, whose other end is VSS, so V(RREF) is the reference current times R
    * - SUS
      - low end of the start-up branch's sense resistor, whose top is VDD
 
@@ -138,7 +138,7 @@ We chose ``vt_rppd``. It is the option that meets what the plan asks of the bias
 The load wells
 --------------
 
-With ``vt_rppd`` the well sits between 0.229 V (ff, 85 C, 1.14 V) and 0.407 V (ss, -40 C) below VDD over the corners and crossings, and the wells of the six op-amps drive at most 39.5 nA into it (slow_hot), against the 1.60 uA that the sink carries there, 41 times the wells' worst current. At -40 C the wells' current is a few pA. The sink's current was read from the block's operating point alone (a scratch run of ``bias.operating_deck`` at 72809be, 1.60 to 1.97 uA over typical, slow_hot and ff, 85 C at both supplies).
+With ``vt_rppd`` the well sits between 0.229 V (ff, 85 C, 1.14 V) and 0.407 V (ss, -40 C) below VDD over the corners and crossings, and the wells of the six op-amps drive at most 39.5 nA into it (slow_hot), against the 1.60 uA that the sink carries there, 41 times the wells' worst current. At -40 C the wells' current is a few pA. The sink's current was read from the block's operating point alone (a scratch run of ``bias.operating_deck`` at 6f11f80, 1.60 to 1.97 uA over typical, slow_hot and ff, 85 C at both supplies).
 
 We weighed a deeper forward bias as the lever for V_ocm at ss, -40 C, 1.14 V, option ``vt_rppd_deep_well`` (the diode 8/1 um, two fingers, at a 4 uA sink). It puts the well 0.44 V below VDD at typical and 0.50 V at ss, -40 C, 1.14 V, where biquad 1's V_ocm rises from 0.082 to 0.095 V, the sink margin from -64 to -55 mV and IM3 from -42.0 to -46.8 dBc. It does not grow toward the cold enough: the diode sits near moderate inversion at 4 uA, so the forward bias is 0.45 V at slow_hot too, where the wells draw 389 nA against a sink of 3.70 uA, only 9.5 times the wells' current, and IM3 at typical falls from -52.2 to -45.2 dBc. Two weak-inversion diodes in series (a scratch change to the generator at ca2fbe1, not kept) gave 0.59 V at typical and 0.57 V at slow_hot, so they forward-bias the hot wells more still. An op-amp bench with an ideal well source at ss, -40 C, 1.14 V showed what the lever is worth: each 0.1 V of forward bias raises V_ocm by about 15 mV, while raising IB from 6.5 to 11.0 uA, as the threshold reference does against the constant-gm one there, costs about 45 mV (a scratch run of ``benches/opamp_ac.sp`` with ideal IB and well sources at 6e649b0). The single weak-inversion diode is kept, and the crossing stays out of reach (below).
 
