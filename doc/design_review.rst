@@ -615,7 +615,7 @@ The work of *bias generator at schematic level: the reference, the load-well bia
      - Taken as the cost of holding the crossings and the hot supply. The pole fit pre-distorts with this bias and scores the locked corners. The two sums of the options table keep slow_hot within 2.86 to 2.98 dB, but draw 12.15 to 13.01 mA at ff, 85 C, 1.26 V.
      - The options' tables; the pole fit.
    * - BG4
-     - A forward well bias deep enough to help V_ocm at ss, -40 C, 1.14 V (0.50 V there) is 0.45 V at slow_hot, where the wells draw 389 nA, only 9.5 times less than the 3.70 uA sink, and it costs 7 dB of IM3 at typical.
+     - A forward well bias deep enough to help V_ocm at ss, -40 C, 1.14 V (0.50 V there) is 0.45 V at slow_hot, where the wells draw 389 nA against a sink of 3.70 uA, 9.5 times their current where ten times is asked, and it costs 7 dB of IM3 at typical.
      - medium
      - The weak-inversion diode is kept (0.23 to 0.41 V, 41 times the wells' worst current). The crossing stays out of reach after a fourth attempt.
      - Option vt_rppd_deep_well at four corners (Bias generator, section The load wells); plan:review:ss_cold_low_swing.
