@@ -12,7 +12,6 @@ $(VENV)/.installed: pyproject.toml
 	$(PY) -m pip install --quiet -e .
 	touch $@
 
-# Also rewrites cells/bias_targets.toml from a few DC runs, which give the same file each time
 cells: setup
 	$(PY) -m porvane.build cells/primitives.toml
 	$(PY) -m porvane.amplifier.opamp cells/opamp.toml build/spice
