@@ -261,8 +261,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m porvane.amplifier.startup",
                                      description="Read the startup bench's waveforms in a run folder (the bench's "
                                                  "post script), or write the bias block's designed values.")
-    parser.add_argument("folder", nargs="?", help="run folder, 'targets', or 'crossings' for the bench at every corner "
-                                                           "and crossing (default: $SIGNOFF_DIR)")
+    parser.add_argument("folder", nargs="?", help="run folder, 'targets', or 'crossings' for the bench at every "
+                                                  "corner and crossing (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     try:
         if args.folder == "targets":
